@@ -1,0 +1,142 @@
+Design review table
+===================
+
+This is FURB's review table. It holds the findings of the design review of the FURB plan, one row per
+finding, with the failing case, its severity, the fix now in the plan and the test or run that covers it. The
+ids follow the review, with O for ordinary operation, L for limits, errors and mode changes, and B for budgets.
+
+The project holds the skeleton and the MOS primitives so far. Where the part that covers a finding is not built
+yet, the last column reads open and names the issue that will build it. We rate a finding high when its case
+breaks a binding row of the specification or would let a regression land, and medium when it breaks a test, a
+stretch row or the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - O1
+     - With M1 and M2 on separate currents, M1 gets about 0.6 mA and ss 125 degC reads S11 of -6.7 dB and NF up
+       to 7.2 dB. The plan's Rin also left out the load term.
+     - high
+     - M2 is stacked over M1 through L1 and reuses its current, so M1 carries about 1 mA. ``sizing.py`` uses
+       Rin = (ro + ZL)/(1 + (gm1 + gmb1) ro) at all nine points, ss 125 and ff -40 first.
+     - Open. The sizing report at nine points and the s11 row come with "The LNA sized in code, its schematic
+       from the block description, and the dc, sp and ac benches", and the nf row with "NF from .noise with the
+       scikit-rf check, and the coherent two-tone IIP3".
+   * - O2
+     - Ld ties M3's gate to VDD, so Vgs3 + Vgs6 sets I(M3) (0.17 mA at ss -40, 0.84 mA at ff 125, 0.32 mA under
+       PD) and neither trim nor PD can reach it.
+     - high
+     - M3's gate is AC-coupled from M2's drain by a cap_cmim and biased from a replica of M3 over M6 fed by the
+       mirror, so mirror, trim and PD set its current.
+     - Open. The dc bench at nine points and the power row come with "The LNA sized in code, its schematic from
+       the block description, and the dc, sp and ac benches". The PD case comes with the pd bench with the
+       register.
+   * - O3
+     - The ngspice port 2 keeps z0 in series at DC, so RFOUT falls from 0.63 V to 0.31 V with I(M3) at 6.2 mA,
+       and mu and the .sp noise data belong to another circuit.
+     - high
+     - Port 2 reaches RFOUT through a bench-only 10 nF series capacitor. The 150 fF load stays on RFOUT.
+     - Open. The sp bench prints ``vout_dc_v``, which must equal the dc bench's v(RFOUT), in "The LNA sized in
+       code, its schematic from the block description, and the dc, sp and ac benches".
+   * - O4
+     - Same as L3.
+     - high
+     - See L3.
+     - See L3.
+   * - O5
+     - The paper's Zout (rds3 || rds4 || rds6 || X_CL) gives 269 ohm at 3.9 GHz where ngspice gives 110 ohm,
+       so the output noise density is 2.4 times off and the hand model fails against .noise.
+     - medium
+     - ``lna_hand.py`` evaluates equations 6 to 9 of the UWB LNA paper (Section IV.A) with the follower's
+       feedback as (1 + (gm3 + gmb3) Zout) and r_ds6 as 1/gm6, and prints the paper's form beside it with the
+       difference. The corrected form must agree with .noise within 1 dB at tt.
+     - Open. The hand model comes with "The LNA sized in code, its schematic from the block description, and
+       the dc, sp and ac benches", and its test against .noise at tt with "NF from .noise with the scikit-rf
+       check, and the coherent two-tone IIP3".
+   * - L1
+     - With PD = 1, M2's drain rises to VDD and M3 turns fully on into M6 (33 to 94 uA at tt 27, 86 to 239 uA
+       at ff 125 for M6 of 1 to 4 um).
+     - medium
+     - With the bias of O2, M3's gate is grounded under PD as well. Every branch (reference, mirror, M1 gate,
+       M3 replica, M4) has a PD switch.
+     - Open. The pd_stretch row at nine points comes with the pd bench with the register.
+   * - L2
+     - ngspice 45 puts the noise of the 50 ohm source at 317 K whatever its temp, so a noiseless amplifier reads
+       0.39 dB and a true 5.50 dB reads 5.61 dB.
+     - high
+     - The source resistor has noisy = 0, and the post script computes F = 1 + inoise^2 / (4 k T0 Rs) with
+       T0 = 290 K.
+     - Open. The two NF hand cases (0 dB, and 3.75 dB at 125 degC) come with "NF from .noise with the
+       scikit-rf check, and the coherent two-tone IIP3".
+   * - L3
+     - Every primitive MOS carries its own ring, so a rule asking for a closed ring around each MOS passes with
+       the block's ring removed, and the guard_ring_removed fault is not caught.
+     - high
+     - ``design.py`` draws the block's ring as one named guard_ring instance around the RF core. The rule finds
+       it by name and requires it closed, tied to VSS and enclosing every core MOS.
+     - Open. The cases ring present, one side cut, ring missing and device rings only (flagged) come with
+       "FURB's own layout rules: LU.b, the wide-line spacings and the guard ring". The fault run follows with
+       the LNA layout issue.
+   * - L4
+     - An inductor2 (w = 8 um, s = 2.1 um, d = 150 um, nr_r = 2) has TopMetal2 sides of 54 to 62 um, 2.1 um
+       apart, which the own wide-line rule flags and the kit's deck passes.
+     - medium
+     - The own rule measures TopMetal2 outside IND, as the kit's deck does.
+     - Open. A wide coil under IND (passes) and the same lines without IND (flagged) come with "FURB's own
+       layout rules: LU.b, the wide-line spacings and the guard ring".
+   * - L5
+     - With ``uwb_lna:*`` pending, a landing that loses s11 at ss -40 while nf still misses would read OPEN and
+       land.
+     - high
+     - A row ``NAME:*`` covers nothing by itself in signoff. Each issue lists its failing items one row each
+       and drops a row once it passes, so a row met once fails CI when it is missed later.
+     - Covered now. ``signoff/pending`` lists one row per failing item and keeps no row under which nothing
+       fails, and ``.ci/run`` runs ``signoff run`` on every landing.
+   * - B1
+     - With M3 32 um, M6 8 um and M4 at 100 uA, I(M3) reaches 0.67 mA at ff 125, and the total is 1.43 mA
+       (1.72 mW) before M2 and the DAC.
+     - high
+     - As O2, plus the current budget table of the FURB architecture, section 8, which ``sizing.py`` checks at
+       every point and the dc bench prints branch by branch.
+     - Open. The dc bench at nine points and the power row come with "The LNA sized in code, its schematic from
+       the block description, and the dc, sp and ac benches".
+   * - B2
+     - At 0.5 mA (ss 125) M1 of 160 um gives S11 of -8.4 dB and NF of 5.7 to 6.4 dB. An NF of 5.45 dB needs
+       0.8 mA at ss 125, which an rppd reference turns into 1.19 mA at ff -40.
+     - high
+     - Current reuse (O1), M1 budgeted by gm1 + gmb1 >= 13.8 mS at ss 125, and a constant-gm reference with an
+       rppd. ``sizing.py`` records the trade of NF against power at ss 125 and ff 125.
+     - Open. The sizing report and the power row come with "The LNA sized in code, its schematic from the block
+       description, and the dc, sp and ac benches", and the nf row with "NF from .noise with the scikit-rf
+       check, and the coherent two-tone IIP3".
+   * - B3
+     - With separate branches at ss 125 the chain gives 4.3 + 5.2 - 11.3 = -1.8 dB at 10.6 GHz against the
+       6 dB gain row.
+     - high
+     - M2 runs at M1's current, Ld is tuned near the top of the band and M6's share of the output conductance
+       is a sizing parameter. A row still unmet after analysis and three recorded attempts stands as
+       out_of_reach with its best figure.
+     - Open. The sizing report (each stage's gain at 3.9 and 10.6 GHz at every point) and the ac bench's gain
+       row come with "The LNA sized in code, its schematic from the block description, and the dc, sp and ac
+       benches".
+   * - B4
+     - The grid and the sign-off runs are throughput-bound and run four times slower on 2 cores, so CI takes
+       about 68 min against its 60 min.
+     - medium
+     - The budget is kept in CPU-minutes (serial <= 10 min, parallel <= 80 CPU-min, so 50 min on 2 cores), and
+       ``.ci/run`` prints each stage's time.
+     - Open. The recorded 2-core CI run (``taskset -c 0,1 bash .ci/run``) comes with the first issue that runs
+       the whole LNA.
+   * - B5
+     - The fault runs were counted as 5 but are about 57 simulations and 3 LNA rebuilds, because a spec fault
+       runs its row at every point.
+     - medium
+     - The fault runs are counted in the budget line of the FURB architecture, section 13, and the trim bench
+       is sized at 8 x 50 ns with a step of at most 0.5 ns.
+     - Open. As B4, the recorded 2-core CI run.

@@ -1,0 +1,68 @@
+"""The primitive grid: every cell that make builds and signoff judges, named from its parameters."""
+
+import argparse
+
+# PARAMETER SETS
+MOS = [
+    # kind, w, l, nf, ring
+    ("nmos", 0.3, 0.13, 1, 0.5),
+    ("nmos", 2.0, 0.13, 4, 0.5),
+    ("nmos", 4.0, 0.13, 8, 0.5),
+    ("nmos", 40.0, 0.13, 16, 1.0),
+    ("nmos", 5.0, 1.0, 2, 0.5),
+    ("nmos", 10.0, 2.0, 4, 1.0),
+    ("nmos", 0.6, 0.13, 2, 1.0),
+    ("pmos", 0.3, 0.13, 1, 0.5),
+    ("pmos", 2.0, 0.13, 4, 0.5),
+    ("pmos", 8.0, 0.13, 8, 0.5),
+    ("pmos", 32.0, 0.13, 16, 1.0),
+    ("pmos", 5.0, 1.0, 2, 0.5),
+    ("pmos", 10.0, 2.0, 4, 1.0),
+    ("pmos", 0.6, 0.13, 2, 1.0),
+]
+
+
+def tag(value, nano=False):
+    """0.13 as 130n with nano set, 0.5 as 0u5, 4.0 as 4u."""
+    if nano and value < 1:
+        return f"{round(value * 1000)}n"
+    whole, _, fraction = f"{value:.3f}".rstrip("0").rstrip(".").partition(".")
+    return f"{whole}u{fraction}"
+
+
+def mos_name(kind, w, l, nf, ring):
+    return f"{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
+
+
+def cells():
+    """(cell name, primitive, parameters) for every grid cell."""
+    entries = []
+    for kind, w, l, nf, ring in MOS:
+        entries.append((mos_name(kind, w, l, nf, ring), f"mos.{kind}",
+                        {"w": w, "l": l, "nf": nf, "ring": ring}))
+    return entries
+
+
+def names():
+    return [name for name, _, _ in cells()]
+
+
+def find(name):
+    for entry in cells():
+        if entry[0] == name:
+            return entry
+    raise KeyError(f"cell {name} is not in the grid")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="list the primitive grid")
+    parser.add_argument("--make", action="store_true", help="print a make variable")
+    args = parser.parse_args()
+    if args.make:
+        print("CELLS := " + " ".join(names()))
+    else:
+        print("\n".join(names()))
+
+
+if __name__ == "__main__":
+    main()
