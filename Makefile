@@ -1,5 +1,3 @@
-# FURB: primitives of IHP SG13G2 and the blocks built from them
-
 SHELL := bash
 PYTHON ?= python3
 VENV := .venv

@@ -1,5 +1,3 @@
-"""Testbenches written from the grid, so that every grid cell is simulated."""
-
 import argparse
 from pathlib import Path
 
@@ -33,11 +31,19 @@ def mos_deck():
     for index, (name, _, _) in enumerate(entries):
         lines.append(f"let ratio{index} = i(vcell{index}) / i(vbare{index})")
         lines.append(f'echo "{name}_ratio = $&ratio{index}"')
-    lines.append("let isat_ratio_min = ratio0")
-    for index in range(1, len(entries)):
-        lines += [f"if ratio{index} < isat_ratio_min", f"  let isat_ratio_min = ratio{index}", "end"]
+    lines += least([f"ratio{index}" for index in range(len(entries))], "isat_ratio_min")
     lines += ['echo "isat_ratio_min = $&isat_ratio_min"', ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def least(vectors, result):
+    """ngspice control lines that set result to the least of the scalar vectors."""
+    if not vectors:
+        raise ValueError("no vectors to pick the least of")
+    lines = [f"let {result} = {vectors[0]}"]
+    for vector in vectors[1:]:
+        lines += [f"if {vector} < {result}", f"  let {result} = {vector}", "end"]
+    return lines
 
 
 DECKS = {"mos.sp": mos_deck}

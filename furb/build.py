@@ -1,5 +1,3 @@
-"""Builds grid cells into GDS, SPICE and xschem views under an output folder."""
-
 import argparse
 import importlib
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""A built cell: its layout, its ports and the devices its schematic is written from."""
-
 from dataclasses import dataclass, field
 
 from furb.draw import Box, Canvas

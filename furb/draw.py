@@ -1,5 +1,3 @@
-"""klayout.db drawing helpers. Coordinates are integer nm on the kit's grid."""
-
 import klayout.db as db
 
 DBU = 0.001

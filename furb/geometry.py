@@ -1,5 +1,3 @@
-"""Geometry read back from a built GDS with klayout.db."""
-
 from pathlib import Path
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""The primitive grid: every cell that make builds and signoff judges, named from its parameters."""
-
 import argparse
 
 # PARAMETER SETS

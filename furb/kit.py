@@ -1,5 +1,3 @@
-"""Process facts read from the kit under $PDK_ROOT: layers, rules and the layer stack."""
-
 import json
 import os
 import re

@@ -1,5 +1,3 @@
-"""Multi-finger sg13_lv_nmos and sg13_lv_pmos with gate straps, S/D straps on Metal2 and a substrate ring."""
-
 from furb import kit as kits
 from furb.cell import Cell, Device
 from furb.draw import Box, nm, snap_down

@@ -1,5 +1,3 @@
-"""Checks of primitive parameters, each failing with ValueError that names the parameter or rule."""
-
 import re
 
 from furb.draw import nm

@@ -1,5 +1,3 @@
-"""SPICE subcircuit of a cell, written from its devices and never from its layout."""
-
 
 def value(number):
     return f"{number:g}"

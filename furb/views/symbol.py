@@ -1,5 +1,3 @@
-"""xschem symbol of a cell: a box with its ports as pins, in the subcircuit's order."""
-
 PITCH = 20
 HALF_WIDTH = 40
 PIN = 2.5

@@ -1,5 +1,3 @@
-"""MOS cells with a damaged substrate ring, drawn from a built cell."""
-
 import klayout.db as db
 
 RING_LAYERS = ("Activ", "Metal1", "pSD", "Cont")

@@ -1,5 +1,3 @@
-"""A copy of the kit's three fact files under a folder of the test's own, to be damaged."""
-
 import os
 import shutil
 from pathlib import Path
