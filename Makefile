@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds views benches signoff test clean update-views
+.PHONY: all setup gds views benches signoff test geometry clean update-views
 .DELETE_ON_ERROR:
 
 all: setup gds views signoff
@@ -38,9 +38,11 @@ gds: $(GDS)
 
 views: $(SPICE) $(SYMBOLS) benches
 
-benches: build/benches/mos.sp
+BENCHES := build/benches/mos.sp build/benches/mirror.sp
 
-build/benches/mos.sp: $(SOURCES) build/setup.stamp
+benches: $(BENCHES)
+
+$(BENCHES) &: $(SOURCES) build/setup.stamp
 	$(PY) -m furb.benches --out build/benches
 
 # committed copies of the views, which signoff's rebuilt check compares
@@ -49,7 +51,7 @@ update-views: views
 	rm -f views/spice/*.spice views/sym/*.sym
 	cp $(SPICE) views/spice/
 	cp $(SYMBOLS) views/sym/
-	cp build/benches/mos.sp benches/primitives/mos.sp
+	cp $(BENCHES) benches/primitives/
 
 # SIGNOFF
 signoff: gds views
@@ -61,6 +63,10 @@ signoff: gds views
 # TESTS
 test: setup
 	$(PY) -m pytest -q
+
+# common-centroid and symmetry proofs read from the built layouts
+geometry: setup
+	$(PY) -m pytest -q tests/test_geometry.py
 
 clean:
 	rm -rf build

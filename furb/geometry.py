@@ -58,3 +58,140 @@ def tie_ring(path, kind, kit_name="ihp-sg13g2"):
         if enclosed.is_empty() or not (gates - enclosed).is_empty():
             return False, f"the {label} of the tie does not close around every gate"
     return True, "closed around every gate"
+
+
+# CONNECTIVITY FROM DIFFUSION TO THE DRAIN LABELS
+CONDUCTORS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUTS = ["Cont", "Via1", "Via2", "Via3"]
+
+
+def drain_gates(path, drains, kit_name="ihp-sg13g2"):
+    """Gate regions (GatPoly over Activ) of each drain net, found through the diffusion each gate borders.
+
+    Returns ({drain: Region}, Region of dummy gates whose both sides are on no drain net, [faults seen]).
+    A fault (a short, a gate between two drains, a drain with no gate) makes any proof fail.
+    """
+    kit = kits.load(kit_name)
+    layout, top = read_top(path)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name, purpose="drawing"):
+        number, datatype = kit.layer(name, purpose)
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            index = layout.layer(number, datatype)
+        return index
+
+    activ = l2n.make_polygon_layer(layer("Activ"), "activ")
+    poly = l2n.make_polygon_layer(layer("GatPoly"), "poly")
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+    cuts = [l2n.make_polygon_layer(layer(name), name) for name in CUTS]
+    metals = [l2n.make_polygon_layer(layer(name), name) for name in CONDUCTORS]
+    labels = [l2n.make_text_layer(layer(name, "pin"), f"{name}_pin") for name in CONDUCTORS]
+    l2n.connect(diffusion)
+    l2n.connect(diffusion, cuts[0])
+    for lower, cut, upper in zip([None] + metals[:-1], cuts, metals):
+        l2n.connect(upper)
+        l2n.connect(cut)
+        l2n.connect(cut, upper)
+        if lower is not None:
+            l2n.connect(lower, cut)
+    for metal, text in zip(metals, labels):
+        l2n.connect(metal, text)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise GeometryError(f"{path}: no circuit {top.name} after extraction")
+
+    # a net that carries two labels is a short, and its name joins theirs with commas
+    named = {}
+    for net in circuit.each_net():
+        for label in (net.name or "").split(","):
+            if label:
+                named[label] = net
+    pieces = {}
+    shorts = []
+    for drain in drains:
+        net = named.get(drain)
+        if net is None:
+            raise GeometryError(f"{path}: no label {drain} on a metal, so its gates cannot be found")
+        if "," in net.name:
+            shorts.append(f"{drain} is shorted to {net.name}")
+        pieces[drain] = l2n.shapes_of_net(net, diffusion, True)
+
+    grid = nm_grid(kit)
+    gates = (db.Region(top.begin_shapes_rec(layer("Activ"))) & db.Region(top.begin_shapes_rec(layer("GatPoly"))))
+    found = {drain: db.Region() for drain in drains}
+    dummies = db.Region()
+    for polygon in gates.merged().each():
+        gate = db.Region(polygon)
+        touching = [drain for drain in drains if not (gate.sized(grid) & pieces[drain]).is_empty()]
+        if len(touching) > 1:
+            shorts.append(f"a gate at {polygon.bbox().center()} borders {' and '.join(touching)}")
+        elif touching:
+            found[touching[0]] += gate
+        else:
+            dummies += gate
+    for drain, region in found.items():
+        if region.is_empty():
+            shorts.append(f"no gate borders the diffusion of {drain}")
+    return found, dummies, shorts
+
+
+def nm_grid(kit):
+    return round(kit.grid * 1000)
+
+
+def centroid(region):
+    """Area-weighted centre of a region, in database units."""
+    area = 0
+    x = y = 0.0
+    for polygon in region.merged().each():
+        box_area = polygon.area()
+        center = polygon.bbox().center()
+        if polygon.num_points() != 4 or box_area != polygon.bbox().area():
+            raise GeometryError(f"gate at {center} is not a rectangle")
+        area += box_area
+        x += center.x * box_area
+        y += center.y * box_area
+    if not area:
+        raise GeometryError("no gate area")
+    return x / area, y / area
+
+
+def common_centroid(path, drains, kit_name="ihp-sg13g2"):
+    """(holds, message): every device's gate centroid lies within one grid step of the array's."""
+    gates, _, faults = drain_gates(path, drains, kit_name)
+    if faults:
+        return False, "; ".join(faults)
+    step = nm_grid(kits.load(kit_name))
+    everything = db.Region()
+    for region in gates.values():
+        everything += region
+    center = centroid(everything)
+    misses = []
+    for drain, region in gates.items():
+        x, y = centroid(region)
+        dx, dy = x - center[0], y - center[1]
+        if abs(dx) > step or abs(dy) > step:
+            misses.append(f"{drain} gate centroid off the array centre by ({dx / 1000:.4f}, {dy / 1000:.4f}) um")
+    if misses:
+        return False, "; ".join(misses)
+    return True, f"every centroid within {step} nm of the array centre"
+
+
+def mirror_symmetric(path, first="DA", second="DB", kit_name="ihp-sg13g2"):
+    """(holds, message): the first device's gates mirrored about the vertical axis equal the second's."""
+    gates, _, faults = drain_gates(path, [first, second], kit_name)
+    if faults:
+        return False, "; ".join(faults)
+    both = (gates[first] + gates[second]).bbox()
+    twice_axis = both.left + both.right
+    mirrored = gates[first].transformed(db.Trans(db.Trans.M90, twice_axis, 0))
+    difference = (mirrored ^ gates[second]).merged()
+    if difference.is_empty():
+        return True, f"{first} mirrored about x = {twice_axis / 2000:.4f} um equals {second}"
+    box = difference.bbox()
+    return False, (f"{first} mirrored about x = {twice_axis / 2000:.4f} um differs from {second} "
+                   f"by {difference.area() / 1e6:.4f} um2 around {box.center()}")

@@ -19,6 +19,21 @@ MOS = [
     ("pmos", 0.6, 0.13, 2, 1.0),
 ]
 
+MIRRORS = [
+    # kind, w, l, nf, ratios, rows, ring
+    ("nmos", 4.0, 4.0, 4, [1, 1], 1, 0.5),
+    ("nmos", 4.0, 4.0, 2, [1, 4], 1, 0.5),
+    ("nmos", 4.0, 4.0, 2, [1, 2, 4], 1, 0.5),
+    ("nmos", 8.0, 4.0, 4, [1, 2, 4], 2, 1.0),
+    ("pmos", 4.0, 4.0, 4, [1, 1], 1, 0.5),
+]
+
+PAIRS = [
+    # kind, w, l, nf, ring
+    ("nmos", 8.0, 0.13, 4, 0.5),
+    ("pmos", 4.0, 1.0, 2, 1.0),
+]
+
 
 def tag(value, nano=False):
     """0.13 as 130n with nano set, 0.5 as 0u5, 4.0 as 4u."""
@@ -32,13 +47,32 @@ def mos_name(kind, w, l, nf, ring):
     return f"{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
 
 
+def mirror_name(kind, w, l, nf, ratios, rows, ring):
+    return (f"mirror_{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_{'x'.join(map(str, ratios))}"
+            f"_row{rows}_r{tag(ring)}")
+
+
+def pair_name(kind, w, l, nf, ring):
+    return f"pair_{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
+
+
 def cells():
     """(cell name, primitive, parameters) for every grid cell."""
     entries = []
     for kind, w, l, nf, ring in MOS:
         entries.append((mos_name(kind, w, l, nf, ring), f"mos.{kind}",
                         {"w": w, "l": l, "nf": nf, "ring": ring}))
+    for kind, w, l, nf, ratios, rows, ring in MIRRORS:
+        entries.append((mirror_name(kind, w, l, nf, ratios, rows, ring), "mirror.mirror",
+                        {"w": w, "l": l, "nf": nf, "ratios": ratios, "rows": rows, "ring": ring, "kind": kind}))
+    for kind, w, l, nf, ring in PAIRS:
+        entries.append((pair_name(kind, w, l, nf, ring), "pair.pair",
+                        {"w": w, "l": l, "nf": nf, "ring": ring, "kind": kind}))
     return entries
+
+
+def of_primitive(primitive):
+    return [(name, parameters) for name, each, parameters in cells() if each == primitive]
 
 
 def names():

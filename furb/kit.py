@@ -11,6 +11,7 @@ KNOWN_KITS = ("ihp-sg13g2",)
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 STACK_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 SCALE = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
@@ -124,6 +125,21 @@ class Kit:
         if key not in self.layers:
             raise KitError(f"layer {key} missing from {self.root / LAYER_FILE}")
         return self.layers[key]
+
+    def mismatch(self, kind):
+        """The kit's per-instance mismatch sigmas of sg13_lv_KIND: delvto, factuo, dw and dl."""
+        path = self.root / MISMATCH_FILE
+        values = dict(re.findall(r"^\.param\s+(\S+)\s*=\s*(\S+)", _read_text(path), re.MULTILINE))
+        found = {}
+        for name in ("delvto", "factuo", "dw", "dl"):
+            key = f"sg13g2_lv_{kind}_{name}_mm"
+            if key not in values:
+                raise KitError(f"mismatch parameter {key} missing from {path}")
+            try:
+                found[name] = float(values[key])
+            except ValueError:
+                raise KitError(f"mismatch parameter {key} is no number in {path}: {values[key]}") from None
+        return found
 
     def conductor(self, name):
         if name not in self.stack["CONDUCTOR"]:

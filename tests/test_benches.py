@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from furb.benches import least
+from furb.benches import greatest, least
 
 
 def run_control(tmp_path, lines):
@@ -32,3 +32,19 @@ def test_least_picks_the_smallest_in_any_order(tmp_path, values):
 def test_least_of_nothing_fails():
     with pytest.raises(ValueError):
         least([], "worst")
+
+
+@pytest.mark.parametrize("values", [(0.2, 0.9, 0.5), (0.9, 0.2, 0.5), (0.5, 0.2, 0.9)])
+def test_greatest_picks_the_largest_in_any_order(tmp_path, values):
+    names = [f"error{index}" for index in range(len(values))]
+    lines = [f"let {name} = {value}" for name, value in zip(names, values)]
+    lines += greatest(names, "worst")
+    lines.append('echo "worst = $&worst"')
+    match = re.search(r"^worst = (\S+)", run_control(tmp_path, lines), re.MULTILINE)
+    assert match
+    assert float(match.group(1)) == pytest.approx(max(values))
+
+
+def test_greatest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        greatest([], "worst")

@@ -102,8 +102,9 @@ class FingerRow:
     """
 
     def __init__(self, canvas, rules, kind, finger, length, slots, gate_nets, drains="merged",
-                 bottom_strap=False, devices=None):
+                 bottom_strap=False, devices=None, bar_per_activ=BAR_PER_ACTIV):
         self.canvas, self.r, self.kind = canvas, rules, kind
+        self.bar_per_activ = bar_per_activ
         self.finger, self.length = finger, length
         self.slots, self.gate_nets = slots, gate_nets
         self.devices = devices or sorted({device for device, _ in slots if device is not None})
@@ -147,6 +148,13 @@ class FingerRow:
         self.drain_columns = {device: [self.centers[index] for index, owner in enumerate(self.column_owner)
                                        if owner == device] for device in self.devices}
         self.source_columns = [index for index, owner in enumerate(self.column_owner) if owner is None]
+        # drain columns of dummies are tied to the source but carry no current, so they stay narrow
+        self.tied_columns = set()
+        start = 0
+        for device, count in self.slots:
+            if device is None:
+                self.tied_columns.update(start + local for local in range(1, count, 2))
+            start += count
 
     def _contacts(self):
         r, grid, finger = self.r, self.r.grid, self.finger
@@ -263,7 +271,7 @@ class FingerRow:
     def _sources(self):
         r, canvas, grid = self.r, self.canvas, self.r.grid
         self.source_half = snap_down(max(self.source_half, self.column_m1 // 2), grid)
-        self.bar = max(r.mn_wide - grid, snap_down(int(self.activ.width * BAR_PER_ACTIV), grid))
+        self.bar = max(r.mn_wide - grid, snap_down(int(self.activ.width * self.bar_per_activ), grid))
         m1_bar_space = r.m1_wide_space if self.bar >= r.m1_wide else r.m1_space
         self.bar_space = r.mn_wide_space if self.bar >= r.mn_wide else r.mn_space
         top = self.lowest_other_m1 - m1_bar_space
@@ -273,8 +281,8 @@ class FingerRow:
         canvas.box("Metal1", source_m1)
         for index in self.source_columns:
             cx = self.centers[index]
-            canvas.box("Metal1", Box(cx - self.source_half, source_m1.bottom, cx + self.source_half,
-                                     self.dummy_joins.get(index, self.m1_top)))
+            half = self.column_m1 // 2 if index in self.tied_columns else self.source_half
+            canvas.box("Metal1", Box(cx - half, source_m1.bottom, cx + half, self.dummy_joins.get(index, self.m1_top)))
         m2_top = top if self.gate_bar is None else min(top, self.gate_bar.bottom - self.bar_space)
         self.source_bar = Box(source_m1.left, source_m1.bottom, source_m1.right, m2_top)
         canvas.box("Metal2", self.source_bar)
@@ -325,7 +333,12 @@ class FingerRow:
             bottom = self.zone_bottom + order * (height + r.mn_space)
             centers = self.drain_columns[device]
             reach = r.vian // 2 + r.mn_endcap_via_below
-            bar = Box(centers[0] - reach, bottom, centers[-1] + reach, bottom + height)
+            left, right = centers[0] - reach, centers[-1] + reach
+            short = -(-r.mn_area // height) - (right - left)
+            if short > 0:
+                grow = -(-short // (2 * grid)) * grid
+                left, right = left - grow, right + grow
+            bar = Box(left, bottom, right, bottom + height)
             self.drain_bars[device] = ("Metal3", bar)
             middle = bottom + height // 2
             via_tops[device] = middle + r.vian // 2
