@@ -139,4 +139,6 @@ stretch row or the CI budget.
      - medium
      - The fault runs are counted in the budget line of the FURB architecture, section 13, and the trim bench
        is sized at 8 x 50 ns with a step of at most 0.5 ns.
-     - Open. As B4, the recorded 2-core CI run.
+     - Open for the LNA. The two mirror faults (a Metal4 spacing cut, caught by drc, and a moved finger,
+       caught by the geometry proof) run in every sign-off of the primitives, about 20 s on 8 cores. The
+       LNA's fault runs and the recorded 2-core CI run come later, as B4.

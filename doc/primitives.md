@@ -1,5 +1,18 @@
 # FURB primitives
 
+Every primitive is a function that takes a cell name and its parameters and returns a cell with its layout,
+ports and devices. Lengths are in um. The table lists what is built so far.
+
+| Primitive | Ports | Parameters |
+|-----------|-------|------------|
+| `nmos`, `pmos` | D, G, S, B | w, l, nf, ring |
+| `mirror` | D0 ... Dn-1, G, S, B | w, l, nf (of one unit), ratios, rows, ring, kind |
+| `pair` | DA, DB, GA, GB, S, B | w, l, nf (of each device), ring, kind |
+
+All three are drawn by one finger-row drawer: fingers on a shared diffusion, a gate strap on GatPoly and
+Metal1 above, drains through Via1 onto Metal2, sources on Metal1 down to a source bar on Metal1 and Metal2,
+and a closed substrate ring around everything.
+
 ## MOS transistors
 
 `nmos(name, w, l, nf, ring=0.5)` and `pmos(name, w, l, nf, ring=0.5)` draw a multi-finger sg13_lv_nmos or
@@ -82,7 +95,7 @@ ihp-sg13g2 as read from the kit.
 
 ### Grid
 
-The grid contains 14 cells, 7 of each kind. A cell's name is made from its parameters, so
+The grid holds 14 MOS cells, 7 of each kind, beside the mirrors and pairs listed further down. A cell's name is made from its parameters, so
 `nmos_w4u_l130n_nf8_r0u5` has w = 4 um, l = 130 nm, 8 fingers and a 0.5 um ring. The grid covers one and
 16 fingers, gate lengths of 0.13, 1 and 2 um, the 0.3 um finger and rings of 0.5 and 1 um.
 
@@ -117,22 +130,120 @@ capacitor corners, and ff the best-case ones.
 
 ### Results
 
-The figures below come from `signoff run signoff/primitives.toml` on the commit that adds this note.
+The figures below come from `signoff run signoff/primitives.toml` on the commit that adds the mirror and pair
+sections of this note (21 cells, 33 s on 8 cores).
 
 | Check     | Result                                                    |
 |-----------|-----------------------------------------------------------|
-| drc       | 14 of 14 cells clean                                      |
-| lvs       | 14 of 14 cells match (1 device, 4 ports each)             |
-| pex       | 14 of 14 cells extracted                                  |
-| rebuilt   | committed views and testbench equal the built ones        |
-| mos_isat  | 0.9753 worst (ff, -40 degC)                               |
-| mos_isat  | 0.9753 to 0.9875 over the nine points                     |
+| drc       | 21 of 21 cells clean                                      |
+| lvs       | 21 of 21 cells match                                      |
+| pex       | 21 of 21 cells extracted                                  |
+| rebuilt   | committed views and testbenches equal the built ones      |
+| mos_isat  | 0.9753 worst (ff, -40 degC), 0.9753 to 0.9875 over the nine points |
+| faults    | 2 of 2 caught                                             |
 | verdict   | SIGNOFF PASS                                              |
 
 The worst cells are the 16-finger 40 um nmos (`nmos_w40u_l130n_nf16_r1u`) and the 8-finger 4 um nmos
 (`nmos_w4u_l130n_nf8_r0u5`). Almost all of their loss is contact resistance on the source side.
 
+## Common-centroid mirror
+
+`mirror(name, w, l, nf, ratios, rows=1, ring=0.5, kind="nmos")` draws a current mirror whose device k holds
+`ratios[k]` units of w, l and nf fingers. All devices share G and S. The cell does not tie D0 to G, so the
+block above chooses the diode.
+
+### Placement
+
+A unit is placed as two half-unit slots when nf is a multiple of 4, and as one slot when nf is only even. The
+slots begin and end on source columns, so neighbouring slots share their diffusion. One row is a palindrome of
+slots, which puts every device's centroid on the row's centre (1:1 becomes ABBA with half units, 1:4 becomes
+BBABB). Two rows are point-symmetric, the second row being the first in reverse order. A dummy slot with gate
+and drains tied to S stands at each end of every row.
+
+Ratios that cannot be centred raise ValueError and say why. In one row at most one device may have an odd
+slot count, and in two rows every device needs an even one. An odd nf is refused because a unit would end on
+a drain column.
+
+### Routing
+
+Each device's drain columns go up on Metal2 stripes to its own Metal3 bar, and the bars are stacked above the
+gate strap in device order. With two rows, the second row is mirrored about the horizontal axis above the
+first, so both rows' bars meet in the middle. Metal4 risers beside the array join each device's two bars, a
+Via1 to Via3 stack on a shared source column joins the two gate straps, and a Metal2 riser on the left joins
+the two source bars. The mirror's source bar is kept at its narrowest, since it carries bias currents only.
+
+The schematic holds one kit device per mirror device, with w and ng scaled by its ratio, and one shorted
+dummy device (`XMD S S S B`) for all dummy slots.
+
+### Geometry proof
+
+`furb/geometry.py` reads a built GDS with klayout.db and extracts the connectivity from the diffusion beside
+each gate through Cont and Via1 to Via3 up to the drain labels. Each gate (GatPoly over Activ) is assigned to
+the drain net of the diffusion it borders. A gate between two source pieces is a dummy. A short, a gate
+between two drains or a drain without gates fails the proof, and a missing drain label raises an error. The
+mirror holds when every device's gate-area centroid lies within one grid step (5 nm) of the centroid of all
+its device gates. The pair holds when A's gates mirrored about the vertical axis equal B's.
+
+The tests run both proofs on every grid cell, on each cell with its fourth finger moved by 0.5 um (which must
+fail), on a 1:4 mirror with one of D0's fingers moved by 10 nm (D0 is 4 nm off, which holds) and by 15 nm
+(6 nm off, which fails), and on cells with a drain label removed.
+
+### Mirror grid
+
+| Cell | kind | w, l (um) | nf | ratios | rows | ring (um) |
+|------|------|-----------|---:|--------|-----:|----------:|
+| mirror_nmos_w4u_l4u_nf4_1x1_row1_r0u5 | nmos | 4, 4 | 4 | 1:1 | 1 | 0.5 |
+| mirror_nmos_w4u_l4u_nf2_1x4_row1_r0u5 | nmos | 4, 4 | 2 | 1:4 | 1 | 0.5 |
+| mirror_nmos_w4u_l4u_nf2_1x2x4_row1_r0u5 | nmos | 4, 4 | 2 | 1:2:4 | 1 | 0.5 |
+| mirror_nmos_w8u_l4u_nf4_1x2x4_row2_r1u | nmos | 8, 4 | 4 | 1:2:4 | 2 | 1 |
+| mirror_pmos_w4u_l4u_nf4_1x1_row1_r0u5 | pmos | 4, 4 | 4 | 1:1 | 1 | 0.5 |
+
+## Matched pair
+
+`pair(name, w, l, nf, ring=0.5, kind="nmos")` draws A and B of nf fingers each with a common source,
+mirror-symmetric about the vertical axis, with a 2-finger dummy at each end. nf must be even, so that A and B
+end on the source column on the axis. The drains go to separate Metal2 bars (DA, DB) and the gates to
+separate straps (GA, GB). The grid holds `pair_nmos_w8u_l130n_nf4_r0u5` and `pair_pmos_w4u_l1u_nf2_r1u`.
+The pairs have no bench yet, so signoff judges them in drc, lvs and pex only.
+
+## Mirror benches and results
+
+The testbench `benches/primitives/mirror.sp` is generated from the grid. Each mirror's input is fed with
+20 uA per unit square (20 uA x W/L per unit) and diode-connected through a 0 V source, and every output is
+held at the input's drain voltage by a bench-only VCVS. Channel-length modulation therefore drops out and
+the figures show the cell's own matching on its extracted netlist. The bench prints each output's current
+over the input's, divided by its nominal ratio (`CELL_ratioK`), each cell's largest error in percent, and the
+largest of all (`error_max_pct`).
+
+Our rows are `mirror_error` (at most 1 % at tt, ss and ff, at -40, 27 and 125 degC) and one
+`spread_CELL` row per mirror (sigma/mean of `CELL_ratio1` over 30 fixed-seed mismatch samples at tt, at most
+0.01).
+
+The hand sigma comes from the kit's mismatch model (`sg13g2_moslv_mismatch.lib`). Every extracted finger is
+its own instance with one-sigma draws of delvto (3.9 mV for nmos, 2.2 mV for pmos, over sqrt(w l)), factuo
+(0.5 % and 0.33 %, over sqrt(w l)), dw (4 nm) and dl (2 nm). A device of n fingers averages n such draws, and
+the threshold term is weighted by gm/Id from a nominal ngspice run of bare instances at the bench's current.
+The table comes from `python -m furb.models.mismatch` (hand sigma) and from `signoff run
+signoff/primitives.toml` on the commit that adds this section (systematic error and Monte Carlo sigma).
+
+| Cell | Unit area (um2) | gm/Id (1/V) | Hand sigma/mean | Monte Carlo sigma/mean |
+|------|----------------:|------------:|----------------:|-----------------------:|
+| mirror_nmos_w4u_l4u_nf4_1x1_row1_r0u5 | 16 | 5.71 | 0.855 % | 0.892 % |
+| mirror_nmos_w4u_l4u_nf2_1x4_row1_r0u5 | 16 | 5.73 | 0.661 % | 0.548 % |
+| mirror_nmos_w4u_l4u_nf2_1x2x4_row1_r0u5 | 16 | 5.73 | 0.724 % | 0.660 % |
+| mirror_nmos_w8u_l4u_nf4_1x2x4_row2_r1u | 32 | 5.73 | 0.512 % | 0.508 % |
+| mirror_pmos_w4u_l4u_nf4_1x1_row1_r0u5 | 16 | 2.75 | 0.375 % | 0.342 % |
+
+The largest systematic error is 0.139 % (ff, -40 degC), and the nine points lie between 0.082 % and
+0.139 %. The 1:1 mirror with 16 um2 units has the least margin on its spread row (0.892 % against 1 %). A test
+also holds the hand sigma of that unit against 30 ngspice samples of bare per-finger instances (0.805 %
+against 0.855 % in this session's run) and fails outside 0.7 to 1.4 times.
+
+Two faults guard these parts in every sign-off run. A patch that moves the Metal4 drain risers of the
+two-row mirror 0.1 um too close must fail drc (it is caught as M4.b), and a patch that draws the fourth finger
+of every row with dummies 0.5 um to the right must make `make geometry` print "common-centroid proof failed".
+
 ## Later primitives
 
-The bias mirror, the rppd and rsil resistor arrays, the MIM capacitor arrays, guard rings, RF pads and
-inductors come later and will be described here as they are built.
+The rppd and rsil resistor arrays, the MIM capacitor arrays, guard rings, RF pads and inductors come later and
+will be described here as they are built.
