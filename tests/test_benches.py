@@ -18,31 +18,21 @@ def run_control(tmp_path, lines):
     return run.stdout
 
 
+@pytest.mark.parametrize("pick, reference", [(least, min), (greatest, max)])
 @pytest.mark.parametrize("values", [(0.99, 0.98, 0.995), (0.98, 0.99, 0.995), (0.995, 0.99, 0.98)])
-def test_least_picks_the_smallest_in_any_order(tmp_path, values):
-    names = [f"ratio{index}" for index in range(len(values))]
+def test_pick_in_any_order(tmp_path, pick, reference, values):
+    names = [f"value{index}" for index in range(len(values))]
     lines = [f"let {name} = {value}" for name, value in zip(names, values)]
-    lines += least(names, "worst")
+    lines += pick(names, "worst")
     lines.append('echo "worst = $&worst"')
     match = re.search(r"^worst = (\S+)", run_control(tmp_path, lines), re.MULTILINE)
     assert match
-    assert float(match.group(1)) == pytest.approx(min(values))
+    assert float(match.group(1)) == pytest.approx(reference(values))
 
 
 def test_least_of_nothing_fails():
     with pytest.raises(ValueError):
         least([], "worst")
-
-
-@pytest.mark.parametrize("values", [(0.2, 0.9, 0.5), (0.9, 0.2, 0.5), (0.5, 0.2, 0.9)])
-def test_greatest_picks_the_largest_in_any_order(tmp_path, values):
-    names = [f"error{index}" for index in range(len(values))]
-    lines = [f"let {name} = {value}" for name, value in zip(names, values)]
-    lines += greatest(names, "worst")
-    lines.append('echo "worst = $&worst"')
-    match = re.search(r"^worst = (\S+)", run_control(tmp_path, lines), re.MULTILINE)
-    assert match
-    assert float(match.group(1)) == pytest.approx(max(values))
 
 
 def test_greatest_of_nothing_fails():
