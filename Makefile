@@ -38,7 +38,7 @@ gds: $(GDS)
 
 views: $(SPICE) $(SYMBOLS) benches
 
-BENCHES := build/benches/mos.sp build/benches/mirror.sp
+BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp)
 
 benches: $(BENCHES)
 

@@ -5,11 +5,15 @@ from pathlib import Path
 from furb import grid
 
 
-def build(name, out):
+def make_cell(name):
     _, primitive, parameters = grid.find(name)
     module_name, function_name = primitive.split(".")
     module = importlib.import_module(f"furb.primitives.{module_name}")
-    cell = getattr(module, function_name)(name, **parameters)
+    return getattr(module, function_name)(name, **parameters)
+
+
+def build(name, out):
+    cell = make_cell(name)
     out = Path(out)
     for folder in ("gds", "spice", "sym"):
         (out / folder).mkdir(parents=True, exist_ok=True)

@@ -43,6 +43,24 @@ def tag(value, nano=False):
     return f"{whole}u{fraction}"
 
 
+RESISTORS = [
+    # kind, w, l, units, connect, dummies
+    ("rppd", 1.0, 2.0, 1, "series", False),
+    ("rppd", 1.0, 10.0, 4, "series", True),
+    ("rppd", 1.0, 4.0, 3, "parallel", True),
+    ("rppd", 1.0, 2.0, 2, "separate", False),
+    ("rsil", 2.0, 100.0, 1, "series", False),
+    ("rsil", 2.0, 100.0, 3, "series", True),
+]
+
+CAPACITORS = [
+    # w, l, cols, rows, joined
+    (10.0, 10.0, 1, 1, True),
+    (18.0, 18.0, 2, 2, True),
+    (7.0, 7.0, 2, 1, False),
+]
+
+
 def mos_name(kind, w, l, nf, ring):
     return f"{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
 
@@ -54,6 +72,14 @@ def mirror_name(kind, w, l, nf, ratios, rows, ring):
 
 def pair_name(kind, w, l, nf, ring):
     return f"pair_{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
+
+
+def resistor_name(kind, w, l, units, connect, dummies):
+    return f"{kind}_w{tag(w)}_l{tag(l)}_n{units}_{connect[:3]}" + ("_dum" if dummies else "")
+
+
+def capacitor_name(w, l, cols, rows, joined):
+    return f"cmim_w{tag(w)}_l{tag(l)}_{cols}x{rows}_" + ("join" if joined else "apart")
 
 
 def cells():
@@ -68,6 +94,12 @@ def cells():
     for kind, w, l, nf, ring in PAIRS:
         entries.append((pair_name(kind, w, l, nf, ring), "pair.pair",
                         {"w": w, "l": l, "nf": nf, "ring": ring, "kind": kind}))
+    for kind, w, l, units, connect, dummies in RESISTORS:
+        entries.append((resistor_name(kind, w, l, units, connect, dummies), f"resistor.{kind}_array",
+                        {"w": w, "l": l, "units": units, "connect": connect, "dummies": dummies}))
+    for w, l, cols, rows, joined in CAPACITORS:
+        entries.append((capacitor_name(w, l, cols, rows, joined), "capacitor.cmim_array",
+                        {"w": w, "l": l, "cols": cols, "rows": rows, "joined": joined}))
     return entries
 
 

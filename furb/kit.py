@@ -89,6 +89,20 @@ def read_stack(path):
     return stack
 
 
+SI = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def si_value(text):
+    """A kit value such as '1.5m' or '40p' as a plain SI number."""
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munpf]?)\s*", str(text))
+    if not match:
+        raise KitError(f"not a kit value: {text!r}")
+    try:
+        return float(match.group(1)) * SI[match.group(2)]
+    except ValueError:
+        raise KitError(f"not a kit value: {text!r}") from None
+
+
 def length_um(text):
     """A kit length such as '0.15u' or '1m', in um."""
     match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([mun]?)\s*", str(text))
@@ -114,6 +128,10 @@ class Kit:
         if isinstance(value, (int, float)):
             return value
         return length_um(value)
+
+    def si(self, key):
+        """A device value of the kit (sheet resistance, capacitance per area ...) in SI units."""
+        return si_value(self.text(key))
 
     def text(self, key):
         if key not in self.rules:

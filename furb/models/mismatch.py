@@ -1,12 +1,9 @@
 import argparse
 import math
-import re
-import subprocess
-import tempfile
-from pathlib import Path
 
 from furb import grid
 from furb import kit as kits
+from furb.measure import ngspice
 
 # The kit gives every transistor instance its own draw (agauss, one sigma):
 #   delvto = delvto_mm / sqrt(w l / um2), factuo = 1 + factuo_mm / sqrt(w l / um2), w + dw_mm, l + dl_mm.
@@ -35,15 +32,12 @@ def ratio_sigma(mismatch, finger_um, length_um, fingers_in, fingers_out, gm_over
 
 # SECOND SIMULATION
 # A mirror of bare per-finger kit instances, one ngspice run per sample, to hold the hand sigma against.
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-
 def _deck(kit, kind, finger_um, length_um, fingers_in, fingers_out, current, seed, mismatch):
     model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
     corner = "mos_tt_mismatch" if mismatch else "mos_tt"
+    library = f".lib {kit.root}/libs.tech/ngspice/models/cornerMOSlv.lib {corner}"
     rail, source = ("0", f"Iin vsup d0 {current:.6g}") if kind == "nmos" else ("vsup", f"Iin d0 0 {current:.6g}")
-    lines = [f"mirror of bare {model} instances",
-             f".lib {kit.root}/libs.tech/ngspice/models/cornerMOSlv.lib {corner}",
+    lines = [f"mirror of bare {model} instances", library,
              f".option seed={seed}", "Vsup vsup 0 1.2", source, "Vdiode d0 g 0",
              "Ehold h 0 d0 0 1", "Vout h d1 0"]
     for name, drain, count in (("in", "d0", fingers_in), ("out", "d1", fingers_out)):
@@ -52,24 +46,16 @@ def _deck(kit, kind, finger_um, length_um, fingers_in, fingers_out, current, see
     sign = "" if kind == "nmos" else "-"
     lines += [".control", "set num_threads=1", "op", f"let ratio = {sign}i(vout) / {current:.6g} * {fingers_in} / {fingers_out}",
               'echo "ratio = $&ratio"', f'echo "gm = $&@n.xin0.n{model}[gm]"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def simulate(kind, finger_um, length_um, fingers_in, fingers_out, current, seed=1, mismatch=True,
              kit_name="ihp-sg13g2"):
     """(output over input current, gm of one input finger) from ngspice."""
     kit = kits.load(kit_name)
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(
-            "".join(f"osdi '{kit.root}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI))
-        (folder / "run.sp").write_text(_deck(kit, kind, finger_um, length_um, fingers_in, fingers_out,
-                                             current, seed, mismatch))
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    values = dict(re.findall(r"^(ratio|gm) = (\S+)", run.stdout, re.MULTILINE))
-    if run.returncode or set(values) != {"ratio", "gm"}:
-        raise RuntimeError(f"ngspice failed (exit {run.returncode}): {run.stdout[-400:]} {run.stderr[-400:]}")
-    return float(values["ratio"]), float(values["gm"])
+    lines = _deck(kit, kind, finger_um, length_um, fingers_in, fingers_out, current, seed, mismatch)
+    found = ngspice.figures(ngspice.run(lines, {}, kit_name))
+    return ngspice.require(found, "ratio"), ngspice.require(found, "gm")
 
 
 def grid_table(kit_name="ihp-sg13g2"):

@@ -362,12 +362,20 @@ class FingerRow:
         return width, height
 
 
-def draw_ring(canvas, r, kind, ring):
-    """A closed substrate tie around everything drawn so far; returns its four sides."""
+def ring_outline(canvas, r, ring, clearance=0):
+    """The outer edge of the substrate tie that draw_ring will place around everything drawn so far.
+
+    The tie's pSD keeps the larger of clearance and the MOS implant spacings from what is drawn.
+    """
     bounds = canvas.bounds()
     core = Box(bounds.left, bounds.bottom, bounds.right, bounds.top)
-    margin = r.psd_over_activ + max(r.psd_to_nactiv, r.psd_to_ngate, r.psd_over_pgate)
-    outer = core.grow(margin + ring)
+    margin = r.psd_over_activ + max(r.psd_to_nactiv, r.psd_to_ngate, r.psd_over_pgate, clearance)
+    return core.grow(margin + ring)
+
+
+def draw_ring(canvas, r, kind, ring, outer=None):
+    """A closed substrate tie around everything drawn so far, or with the outline given; returns its sides."""
+    outer = outer or ring_outline(canvas, r, ring)
     sides = canvas.ring("Activ", outer, ring)
     canvas.ring("Metal1", outer, ring)
     inner = outer.grow(-ring)
