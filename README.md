@@ -5,7 +5,8 @@ is a function that takes a cell name and its parameters and returns a GDS cell, 
 symbol. A 1.2 V ultra-wideband LNA (common gate, common source, common drain) will be built from these
 primitives and signed off over corners, mismatch and RC extraction.
 
-The multi-finger MOS transistors, the common-centroid bias mirror and the matched pair are built so far.
+The multi-finger MOS transistors, the common-centroid bias mirror, the matched pair, the rppd and rsil
+resistor arrays and the MIM capacitor arrays are built so far.
 They are described in the note "FURB primitives" in doc/.
 
 ## Repository
@@ -14,7 +15,7 @@ They are described in the note "FURB primitives" in doc/.
   cells that make builds, and the writers of views and testbenches.
 - `views/` holds the committed SPICE subcircuits (`views/spice`) and xschem symbols (`views/sym`) of every grid
   cell.
-- `benches/` holds the committed testbenches, generated from the grid (`benches/primitives/mos.sp` and `mirror.sp`).
+- `benches/` holds the committed testbenches, generated from the grid (`benches/primitives/*.sp`).
 - `signoff/` holds the sign-off configurations (`primitives.toml`, `uwb_lna.toml`) and the list of open items
   (`pending`).
 - `tests/` holds the pytest suite. Inputs we write go in `tests/cases`, files from elsewhere in

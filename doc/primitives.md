@@ -8,8 +8,10 @@ ports and devices. Lengths are in um. The table lists what is built so far.
 | `nmos`, `pmos` | D, G, S, B | w, l, nf, ring |
 | `mirror` | D0 ... Dn-1, G, S, B | w, l, nf (of one unit), ratios, rows, ring, kind |
 | `pair` | DA, DB, GA, GB, S, B | w, l, nf (of each device), ring, kind |
+| `rppd_array`, `rsil_array` | A, B (A0, B0 ... when separate), SUB | w, l, units, connect, dummies |
+| `cmim_array` | TOP (TOP0 ... when apart), BOT | w, l, cols, rows, joined |
 
-All three are drawn by one finger-row drawer: fingers on a shared diffusion, a gate strap on GatPoly and
+The three MOS primitives are drawn by one finger-row drawer: fingers on a shared diffusion, a gate strap on GatPoly and
 Metal1 above, drains through Via1 onto Metal2, sources on Metal1 down to a source bar on Metal1 and Metal2,
 and a closed substrate ring around everything.
 
@@ -243,7 +245,90 @@ Two faults guard these parts in every sign-off run. A patch that moves the Metal
 two-row mirror 0.1 um too close must fail drc (it is caught as M4.b), and a patch that draws the fourth finger
 of every row with dummies 0.5 um to the right must make `make geometry` print "common-centroid proof failed".
 
+## Resistor arrays
+
+`rppd_array(name, w, l, units, connect, dummies=False)` and `rsil_array(...)` place units of w x l in a row,
+joined on Metal1 as `connect` says: "series" (a serpentine, alternate ends joined), "parallel" (one bar on
+each end) or "separate" (every unit on its own A and B). With dummies, one unit more stands at each end with
+both heads tied to the substrate ring. A ptap ring of one contact width surrounds the array and is the SUB
+port, the third terminal of the kit's devices.
+
+Each unit is drawn as the kit draws its device: GatPoly with PolyRes over the body, one row of contacts at
+each head, and EXTBlock over the row. rppd adds pSD over the row and SalBlock over the body, 0.2 um short of
+the contacts (Rppd.c holds that distance exactly, so a head keeps one contact row). rsil adds the RES marker.
+Neighbouring units stand 0.4 um apart, so their SalBlocks abut. Widths and lengths under the kit's minimum
+(rppd_minW, rppd_minL, rsil_minW, rsil_minL), off the grid or not a multiple of 10 nm raise ValueError.
+
+signoff's lvs does not compare resistor bodies. The row `res_error` stands in for it: the testbench
+`benches/primitives/res.sp` drives every path of every extracted array with 0.1 V and compares its current with
+that of the cell's own schematic devices (the same kit devices, no wiring). The row holds the largest error at
+1 % at tt, ss and ff, -40, 27 and 125 degC, so it also shows that the drawn sizes are the schematic's.
+
+The contacts set how small a unit can be. Magic gives each contact cut 15 ohm and no temperature coefficient,
+while the kit's model gives the head rzspec/w (rppd 35 ohm um, of which 4.5 ohm um is left to the extraction;
+rsil 4.5 ohm um, all of it left to the extraction) with the body's temperature coefficient. During the layout
+work (`signoff sim signoff/primitives.toml res`) a 0.5 um wide rppd with one contact per head read 1.04 %
+high at tt, 27 degC, and rsil units of 0.5 x 2, 2 x 20 and 2 x 80 um read up to 27 %, 3.9 % and 1.02 % high
+(the last two at ff, -40 degC). The grid therefore uses rppd units of 1 um width and rsil units of 2 x 100 um.
+
+| Cell | Units | Connection | Resistance at tt, 27 degC |
+|------|------:|------------|--------------------------:|
+| rppd_w1u_l2u_n1_ser | 1 | series | 584.9 ohm |
+| rppd_w1u_l10u_n4_ser_dum | 4 | series, dummies | 10562 ohm |
+| rppd_w1u_l4u_n3_par_dum | 3 | parallel, dummies | 366.5 ohm |
+| rppd_w1u_l2u_n2_sep | 2 | separate | 584.9 ohm each |
+| rsil_w2u_l100u_n1_ser | 1 | series | 351.7 ohm |
+| rsil_w2u_l100u_n3_ser_dum | 3 | series, dummies | 1056.2 ohm |
+
+## MIM capacitor arrays
+
+`cmim_array(name, w, l, cols, rows, joined=True)` places cols x rows cap_cmim units of w x l on one Metal5
+bottom plate (BOT), 0.6 um past the outer MIM edges. The TopVia1 array of a unit is inset by its TopMetal1
+enclosure, so the top plate ends on the MIM edge. Joined top plates are one TopMetal1 sheet over every unit
+(TOP); apart, each unit keeps its own plate (TOP0, TOP1 ...), and the units stand far enough apart for the
+TopMetal1 spacing. Sizes under Mim_a, areas outside Mim_f to Mim_g and off-grid values raise ValueError. The
+arrays keep `parasitics = "c"`, because Magic's resistance extraction writes no resistor for a cell without
+MOS.
+
+The row `cap_error` compares the capacitance of every top plate at 1 GHz (`benches/primitives/cap.sp`) with
+the cell's own schematic and holds it at 2 %. The extracted array adds the fringe between the plates outside
+the MIM and from the top plate to the substrate, about 1 fF for a 5 x 5 um unit (2.6 % in the first run), so
+the single-unit grid cell is 10 x 10 um.
+
+| Cell | Units | Top plates | Capacitance at tt, 27 degC, 1 GHz |
+|------|------:|------------|----------------------------------:|
+| cmim_w10u_l10u_1x1_join | 1 | joined | 153.7 fF |
+| cmim_w18u_l18u_2x2_join | 4 | joined | 1964.8 fF |
+| cmim_w7u_l7u_2x1_apart | 2 | apart | 75.8 fF each |
+
+## Hand values of the passives
+
+The hand values read the kit's figures, which are those of the SG13G2 Process Specification (Section 2.8:
+rppd 260 ohm/sq and its contact resistance, 35 ohm um over the width at each end; Section 2.12: MIM 1.5 fF/um2
+and 40 aF/um of perimeter). `python -m furb.measure.hand` prints them beside the cell's own schematic simulated
+at tt, 27 degC, and a test fails when the two differ by more than 5 %. The extracted figure comes from
+`signoff sim signoff/primitives.toml res` (and `cap`) on the commit that adds this section.
+
+| Cell | Hand value | Schematic | Extracted |
+|------|-----------:|----------:|----------:|
+| rppd_w1u_l10u_n4_ser_dum | 10680 ohm | 10557 ohm (-1.15 %) | 10562 ohm (-1.10 %) |
+| cmim_w18u_l18u_2x2_join | 1955.5 fF | 1955.5 fF (0.00 %) | 1964.8 fF (+0.48 %) |
+
+The rppd schematic reads low because the kit's model widens the body by 6 nm (weff).
+
+## Results of the grid
+
+`signoff run signoff/primitives.toml` on the commit that adds this section passed on all 30 cells: drc, lvs,
+pex and rebuilt clean, both faults caught, and the rows at their worst as follows.
+
+| Row | Worst | Where | Limit |
+|-----|------:|-------|------:|
+| mos_isat | 0.9753 | ff, -40 degC | at least 0.97 |
+| mirror_error | 0.139 % | ff, -40 degC | at most 1 % |
+| spread (1:1 mirror) | 0.892 % | tt, 30 samples | at most 1 % |
+| res_error | 0.819 % | ff, -40 degC | at most 1 % |
+| cap_error | 1.777 % | ff, -40 degC | at most 2 % |
+
 ## Later primitives
 
-The rppd and rsil resistor arrays, the MIM capacitor arrays, guard rings, RF pads and inductors come later and
-will be described here as they are built.
+Guard rings, RF pads and inductors come later and will be described here as they are built.
