@@ -73,12 +73,21 @@ def mirror_deck():
                         f'echo "{name}_ratio{k} = $&ratio{index}_{k}"',
                         f"let error{index}_{k} = abs(ratio{index}_{k} - 1) * 100"]
             outputs.append(f"error{index}_{k}")
-        control += greatest(outputs, f"error{index}")
-        control.append(f'echo "{name}_error_pct = $&error{index}"')
-        errors.append(f"error{index}")
+        _cell_error(control, errors, name, index, outputs)
+    return _deck_text(lines, control, errors, "op")
+
+
+def _cell_error(control, errors, name, index, parts):
+    """A cell's largest error in percent, printed, and kept for the deck's largest."""
+    control += greatest(parts, f"error{index}")
+    control.append(f'echo "{name}_error_pct = $&error{index}"')
+    errors.append(f"error{index}")
+
+
+def _deck_text(lines, control, errors, analysis):
     control += greatest(errors, "error_max_pct")
     control.append('echo "error_max_pct = $&error_max_pct"')
-    lines += ["", ".control", "set num_threads=1", "op"] + control + [".endc", "", ".end"]
+    lines += ["", ".control", "set num_threads=1", analysis] + control + [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -157,13 +166,8 @@ def _passive_deck(title, source, entries, analysis, measure, unit_name, ground):
                         f'echo "{label}_ratio = $&ratio{tag}"',
                         f"let error{tag} = abs(ratio{tag} - 1) * 100"]
             path_errors.append(f"error{tag}")
-        control += greatest(path_errors, f"error{index}")
-        control.append(f'echo "{name}_error_pct = $&error{index}"')
-        errors.append(f"error{index}")
-    control += greatest(errors, "error_max_pct")
-    control.append('echo "error_max_pct = $&error_max_pct"')
-    lines += ["", ".control", "set num_threads=1", analysis] + control + [".endc", "", ".end"]
-    return "\n".join(lines) + "\n"
+        _cell_error(control, errors, name, index, path_errors)
+    return _deck_text(lines, control, errors, analysis)
 
 
 def resistor_deck():
