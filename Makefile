@@ -6,10 +6,10 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds views benches signoff test geometry clean update-views
+.PHONY: all setup gds views benches signoff pad-hand test geometry clean update-views
 .DELETE_ON_ERROR:
 
-all: setup gds views signoff
+all: setup gds views signoff pad-hand
 
 # SETUP
 setup: build/setup.stamp
@@ -38,7 +38,7 @@ gds: $(GDS)
 
 views: $(SPICE) $(SYMBOLS) benches
 
-BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp)
+BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp pad.sp)
 
 benches: $(BENCHES)
 
@@ -59,6 +59,10 @@ signoff: gds views
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
 	done; exit $$status
+
+# the pads' extracted capacitance against the hand value, on the netlists of the last sign-off
+pad-hand: setup
+	$(PY) -m furb.measure.pad build/signoff/primitives/netlists
 
 # TESTS
 test: setup

@@ -195,3 +195,81 @@ def mirror_symmetric(path, first="DA", second="DB", kit_name="ihp-sg13g2"):
     box = difference.bbox()
     return False, (f"{first} mirrored about x = {twice_axis / 2000:.4f} um differs from {second} "
                    f"by {difference.area() / 1e6:.4f} um2 around {box.center()}")
+
+
+# SUBSTRATE AND WELL RINGS
+def guard_closed(path, kind, kit_name="ihp-sg13g2"):
+    """(closed, message): the ring's tie diffusion and its Metal1 each close around the cell's centre."""
+    kit = kits.load(kit_name)
+    layout, top = read_top(path)
+    activ = region(layout, top, kit, "Activ")
+    psd = region(layout, top, kit, "pSD")
+    nwell = region(layout, top, kit, "NWell")
+    metal = region(layout, top, kit, "Metal1")
+    if kind == "p+":
+        tie = (activ & psd) - nwell
+    elif kind == "nwell":
+        tie = (activ & nwell) - psd
+    else:
+        raise GeometryError(f"no guard ring is defined for kind {kind!r}")
+    if tie.is_empty():
+        return False, "no tie diffusion"
+    centre = db.Region(db.Box(top.bbox().center(), top.bbox().center()).enlarged(1, 1))
+    for label, shapes in (("diffusion", tie), ("Metal1", metal & tie)):
+        enclosed = db.Region()
+        for polygon in shapes.each():
+            if polygon.holes():
+                enclosed += db.Region(db.Polygon(list(polygon.each_point_hull()))) - shapes
+        if not (centre - enclosed).is_empty():
+            return False, f"the {label} of the ring does not close around the inner box"
+    return True, "closed around the inner box"
+
+
+# PORTS AND SHORTS
+ALL_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+ALL_VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+
+def ports_and_shorts(path, ports, kit_name="ihp-sg13g2"):
+    """(holds, message): every port is labelled on metal and no two ports share a net.
+
+    What lvs compares for a cell that holds no device, from diffusion through every metal and via.
+    """
+    kit = kits.load(kit_name)
+    layout, top = read_top(path)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name, purpose="drawing"):
+        number, datatype = kit.layer(name, purpose)
+        index = layout.find_layer(number, datatype)
+        return layout.layer(number, datatype) if index is None else index
+
+    activ = l2n.make_polygon_layer(layer("Activ"), "activ")
+    cont = l2n.make_polygon_layer(layer("Cont"), "cont")
+    metals = [l2n.make_polygon_layer(layer(name), name) for name in ALL_METALS]
+    vias = [l2n.make_polygon_layer(layer(name), name) for name in ALL_VIAS]
+    texts = [l2n.make_text_layer(layer(name, "pin"), f"{name}_pin") for name in ALL_METALS]
+    for shapes in [activ, cont] + metals + vias:
+        l2n.connect(shapes)
+    l2n.connect(activ, cont)
+    l2n.connect(cont, metals[0])
+    for lower, via, upper in zip(metals[:-1], vias, metals[1:]):
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
+    for metal, text in zip(metals, texts):
+        l2n.connect(metal, text)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise GeometryError(f"{path}: no circuit {top.name} after extraction")
+    nets = {}
+    for net in circuit.each_net():
+        for label in (net.name or "").split(","):
+            if label:
+                nets.setdefault(label, net.name)
+    problems = [f"no label {port} on a metal" for port in ports if port not in nets]
+    shared = sorted({nets[port] for port in ports if port in nets and "," in nets[port]})
+    problems += [f"ports {name} share one net" for name in shared]
+    if problems:
+        return False, "; ".join(problems)
+    return True, f"every port ({', '.join(ports)}) on a net of its own"

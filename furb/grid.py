@@ -61,6 +61,21 @@ CAPACITORS = [
 ]
 
 
+GUARD_RINGS = [
+    # kind, inner_w, inner_h, ring
+    ("p+", 20.0, 20.0, 1.0),
+    ("p+", 100.0, 60.0, 2.0),
+    ("nwell", 20.0, 20.0, 1.0),
+    ("nwell", 50.0, 30.0, 2.0),
+]
+
+PADS = [
+    # size, shield
+    (60.0, "Metal1"),
+    (80.0, "Metal2"),
+]
+
+
 def mos_name(kind, w, l, nf, ring):
     return f"{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
 
@@ -82,6 +97,14 @@ def capacitor_name(w, l, cols, rows, joined):
     return f"cmim_w{tag(w)}_l{tag(l)}_{cols}x{rows}_" + ("join" if joined else "apart")
 
 
+def guard_ring_name(kind, inner_w, inner_h, ring):
+    return f"guard_{'p' if kind == 'p+' else 'nwell'}_{tag(inner_w)}x{tag(inner_h)}_r{tag(ring)}"
+
+
+def pad_name(size, shield):
+    return f"rf_pad_s{tag(size)}_{'m1' if shield == 'Metal1' else 'm2'}"
+
+
 def cells():
     """(cell name, primitive, parameters) for every grid cell."""
     entries = []
@@ -100,6 +123,11 @@ def cells():
     for w, l, cols, rows, joined in CAPACITORS:
         entries.append((capacitor_name(w, l, cols, rows, joined), "capacitor.cmim_array",
                         {"w": w, "l": l, "cols": cols, "rows": rows, "joined": joined}))
+    for kind, inner_w, inner_h, ring in GUARD_RINGS:
+        entries.append((guard_ring_name(kind, inner_w, inner_h, ring), "guard_ring.guard_ring",
+                        {"inner_w": inner_w, "inner_h": inner_h, "ring": ring, "kind": kind}))
+    for size, shield in PADS:
+        entries.append((pad_name(size, shield), "pad.rf_pad", {"size": size, "shield": shield}))
     return entries
 
 

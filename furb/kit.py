@@ -65,7 +65,7 @@ def read_rules(path):
 def read_stack(path):
     """Conductors, dielectrics and vias of an itf file, each a dict of its numeric fields."""
     text = _read_text(path)
-    stack = {"CONDUCTOR": {}, "DIELECTRIC": [], "VIA": {}}
+    stack = {"CONDUCTOR": {}, "DIELECTRIC": [], "VIA": {}, "ORDER": []}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("$") or line.startswith("TECHNOLOGY"):
@@ -84,6 +84,8 @@ def read_stack(path):
             stack[kind].append(fields)
         else:
             stack[kind][name] = fields
+        if kind != "VIA":
+            stack["ORDER"].append((kind, fields))
     if not stack["CONDUCTOR"]:
         raise KitError(f"stack file holds no conductors: {path}")
     return stack
@@ -158,6 +160,26 @@ class Kit:
             except ValueError:
                 raise KitError(f"mismatch parameter {key} is no number in {path}: {values[key]}") from None
         return found
+
+    def heights(self):
+        """Bottom and top in um of every conductor, and every dielectric as (bottom, top, ER), from the stack.
+
+        A conductor sits at the bottom of the dielectric listed just above it, as the itf format has it.
+        """
+        total = sum(fields["THICKNESS"] for kind, fields in self.stack["ORDER"] if kind == "DIELECTRIC")
+        top = total
+        conductors, dielectrics = {}, []
+        above = None
+        for kind, fields in self.stack["ORDER"]:
+            if kind == "DIELECTRIC":
+                bottom = top - fields["THICKNESS"]
+                dielectrics.append((bottom, top, fields["ER"]))
+                above, top = bottom, bottom
+            else:
+                if above is None:
+                    raise KitError(f"conductor {fields['name']} has no dielectric above it in the stack")
+                conductors[fields["name"]] = (above, above + fields["THICKNESS"])
+        return conductors, dielectrics
 
     def conductor(self, name):
         if name not in self.stack["CONDUCTOR"]:

@@ -373,8 +373,11 @@ def ring_outline(canvas, r, ring, clearance=0):
     return core.grow(margin + ring)
 
 
-def draw_ring(canvas, r, kind, ring, outer=None):
-    """A closed substrate tie around everything drawn so far, or with the outline given; returns its sides."""
+def draw_ring(canvas, r, kind, ring, outer=None, well="box"):
+    """A closed substrate tie around everything drawn so far, or with the outline given; returns its sides.
+
+    For pmos the NWell covers the whole ring and what it holds, or with well="annulus" the ring alone.
+    """
     outer = outer or ring_outline(canvas, r, ring)
     sides = canvas.ring("Activ", outer, ring)
     canvas.ring("Metal1", outer, ring)
@@ -388,6 +391,8 @@ def draw_ring(canvas, r, kind, ring, outer=None):
         canvas.cut_array("Cont", side, r.cont, r.cont_space, r.cont_in_activ, crowded=r.cont_crowded)
     if kind == "nmos":
         canvas.ring("pSD", outer.grow(r.psd_over_activ), ring + 2 * r.psd_over_activ)
+    elif well == "annulus":
+        canvas.ring("NWell", outer.grow(r.nwell_over_ntie), ring + 2 * r.nwell_over_ntie)
     else:
         canvas.box("NWell", outer.grow(r.nwell_over_ntie))
     return sides
