@@ -6,7 +6,7 @@ symbol. A 1.2 V ultra-wideband LNA (common gate, common source, common drain) wi
 primitives and signed off over corners, mismatch and RC extraction.
 
 The multi-finger MOS transistors, the common-centroid bias mirror, the matched pair, the rppd and rsil
-resistor arrays and the MIM capacitor arrays are built so far.
+resistor arrays, the MIM capacitor arrays, the guard rings and the RF pad are built so far.
 They are described in the note "FURB primitives" in doc/.
 
 ## Repository
@@ -35,6 +35,7 @@ make setup          # .venv with the package and its test extra
 make                # every layout, netlist, symbol and testbench, then signoff
 make test           # pytest in .venv
 make geometry       # the common-centroid and symmetry proofs alone
+make pad-hand       # the pads' extracted capacitance against the hand value
 make update-views   # copy the built views and testbenches into views/ and benches/primitives/
 bash .ci/run        # what CI runs
 ```

@@ -10,6 +10,8 @@ ports and devices. Lengths are in um. The table lists what is built so far.
 | `pair` | DA, DB, GA, GB, S, B | w, l, nf (of each device), ring, kind |
 | `rppd_array`, `rsil_array` | A, B (A0, B0 ... when separate), SUB | w, l, units, connect, dummies |
 | `cmim_array` | TOP (TOP0 ... when apart), BOT | w, l, cols, rows, joined |
+| `guard_ring` | VSS (p+) or VDD (nwell) | inner_w, inner_h, ring, kind |
+| `rf_pad` | PAD, VSS | size, shield |
 
 The three MOS primitives are drawn by one finger-row drawer: fingers on a shared diffusion, a gate strap on GatPoly and
 Metal1 above, drains through Via1 onto Metal2, sources on Metal1 down to a source bar on Metal1 and Metal2,
@@ -329,6 +331,52 @@ pex and rebuilt clean, both faults caught, and the rows at their worst as follow
 | res_error | 0.819 % | ff, -40 degC | at most 1 % |
 | cap_error | 1.777 % | ff, -40 degC | at most 2 % |
 
+## Guard rings
+
+`guard_ring(name, inner_w, inner_h, ring, kind="p+")` draws a closed tie of width `ring` around an inner box
+from the origin to (inner_w, inner_h): Activ with pSD for "p+" (port VSS), or Activ in an NWell annulus for
+"nwell" (port VDD), with Metal1 over it and contacts on all four sides. The implant or well reaches into the
+inner box by its enclosure (pSD_c or NW_e), so the inner box must be at least twice that plus the notch rule
+(pSD_b or NW_b). The LNA will place one instance of it around its RF core under a name its own layout rule
+can find.
+
+## RF pad
+
+`rf_pad(name, size, shield="Metal1")` draws a square TopMetal2 pad with its dfpad mark and a passivation
+opening inset by Pas_c, and a TopMetal2 exit of Pad_fR (7 um) towards the core, which carries the PAD port.
+Below it lies a shield on Metal1 or Metal2 (port VSS): 5 um strips with 1.5 um slots, joined by one spine on
+the far side, so no loop is left for eddy currents. The strips fill the pad's width exactly and the margin
+outside it, because a strip across a side of the pad reads as a short metal exit under Pad.fR. The shield
+reaches past the pad by the distance from TopMetal2 down to it (10 um for Metal1, 9 um for Metal2), which
+catches most of the fringe field. Pads under Pad_aR (30 um) raise ValueError.
+
+The row `pad_c` holds the largest PAD to VSS capacitance at 1, 6 and 10.6 GHz (`benches/primitives/pad.sp`,
+the substrate on VSS) at 60 fF. That is the pad capacitance the sizing of the LNA's input match assumes (the
+case of finding O1 in the design review of the FURB plan).
+
+The hand value is the parallel plate through the oxide between TopMetal2 and the shield, read from the itf
+stack, plus a fringe term along every edge: C = eps (1.15 A/d + 1.40 (t/d)^0.222 P), the two terms of Sakurai
+and Tamaru's strip-over-plane estimate, with the exit counted in A and P and t the TopMetal2 thickness.
+`make pad-hand` compares it with the sum of the extracted capacitances on PAD in the last sign-off's netlists
+and fails outside 30 %. The figures below come from `signoff run signoff/primitives.toml` and `make pad-hand` on
+the commit that adds this section. The capacitance does not change with frequency, since the pad has no
+resistance in series worth the name.
+
+| Pad | Shield | d (um) | Hand value | Extracted at 1, 6 and 10.6 GHz | Deviation |
+|-----|--------|-------:|-----------:|-------------------------------:|----------:|
+| rf_pad_s60u_m1 | Metal1 | 9.73 | 26.0 fF | 22.1 fF | -15.1 % |
+| rf_pad_s80u_m2 | Metal2 | 8.74 | 44.9 fF | 38.2 fF | -14.7 % |
+
+## What lvs compares for the ring and the pad
+
+The ring and the pad hold no device, so their schematics are subcircuits with ports only. signoff's lvs
+refuses such a schematic ("the schematic holds no device"), and each of these cells stands in
+signoff/pending with a reason that starts with "tool:". In its place the geometry tests extract the
+connectivity of the built GDS from diffusion through every metal and via and prove what lvs would compare:
+every port is labelled on a metal, and no two ports share a net (a pad with a VSS label on its TopMetal2 must
+fail). The tests also prove from the GDS that each ring's diffusion and Metal1 close around the inner box (a
+ring with one side cut by 5 nm must fail).
+
 ## Later primitives
 
-Guard rings, RF pads and inductors come later and will be described here as they are built.
+Inductors come later and will be described here as they are built.
