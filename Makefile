@@ -2,23 +2,34 @@ SHELL := bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+# klayout-pex wants Python 3.12, which this machine has under pyenv
+KPEX_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) python3.12)
+KPEX_VENV := .venv-kpex
+KPEX_VERSION := 0.11.1
 SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds views benches signoff pad-hand test geometry clean update-views
+.PHONY: all setup gds views benches models pex signoff pad-hand test geometry model-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
-all: setup gds views signoff pad-hand
+all: setup gds views models pex signoff pad-hand
 
 # SETUP
-setup: build/setup.stamp
+setup: build/setup.stamp build/kpex.stamp
 
 build/setup.stamp: pyproject.toml
 	mkdir -p build "$$HOME/.xschem"
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build/kpex.stamp:
+	mkdir -p build
+	test -x $(KPEX_VENV)/bin/python || $(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet uv
+	$(KPEX_VENV)/bin/uv pip install --quiet --python $(KPEX_VENV)/bin/python klayout-pex==$(KPEX_VERSION)
 	touch $@
 
 # CELLS
@@ -38,23 +49,37 @@ gds: $(GDS)
 
 views: $(SPICE) $(SYMBOLS) benches
 
-BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp pad.sp)
+BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp pad.sp ind.sp)
 
 benches: $(BENCHES)
 
 $(BENCHES) &: $(SOURCES) build/setup.stamp
 	$(PY) -m furb.benches --out build/benches
 
+# MODELS AND EXTRACTION
+models: build/models/inductors.lib
+
+build/models/inductors.lib: furb/models/inductor_pi.py build/setup.stamp
+	$(PY) -m furb.models.inductor_pi --out $@
+
+PEX := $(INDUCTORS:%=build/pex/%.spice)
+
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds build/spice/%.spice build/kpex.stamp
+	$(PY) -m furb.pex.run $* --gds build/gds/$*.gds --schematic build/spice/$*.spice --out build/pex
+
 # committed copies of the views, which signoff's rebuilt check compares
-update-views: views
+update-views: views models
 	mkdir -p views/spice views/sym
 	rm -f views/spice/*.spice views/sym/*.sym
 	cp $(SPICE) views/spice/
 	cp $(SYMBOLS) views/sym/
 	cp $(BENCHES) benches/primitives/
+	cp build/models/inductors.lib models/
 
 # SIGNOFF
-signoff: gds views
+signoff: gds views models pex
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
@@ -64,13 +89,21 @@ signoff: gds views
 pad-hand: setup
 	$(PY) -m furb.measure.pad build/signoff/primitives/netlists
 
+# the inductor datasheets, from the last sign-off run
+datasheets: build/setup.stamp
+	$(PY) -m furb.datasheet --signoff build/signoff/primitives --out doc/datasheets
+
 # TESTS
 test: setup
 	$(PY) -m pytest -q
 
 # common-centroid and symmetry proofs read from the built layouts
-geometry: setup
+geometry: build/setup.stamp
 	$(PY) -m pytest -q tests/test_geometry.py
+
+# the pi model against ngspice and the Wheeler expression
+model-test: build/setup.stamp
+	$(PY) -m pytest -q tests/test_inductor_pi.py
 
 clean:
 	rm -rf build

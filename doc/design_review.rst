@@ -5,10 +5,11 @@ This is FURB's review table. It holds the findings of the design review of the F
 finding, with the failing case, its severity, the fix now in the plan and the test or run that covers it. The
 ids follow the review, with O for ordinary operation, L for limits, errors and mode changes, and B for budgets.
 
-The project holds the skeleton and the MOS primitives so far. Where the part that covers a finding is not built
-yet, the last column reads open and names the issue that will build it. We rate a finding high when its case
-breaks a binding row of the specification or would let a regression land, and medium when it breaks a test, a
-stretch row or the CI budget.
+The project holds the primitives so far: MOS cells, mirrors and pairs, resistor and MIM arrays, guard rings, the
+RF pad and the spiral inductors with their pi model. Where the part that covers a finding is not built yet, the
+last column reads open and names the part that will build it. Rows L6 to L8 and B6 come from a second review of
+the plan. We rate a finding high when its case breaks a binding row of the specification or would let a
+regression land, and medium when it breaks a test, a stretch row or the CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -88,8 +89,10 @@ stretch row or the CI budget.
        apart, which the own wide-line rule flags and the kit's deck passes.
      - medium
      - The own rule measures TopMetal2 outside IND, as the kit's deck does.
-     - Open. A wide coil under IND (passes) and the same lines without IND (flagged) come with "FURB's own
-       layout rules: LU.b, the wide-line spacings and the guard ring".
+     - Open for the rule. The grid's ind2_w8u_s2u1_d150u_n2 is this coil, built from the PCell and clean in
+       the kit's DRC and LVS in every sign-off of the primitives. It is the passing case under IND, and the
+       same lines without IND the flagged case, when "FURB's own layout rules: LU.b, the wide-line spacings
+       and the guard ring" comes.
    * - L5
      - With ``uwb_lna:*`` pending, a landing that loses s11 at ss -40 while nf still misses would read OPEN and
        land.
@@ -98,6 +101,30 @@ stretch row or the CI budget.
        and drops a row once it passes, so a row met once fails CI when it is missed later.
      - Covered now. ``signoff/pending`` lists one row per failing item and keeps no row under which nothing
        fails, and ``.ci/run`` runs ``signoff run`` on every landing.
+   * - L6
+     - A reference whose start-up branch is too weak at ss -40 degC stays off, and only the trim bench starts
+       it from PD = 1. Its one row off tt 27 degC, trim_span, is a ratio, which leakage in the legs (7/16) or a
+       reference still ramping also passes, and the other benches begin from .op, which can land on the
+       conducting state.
+     - high
+     - The trim bench lets the reference settle after PD = 0 and prints no figure unless the transient current
+       at code 4 is within 5 % of the conducting .op value at that corner.
+     - Open. Written into the trim DAC's pending row; it comes with the trim DAC and its bench.
+   * - L7
+     - The own layout rules (LU.b, wide-line spacing) run only through ``make rules``, which neither ``make``
+       nor ``.ci/run`` calls, so a mirror of 50 x 50 um inside one ring, with N+ 25 um from its tie, ships.
+     - high
+     - ``make`` runs the rules on every built GDS directly after gds, and a marker fails CI.
+     - Open. Written into the LU.b rule's pending row; it comes with the own layout rules.
+   * - L8
+     - The coil's series resistance had no temperature term, and no extraction adds coil loss, so the 125
+       degC rows ran with the loss of 27 degC, about a third too low.
+     - high
+     - Every resistance of the pi model rises by 3.9e-3 per K (aluminium films, since the kit's stack gives no
+       coefficient), and the skin depth follows the resistivity, so the band-centre loss rises by less than
+       the DC loss (Rdc +38 %, R at 6 GHz +24 % for the 8 um coil at 125 degC).
+     - Covered now. ngspice on models/inductors.lib recovers the model's Rdc at -40, 27 and 125 degC, and a
+       test holds the ratio to 1 + 3.9e-3 x 98.
    * - B1
      - With M3 32 um, M6 8 um and M4 at 100 uA, I(M3) reaches 0.67 mA at ff 125, and the total is 1.43 mA
        (1.72 mW) before M2 and the DAC.
@@ -140,5 +167,15 @@ stretch row or the CI budget.
      - The fault runs are counted in the budget line of the FURB architecture, section 13, and the trim bench
        is sized at 8 x 50 ns with a step of at most 0.5 ns.
      - Open for the LNA. The two mirror faults (a Metal4 spacing cut, caught by drc, and a moved finger,
-       caught by the geometry proof) run in every sign-off of the primitives, about 20 s on 8 cores. The
-       LNA's fault runs and the recorded 2-core CI run come later, as B4.
+       caught by the geometry proof) and the inductor formula fault (c2 and c4 swapped, caught by the model
+       test) run in every sign-off of the primitives. The LNA's fault runs and the recorded 2-core CI run come
+       later, as B4.
+   * - B6
+     - The budget table does not add up (0.85 + 0.25 + 0.1 = 1.20 mA against a total of 1.05 mA), and every
+       branch follows the reference. A constant-gm reference with an rppd in weak inversion runs 1.55 times
+       its tt 27 degC current at ff 125 degC, so 1.05 mA becomes 1.63 mA against the 1.25 mA limit.
+     - high
+     - The budget is set at the reference's highest point first, and the branches at tt 27 degC sum to 1.25 mA
+       over that rise. In strong inversion the highest point is ff -40 degC at 1.20 times
+       (``python -m furb.studies.reference_rise``, one sizing of each).
+     - Open. Written into the sizing's pending row; gm at ss 125 degC is checked by the sizing report.

@@ -27,10 +27,10 @@ class Cell:
         self.ports = []
         self.devices = []
 
-    def add_port(self, name, layer, box):
+    def add_port(self, name, layer, box, purposes=("pin",)):
         if any(port.name == name for port in self.ports):
             raise ValueError(f"port {name} given twice in {self.name}")
-        self.canvas.pin(layer, box, name)
+        self.canvas.pin(layer, box, name, purposes)
         self.ports.append(Port(name, layer, box))
 
     def add_device(self, device):

@@ -114,12 +114,13 @@ class Canvas:
                 cuts.append(self.box(name, Box(left, bottom, left + size, bottom + size)))
         return cuts
 
-    def pin(self, name, box, text):
+    def pin(self, name, box, text, purposes=("pin",)):
         """Pin shape and label on a metal, so the extractor names the net."""
         self.box(name, box, "pin")
         x, y = box.center
         x, y = snap_down(x, self.grid), snap_down(y, self.grid)
-        self.top.shapes(self.index(name, "pin")).insert(db.Text(text, db.Trans(x, y)))
+        for purpose in purposes:
+            self.top.shapes(self.index(name, purpose)).insert(db.Text(text, db.Trans(x, y)))
 
     def bounds(self):
         return self.top.bbox()

@@ -76,6 +76,16 @@ PADS = [
 ]
 
 
+INDUCTORS = [
+    # kind, w, s, d, turns
+    ("inductor2", 8.0, 2.1, 60.0, 1),
+    ("inductor2", 5.0, 2.1, 60.0, 2),
+    ("inductor2", 8.0, 2.1, 150.0, 2),
+    ("inductor2", 4.0, 2.1, 90.0, 4),
+    ("inductor2", 2.0, 2.1, 90.0, 5),
+]
+
+
 def mos_name(kind, w, l, nf, ring):
     return f"{kind}_w{tag(w)}_l{tag(l, nano=True)}_nf{nf}_r{tag(ring)}"
 
@@ -105,6 +115,10 @@ def pad_name(size, shield):
     return f"rf_pad_s{tag(size)}_{'m1' if shield == 'Metal1' else 'm2'}"
 
 
+def inductor_name(kind, w, s, d, turns):
+    return f"ind{kind[-1]}_w{tag(w)}_s{tag(s)}_d{tag(d)}_n{turns}"
+
+
 def cells():
     """(cell name, primitive, parameters) for every grid cell."""
     entries = []
@@ -128,6 +142,9 @@ def cells():
                         {"inner_w": inner_w, "inner_h": inner_h, "ring": ring, "kind": kind}))
     for size, shield in PADS:
         entries.append((pad_name(size, shield), "pad.rf_pad", {"size": size, "shield": shield}))
+    for kind, w, s, d, turns in INDUCTORS:
+        entries.append((inductor_name(kind, w, s, d, turns), "inductor.inductor",
+                        {"w": w, "s": s, "d": d, "turns": turns, "kind": kind}))
     return entries
 
 
@@ -152,6 +169,7 @@ def main():
     args = parser.parse_args()
     if args.make:
         print("CELLS := " + " ".join(names()))
+        print("INDUCTORS := " + " ".join(name for name, _ in of_primitive("inductor.inductor")))
     else:
         print("\n".join(names()))
 

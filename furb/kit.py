@@ -181,6 +181,17 @@ class Kit:
                 conductors[fields["name"]] = (above, above + fields["THICKNESS"])
         return conductors, dielectrics
 
+    def dielectric_depth(self, low, high):
+        """Sum of thickness over relative permittivity, in um, of the dielectrics between heights low and high."""
+        depth = 0.0
+        for bottom, top, permittivity in self.heights()[1]:
+            overlap = min(top, high) - max(bottom, low)
+            if overlap > 0:
+                depth += overlap / permittivity
+        if depth <= 0:
+            raise KitError(f"no dielectric between {low:g} and {high:g} um in {self.root / STACK_FILE}")
+        return depth
+
     def conductor(self, name):
         if name not in self.stack["CONDUCTOR"]:
             raise KitError(f"conductor {name} missing from {self.root / STACK_FILE}")

@@ -16,16 +16,11 @@ CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)")
 
 def stack_gap(kit, upper, lower):
     """Distance in um from the bottom of upper to the top of lower, and the series permittivity between."""
-    conductors, dielectrics = kit.heights()
+    conductors = kit.heights()[0]
     low, high = conductors[lower][1], conductors[upper][0]
     if high <= low:
         raise MeasureError(f"{upper} is not above {lower} in the stack")
-    inverse = 0.0
-    for bottom, top, permittivity in dielectrics:
-        overlap = min(top, high) - max(bottom, low)
-        if overlap > 0:
-            inverse += overlap / permittivity
-    return high - low, (high - low) / inverse
+    return high - low, (high - low) / kit.dielectric_depth(low, high)
 
 
 def hand_ff(kit, area, perimeter, shield):

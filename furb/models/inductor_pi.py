@@ -1,0 +1,195 @@
+import argparse
+import math
+from pathlib import Path
+
+from furb import kit as kits
+
+# CURRENT SHEET AND WHEELER COEFFICIENTS (octagon)
+CURRENT_SHEET = {"c1": 1.07, "c2": 2.29, "c3": 0.0, "c4": 0.19}
+WHEELER = {"k1": 2.25, "k2": 3.55}
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.8541878128e-12
+
+# The kit's stack gives sheet resistance without a temperature coefficient, so the top metals and TopVia2
+# take that of aluminium films.
+METAL_TC1 = 3.9e-3
+TNOM = 27.0
+
+# skin-effect branch matched here, the centre of the band
+BAND_CENTRE = 6e9
+
+# PCell geometry in m: the extra step between turns and the feed from the pin to the outer turn
+PCELL_STEP = 0.01e-6
+FEED = 31e-6
+VIA_PITCH = 1.96e-6
+VIA_MARGIN = 0.06e-6
+
+LIBRARY = Path(__file__).resolve().parents[2] / "models" / "inductors.lib"
+SUBCIRCUITS = ("inductor2", "inductor")
+
+
+def stack(kit):
+    """The stack values the model needs, in SI units, read from the kit."""
+    conductors = kit.heights()[0]
+    values = {}
+    for key, metal in (("tm2", "TopMetal2"), ("tm1", "TopMetal1")):
+        fields = kit.conductor(metal)
+        values[f"rsh_{key}"] = fields["RPSQ"]
+        values[f"t_{key}"] = fields["THICKNESS"] * 1e-6
+        values[f"cox_{key}"] = EPS0 / (kit.dielectric_depth(0.0, conductors[metal][0]) * 1e-6)
+    via = kit.stack["VIA"].get("TopVia2")
+    if via is None or "RPV" not in via:
+        raise kits.KitError("TopVia2 and its RPV missing from the kit's stack")
+    values["rvia"] = via["RPV"]
+    gap = kit.dielectric_depth(conductors["TopMetal1"][1], conductors["TopMetal2"][0])
+    values["cs_area"] = EPS0 / (gap * 1e-6)
+    return values
+
+
+# EXPRESSIONS
+# One text for both: Python evaluates it, and the library writes it as .param lines. Lengths are in m,
+# temper in degC. The coil turns are TopMetal2; with two turns or more the feeds and the underpasses are
+# TopMetal1, joined by 2 nr_r TopVia2 arrays. Each underpass crosses under one turn and each feed under
+# nr_r - 1, which gives 3 (nr_r - 1) crossings of w x w.
+EXPRESSIONS = [
+    ("guard", "ln(w * s * d * nr_r)"),
+    ("multi", "min(nr_r - 1, 1)"),
+    ("pitch", "w + s + {step}"),
+    ("din", "d"),
+    ("dout", "d + 2 * nr_r * w + 2 * (nr_r - 1) * (s + {step})"),
+    ("davg", "(dout + din) / 2"),
+    ("rho", "(dout - din) / (dout + din)"),
+    ("lsheet", "{mu0} * nr_r * nr_r * davg * {c1} / 2 * (ln({c2} / rho) + {c3} * rho + {c4} * rho * rho)"),
+    ("feed", "{feed} + nr_r * w + (nr_r - 1) * s"),
+    ("len2", "8 * {tan8} * (nr_r * (d + w) + nr_r * (nr_r - 1) * pitch) + (1 - multi) * 2 * {feed}"),
+    ("len1", "multi * (2 * feed + (nr_r - 1) * 3 * (w + s))"),
+    ("nvia", "floor((w + {via_margin}) / {via_pitch})"),
+    ("heat", "1 + {tc1} * (temper - {tnom})"),
+    ("rdc2", "{rsh_tm2} * len2 / w * heat"),
+    ("rdc1", "{rsh_tm1} * len1 / w * heat"),
+    ("rvias", "multi * 2 * nr_r * {rvia} / (nvia * nvia) * heat"),
+    ("rdc", "rdc2 + rdc1 + rvias + 0 * guard"),
+    ("skin2", "sqrt({rsh_tm2} * {t_tm2} * heat / ({pi} * {f0} * {mu0}))"),
+    ("skin1", "sqrt({rsh_tm1} * {t_tm1} * heat / ({pi} * {f0} * {mu0}))"),
+    ("rac", "rdc2 * {t_tm2} / (skin2 * (1 - exp(-{t_tm2} / skin2)))"
+            " + rdc1 * {t_tm1} / (skin1 * (1 - exp(-{t_tm1} / skin1))) + rvias"),
+    ("rskin", "2 * (rac - rdc)"),
+    ("lskin", "rskin / (2 * {pi} * {f0})"),
+    ("lmain", "lsheet - lskin"),
+    ("cox", "ox * ({cox_tm2} * w * len2 + {cox_tm1} * w * len1)"),
+    ("cs", "ox * multi * 3 * (nr_r - 1) * w * w * {cs_area}"),
+]
+
+# the pi network: L and the skin branch in series, Cox half at each end, Cs across. A coil whose skin branch
+# outgrows its L gets a logarithm of a negative number, which ngspice refuses.
+NETWORK = [
+    "Lmain la mid {lmain + 0 * ln(lmain)}",
+    "Rdc mid skin {rdc}",
+    "Rskin skin lb {rskin}",
+    "Lskin skin lb {lskin}",
+    "Cla la sub {cox / 2}",
+    "Clb lb sub {cox / 2}",
+    "Cs la lb {cs}",
+]
+
+
+def constants(kit):
+    values = {**CURRENT_SHEET, **stack(kit)}
+    values.update(mu0=MU0, pi=math.pi, tan8=math.tan(math.pi / 8), step=PCELL_STEP, feed=FEED,
+                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, tc1=METAL_TC1, tnom=TNOM, f0=BAND_CENTRE)
+    return values
+
+
+def _expressions(kit):
+    numbers = {key: repr(float(value)) for key, value in constants(kit).items()}
+    return [(name, text.format(**numbers)) for name, text in EXPRESSIONS]
+
+
+FUNCTIONS = {"ln": math.log, "exp": math.exp, "sqrt": math.sqrt, "floor": math.floor, "min": min}
+
+
+def check(w, s, d, nr_r):
+    """The coil's parameters as the library takes them: lengths in m above zero, nr_r an integer of 1 or more."""
+    for name, value in (("w", w), ("s", s), ("d", d)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number in m, not {value!r}")
+        if not 0 < value < 1e-3:
+            raise ValueError(f"{name} = {value!r} m is outside 0 to 1 mm; lengths are in m")
+    if isinstance(nr_r, bool) or not isinstance(nr_r, int) or nr_r < 1:
+        raise ValueError(f"nr_r must be an integer of 1 or more, not {nr_r!r}")
+
+
+def elements(w, s, d, nr_r, temp=TNOM, kit=None, ox=1):
+    """Every named value of the model at temp (degC), lengths in m; ox = 0 leaves the capacitances out."""
+    check(w, s, d, nr_r)
+    if ox not in (0, 1):
+        raise ValueError(f"ox must be 0 or 1, not {ox!r}")
+    kit = kit or kits.load()
+    names = {**FUNCTIONS, "w": w, "s": s, "d": d, "nr_r": nr_r, "ox": ox, "temper": temp}
+    for name, text in _expressions(kit):
+        names[name] = eval(text, {"__builtins__": {}}, names)
+    return {name: names[name] for name, _ in EXPRESSIONS}
+
+
+def wheeler(w, s, d, nr_r, kit=None):
+    """The modified Wheeler L of the same octagon, the second calculation."""
+    values = elements(w, s, d, nr_r, kit=kit)
+    return WHEELER["k1"] * MU0 * nr_r ** 2 * values["davg"] / (1 + WHEELER["k2"] * values["rho"])
+
+
+def impedance(values, frequency):
+    """Impedance into LA with LB and the substrate grounded."""
+    if values["lmain"] <= 0:
+        raise ValueError(f"the skin branch ({values['lskin']:.3g} H) exceeds the coil's L ({values['lsheet']:.3g} H), "
+                         "so the network does not fit this coil")
+    omega = 2 * math.pi * frequency
+    skin = 1 / (1 / values["rskin"] + 1 / (1j * omega * values["lskin"]))
+    series = 1j * omega * values["lmain"] + values["rdc"] + skin
+    shunt = 1j * omega * (values["cox"] / 2 + values["cs"])
+    return 1 / (1 / series + shunt)
+
+
+def figures(w, s, d, nr_r, frequency, temp=TNOM, kit=None):
+    """L (H) and Q at one frequency, from the impedance into LA."""
+    z = impedance(elements(w, s, d, nr_r, temp, kit), frequency)
+    return z.imag / (2 * math.pi * frequency), z.imag / z.real
+
+
+# LIBRARY
+def library(kit=None):
+    kit = kit or kits.load()
+    lines = ["* generated by furb/models/inductor_pi.py (python -m furb.models.inductor_pi); do not edit",
+             "* FURB's lumped pi model of the SG13_dev spiral inductors: current-sheet L, TopMetal2 and",
+             "* TopMetal1 resistance with temperature and a skin branch matched at "
+             f"{BAND_CENTRE / 1e9:g} GHz, oxide and underpass capacitance.",
+             "* No field solver: coupling to other coils and substrate loss are not modelled.",
+             "* ox = 0 leaves Cox and Cs out, for an extracted netlist that carries the coil's own capacitance."]
+    for name in SUBCIRCUITS:
+        # a parameter left at its zero default makes guard infinite and Rdc no number, which ngspice refuses
+        lines += ["", f".subckt {name} la lb sub w=0 s=0 d=0 nr_r=0 ox=1"]
+        lines += [f".param {key} = {{{text}}}" for key, text in _expressions(kit)]
+        lines += NETWORK
+        lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the inductor library or print one coil's model")
+    parser.add_argument("--out", default=str(LIBRARY), help="library to write")
+    parser.add_argument("--coil", nargs=4, metavar=("W_UM", "S_UM", "D_UM", "TURNS"), help="print one coil")
+    args = parser.parse_args()
+    if args.coil:
+        w, s, d = (float(value) * 1e-6 for value in args.coil[:3])
+        turns = int(args.coil[3])
+        for temp in (-40.0, TNOM, 125.0):
+            values = elements(w, s, d, turns, temp)
+            print(f"{temp:6g} degC  L {values['lsheet'] * 1e9:.4f} nH  Rdc {values['rdc']:.4f} ohm  "
+                  f"Rac {values['rac']:.4f} ohm  Cox {values['cox'] * 1e15:.3f} fF  Cs {values['cs'] * 1e15:.3f} fF")
+        return
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(library())
+
+
+if __name__ == "__main__":
+    main()

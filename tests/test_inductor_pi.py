@@ -1,0 +1,188 @@
+import math
+
+import klayout.db as db
+import pytest
+
+from furb import grid
+from furb import kit as kits
+from furb.measure import ngspice
+from furb.models import inductor_pi as model
+from furb.primitives.inductor import pcell_estimate
+
+UM = 1e-6
+ONE_TURN = (8 * UM, 2.1 * UM, 60 * UM, 1)
+MANY_TURNS = (2 * UM, 2.1 * UM, 90 * UM, 5)
+WHEELER_TOLERANCE = 0.10
+COILS = grid.of_primitive("inductor.inductor")
+
+
+def _si(parameters):
+    return parameters["w"] * UM, parameters["s"] * UM, parameters["d"] * UM, parameters["turns"]
+
+
+def _simulate(coil, temp, extra=""):
+    """Rdc, L at 100 MHz and Q at 6 GHz of the library's inductor2 into LA, LB and the substrate grounded."""
+    w, s, d, turns = coil
+    lines = ["FURB inductor library check",
+             f".include {model.LIBRARY}",
+             f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns} {extra}",
+             "I1 0 a dc 1m ac 1",
+             f".temp {temp:g}",
+             ".control", "set num_threads=1", "op",
+             "let rdc = v(a) / 1m", 'echo "rdc = $&rdc"',
+             "ac lin 1 1e8 1e8",
+             "let l = imag(v(a)) / (2 * pi * 1e8)", 'echo "l = $&l"',
+             "ac lin 1 6e9 6e9",
+             "let q = imag(v(a)) / real(v(a))", 'echo "q = $&q"',
+             ".endc", ".end"]
+    found = ngspice.figures(ngspice.run(lines, {}))
+    return {name: ngspice.require(found, name) for name in ("rdc", "l", "q")}
+
+
+# NGSPICE AGAINST PYTHON
+@pytest.mark.parametrize("coil", [ONE_TURN, MANY_TURNS], ids=["one_turn", "five_turns"])
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_library_recovers_the_model(coil, temp):
+    simulated = _simulate(coil, temp)
+    values = model.elements(*coil, temp=temp)
+    assert simulated["rdc"] == pytest.approx(values["rdc"], rel=0.01)
+    assert simulated["l"] == pytest.approx(values["lsheet"], rel=0.01)
+    assert simulated["q"] == pytest.approx(model.figures(*coil, 6e9, temp)[1], rel=0.01)
+
+
+@pytest.mark.parametrize("extra, instance", [
+    ("", "X1 a 0 0 inductor2 w=2e-06 s=2.1e-06 nr_r=3"),
+    ("", "X1 a 0 0 inductor2 w=2e-06 s=2.1e-06 d=9e-05"),
+    ("", "X1 a 0 0 inductor2 w=2e-06 s=2.1e-06 d=abc nr_r=3"),
+], ids=["no_d", "no_nr_r", "garbled_d"])
+def test_library_refuses_a_missing_or_garbled_parameter(extra, instance):
+    lines = ["FURB inductor library check", f".include {model.LIBRARY}", instance, "V1 a 0 dc 0 ac 1",
+             ".control", "op", "print i(v1)", ".endc", ".end"]
+    with pytest.raises(ngspice.MeasureError):
+        ngspice.run(lines, {})
+
+
+def test_library_leaves_the_capacitance_out_with_ox_0():
+    full, bare = _simulate(MANY_TURNS, 27), _simulate(MANY_TURNS, 27, "ox=0")
+    assert bare["rdc"] == pytest.approx(full["rdc"], rel=1e-6)
+    assert bare["l"] == pytest.approx(full["l"], rel=0.001)
+    assert bare["q"] == pytest.approx(_bare_q(MANY_TURNS), rel=0.01)
+
+
+def _bare_q(coil):
+    z = model.impedance(model.elements(*coil, ox=0), 6e9)
+    return z.imag / z.real
+
+
+# TEMPERATURE
+def test_resistance_follows_the_metal_coefficient():
+    cold, room, hot = (model.elements(*MANY_TURNS, temp=temp)["rdc"] for temp in (-40, 27, 125))
+    # 3.9e-3 per K over 98 K and over -67 K
+    assert hot / room == pytest.approx(1 + 3.9e-3 * 98, rel=1e-6)
+    assert cold / room == pytest.approx(1 - 3.9e-3 * 67, rel=1e-6)
+
+
+def test_band_centre_resistance_rises_with_temperature_less_than_dc():
+    room, hot = (model.elements(*MANY_TURNS, temp=temp) for temp in (27, 125))
+    # the skin depth grows with resistivity, so the band-centre loss rises by less than the DC loss
+    assert 1 < hot["rac"] / room["rac"] < hot["rdc"] / room["rdc"]
+
+
+# HAND VALUES
+def test_skin_depth_at_band_centre():
+    values = model.elements(*ONE_TURN)
+    # 11 mohm/sq x 3 um is 33 nohm m; sqrt(rho / (pi f mu0)) at 6 GHz is 1.180 um
+    assert values["skin2"] == pytest.approx(1.180e-6, rel=0.005)
+
+
+def test_oxide_capacitance_of_one_turn():
+    w, s, d, _ = ONE_TURN
+    values = model.elements(*ONE_TURN)
+    # TopMetal2 11.63 um over an oxide of about 4.1; the coil's centre line and the two feeds of 31 um
+    length = 8 * math.tan(math.pi / 8) * (d + w) + 2 * 31 * UM
+    hand = 8.854e-12 * 4.1 / 11.63e-6 * w * length
+    assert values["cox"] == pytest.approx(hand, rel=0.05)
+
+
+@pytest.mark.parametrize("w, s, d, turns", [(5, 2.1, 60, 2), (8, 2.1, 150, 2), (4, 2.1, 90, 4)])
+def test_current_sheet_agrees_with_wheeler(w, s, d, turns):
+    coil = (w * UM, s * UM, d * UM, turns)
+    sheet, second = model.elements(*coil)["lsheet"], model.wheeler(*coil)
+    assert abs(sheet / second - 1) < WHEELER_TOLERANCE, \
+        f"current-sheet L disagrees with Wheeler: {sheet * 1e9:.3f} nH against {second * 1e9:.3f} nH"
+
+
+def test_current_sheet_agrees_with_the_pcells_estimate():
+    stated = pcell_estimate("inductor2")
+    coil = tuple(kits.si_value(stated[key]) for key in ("w", "s", "d")) + (int(stated["nr_r"]),)
+    sheet = model.elements(*coil)["lsheet"]
+    assert sheet == pytest.approx(kits.si_value(stated["lEstim"].rstrip("H")), rel=WHEELER_TOLERANCE)
+
+
+def test_network_refuses_a_coil_it_cannot_fit():
+    # the PCell's default coil: 35 pH, and a skin branch of 55 pH at the band centre
+    stated = pcell_estimate("inductor2")
+    coil = tuple(kits.si_value(stated[key]) for key in ("w", "s", "d")) + (int(stated["nr_r"]),)
+    with pytest.raises(ValueError, match="does not fit"):
+        model.figures(*coil, 6e9)
+    with pytest.raises(ngspice.MeasureError):
+        _simulate(coil, 27)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: for one thin turn (rho = 0.03) the current-sheet L is "
+                                       "13% above Wheeler's")
+def test_current_sheet_agrees_with_wheeler_for_one_thin_turn():
+    coil = (2 * UM, 2.1 * UM, 60 * UM, 1)
+    sheet, second = model.elements(*coil)["lsheet"], model.wheeler(*coil)
+    assert abs(sheet / second - 1) < WHEELER_TOLERANCE
+
+
+# DRAWN LENGTHS
+def _drawn(path):
+    """Area in um2 of each coil metal and the count of TopVia2 cuts in a built coil."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    kit = kits.load()
+    found = {}
+    for metal in ("TopMetal2", "TopMetal1", "TopVia2"):
+        index = layout.find_layer(*kit.layer(metal))
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+        found[metal] = region.count() if metal == "TopVia2" else region.area() * layout.dbu ** 2
+    return found
+
+
+@pytest.mark.parametrize("name, parameters", COILS, ids=[name for name, _ in COILS])
+def test_lengths_and_vias_match_the_drawn_coil(built, name, parameters):
+    out, _ = built
+    drawn = _drawn(out / "gds" / f"{name}.gds")
+    values = model.elements(*_si(parameters))
+    w, turns = parameters["w"], parameters["turns"]
+    assert drawn["TopMetal2"] / w == pytest.approx(values["len2"] / UM, rel=0.05)
+    assert drawn["TopMetal1"] / w == pytest.approx(values["len1"] / UM, rel=0.05)
+    assert drawn["TopVia2"] == (2 * turns * values["nvia"] ** 2 if turns > 1 else 0)
+
+
+# PARAMETER CHECKS
+@pytest.mark.parametrize("w, s, d, turns", [
+    (0.0, 2.1e-6, 60e-6, 2), (-2e-6, 2.1e-6, 60e-6, 2), (2e-6, 2.1e-6, float("nan"), 2), (2e-6, "2.1u", 60e-6, 2),
+    (2e-6, 2.1e-6, 60e-6, 0), (2e-6, 2.1e-6, 60e-6, 2.0), (2.0, 2.1e-6, 60e-6, 2), (None, 2.1e-6, 60e-6, 2),
+])
+def test_bad_parameters_fail(w, s, d, turns):
+    with pytest.raises(ValueError):
+        model.elements(w, s, d, turns)
+
+
+@pytest.mark.parametrize("ox", [2, 0.5, "0"])
+def test_ox_is_zero_or_one(ox):
+    with pytest.raises(ValueError, match="ox must be 0 or 1"):
+        model.elements(*MANY_TURNS, ox=ox)
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(TypeError):
+        model.elements(2e-6, 2.1e-6, 60e-6)
+
+
+def test_one_turn_is_the_least():
+    assert model.elements(2e-6, 2.1e-6, 60e-6, 1)["cs"] == 0

@@ -12,6 +12,7 @@ ports and devices. Lengths are in um. The table lists what is built so far.
 | `cmim_array` | TOP (TOP0 ... when apart), BOT | w, l, cols, rows, joined |
 | `guard_ring` | VSS (p+) or VDD (nwell) | inner_w, inner_h, ring, kind |
 | `rf_pad` | PAD, VSS | size, shield |
+| `inductor` | LA, LB (LC for inductor3), VSS | w, s, d, turns, kind |
 
 The three MOS primitives are drawn by one finger-row drawer: fingers on a shared diffusion, a gate strap on GatPoly and
 Metal1 above, drains through Via1 onto Metal2, sources on Metal1 down to a source bar on Metal1 and Metal2,
@@ -320,8 +321,9 @@ The rppd schematic reads low because the kit's model widens the body by 6 nm (we
 
 ## Results of the grid
 
-`signoff run signoff/primitives.toml` on the commit that adds this section passed on all 30 cells: drc, lvs,
-pex and rebuilt clean, both faults caught, and the rows at their worst as follows.
+`signoff run signoff/primitives.toml` on the commit that adds the inductors read OPEN on the 41 cells: drc, pex
+and rebuilt clean on all of them, lvs clean on the 35 that hold a device (the rings and pads stand open, as
+below), all three faults caught, and the rows at their worst as follows.
 
 | Row | Worst | Where | Limit |
 |-----|------:|-------|------:|
@@ -330,6 +332,8 @@ pex and rebuilt clean, both faults caught, and the rows at their worst as follow
 | spread (1:1 mirror) | 0.892 % | tt, 30 samples | at most 1 % |
 | res_error | 0.819 % | ff, -40 degC | at most 1 % |
 | cap_error | 1.777 % | ff, -40 degC | at most 2 % |
+| pad_c | 38.23 fF | every corner | at most 60 fF |
+| ind_srf | 27.02 GHz | ff, -40 degC | at least 20 GHz |
 
 ## Guard rings
 
@@ -377,6 +381,93 @@ every port is labelled on a metal, and no two ports share a net (a pad with a VS
 fail). The tests also prove from the GDS that each ring's diffusion and Metal1 close around the inner box (a
 ring with one side cut by 5 nm must fail).
 
-## Later primitives
+## Spiral inductors
 
-Inductors come later and will be described here as they are built.
+`inductor(name, w, s, d, turns, kind="inductor2")` places the kit's SG13_dev PCell (`inductor2`, or the
+centre-tapped `inductor3`) inside `klayout -zz -r`, with KLAYOUT_PATH at the kit's klayout folder and the
+layout's technology sg13g2, and copies the flattened coil into the cell. `d` is the inner diameter across the
+flats of the octagon. Before the PCell is created, the script checks w against its Wmin, s against Smin, the
+turns against minNr_t and d against the PCell's own `inductor_minD` for that w, s and turn count. Below that
+diameter the PCell quietly draws a larger coil, so FURB raises ValueError instead. A p+ tie ring 5 um outside
+the coil gives the substrate terminal a contact and a label.
+
+| Port | Layer | Use |
+|------|-------|-----|
+| LA, LB | TopMetal2 for one turn, TopMetal1 for more | coil ends, at the PCell's pins |
+| LC | TopMetal2 | centre tap, inductor3 only |
+| VSS | Metal1 | p+ tie ring, the substrate terminal |
+
+The labels go on the text purpose as well as the pin purpose, because signoff runs the kit's KLayout LVS deck
+on coils and that deck reads text labels. The schematic device is `XL1 LA LB VSS inductor2 w=... s=... d=...
+nr_r=...`, with the substrate as third terminal as the kit's deck extracts it.
+
+### Pi model
+
+Neither the kit nor this machine has a model or a field solver for the coils, so `furb/models/inductor_pi.py`
+holds FURB's own lumped model, and `models/inductors.lib` (generated from it, `make models`) writes it as the
+subcircuits `inductor2` and `inductor` with the parameters w, s, d and nr_r in metres. Both hold the same
+expressions as `.param` lines, the very text that Python evaluates.
+
+- L is the current-sheet expression of Mohan et al. (1999) for an octagon, c1 = 1.07, c2 = 2.29, c3 = 0 and
+  c4 = 0.19, with d_in = d and d_out = d + 2 n w + 2 (n - 1)(s + 10 nm) as the PCell steps its turns.
+- Rdc counts the TopMetal2 turns along their centre line at 11 mohm/sq (SG13G2 Process Specification,
+  Section 2.13), the TopMetal1 feeds and underpasses at 18 mohm/sq, and 2n TopVia2 arrays at 1.1 ohm per cut.
+  The PCell puts floor((w + 0.06 um)/1.96 um) squared cuts in an array, so coils under 3.86 um wide have a
+  single cut per array, and their vias dominate Rdc.
+- Every resistance rises by 3.9e-3 per K from 27 degC. The kit's stack gives no temperature coefficient, so
+  this is the value of aluminium films. At 125 degC Rdc is 38 % above its 27 degC value.
+- The skin effect is a parallel R-L branch in series with Rdc, whose real part at 6 GHz equals
+  Rdc t / (delta (1 - exp(-t/delta))) - Rdc, with delta from the sheet resistance times thickness at the
+  temperature of the run. At DC the branch is a short, so Rdc holds there. The branch also takes
+  (Rac - Rdc)/omega off L at 6 GHz, so the extracted coils read 2 to 13 % less L at 6 GHz than at 1 GHz.
+- Cox is the coil metal's area over the substrate, with the series permittivity of the oxide below each
+  metal in the itf stack, half at each end to the substrate terminal. Cs is the 3 (n - 1) crossings of w x w
+  between TopMetal1 and TopMetal2 that hold no via, between LA and LB.
+
+Substrate loss and the coupling between coils are not modelled, so Q is high where the substrate would take
+its share, and coils must keep one outer diameter apart. A coil whose skin branch would exceed its own L (the
+PCell's default 35 pH coil with its 31 um feeds) is refused by Python and by ngspice alike.
+
+### Extraction
+
+Magic can't extract the coil, so each inductor is signed off on its own netlist (`extracted` in
+signoff/primitives.toml), made by `make pex`. klayout-pex 0.11.1 (2.5D, RC mode) runs in its own Python 3.12
+environment, `.venv-kpex`, which `make setup` creates. The PCell covers the coil with NoRCX, so klayout-pex
+extracts the wiring around it and leaves the coil out. `furb/pex/coil.py` then measures the coil's metal
+under IND in the GDS and writes its Cox and Cs beside the device, which gets `ox=0` so that the model does not
+count them again. signoff asks an extracted netlist to hold at least half of the capacitance that Magic finds
+on the coil metal, and this netlist holds it. klayout-pex takes about 6 s a coil. Its own netlist check is
+off (`--check n`), because it refuses a schematic whose only device has no model in its catalog. signoff's
+pex check compares the netlist with the schematic instead.
+
+### Checks of the model
+
+- ngspice on `models/inductors.lib` recovers Rdc, L at 100 MHz and Q at 6 GHz within 1 % of Python, for one
+  turn and five turns at -40, 27 and 125 degC.
+- The current-sheet L agrees with the modified Wheeler expression (K1 = 2.25, K2 = 3.55) within 10 % for
+  three grid coils (within 1.4 %), and with the PCell's own estimate of its default coil (33.3 pH) within 10 %
+  (35.2 pH). For a single 2 um turn of d = 60 um the two expressions part by 13 %, which stays as a listed miss.
+- The lengths behind Rdc agree with the drawn TopMetal2 and TopMetal1 areas over w within 5 % for every grid
+  coil, and the TopVia2 count is exact. The Cox and Cs measured from the GDS agree with the closed form
+  within 3 %.
+- A missing or garbled parameter fails in ngspice, and a planted swap of c2 and c4 (fault
+  `inductor_formula`) fails the Wheeler comparison.
+
+### Grid and results
+
+The grid spans the LNA's coils, from Ls to Ld. ind2_w8u_s2u1_d150u_n2 is the wide coil of design review L4:
+its 8 um TopMetal2 sides lie 2.1 um apart under IND. The row `ind_srf` holds the least self-resonance of an
+extracted coil, with LB and the substrate grounded, above 20 GHz at every corner and temperature. The figures
+below come from `signoff run signoff/primitives.toml` on the commit that adds this section (ind bench,
+klayout-pex netlists, tt, 27 degC). Each coil's datasheet in doc/datasheets gives all nine points.
+
+| Cell | L at 1 GHz | L at 6 GHz | Q at 6 GHz | Q at 6 GHz, 125 degC | Self-resonance |
+|------|-----------:|-----------:|-----------:|---------------------:|---------------:|
+| ind2_w8u_s2u1_d60u_n1 | 0.135 nH | 0.117 nH | 4.06 | 3.25 | 243.9 GHz |
+| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.450 nH | 3.52 | 2.73 | 98.4 GHz |
+| ind2_w8u_s2u1_d150u_n2 | 1.380 nH | 1.354 nH | 9.30 | 7.46 | 31.9 GHz |
+| ind2_w4u_s2u1_d90u_n4 | 2.958 nH | 2.902 nH | 6.57 | 5.20 | 27.2 GHz |
+| ind2_w2u_s2u1_d90u_n5 | 4.732 nH | 4.441 nH | 3.73 | 2.89 | 30.2 GHz |
+
+Half of the 22.2 ohm Rdc of the 2 um coil lies in its ten TopVia2 arrays of a single cut each, which is why
+its Q stays under 4. The least self-resonance, 27.2 GHz, belongs to ind2_w4u_s2u1_d90u_n4.
