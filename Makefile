@@ -10,10 +10,10 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds views benches models pex signoff pad-hand test geometry model-test datasheets clean update-views
+.PHONY: all setup gds rules views benches models pex signoff pad-hand test geometry model-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
-all: setup gds views models pex signoff pad-hand
+all: setup gds rules views models pex signoff pad-hand
 
 # SETUP
 setup: build/setup.stamp build/kpex.stamp
@@ -46,6 +46,14 @@ build/gds/%.gds build/spice/%.spice build/sym/%.sym: $(SOURCES) build/setup.stam
 	$(PY) -m furb.build $* --out build
 
 gds: $(GDS)
+
+# FURB's own layout rules on every built layout; a marker stops the build
+RULES := $(CELLS:%=build/rules/%.txt)
+
+rules: $(RULES)
+
+build/rules/%.txt: build/gds/%.gds rules/furb_rules.py build/setup.stamp
+	$(PY) rules/furb_rules.py build/gds/$*.gds --out $@
 
 views: $(SPICE) $(SYMBOLS) benches
 

@@ -81,18 +81,18 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - high
      - ``design.py`` draws the block's ring as one named guard_ring instance around the RF core. The rule finds
        it by name and requires it closed, tied to VSS and enclosing every core MOS.
-     - Open. The cases ring present, one side cut, ring missing and device rings only (flagged) come with
-       "FURB's own layout rules: LU.b, the wide-line spacings and the guard ring". The fault run follows with
-       the LNA layout issue.
+     - Covered for the rule. ``rules/furb_rules.py`` passes a ring around two nmos cells and flags one side
+       cut, the ring missing, device rings only, a device 5 nm across the ring's inner edge, a device without
+       its own tie and a ring without VSS; ``make rules`` runs on every built GDS in CI. The fault run follows
+       with the LNA layout.
    * - L4
      - An inductor2 (w = 8 um, s = 2.1 um, d = 150 um, nr_r = 2) has TopMetal2 sides of 54 to 62 um, 2.1 um
        apart, which the own wide-line rule flags and the kit's deck passes.
      - medium
-     - The own rule measures TopMetal2 outside IND, as the kit's deck does.
-     - Open for the rule. The grid's ind2_w8u_s2u1_d150u_n2 is this coil, built from the PCell and clean in
-       the kit's DRC and LVS in every sign-off of the primitives. It is the passing case under IND, and the
-       same lines without IND the flagged case, when "FURB's own layout rules: LU.b, the wide-line spacings
-       and the guard ring" comes.
+     - TopMetal2 is measured outside IND, as the kit's deck does.
+     - Covered by signoff's drc. The grid's ind2_w8u_s2u1_d150u_n2 is this coil, and the kit deck's TM2.bR,
+       which measures TopMetal2 outside IND, passes it in every sign-off of the primitives. FURB writes no
+       wide-line rule of its own, since signoff makes that check.
    * - L5
      - With ``uwb_lna:*`` pending, a landing that loses s11 at ss -40 while nf still misses would read OPEN and
        land.
@@ -114,8 +114,10 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - The own layout rules (LU.b, wide-line spacing) run only through ``make rules``, which neither ``make``
        nor ``.ci/run`` calls, so a mirror of 50 x 50 um inside one ring, with N+ 25 um from its tie, ships.
      - high
-     - ``make`` runs the rules on every built GDS directly after gds, and a marker fails CI.
-     - Open. Written into the LU.b rule's pending row; it comes with the own layout rules.
+     - ``make`` runs ``make rules`` on every built GDS directly after gds, and a marker fails CI. LU.b itself
+       is the kit deck's, which signoff's drc runs with its latch-up table on every layout.
+     - Covered now. signoff's drc log shows LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR executed on every cell of
+       every sign-off in CI. ``make rules`` carries the guard-ring rule.
    * - L8
      - The coil's series resistance had no temperature term, and no extraction adds coil loss, so the 125
        degC rows ran with the loss of 27 degC, about a third too low.

@@ -21,6 +21,7 @@ has a datasheet in `doc/datasheets`.
   `furb/models/inductor_pi.py`.
 - `signoff/` holds the sign-off configurations (`primitives.toml`, `uwb_lna.toml`) and the list of open items
   (`pending`).
+- `rules/` holds FURB's own layout rule script, `furb_rules.py`.
 - `tests/` holds the pytest suite. Inputs we write go in `tests/cases`, files from elsewhere in
   `tests/fixtures`.
 - `doc/` holds the engineering notes.
@@ -37,6 +38,7 @@ from the kit, so nothing in the repository holds a path into it.
 make setup          # .venv with the package and its test extra, .venv-kpex with klayout-pex
 make                # every layout, netlist, symbol, testbench, model and extraction, then signoff
 make test           # pytest in .venv
+make rules          # FURB's own layout rules on every built layout, into build/rules
 make geometry       # the common-centroid and symmetry proofs alone
 make model-test     # the inductor model against ngspice and the Wheeler expression
 make pex            # klayout-pex on every inductor, into build/pex
@@ -49,8 +51,10 @@ bash .ci/run        # what CI runs
 klayout-pex needs Python 3.12. `make setup` takes it from pyenv where it has one, or else `python3.12` on
 the PATH (set KPEX_PYTHON to choose another).
 
-`make` builds every cell of the grid from source into `build/gds`, `build/spice`, `build/sym` and
-`build/benches`, and then runs `signoff run` on `signoff/primitives.toml` and on `signoff/uwb_lna.toml`.
+`make` builds every cell of the grid from source into `build/gds`, runs FURB's own layout rules on it (note
+"FURB layout rules" in doc/), writes `build/spice`, `build/sym`, `build/benches`, the model library and the
+inductors' extracted netlists, and then runs `signoff run` on `signoff/primitives.toml` and on
+`signoff/uwb_lna.toml`.
 Each report is kept as `build/<config>.signoff.txt`.
 
 The rebuilt check of signoff compares the committed views and testbenches with the ones just built, and a test
