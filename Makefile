@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds rules views benches models pex signoff pad-hand test geometry model-test datasheets clean update-views
+.PHONY: all setup gds rules views lna-views sizing benches models pex signoff pad-hand test geometry model-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
 all: setup gds rules views models pex signoff pad-hand
@@ -55,7 +55,7 @@ rules: $(RULES)
 build/rules/%.txt: build/gds/%.gds rules/furb_rules.py build/setup.stamp
 	$(PY) rules/furb_rules.py build/gds/$*.gds --out $@
 
-views: $(SPICE) $(SYMBOLS) benches
+views: $(SPICE) $(SYMBOLS) benches lna-views
 
 BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp pad.sp ind.sp)
 
@@ -63,6 +63,22 @@ benches: $(BENCHES)
 
 $(BENCHES) &: $(SOURCES) build/setup.stamp
 	$(PY) -m furb.benches --out build/benches
+
+# THE LNA
+LNA_VIEWS := build/spice/uwb_lna.spice build/sym/uwb_lna.sym
+LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp)
+
+lna-views: $(LNA_VIEWS) $(LNA_BENCHES)
+
+$(LNA_VIEWS) &: blocks/uwb_lna/design.py blocks/uwb_lna/params.json $(SOURCES) build/setup.stamp
+	$(PY) blocks/uwb_lna/design.py --params blocks/uwb_lna/params.json --out build
+
+$(LNA_BENCHES) &: blocks/uwb_lna/benches.py furb/measure/rf.py build/setup.stamp
+	$(PY) blocks/uwb_lna/benches.py --out build/benches/uwb_lna
+
+# the sizes evaluated at nine points; rewrites blocks/uwb_lna/params.json
+sizing: build/setup.stamp
+	$(PY) blocks/uwb_lna/sizing.py --out blocks/uwb_lna/params.json
 
 # MODELS AND EXTRACTION
 models: build/models/inductors.lib
@@ -81,10 +97,12 @@ build/pex/%.spice: build/gds/%.gds build/spice/%.spice build/kpex.stamp
 update-views: views models
 	mkdir -p views/spice views/sym
 	rm -f views/spice/*.spice views/sym/*.sym
-	cp $(SPICE) views/spice/
-	cp $(SYMBOLS) views/sym/
+	cp $(SPICE) $(word 1,$(LNA_VIEWS)) views/spice/
+	cp $(SYMBOLS) $(word 2,$(LNA_VIEWS)) views/sym/
 	cp $(BENCHES) benches/primitives/
 	cp build/models/inductors.lib models/
+	mkdir -p benches/uwb_lna
+	cp $(LNA_BENCHES) benches/uwb_lna/
 
 # SIGNOFF
 signoff: gds views models pex

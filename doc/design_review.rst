@@ -26,25 +26,25 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - high
      - M2 is stacked over M1 through L1 and reuses its current, so M1 carries about 1 mA. ``sizing.py`` uses
        Rin = (ro + ZL)/(1 + (gm1 + gmb1) ro) at all nine points, ss 125 and ff -40 first.
-     - Open. The sizing report at nine points and the s11 row come with "The LNA sized in code, its schematic
-       from the block description, and the dc, sp and ac benches", and the nf row with "NF from .noise with the
-       scikit-rf check, and the coherent two-tone IIP3".
+     - Covered for s11. M2 is stacked on M1 in ``blocks/uwb_lna/design.py``, ``sizing.py`` evaluates M1's gm
+       + gmb and the hand model's Rin at all nine points, and the s11 row holds on the schematic at every
+       point (worst -8.47 dB at ss -40 degC). The nf row comes with the noise bench.
    * - O2
      - Ld ties M3's gate to VDD, so Vgs3 + Vgs6 sets I(M3) (0.17 mA at ss -40, 0.84 mA at ff 125, 0.32 mA under
        PD) and neither trim nor PD can reach it.
      - high
      - M3's gate is AC-coupled from M2's drain by a cap_cmim and biased from a replica of M3 over M6 fed by the
        mirror, so mirror, trim and PD set its current.
-     - Open. The dc bench at nine points and the power row come with "The LNA sized in code, its schematic from
-       the block description, and the dc, sp and ac benches". The PD case comes with the pd bench with the
+     - Covered for the bias. M3's gate is taken through RB3 from the replica MR3 over MR4, fed by a mirror
+       leg, and the dc bench prints i_cd_ma at all nine points. The PD case comes with the pd bench and the
        register.
    * - O3
      - The ngspice port 2 keeps z0 in series at DC, so RFOUT falls from 0.63 V to 0.31 V with I(M3) at 6.2 mA,
        and mu and the .sp noise data belong to another circuit.
      - high
      - Port 2 reaches RFOUT through a bench-only 10 nF series capacitor. The 150 fF load stays on RFOUT.
-     - Open. The sp bench prints ``vout_dc_v``, which must equal the dc bench's v(RFOUT), in "The LNA sized in
-       code, its schematic from the block description, and the dc, sp and ac benches".
+     - Covered. The sp bench reaches RFOUT through the 10 nF block and prints ``vout_dc_v``, and a test checks
+       that the deck holds the block and the 150 fF load.
    * - O4
      - Same as L3.
      - high
@@ -57,9 +57,7 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - ``lna_hand.py`` evaluates equations 6 to 9 of the UWB LNA paper (Section IV.A) with the follower's
        feedback as (1 + (gm3 + gmb3) Zout) and r_ds6 as 1/gm6, and prints the paper's form beside it with the
        difference. The corrected form must agree with .noise within 1 dB at tt.
-     - Open. The hand model comes with "The LNA sized in code, its schematic from the block description, and
-       the dc, sp and ac benches", and its test against .noise at tt with "NF from .noise with the scikit-rf
-       check, and the coherent two-tone IIP3".
+     - HAND_O5
    * - L1
      - With PD = 1, M2's drain rises to VDD and M3 turns fully on into M6 (33 to 94 uA at tt 27, 86 to 239 uA
        at ff 125 for M6 of 1 to 4 um).
@@ -133,17 +131,17 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - high
      - As O2, plus the current budget table of the FURB architecture, section 8, which ``sizing.py`` checks at
        every point and the dc bench prints branch by branch.
-     - Open. The dc bench at nine points and the power row come with "The LNA sized in code, its schematic from
-       the block description, and the dc, sp and ac benches".
+     - Covered. ``sizing.py`` prints each branch's current at every point, and the power row holds on the
+       schematic at all nine points (at most 1.432 mW at ff 125 degC).
    * - B2
      - At 0.5 mA (ss 125) M1 of 160 um gives S11 of -8.4 dB and NF of 5.7 to 6.4 dB. An NF of 5.45 dB needs
        0.8 mA at ss 125, which an rppd reference turns into 1.19 mA at ff -40.
      - high
      - Current reuse (O1), M1 budgeted by gm1 + gmb1 >= 13.8 mS at ss 125, and a constant-gm reference with an
        rppd. ``sizing.py`` records the trade of NF against power at ss 125 and ff 125.
-     - Open. The sizing report and the power row come with "The LNA sized in code, its schematic from the block
-       description, and the dc, sp and ac benches", and the nf row with "NF from .noise with the scikit-rf
-       check, and the coherent two-tone IIP3".
+     - Partly covered. The reference's current spans a factor of two over the nine points, so the sizes keep
+       ff 125 degC under 1.5 mW and M1's gm + gmb falls to about 11 mS at ss 125 degC, under the 13.8 mS the
+       plan names; s11 holds there all the same. The nf row comes with the noise bench.
    * - B3
      - With separate branches at ss 125 the chain gives 4.3 + 5.2 - 11.3 = -1.8 dB at 10.6 GHz against the
        6 dB gain row.
@@ -151,9 +149,8 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - M2 runs at M1's current, Ld is tuned near the top of the band and M6's share of the output conductance
        is a sizing parameter. A row still unmet after analysis and three recorded attempts stands as
        out_of_reach with its best figure.
-     - Open. The sizing report (each stage's gain at 3.9 and 10.6 GHz at every point) and the ac bench's gain
-       row come with "The LNA sized in code, its schematic from the block description, and the dc, sp and ac
-       benches".
+     - Still open. The gain row misses on the schematic at every point (worst -3.87 dB at ss 125 degC, best
+       1.18 dB at ff -40 degC). Attempt 1 of 3, with its analysis, is in the note "The uwb_lna block".
    * - B4
      - The grid and the sign-off runs are throughput-bound and run four times slower on 2 cores, so CI takes
        about 68 min against its 60 min.
@@ -180,4 +177,6 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - The budget is set at the reference's highest point first, and the branches at tt 27 degC sum to 1.25 mA
        over that rise. In strong inversion the highest point is ff -40 degC at 1.20 times
        (``python -m furb.studies.reference_rise``, one sizing of each).
-     - Open. Written into the sizing's pending row; gm at ss 125 degC is checked by the sizing report.
+     - Covered. ``sizing.py`` evaluates the budget at all nine points, and the sizes keep the highest
+       point, ff 125 degC, at 1.432 mW on the schematic. The reference runs from 0.74 to 1.43 times
+       its tt 27 degC current over the nine points.

@@ -1,0 +1,77 @@
+import json
+import re
+
+import pytest
+
+from blocks.uwb_lna import benches, design, sizing
+
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "inductor2"}
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    return design.build(sizing.SIZES).spice()
+
+
+def _subcircuits(text):
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = [words[2:]]
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name and words:
+            found[name].append(words)
+    return found
+
+
+def test_ports(schematic):
+    assert _subcircuits(schematic)["uwb_lna"][0] == design.PORTS
+
+
+def test_only_primitives_and_kit_devices(schematic):
+    circuits = _subcircuits(schematic)
+    for name, (ports, *lines) in circuits.items():
+        for words in lines:
+            if words[0].startswith("*"):
+                continue
+            assert words[0][0] in "Xx", f"{name} holds an element that is no subcircuit: {' '.join(words)}"
+            model = [word for word in words[1:] if "=" not in word][-1]
+            allowed = KIT_MODELS if name != "uwb_lna" else set(circuits) - {"uwb_lna"}
+            assert model in allowed, f"{name} calls {model}"
+
+
+def test_no_m_on_own_subcircuits(schematic):
+    assert not re.search(r"\sm=", schematic)
+
+
+def test_committed_view_is_the_sizes(schematic):
+    with open(design.PARAMS) as handle:
+        assert json.load(handle)["sizes"] == sizing.SIZES
+
+
+def test_trim_legs_and_fixed_leg_give_the_span():
+    units = dict(zip(design.LEGS, sizing.SIZES["legs"]))
+    code = lambda value: units["fixed"] + sum(units[f"trim{bit}"] for bit in range(3) if value >> bit & 1)
+    # (I7 - I0) / I4 of the replica's current, which the span row measures
+    assert (code(7) - code(0)) / code(4) >= 0.40
+
+
+@pytest.mark.parametrize("deck, figures", [
+    ("dc.sp", ["power_mw", "idd_ma", "i_stack_ma", "i_cd_ma", "i_bias_ma", "iref_ua"]),
+    ("sp.sp", ["s11_max_db", "mu_min", "vout_dc_v"]),
+    ("ac.sp", ["gain_min_db", "gain_10g6_db"]),
+])
+def test_benches_print_their_figures(deck, figures):
+    text = benches.DECKS[deck]()
+    assert text.splitlines()[0].startswith("FURB uwb_lna")
+    assert "XDUT rfin rfout vdd 0 pd trim2 trim1 trim0 uwb_lna" in text
+    for figure in figures:
+        assert f'echo "{figure} = $&{figure}"' in text
+
+
+def test_sp_bench_blocks_dc_at_port_2():
+    text = benches.sp_deck()
+    assert "Cblock rfout port2 10n" in text and "Vport2 port2 0" in text and "Cload rfout 0 150f" in text

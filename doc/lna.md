@@ -1,0 +1,100 @@
+# The uwb_lna block
+
+The LNA is a common-gate input stage, a common-source stage stacked on it so that both run on one current, and
+a common-drain output with a series output coil. `blocks/uwb_lna/design.py` describes it as a Block of FURB
+primitives, and its schematic (`views/spice/uwb_lna.spice`) and symbol are written from that description. No
+layout exists yet, so signoff holds the schematic to the locked rows.
+
+| Port | Use |
+|------|-----|
+| RFIN | RF input, at a 60 um ground-shielded pad |
+| RFOUT | output into the next stage (150 fF in every bench) |
+| VDD, VSS | 1.2 V supply and ground, VSS also the substrate |
+| PD | power-down, active high |
+| TRIM2, TRIM1, TRIM0 | bias trim, code 4 nominal |
+
+## Signal path
+
+- M1 (200 um, common gate) takes RFIN at its source. Ls to VSS resonates the pad, M1's source-side capacitance
+  and the input at the band, and 1/(gm1 + gmb1) sets the real part. Its gate is bypassed by CG1.
+- M1's drain load is R1 (rsil) and L1 to node X, which CX bypasses to VSS. C1 couples M1's drain to M2's gate.
+- M2 (50 um, common source) has its source at X, so it reuses M1's current. RB2 biases its gate from VDD,
+  which puts X at VDD less Vgs2. Ld from VDD is its load, resonating near the top of the band.
+- C2 couples M2's drain to M3 (80 um, common drain), whose source drives RFOUT through the output coil Lo.
+  M4 sinks the follower's current at RFOUT and M6, a diode, sits beside it.
+
+## Bias, trim and power-down
+
+A constant-gm reference (MN1, MN2 of four times its width, RS in MN2's source, and two branches of the
+common-centroid p-side mirror MP) sets every current. A start-up branch (a long PMOS pull-up on node SU, whose
+NMOS pulls VBP down until VBN rises) brings it out of the zero state. The mirror's legs, in units of one eighth
+of a reference branch, are:
+
+| Leg | Units | Feeds |
+|-----|------:|-------|
+| ref_n, ref_p | 8, 8 | the reference |
+| fixed | 10 | MB1, M1's replica |
+| trim0, trim1, trim2 | 1, 2, 4 | MB1, each through an NMOS switch on TRIMn |
+| follower | 1 | MR3 over MR4, the replica of M3 over M4 |
+| sink | 1 | MB4, the diode that biases M4 and MR4 |
+
+At code 4 MB1 carries 14 units, so (I7 - I0)/I4 of M1's current is 7/14. RG1 and CG1 filter M1's gate. RB3 takes
+M3's gate from the follower's replica. With PD high, NMOS switches pull VBN, SU, G1, VR3 and GB4 to VSS, and
+the start-up pull-up, whose gate is PD, turns off.
+
+## Sizing
+
+`blocks/uwb_lna/sizing.py` holds the sizes and evaluates them at the nine points from ngspice operating points
+of the schematic: the current of each branch, every saturated device's Vds - Vdsat, M1's gm + gmb, and the hand
+model of `furb/models/lna_hand.py` for S11, each stage's gain and M6's share of the output conductance. It
+writes `blocks/uwb_lna/params.json`, which design.py reads. The table at ss 125 degC and ff -40 degC below comes
+from `make sizing` on the commit that adds this note.
+
+| point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss_125 | 0.621 | 0.112 | 0.088 | 0.821 | 11.24 | mp6 121 | -10.2/-8.9 | -3.4/-3.7 | 0.003 |
+| ff_-40 | 0.743 | 0.104 | 0.101 | 0.948 | 15.26 | m4 223 | -10.3/-10.2 | 3.2/1.2 | 0.001 |
+
+sizing.py reports one point that cannot close: ss_125: gm1 + gmb1 11.24 mS under 13.8 mS, the figure of design
+review B2. The s11 row holds at ss 125 degC all the same (-10.06 dB on the schematic), because Ls and the input
+capacitance are tuned for the lower gm. The hand S11 includes the pad's 26 fF, which the schematic lacks, since
+the pad cell holds no device; its capacitance enters with extraction.
+
+## Results on the schematic
+
+`signoff run signoff/uwb_lna.toml` on the commit that adds this note, on the schematic (dc, sp and ac
+benches, trim code 4, PD = 0):
+
+| Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | mu |
+|---|---:|---:|---:|---:|---:|
+| tt | -40 | 0.942 | -9.00 | -0.68 | 1.012 |
+| tt | 27 | 1.020 | -9.65 | -1.26 | 1.012 |
+| tt | 125 | 1.194 | -10.77 | -2.25 | 1.012 |
+| ss | -40 | 0.755 | -8.47 | -2.36 | 1.011 |
+| ss | 27 | 0.837 | -9.14 | -2.75 | 1.011 |
+| ss | 125 | 0.985 | -10.06 | -3.87 | 1.012 |
+| ff | -40 | 1.138 | -9.51 | 1.18 | 1.012 |
+| ff | 27 | 1.230 | -10.23 | 0.62 | 1.012 |
+| ff | 125 | 1.432 | -11.43 | -0.38 | 1.013 |
+
+| Row | Limit | Worst | Where |
+|---|---:|---:|---|
+| power | at most 1.5 mW | 1.432 mW | ff, 125 degC |
+| s11 | at most -8 dB | -8.47 dB | ss, -40 degC |
+| gain | at least 6 dB | -3.87 dB | ss, 125 degC |
+| mu | at least 1 | 1.011 | ss, 27 degC |
+
+Power, S11 and mu hold at all nine points. The gain misses everywhere, and the 30 mismatch samples at tt
+spread it from -4.99 to 0.80 dB, because MN1 and MN2 of the reference are small devices whose mismatch moves
+every current.
+
+## Gain, attempt 1 of 3
+
+The gain row is not met. The follower is the first reason: into 150 fF at 10.6 GHz the load's admittance is 10
+mS, against a gm3 of a few mS at the 0.11 mA the budget leaves it, so the output stage alone loses 6 to 10 dB at
+the top of the band. The two tuned stages before it give about 10 dB together, because each node's gain-
+bandwidth is about gm/(2 pi C), some 12 GHz at M1's drain. The second reason is the reference. Its current spans
+0.74 to 1.43 times its tt 27 degC value over the nine points, and M1's current follows it, so the nominal supply
+current must sit near 0.85 mA for ff 125 degC to stay under 1.5 mW. That leaves ss 125 degC with little current
+and the least gain. The next attempts are a reference with a smaller spread, which lets the nominal current
+rise, and more gm in the follower.
