@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds rules views lna-views sizing benches models pex signoff pad-hand test geometry model-test datasheets clean update-views
+.PHONY: all setup gds rules views lna-views sizing benches models pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
 all: setup gds rules views models pex signoff pad-hand
@@ -66,14 +66,14 @@ $(BENCHES) &: $(SOURCES) build/setup.stamp
 
 # THE LNA
 LNA_VIEWS := build/spice/uwb_lna.spice build/sym/uwb_lna.sym
-LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp)
+LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp noise.sp iip3.sp)
 
 lna-views: $(LNA_VIEWS) $(LNA_BENCHES)
 
 $(LNA_VIEWS) &: blocks/uwb_lna/design.py blocks/uwb_lna/params.json $(SOURCES) build/setup.stamp
 	$(PY) blocks/uwb_lna/design.py --params blocks/uwb_lna/params.json --out build
 
-$(LNA_BENCHES) &: blocks/uwb_lna/benches.py furb/measure/rf.py build/setup.stamp
+$(LNA_BENCHES) &: blocks/uwb_lna/benches.py $(SOURCES) build/setup.stamp
 	$(PY) blocks/uwb_lna/benches.py --out build/benches/uwb_lna
 
 # the sizes evaluated at nine points; rewrites blocks/uwb_lna/params.json
@@ -126,6 +126,14 @@ test: setup
 # common-centroid and symmetry proofs read from the built layouts
 geometry: build/setup.stamp
 	$(PY) -m pytest -q tests/test_geometry.py
+
+# the noise measurement against its hand cases
+noise-test: build/setup.stamp
+	$(PY) -m pytest -q tests/test_noise_measure.py
+
+# the IIP3 measurement against the cubic transconductor
+iip3-test: build/setup.stamp
+	$(PY) -m pytest -q tests/test_iip3.py
 
 # the pi model against ngspice and the Wheeler expression
 model-test: build/setup.stamp

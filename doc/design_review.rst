@@ -71,8 +71,11 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - high
      - The source resistor has noisy = 0, and the post script computes F = 1 + inoise^2 / (4 k T0 Rs) with
        T0 = 290 K.
-     - Open. The two NF hand cases (0 dB, and 3.75 dB at 125 degC) come with "NF from .noise with the
-       scikit-rf check, and the coherent two-tone IIP3".
+     - Covered. The noise bench's source resistor is noiseless and F is formed at 290 K
+       (``furb/measure/noise.py``). A noiseless amplifier reads 0 dB at -40, 27 and 125 degC, and a series
+       50 ohm at 125 degC reads 3.75 dB; the fault nf_source_temp, which gives the source its noise back, fails
+       both. On this machine ngspice 45 put the source's noise at the circuit temperature (398 K at 125 degC)
+       rather than at 317 K, which calls for the same fix.
    * - L3
      - Every primitive MOS carries its own ring, so a rule asking for a closed ring around each MOS passes with
        the block's ring removed, and the guard_ring_removed fault is not caught.

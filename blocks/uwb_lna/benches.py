@@ -4,6 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from furb.measure import iip3  # noqa: E402
+from furb.measure.noise import noise_figure, output_noise, source  # noqa: E402
 from furb.measure.rf import band_extreme, mu, sweep  # noqa: E402
 
 BAND = (3.9e9, 10.6e9)
@@ -66,7 +68,27 @@ def ac_deck():
     return _deck(lines, control)
 
 
-DECKS = {"dc.sp": dc_deck, "sp.sp": sp_deck, "ac.sp": ac_deck}
+# the output noise integrated over the paper's band
+NOISE_BAND = (3.9e9, 15e9)
+
+
+def noise_deck():
+    lines = _head("FURB uwb_lna noise: NF over the band and output noise, 50 ohm source") + source("rfin")
+    # each figure is printed before the next analysis makes another plot the current one
+    control = noise_figure("rfout", "nf_max_db", *BAND) + ['echo "nf_max_db = $&nf_max_db"']
+    control += output_noise("rfout", "out_noise_uvrms", *NOISE_BAND) + ['echo "out_noise_uvrms = $&out_noise_uvrms"']
+    return _deck(lines, control)
+
+
+def iip3_deck():
+    lines = _head("FURB uwb_lna iip3: two tones at 5.95 and 6.05 GHz, two levels, for the post script's FFT")
+    # the amplitudes are set per level by the control lines; these are placeholders
+    lines += ["Vtone1 source tone 0 sin(0 0.02 5.95e9)", "Vtone2 tone 0 0 sin(0 0.02 6.05e9)",
+              "Rsource source rfin 50"]
+    return _deck(lines, iip3.control())
+
+
+DECKS = {"dc.sp": dc_deck, "sp.sp": sp_deck, "ac.sp": ac_deck, "noise.sp": noise_deck, "iip3.sp": iip3_deck}
 
 
 def main():

@@ -1,0 +1,188 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from furb.measure.ngspice import MeasureError
+
+TONES = (5.95e9, 6.05e9)  # Hz
+LEVELS = (-30.0, -25.0)  # available power of each tone, dBm
+WINDOW = 20e-9  # s, whole periods of the tone spacing
+STEP = 5e-12  # s, 32 points a period at the upper IM3 product
+SETTLE = 10e-9  # s
+SOURCE_OHM = 50.0
+SLOPE, SLOPE_TOLERANCE = 3.0, 0.3  # IM3 slope, dB/dB
+ON_BIN = 1e-6  # periods in the window
+LENGTH = 1e-6  # relative
+# wrdata prints nine significant digits, so a sample time late in a long run is good to about 1e-4 of the step
+UNIFORM = 1e-3  # relative to the step
+
+
+# SOURCE AND FILES
+def amplitude(level_dbm, ohm=SOURCE_OHM):
+    """Open-circuit peak voltage of a sine source behind ohm that has level_dbm available."""
+    return 2 * math.sqrt(2 * ohm * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def data_name(level_dbm):
+    """File the testbench writes the window of one level to, in the folder ngspice runs in."""
+    text = f"{abs(level_dbm):g}".replace(".", "p")
+    return f"iip3_{'m' if level_dbm < 0 else ''}{text}dbm.txt"
+
+
+def control(levels=LEVELS, sources=("vtone1", "vtone2"), output="v(rfout)", settle=SETTLE, step=STEP,
+            window=WINDOW, tones=TONES):
+    """ngspice control lines that run one transient for each level and write its window of output to
+    data_name(level) in the folder ngspice runs in.
+
+    The sources must be top-level sine voltage sources in series with the 50 ohm source resistance.
+    Their whole sine is replaced, so the amplitude the deck gives them does not matter."""
+    if len(sources) != len(tones):
+        raise ValueError(f"{len(tones)} tones need as many sources, not {len(sources)}")
+    samples = window / step
+    if abs(samples - round(samples)) > LENGTH * samples:
+        raise ValueError(f"window {window:g} s is no whole number of {step:g} s steps")
+    # a header line from wr_vecnames would not parse as a sample
+    lines = ["unset wr_vecnames"]
+    for level in levels:
+        for source, tone in zip(sources, tones):
+            lines.append(f"alter @{source}[sin] = [ 0 {amplitude(level):.9g} {tone:.9g} 0 0 0 ]")
+        # linearize interpolates between the points ngspice computed, so the internal step is held to the grid step
+        lines += [
+            f"tran {step:.9g} {settle + window:.12g} {settle:.12g} {step:.9g}",
+            f"linearize {output}",
+            f"wrdata {data_name(level)} {output}",
+        ]
+    return lines
+
+
+# WINDOW
+def read_wrdata(path):
+    """Sample times and values of a wrdata file of one real vector."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path.name} line {number}: expected time and value, got {line.strip()!r}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: unparsed {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path.name} line {number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 3:
+        raise MeasureError(f"{path.name} holds {len(rows)} samples")
+    samples = np.array(rows)
+    return samples[:, 0], samples[:, 1]
+
+
+def spectrum(times, values, frequencies, window=WINDOW):
+    """Peak amplitude at each frequency from the exact DFT bins of the window.
+
+    linearize writes both ends of the window, so the last sample repeats the first one a window later
+    and is left out."""
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    if step <= 0:
+        raise MeasureError("sample times do not increase")
+    spread = np.max(np.abs(np.diff(times) - step))
+    if spread > UNIFORM * step:
+        raise MeasureError(f"samples are not uniformly spaced: spacing is off by up to {spread / step:.3g} steps")
+    count = len(times) - 1
+    if abs(count * step - window) > LENGTH * window:
+        raise MeasureError(f"{count} samples of {step:.6g} s span {count * step:.9g} s, not the {window:.9g} s window")
+
+    found = {}
+    ramp = np.arange(count)
+    for frequency in frequencies:
+        periods = frequency * window
+        index = round(periods)
+        if abs(periods - index) > ON_BIN:
+            raise MeasureError(f"{frequency:.6g} Hz makes {periods:.9g} periods in the window, not a whole number")
+        if not 0 < index < count / 2:
+            raise MeasureError(f"{frequency:.6g} Hz is not between DC and the Nyquist frequency of the window")
+        component = np.dot(values[:count], np.exp(-2j * np.pi * index * ramp / count))
+        found[frequency] = 2 * abs(component) / count
+    return found
+
+
+def products(times, values, window=WINDOW, tones=TONES):
+    """Power in dB of the lower and upper fundamentals and their IM3 products, as
+    ((lower, lower IM3), (upper, upper IM3))."""
+    low, high = tones
+    pairs = ((low, 2 * low - high), (high, 2 * high - low))
+    found = spectrum(times, values, [frequency for pair in pairs for frequency in pair], window)
+    powers = []
+    for fundamental, product in pairs:
+        for frequency in (fundamental, product):
+            if found[frequency] <= 0:
+                raise MeasureError(f"no power at {frequency:.6g} Hz")
+        powers.append((20 * math.log10(found[fundamental]), 20 * math.log10(found[product])))
+    return tuple(powers)
+
+
+# FIGURES
+def intercept(level_dbm, fundamental_db, product_db):
+    """Input-referred third-order intercept in dBm from one level."""
+    return level_dbm + (fundamental_db - product_db) / 2
+
+
+def slope(levels, product_dbs):
+    """IM3 slope in dB/dB from the first level to the last."""
+    return (product_dbs[-1] - product_dbs[0]) / (levels[-1] - levels[0])
+
+
+def measure(folder, levels=LEVELS, window=WINDOW, tones=TONES):
+    """Figures of the wrdata files in folder. The intercept is taken at the lowest level and the slope
+    from the lowest level to the highest."""
+    levels = sorted(levels)
+    if len(levels) < 2 or levels[0] == levels[-1]:
+        raise MeasureError("the IM3 slope needs two distinct levels")
+    folder = Path(folder)
+    results = [products(*read_wrdata(folder / data_name(level)), window, tones) for level in levels]
+
+    figures = {}
+    for side, index in (("low", 0), ("high", 1)):
+        fundamental, product = results[0][index]
+        figures[f"iip3_{side}_dbm"] = intercept(levels[0], fundamental, product)
+        figures[f"slope_{side}_db_db"] = slope(levels, [result[index][1] for result in results])
+    slopes = (figures["slope_low_db_db"], figures["slope_high_db_db"])
+    worst = max(slopes, key=lambda value: abs(value - SLOPE))
+    if abs(worst - SLOPE) > SLOPE_TOLERANCE:
+        raise MeasureError(f"IM3 slope {slopes[0]:.3f} (low) and {slopes[1]:.3f} (high) dB/dB, "
+                           f"not {SLOPE:g} +/- {SLOPE_TOLERANCE:g}, so no intercept is given")
+    figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+    figures["slope_db_db"] = worst
+    return figures
+
+
+# POST SCRIPT
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m furb.measure.iip3",
+                                     description="Two-tone IIP3 and IM3 slope of the iip3 testbench.")
+    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("iip3: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except MeasureError as error:
+        print(f"iip3: {error}", file=sys.stderr)
+        return 1
+    for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "slope_db_db", "slope_low_db_db", "slope_high_db_db"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

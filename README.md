@@ -45,6 +45,8 @@ make test           # pytest in .venv
 make rules          # FURB's own layout rules on every built layout, into build/rules
 make geometry       # the common-centroid and symmetry proofs alone
 make model-test     # the inductor model against ngspice and the Wheeler expression
+make noise-test     # the noise measurement against its hand cases
+make iip3-test      # the IIP3 measurement against a cubic transconductor
 make pex            # klayout-pex on every inductor, into build/pex
 make pad-hand       # the pads' extracted capacitance against the hand value
 make sizing         # the LNA's sizes evaluated at nine points, into blocks/uwb_lna/params.json

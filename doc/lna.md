@@ -88,6 +88,26 @@ Power, S11 and mu hold at all nine points. The gain misses everywhere, and the 3
 spread it from -4.99 to 0.80 dB, because MN1 and MN2 of the reference are small devices whose mismatch moves
 every current.
 
+## Noise and linearity
+
+The noise bench drives RFIN from a noiseless 50 ohm source and forms F = 1 + inoise^2/(4 k T0 Rs) at 290 K
+(`furb/measure/noise.py`); `python -m furb.measure.skrf_check` rebuilds the two-port from ngspice's .sp noise
+parameters with scikit-rf, and its NF agrees with the bench's within 0.134 dB over the band at tt, 27 degC (limit 0.3 dB). The
+iip3 bench drives two tones at 5.95 and 6.05 GHz, at -30 and -25 dBm available each, and `furb/measure/iip3.py`
+reads the fundamentals and the IM3 products from exact bins of a 20 ns window. The same signoff run as above
+gives:
+
+| Row | Limit | Schematic | Paper |
+|-----|------:|----------:|------:|
+| nf | at most 5.5 dB | 7.26 dB (ff, -40 degC) to 12.64 dB (ss, 125 degC) | 1.5 dB |
+| out_noise, 3.9 to 15 GHz | none | 156 to 167 uVrms | 300 uVrms |
+| iip3 | at least -10 dBm | no value | 20 dBm |
+
+The iip3 bench gives no value because the IM3 slope between its two levels lies between 0.37 and 1.82 dB/dB
+at the nine points, far from 3, so the block already compresses at -30 dBm a tone. M1 runs near weak
+inversion, where its current is an exponential of the input swing, and the gain stages behind it run at the
+small currents the power row leaves. Both rows share the gain row's cause.
+
 ## Gain, attempt 1 of 3
 
 The gain row is not met. The follower is the first reason: into 150 fF at 10.6 GHz the load's admittance is 10
