@@ -10,10 +10,10 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds rules views lna-views sizing benches models pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
+.PHONY: all setup gds rules views lna-views sizing cosim register-test benches models pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
-all: setup gds rules views models pex signoff pad-hand
+all: setup gds rules views models pex cosim signoff pad-hand
 
 # SETUP
 setup: build/setup.stamp build/kpex.stamp
@@ -66,7 +66,7 @@ $(BENCHES) &: $(SOURCES) build/setup.stamp
 
 # THE LNA
 LNA_VIEWS := build/spice/uwb_lna.spice build/sym/uwb_lna.sym
-LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp noise.sp iip3.sp)
+LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp noise.sp iip3.sp trim.sp pd.sp)
 
 lna-views: $(LNA_VIEWS) $(LNA_BENCHES)
 
@@ -75,6 +75,18 @@ $(LNA_VIEWS) &: blocks/uwb_lna/design.py blocks/uwb_lna/params.json $(SOURCES) b
 
 $(LNA_BENCHES) &: blocks/uwb_lna/benches.py $(SOURCES) build/setup.stamp
 	$(PY) blocks/uwb_lna/benches.py --out build/benches/uwb_lna
+
+# the control register for the benches' d_cosim, built by Verilator through ngspice
+cosim: build/cosim/control.so
+
+build/cosim/control.so: blocks/uwb_lna/control.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(abspath blocks/uwb_lna/control.v) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f $@
+
+# the register alone, in Icarus Verilog
+register-test: build/setup.stamp
+	$(PY) -m pytest -q tests/test_control.py
 
 # the sizes evaluated at nine points; rewrites blocks/uwb_lna/params.json
 sizing: build/setup.stamp
@@ -105,7 +117,7 @@ update-views: views models
 	cp $(LNA_BENCHES) benches/uwb_lna/
 
 # SIGNOFF
-signoff: gds views models pex
+signoff: gds views models pex cosim
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \

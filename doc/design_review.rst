@@ -28,7 +28,7 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        Rin = (ro + ZL)/(1 + (gm1 + gmb1) ro) at all nine points, ss 125 and ff -40 first.
      - Covered for s11. M2 is stacked on M1 in ``blocks/uwb_lna/design.py``, ``sizing.py`` evaluates M1's gm
        + gmb and the hand model's Rin at all nine points, and the s11 row holds on the schematic at every
-       point (worst -8.47 dB at ss -40 degC). The nf row comes with the noise bench.
+       point (worst -8.61 dB at ss -40 degC). The nf row comes with the noise bench.
    * - O2
      - Ld ties M3's gate to VDD, so Vgs3 + Vgs6 sets I(M3) (0.17 mA at ss -40, 0.84 mA at ff 125, 0.32 mA under
        PD) and neither trim nor PD can reach it.
@@ -64,7 +64,9 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - medium
      - With the bias of O2, M3's gate is grounded under PD as well. Every branch (reference, mirror, M1 gate,
        M3 replica, M4) has a PD switch.
-     - Open. The pd_stretch row at nine points comes with the pd bench with the register.
+     - Covered. The pd bench loads PD = 1 through the register from reset and reads the supply current
+       once the bypass capacitors have settled: 0.001 to 2.02 uA at the nine points, over the 1 uA stretch
+       bar only at ff 125 degC.
    * - L2
      - ngspice 45 puts the noise of the 50 ohm source at 317 K whatever its temp, so a noiseless amplifier reads
        0.39 dB and a true 5.50 dB reads 5.61 dB.
@@ -110,7 +112,9 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - high
      - The trim bench lets the reference settle after PD = 0 and prints no figure unless the transient current
        at code 4 is within 5 % of the conducting .op value at that corner.
-     - Open. Written into the trim DAC's pending row; it comes with the trim DAC and its bench.
+     - Covered. The trim bench resets the register (PD = 1, which stops the reference), loads PD = 0 and
+       waits 300 ns; its post script gives no figure unless the current then lies within 5 % of the operating
+       point's at the same code, and a reference that did not restart fails its test.
    * - L7
      - The own layout rules (LU.b, wide-line spacing) run only through ``make rules``, which neither ``make``
        nor ``.ci/run`` calls, so a mirror of 50 x 50 um inside one ring, with N+ 25 um from its tie, ships.
@@ -152,8 +156,8 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - M2 runs at M1's current, Ld is tuned near the top of the band and M6's share of the output conductance
        is a sizing parameter. A row still unmet after analysis and three recorded attempts stands as
        out_of_reach with its best figure.
-     - Still open. The gain row misses on the schematic at every point (worst -3.87 dB at ss 125 degC, best
-       1.18 dB at ff -40 degC). Attempt 1 of 3, with its analysis, is in the note "The uwb_lna block".
+     - Still open. The gain row misses on the schematic at every point (worst -3.81 dB at ss 125 degC, best
+       1.21 dB at ff -40 degC). Attempt 1 of 3, with its analysis, is in the note "The uwb_lna block".
    * - B4
      - The grid and the sign-off runs are throughput-bound and run four times slower on 2 cores, so CI takes
        about 68 min against its 60 min.

@@ -75,7 +75,15 @@ EXPRESSIONS = [
     ("rac", "rdc2 * {t_tm2} / (skin2 * (1 - exp(-{t_tm2} / skin2)))"
             " + rdc1 * {t_tm1} / (skin1 * (1 - exp(-{t_tm1} / skin1))) + rvias"),
     ("rskin", "2 * (rac - rdc)"),
-    ("lskin", "rskin / (2 * {pi} * {f0})"),
+    # The branch's inductance is that of 27 degC. An inductor whose value depends on temper becomes a
+    # behavioural element in ngspice, which fails on the register's edges in the trim bench.
+    ("skin2nom", "sqrt({rsh_tm2} * {t_tm2} / ({pi} * {f0} * {mu0}))"),
+    ("skin1nom", "sqrt({rsh_tm1} * {t_tm1} / ({pi} * {f0} * {mu0}))"),
+    ("rdc2nom", "{rsh_tm2} * len2 / w"),
+    ("rdc1nom", "{rsh_tm1} * len1 / w"),
+    ("racnom", "rdc2nom * {t_tm2} / (skin2nom * (1 - exp(-{t_tm2} / skin2nom)))"
+               " + rdc1nom * {t_tm1} / (skin1nom * (1 - exp(-{t_tm1} / skin1nom)))"),
+    ("lskin", "2 * (racnom - rdc2nom - rdc1nom) / (2 * {pi} * {f0})"),
     ("lmain", "lsheet - lskin"),
     ("cox", "ox * ({cox_tm2} * w * len2 + {cox_tm1} * w * len1)"),
     ("cs", "ox * multi * 3 * (nr_r - 1) * w * w * {cs_area}"),

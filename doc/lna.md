@@ -42,51 +42,85 @@ At code 4 MB1 carries 14 units, so (I7 - I0)/I4 of M1's current is 7/14. RG1 and
 M3's gate from the follower's replica. With PD high, NMOS switches pull VBN, SU, G1, VR3 and GB4 to VSS, and
 the start-up pull-up, whose gate is PD, turns off.
 
+## Control register
+
+`blocks/uwb_lna/control.v` holds PD and TRIM2..0. Four bits shift in on SCLK from SDI, PD first and TRIM0 last,
+and LATCH copies them to the outputs. A low RST_N gives PD = 1 and TRIM = 100. The register is a bench model,
+not part of the block: `make cosim` builds it with Verilator through `ngspice vlnggen`, and the trim and pd
+benches load it through d_cosim, with adc and dac bridges at 0 and 1.2 V.
+
+| Bit | Shifted | Output |
+|-----|---------|--------|
+| 3 | first | PD |
+| 2 | second | TRIM2 |
+| 1 | third | TRIM1 |
+| 0 | last | TRIM0 |
+
+The trim bench resets the register, loads PD = 0 at code 0, waits 300 ns for the reference to start, then
+loads codes 1 to 7 at 50 ns a code, with a 0.5 ns step. Its post script (`furb/measure/trim.py`) reads the
+current of MB1, the DAC's output, at the end of each code.
+
 ## Sizing
 
 `blocks/uwb_lna/sizing.py` holds the sizes and evaluates them at the nine points from ngspice operating points
 of the schematic: the current of each branch, every saturated device's Vds - Vdsat, M1's gm + gmb, and the hand
 model of `furb/models/lna_hand.py` for S11, each stage's gain and M6's share of the output conductance. It
 writes `blocks/uwb_lna/params.json`, which design.py reads. The table at ss 125 degC and ff -40 degC below comes
-from `make sizing` on the commit that adds this note.
+from `make sizing` on the commit that adds the trim and pd benches.
 
 | point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ss_125 | 0.621 | 0.112 | 0.088 | 0.821 | 11.24 | mp6 121 | -10.2/-8.9 | -3.4/-3.7 | 0.003 |
-| ff_-40 | 0.743 | 0.104 | 0.101 | 0.948 | 15.26 | m4 223 | -10.3/-10.2 | 3.2/1.2 | 0.001 |
+| ss_125 | 0.621 | 0.112 | 0.088 | 0.821 | 11.24 | mp6 121 | -10.0/-8.7 | -3.1/-3.7 | 0.003 |
+| ff_-40 | 0.743 | 0.104 | 0.101 | 0.948 | 15.26 | m4 223 | -10.5/-10.3 | 2.8/1.2 | 0.001 |
 
 sizing.py reports one point that cannot close: ss_125: gm1 + gmb1 11.24 mS under 13.8 mS, the figure of design
-review B2. The s11 row holds at ss 125 degC all the same (-10.06 dB on the schematic), because Ls and the input
+review B2. The s11 row holds at ss 125 degC all the same (-9.93 dB on the schematic), because Ls and the input
 capacitance are tuned for the lower gm. The hand S11 includes the pad's 26 fF, which the schematic lacks, since
 the pad cell holds no device; its capacitance enters with extraction.
 
 ## Results on the schematic
 
-`signoff run signoff/uwb_lna.toml` on the commit that adds this note, on the schematic (dc, sp and ac
-benches, trim code 4, PD = 0):
+`signoff run signoff/uwb_lna.toml` on the commit that adds the trim and pd benches, on the schematic (dc, sp
+and ac benches, trim code 4, PD = 0):
 
 | Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | mu |
 |---|---:|---:|---:|---:|---:|
-| tt | -40 | 0.942 | -9.00 | -0.68 | 1.012 |
+| tt | -40 | 0.942 | -9.15 | -0.64 | 1.012 |
 | tt | 27 | 1.020 | -9.65 | -1.26 | 1.012 |
-| tt | 125 | 1.194 | -10.77 | -2.25 | 1.012 |
-| ss | -40 | 0.755 | -8.47 | -2.36 | 1.011 |
+| tt | 125 | 1.194 | -10.55 | -2.18 | 1.012 |
+| ss | -40 | 0.755 | -8.61 | -2.31 | 1.012 |
 | ss | 27 | 0.837 | -9.14 | -2.75 | 1.011 |
-| ss | 125 | 0.985 | -10.06 | -3.87 | 1.012 |
-| ff | -40 | 1.138 | -9.51 | 1.18 | 1.012 |
+| ss | 125 | 0.985 | -9.93 | -3.81 | 1.011 |
+| ff | -40 | 1.138 | -9.67 | 1.21 | 1.012 |
 | ff | 27 | 1.230 | -10.23 | 0.62 | 1.012 |
-| ff | 125 | 1.432 | -11.43 | -0.38 | 1.013 |
+| ff | 125 | 1.432 | -11.20 | -0.30 | 1.013 |
 
 | Row | Limit | Worst | Where |
 |---|---:|---:|---|
 | power | at most 1.5 mW | 1.432 mW | ff, 125 degC |
-| s11 | at most -8 dB | -8.47 dB | ss, -40 degC |
-| gain | at least 6 dB | -3.87 dB | ss, 125 degC |
-| mu | at least 1 | 1.011 | ss, 27 degC |
+| s11 | at most -8 dB | -8.61 dB | ss, -40 degC |
+| gain | at least 6 dB | -3.81 dB | ss, 125 degC |
+| mu | at least 1 | 1.011 | ss, 125 degC |
 
 Power, S11 and mu hold at all nine points. The gain misses everywhere, and the 30 mismatch samples at tt
 spread it from -4.99 to 0.80 dB, because MN1 and MN2 of the reference are small devices whose mismatch moves
 every current.
+
+## Trim and power-down
+
+The same signoff run gives, on the schematic:
+
+| Row | Limit | Schematic |
+|-----|------:|----------:|
+| trim_span | at least 40 % | 43.9 % (ss, -40 degC) to 50.2 % (ff, 125 degC) |
+| trim_monotonic_mc | 1 in every sample | 1 in all 30 samples |
+| trim_dnl_mc | at most 0.5 LSB | at most 0.128 LSB |
+| trim_spread_mc | sigma/mean at most 0.05 | 0.158 |
+| pd_stretch | at most 1 uA | 0.001 to 2.02 uA (ff, 125 degC) |
+
+The spread misses because the reference's MN1 and MN2 are narrow devices at 0.13 um, whose threshold mismatch
+moves every current of the block, the trim current with it. A reference with larger devices is the fix, and
+the same change narrows the gain's spread over the samples.
 
 ## Noise and linearity
 
@@ -99,11 +133,11 @@ gives:
 
 | Row | Limit | Schematic | Paper |
 |-----|------:|----------:|------:|
-| nf | at most 5.5 dB | 7.26 dB (ff, -40 degC) to 12.64 dB (ss, 125 degC) | 1.5 dB |
+| nf | at most 5.5 dB | 7.50 dB (ff, -40 degC) to 12.38 dB (ss, 125 degC) | 1.5 dB |
 | out_noise, 3.9 to 15 GHz | none | 156 to 167 uVrms | 300 uVrms |
 | iip3 | at least -10 dBm | no value | 20 dBm |
 
-The iip3 bench gives no value because the IM3 slope between its two levels lies between 0.37 and 1.82 dB/dB
+The iip3 bench gives no value because the IM3 slope between its two levels lies between 0.41 and 1.68 dB/dB
 at the nine points, far from 3, so the block already compresses at -30 dBm a tone. M1 runs near weak
 inversion, where its current is an exponential of the input swing, and the gain stages behind it run at the
 small currents the power row leaves. Both rows share the gain row's cause.

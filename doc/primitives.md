@@ -321,7 +321,7 @@ The rppd schematic reads low because the kit's model widens the body by 6 nm (we
 
 ## Results of the grid
 
-`signoff run signoff/primitives.toml` on the commit that adds the LNA's coils read OPEN on the 45 cells: drc,
+`signoff run signoff/primitives.toml` on the commit that adds the trim and pd benches read OPEN on the 45 cells: drc,
 pex and rebuilt clean on all of them, lvs clean on the 39 that hold a device (the rings and pads stand open, as
 below), all three faults caught, and the rows at their worst as follows.
 
@@ -333,7 +333,7 @@ below), all three faults caught, and the rows at their worst as follows.
 | res_error | 0.819 % | ff, -40 degC | at most 1 % |
 | cap_error | 1.777 % | ff, -40 degC | at most 2 % |
 | pad_c | 38.23 fF | every corner | at most 60 fF |
-| ind_srf | 24.40 GHz | ff, -40 degC | at least 20 GHz |
+| ind_srf | 24.53 GHz | ff, 125 degC | at least 20 GHz |
 
 ## Guard rings
 
@@ -416,9 +416,11 @@ expressions as `.param` lines, the very text that Python evaluates.
   single cut per array, and their vias dominate Rdc.
 - Every resistance rises by 3.9e-3 per K from 27 degC. The kit's stack gives no temperature coefficient, so
   this is the value of aluminium films. At 125 degC Rdc is 38 % above its 27 degC value.
-- The skin effect is a parallel R-L branch in series with Rdc, whose real part at 6 GHz equals
-  Rdc t / (delta (1 - exp(-t/delta))) - Rdc, with delta from the sheet resistance times thickness at the
-  temperature of the run. At DC the branch is a short, so Rdc holds there. The branch also takes
+- The skin effect is a parallel R-L branch in series with Rdc. At 27 degC its real part at 6 GHz equals
+  Rdc t / (delta (1 - exp(-t/delta))) - Rdc, with delta from the sheet resistance times thickness. Its
+  resistance follows the temperature, skin depth included, while its inductance keeps the 27 degC value,
+  because an inductor whose value depends on the temperature becomes a behavioural element in ngspice, which
+  failed at the register's edges in the trim bench. At DC the branch is a short, so Rdc holds there. The branch also takes
   (Rac - Rdc)/omega off L at 6 GHz, so the extracted coils read 2 to 13 % less L at 6 GHz than at 1 GHz.
 - Cox is the coil metal's area over the substrate, with the series permittivity of the oxide below each
   metal in the itf stack, half at each end to the substrate terminal. Cs is the 3 (n - 1) crossings of w x w
@@ -459,22 +461,21 @@ The grid spans 0.5 to 5 nH, and its last four coils are those of the uwb_lna blo
 coil). ind2_w8u_s2u1_d150u_n2 is the wide coil of design review L4:
 its 8 um TopMetal2 sides lie 2.1 um apart under IND. The row `ind_srf` holds the least self-resonance of an
 extracted coil, with LB and the substrate grounded, above 20 GHz at every corner and temperature. The figures
-below come from `signoff run signoff/primitives.toml` on the commit that adds this section (ind bench,
-klayout-pex netlists, tt, 27 degC). Each coil's datasheet in doc/datasheets gives all nine points.
+below come from `signoff run signoff/primitives.toml` on the commit that adds the trim and pd benches (ind
+bench, klayout-pex netlists, tt, 27 degC). Each coil's datasheet in doc/datasheets gives all nine points.
 
 | Cell | L at 1 GHz | L at 6 GHz | Q at 6 GHz | Q at 6 GHz, 125 degC | Self-resonance |
 |------|-----------:|-----------:|-----------:|---------------------:|---------------:|
-| ind2_w8u_s2u1_d60u_n1 | 0.135 nH | 0.117 nH | 4.06 | 3.25 | 243.9 GHz |
-| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.450 nH | 3.52 | 2.73 | 98.4 GHz |
-| ind2_w8u_s2u1_d150u_n2 | 1.380 nH | 1.354 nH | 9.30 | 7.46 | 31.9 GHz |
-| ind2_w4u_s2u1_d90u_n4 | 2.958 nH | 2.902 nH | 6.57 | 5.20 | 27.2 GHz |
-| ind2_w2u_s2u1_d90u_n5 | 4.732 nH | 4.441 nH | 3.73 | 2.89 | 30.2 GHz |
-| ind2_w3u6_s2u1_d149u1_n3 | 3.190 nH | 3.098 nH | 4.88 | 3.78 | 28.0 GHz |
-| ind2_w2u_s2u1_d91u6_n5 | 4.828 nH | 4.541 nH | 3.77 | 2.92 | 29.7 GHz |
-| ind2_w2u3_s2u1_d113u2_n4 | 4.064 nH | 3.821 nH | 3.96 | 3.08 | 31.2 GHz |
-| ind2_w5u_s2u1_d140u_n3 | 2.834 nH | 2.839 nH | 7.64 | 6.06 | 24.6 GHz |
+| ind2_w8u_s2u1_d60u_n1 | 0.135 nH | 0.117 nH | 4.06 | 3.65 | 243.9 GHz |
+| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.450 nH | 3.52 | 2.98 | 98.4 GHz |
+| ind2_w8u_s2u1_d150u_n2 | 1.380 nH | 1.354 nH | 9.30 | 8.12 | 31.9 GHz |
+| ind2_w4u_s2u1_d90u_n4 | 2.958 nH | 2.902 nH | 6.57 | 5.64 | 27.2 GHz |
+| ind2_w2u_s2u1_d90u_n5 | 4.732 nH | 4.441 nH | 3.73 | 3.14 | 30.2 GHz |
+| ind2_w3u6_s2u1_d149u1_n3 | 3.190 nH | 3.098 nH | 4.88 | 4.06 | 28.0 GHz |
+| ind2_w2u_s2u1_d91u6_n5 | 4.828 nH | 4.541 nH | 3.77 | 3.17 | 29.7 GHz |
+| ind2_w2u3_s2u1_d113u2_n4 | 4.064 nH | 3.821 nH | 3.96 | 3.34 | 31.2 GHz |
+| ind2_w5u_s2u1_d140u_n3 | 2.834 nH | 2.839 nH | 7.64 | 6.57 | 24.6 GHz |
 
 Half of the 22.2 ohm Rdc of the 2 um coil lies in its ten TopVia2 arrays of a single cut each, which is why
-its Q stays under 4. The least self-resonance, 24.4 GHz at ff -40 degC, belongs to the LNA's output coil,
-ind2_w5u_s2u1_d140u_n3. The rows of the first five coils come from the run that added the inductors, those of
-the last four from the run that added the LNA's schematic; the model is the same in both.
+its Q stays under 4. The least self-resonance, 24.5 GHz at ff 125 degC, belongs to the LNA's output coil,
+ind2_w5u_s2u1_d140u_n3.
