@@ -164,18 +164,19 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - medium
      - The budget is kept in CPU-minutes (serial <= 10 min, parallel <= 80 CPU-min, so 50 min on 2 cores), and
        ``.ci/run`` prints each stage's time.
-     - Open. The recorded 2-core CI run (``taskset -c 0,1 bash .ci/run``) comes with the first issue that runs
-       the whole LNA.
+     - Covered for the schematic. ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the LNA's
+       schematic, its seven benches at nine points and 30 mismatch samples, took 8 min 26 s (setup 33 s,
+       pytest 93 s, build 20 s, make and both sign-offs 360 s). The layout and extraction will add to it.
    * - B5
      - The fault runs were counted as 5 but are about 57 simulations and 3 LNA rebuilds, because a spec fault
        runs its row at every point.
      - medium
      - The fault runs are counted in the budget line of the FURB architecture, section 13, and the trim bench
        is sized at 8 x 50 ns with a step of at most 0.5 ns.
-     - Open for the LNA. The two mirror faults (a Metal4 spacing cut, caught by drc, and a moved finger,
-       caught by the geometry proof) and the inductor formula fault (c2 and c4 swapped, caught by the model
-       test) run in every sign-off of the primitives. The LNA's fault runs and the recorded 2-core CI run come
-       later, as B4.
+     - Partly covered. The two mirror faults (a Metal4 spacing cut, caught by drc, and a moved finger,
+       caught by the geometry proof) and the inductor formula fault run in every sign-off of the primitives,
+       and the three measurement faults of the LNA (source noise temperature, IIP3 window, trim bits) in every
+       sign-off of uwb_lna. The spec faults that rerun the LNA at every point come with its layout.
    * - B6
      - The budget table does not add up (0.85 + 0.25 + 0.1 = 1.20 mA against a total of 1.05 mA), and every
        branch follows the reference. A constant-gm reference with an rppd in weak inversion runs 1.55 times

@@ -119,8 +119,10 @@ The same signoff run gives, on the schematic:
 | pd_stretch | at most 1 uA | 0.001 to 2.02 uA (ff, 125 degC) |
 
 The spread misses because the reference's MN1 and MN2 are narrow devices at 0.13 um, whose threshold mismatch
-moves every current of the block, the trim current with it. A reference with larger devices is the fix, and
-the same change narrows the gain's spread over the samples.
+moves every current of the block, the trim current with it. We tried MN1 and MN2 four times as wide and as
+long (2.4 by 0.52 um and 9.6 by 0.52 um) in a sign-off run of a working copy that was not committed: the
+spread fell to 0.061, but the span dropped to 34.6 % at ss -40 degC, under its 40 % row, and the best gain
+fell to 0.77 dB. The sizes stay as they are until the reference is redesigned.
 
 ## Noise and linearity
 
