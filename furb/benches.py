@@ -258,14 +258,19 @@ DECKS = {"mos.sp": mos_deck, "mirror.sp": mirror_deck, "res.sp": resistor_deck, 
          "pad.sp": pad_deck, "ind.sp": inductor_deck}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="write the grid's testbenches")
-    parser.add_argument("--out", default="build/benches")
+def write_decks(decks, description, default_out):
+    """Command line that writes each deck of decks, {file name: writer}, into --out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=default_out)
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for file_name, writer in DECKS.items():
+    for file_name, writer in decks.items():
         (out / file_name).write_text(writer())
+
+
+def main():
+    write_decks(DECKS, "write the grid's testbenches", "build/benches")
 
 
 if __name__ == "__main__":

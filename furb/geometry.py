@@ -60,9 +60,43 @@ def tie_ring(path, kind, kit_name="ihp-sg13g2"):
     return True, "closed around every gate"
 
 
+# CONNECTIVITY
+ALL_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+ALL_VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+
+def _stack_netlist(path, layout, top, kit, bottom, metals):
+    """The top cell's netlist from a bottom region up through Cont, the vias and metals, named by pin labels.
+
+    bottom(l2n, layer) makes the bottom region; returns (l2n, circuit, layer, bottom region).
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name, purpose="drawing"):
+        number, datatype = kit.layer(name, purpose)
+        index = layout.find_layer(number, datatype)
+        return layout.layer(number, datatype) if index is None else index
+
+    base = bottom(l2n, layer)
+    cuts = [l2n.make_polygon_layer(layer(name), name) for name in ["Cont"] + ALL_VIAS[:len(metals) - 1]]
+    conductors = [l2n.make_polygon_layer(layer(name), name) for name in metals]
+    labels = [l2n.make_text_layer(layer(name, "pin"), f"{name}_pin") for name in metals]
+    for shapes in [base] + cuts + conductors:
+        l2n.connect(shapes)
+    for lower, cut, upper in zip([base] + conductors[:-1], cuts, conductors):
+        l2n.connect(lower, cut)
+        l2n.connect(cut, upper)
+    for metal, text in zip(conductors, labels):
+        l2n.connect(metal, text)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise GeometryError(f"{path}: no circuit {top.name} after extraction")
+    return l2n, circuit, layer, base
+
+
 # CONNECTIVITY FROM DIFFUSION TO THE DRAIN LABELS
 CONDUCTORS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS = ["Cont", "Via1", "Via2", "Via3"]
 
 
 def drain_gates(path, drains, kit_name="ihp-sg13g2"):
@@ -73,36 +107,13 @@ def drain_gates(path, drains, kit_name="ihp-sg13g2"):
     """
     kit = kits.load(kit_name)
     layout, top = read_top(path)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
-    def layer(name, purpose="drawing"):
-        number, datatype = kit.layer(name, purpose)
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            index = layout.layer(number, datatype)
-        return index
+    def split_at_gates(l2n, layer):
+        region = l2n.make_polygon_layer(layer("Activ"), "activ") - l2n.make_polygon_layer(layer("GatPoly"), "poly")
+        l2n.register(region, "diffusion")
+        return region
 
-    activ = l2n.make_polygon_layer(layer("Activ"), "activ")
-    poly = l2n.make_polygon_layer(layer("GatPoly"), "poly")
-    diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
-    cuts = [l2n.make_polygon_layer(layer(name), name) for name in CUTS]
-    metals = [l2n.make_polygon_layer(layer(name), name) for name in CONDUCTORS]
-    labels = [l2n.make_text_layer(layer(name, "pin"), f"{name}_pin") for name in CONDUCTORS]
-    l2n.connect(diffusion)
-    l2n.connect(diffusion, cuts[0])
-    for lower, cut, upper in zip([None] + metals[:-1], cuts, metals):
-        l2n.connect(upper)
-        l2n.connect(cut)
-        l2n.connect(cut, upper)
-        if lower is not None:
-            l2n.connect(lower, cut)
-    for metal, text in zip(metals, labels):
-        l2n.connect(metal, text)
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    if circuit is None:
-        raise GeometryError(f"{path}: no circuit {top.name} after extraction")
+    l2n, circuit, layer, diffusion = _stack_netlist(path, layout, top, kit, split_at_gates, CONDUCTORS)
 
     # a net that carries two labels is a short, and its name joins theirs with commas
     named = {}
@@ -226,8 +237,6 @@ def guard_closed(path, kind, kit_name="ihp-sg13g2"):
 
 
 # PORTS AND SHORTS
-ALL_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-ALL_VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
 def ports_and_shorts(path, ports, kit_name="ihp-sg13g2"):
@@ -237,31 +246,10 @@ def ports_and_shorts(path, ports, kit_name="ihp-sg13g2"):
     """
     kit = kits.load(kit_name)
     layout, top = read_top(path)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name, purpose="drawing"):
-        number, datatype = kit.layer(name, purpose)
-        index = layout.find_layer(number, datatype)
-        return layout.layer(number, datatype) if index is None else index
-
-    activ = l2n.make_polygon_layer(layer("Activ"), "activ")
-    cont = l2n.make_polygon_layer(layer("Cont"), "cont")
-    metals = [l2n.make_polygon_layer(layer(name), name) for name in ALL_METALS]
-    vias = [l2n.make_polygon_layer(layer(name), name) for name in ALL_VIAS]
-    texts = [l2n.make_text_layer(layer(name, "pin"), f"{name}_pin") for name in ALL_METALS]
-    for shapes in [activ, cont] + metals + vias:
-        l2n.connect(shapes)
-    l2n.connect(activ, cont)
-    l2n.connect(cont, metals[0])
-    for lower, via, upper in zip(metals[:-1], vias, metals[1:]):
-        l2n.connect(lower, via)
-        l2n.connect(via, upper)
-    for metal, text in zip(metals, texts):
-        l2n.connect(metal, text)
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    if circuit is None:
-        raise GeometryError(f"{path}: no circuit {top.name} after extraction")
+    # the extractor owns the circuit, so it must stay referenced while the nets are read
+    l2n, circuit, _, _ = _stack_netlist(path, layout, top, kit,
+                                        lambda l2n, layer: l2n.make_polygon_layer(layer("Activ"), "activ"),
+                                        ALL_METALS)
     nets = {}
     for net in circuit.each_net():
         for label in (net.name or "").split(","):

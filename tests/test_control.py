@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from blocks.uwb_lna import benches
-from furb.measure import ngspice
+from furb.measure import ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 REGISTER = ROOT / "blocks" / "uwb_lna" / "control.v"
@@ -36,21 +36,9 @@ def library(tmp_path_factory):
 def _outputs_after(library, words):
     """PD and TRIM2..0 in volts after loading each word, through the benches' own d_cosim lines."""
     starts = [10e-9 + 30e-9 * index for index in range(len(words))]
-    clock, data, latch = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
-    level = 0
-    for start, word in zip(starts, words):
-        for index in range(4):
-            bit = (word >> (3 - index)) & 1
-            rise = start + index * 4e-9
-            data += [(rise - 2e-9, level * 1.2), (rise - 1.9e-9, bit * 1.2)]
-            level = bit
-            clock += [(rise, 0.0), (rise + 0.1e-9, 1.2), (rise + 2e-9, 1.2), (rise + 2.1e-9, 0.0)]
-        pulse = start + 17e-9
-        latch += [(pulse, 0.0), (pulse + 0.1e-9, 1.2), (pulse + 2e-9, 1.2), (pulse + 2.1e-9, 0.0)]
-    reset = [(0.0, 1.2), (1e-9, 1.2), (1.1e-9, 0.0), (4e-9, 0.0), (4.1e-9, 1.2)]
     lines = ["register through d_cosim"]
     lines += [line.replace(benches.LIBRARY, str(library))
-              for line in benches.register({"sclk": clock, "sdi": data, "latch": latch, "rst_n": reset})]
+              for line in benches.register(trim.stimulus(words, starts))]
     lines += [f"Rload{name} {name} 0 1meg" for name in benches.REGISTER_OUTPUTS]
     stop = starts[-1] + 29e-9
     lines += [".control", f"tran 0.1n {stop:g}"]

@@ -1,9 +1,9 @@
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from furb.benches import write_decks  # noqa: E402
 from furb.measure import iip3, trim  # noqa: E402
 from furb.measure.noise import noise_figure, output_noise, source  # noqa: E402
 from furb.measure.rf import band_extreme, mu, sweep  # noqa: E402
@@ -139,11 +139,8 @@ PD_STEP = 0.5e-9
 
 def pd_deck():
     lines = ["FURB uwb_lna pd: supply current after reset, which loads PD = 1 through the register"]
-    quiet = [(0.0, 0.0)]
-    low, high = trim.RESET
-    stimulus = {"sclk": quiet, "sdi": quiet, "latch": quiet,
-                "rst_n": [(0.0, 1.2), (low, 1.2), (low + 1e-10, 0.0), (high, 0.0), (high + 1e-10, 1.2)]}
-    lines += _block() + register(stimulus)
+    # the reset alone, no word shifted in
+    lines += _block() + register(trim.stimulus(words=[]))
     control = [f"tran {PD_STEP:g} {PD_READ + 10e-9:.6g} 0 {PD_STEP:g}",
                f"meas tran supply find i(vdd) at={PD_READ:g}", "let idd_ua = -supply * 1e6",
                'echo "idd_ua = $&idd_ua"']
@@ -155,13 +152,7 @@ DECKS = {"dc.sp": dc_deck, "sp.sp": sp_deck, "ac.sp": ac_deck, "noise.sp": noise
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the LNA's testbenches")
-    parser.add_argument("--out", default="build/benches/uwb_lna")
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, writer in DECKS.items():
-        (out / name).write_text(writer())
+    write_decks(DECKS, "write the LNA's testbenches", "build/benches/uwb_lna")
 
 
 if __name__ == "__main__":

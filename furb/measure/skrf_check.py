@@ -7,14 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from furb.measure import ngspice
+from furb.measure.noise import BOLTZMANN, SOURCE_OHM, T0, source
 from furb.measure.rf import SWEEP
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "views" / "spice" / "uwb_lna.spice"
 LIBRARY = ROOT / "models" / "inductors.lib"
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-SOURCE_OHM = 50.0
 BAND = (3.9e9, 10.6e9)
 TOLERANCE_DB = 0.3
 CORNERS = {"tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ"},
@@ -66,7 +64,7 @@ def noise_nf(spice, corner="tt", temp=27):
     start, stop, _ = SWEEP
     with tempfile.TemporaryDirectory() as folder:
         table = Path(folder) / "noise.txt"
-        body = ["Vsource source 0 dc 0 ac 1", "Rsource source rfin 50 noisy=0"]
+        body = source("rfin")
         control = [f"noise v(rfout) vsource lin {_sweep_points()} {start:g} {stop:g}", "setplot noise1",
                    f"wrdata {table} inoise_spectrum"]
         ngspice.run(_lines("FURB uwb_lna noise", spice, temp, body, control), CORNERS[corner])

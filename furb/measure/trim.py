@@ -45,12 +45,15 @@ def _bits(word):
     return [(word >> (3 - index)) & 1 for index in range(4)]
 
 
-def stimulus(vdd=1.2):
-    """PWL points of SCLK, SDI, LATCH and RST_N that load {PD, TRIM2..0} = code for codes 0 to 7, PD = 0."""
+def stimulus(words=None, starts=None, vdd=1.2):
+    """PWL points of SCLK, SDI, LATCH and RST_N: a reset, then each word {PD, TRIM2..0} shifted in and latched
+    from its start time; by default codes 0 to 7 with PD = 0 at load_starts()."""
+    words = range(CODES) if words is None else words
+    starts = load_starts() if starts is None else starts
     clock, data, latch = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
     level = 0
-    for code, start in enumerate(load_starts()):
-        for index, bit in enumerate(_bits(code)):
+    for word, start in zip(words, starts):
+        for index, bit in enumerate(_bits(word)):
             rise = start + index * CLOCK
             # data changes half a period before the clock edge
             change = rise - CLOCK / 2
