@@ -57,7 +57,10 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - ``lna_hand.py`` evaluates equations 6 to 9 of the UWB LNA paper (Section IV.A) with the follower's
        feedback as (1 + (gm3 + gmb3) Zout) and r_ds6 as 1/gm6, and prints the paper's form beside it with the
        difference. The corrected form must agree with .noise within 1 dB at tt.
-     - HAND_O5
+     - Covered by ``tests/test_lna_hand.py``: test_output_noise_corrected holds the corrected form against
+       .noise within 1 dB at 3.9, 6 and 10.6 GHz at tt. test_output_noise_printed runs the paper's printed
+       form at the same three frequencies, and all three are listed misses (strict xfail), 2.5, 1.4 and
+       -2.9 dB off ngspice.
    * - L1
      - With PD = 1, M2's drain rises to VDD and M3 turns fully on into M6 (33 to 94 uA at tt 27, 86 to 239 uA
        at ff 125 for M6 of 1 to 4 um).
@@ -93,9 +96,9 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        apart, which the own wide-line rule flags and the kit's deck passes.
      - medium
      - TopMetal2 is measured outside IND, as the kit's deck does.
-     - Covered by signoff's drc. The grid's ind2_w8u_s2u1_d150u_n2 is this coil, and the kit deck's TM2.bR,
-       which measures TopMetal2 outside IND, passes it in every sign-off of the primitives. FURB writes no
-       wide-line rule of its own, since signoff makes that check.
+     - Open. FURB's own wide-line measure is not built yet (furb:rules:wide_spacing in signoff/pending); it
+       comes with the LNA's layout. The grid's ind2_w8u_s2u1_d150u_n2 is this coil and will be its case
+       under IND.
    * - L5
      - With ``uwb_lna:*`` pending, a landing that loses s11 at ss -40 while nf still misses would read OPEN and
        land.

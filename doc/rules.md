@@ -41,9 +41,9 @@ The LNA's guard_ring_removed fault comes with the LNA's layout and is caught by 
 
 ## LU.b and the wide-line spacings
 
-signoff's drc runs the kit deck's latch-up and metal tables on every layout: LU.b (N+ Activ within 20 um of a
-p+ tie), M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR, which measures TopMetal2 outside IND.
-Its log of each sign-off lists these rules as executed. FURB writes no check of its own for them, since
-signoff makes that check. The wide coil of the grid (ind2_w8u_s2u1_d150u_n2, 8 um sides 2.1 um apart under
-IND) passes the kit's TM2.bR in every sign-off, which is the case of design review L4. Both items stay in
-signoff/pending as not built, with this reason.
+FURB's own measures of two kit rules are not built yet: LU.b (the worst distance of an N+ area outside a well
+to a substrate tie, against 20 um) and the wide-line spacings on Metal1 to TopMetal2 (the least spacing beside
+a wide line, with its width and run). They come with the LNA's layout and stand in signoff/pending until then.
+They will measure distances and margins on every layout and report them, apart from the kit's DRC deck, which
+signoff's drc runs with its own verdict. The grid's wide coil (ind2_w8u_s2u1_d150u_n2, 8 um sides 2.1 um apart
+under IND) is the case of design review L4, so TopMetal2 must be measured outside IND, as the kit does.
