@@ -1,4 +1,3 @@
-import json
 import re
 
 import pytest
@@ -48,8 +47,7 @@ def test_no_m_on_own_subcircuits(schematic):
 
 
 def test_committed_view_is_the_sizes(schematic):
-    with open(design.PARAMS) as handle:
-        assert json.load(handle)["sizes"] == sizing.SIZES
+    assert design.load_params(design.PARAMS)["sizes"] == sizing.SIZES
 
 
 def test_trim_legs_and_fixed_leg_give_the_span():

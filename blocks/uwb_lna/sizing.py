@@ -113,7 +113,7 @@ def main():
     points = {}
     with tempfile.TemporaryDirectory() as folder:
         spice = Path(folder) / "uwb_lna.spice"
-        spice.write_text(build(SIZES).spice())
+        spice.write_text(build(SIZES, source="blocks/uwb_lna/sizing.py SIZES").spice())
         for corner in CORNERS:
             for temp in TEMPS:
                 points[f"{corner}_{temp}"] = evaluate(spice, corner, temp)

@@ -78,6 +78,15 @@ review B2. The s11 row holds at ss 125 degC all the same (-9.93 dB on the schema
 capacitance are tuned for the lower gm. The hand S11 includes the pad's 26 fF, which the schematic lacks, since
 the pad cell holds no device; its capacitance enters with extraction.
 
+design.py reads params.json through one loader, `load_params`, and `build()` checks the sizes it is given in the
+same way. Every key that `build()` reads must be present in its form (coils `[w, s, d, turns]`, capacitors
+`[w, l, cols, rows]`, resistors `[kind, w, l, units]` with kind `rppd` or `rsil`, MOS objects of `w`, `l`, `nf`
+and an optional `ring`, eight positive leg counts), integers where the primitive takes a count, and any other
+key is refused, at the top level, in `sizes` and in each device. `points` is only required to be an object. A
+refusal is a `ParamsError` that names the file, the key path (such as `sizes.rb2[0]`) and the expected form, and
+the command then exits with status 2. The grid and kit limits of each number are left to the primitives, whose
+refusals are passed on with the key they came from.
+
 ## Results on the schematic
 
 `signoff run signoff/uwb_lna.toml` on the commit that adds the trim and pd benches, on the schematic (dc, sp
