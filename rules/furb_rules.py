@@ -65,7 +65,8 @@ def guard_ring(path, core=None, kit_name="ihp-sg13g2"):
 
     A block is a layout whose top cell places cells that hold MOS. Its core, from core (a dict with the cell
     name of the ring instance and the cell names of the core devices), must sit in one closed p+ ring tied to
-    VSS, each device inside it with a closed ring of its own. A block that names no core ring is flagged.
+    VSS, each device inside it with a closed ring of its own. A block that names no core ring is flagged. With
+    a core given, MOS gates that lie in no placed cell leave the proof undecided, which is flagged too.
     """
     kit = kits.load(kit_name)
     layout, top = read_top(path)
@@ -74,10 +75,20 @@ def guard_ring(path, core=None, kit_name="ihp-sg13g2"):
         cell = layout.cell(instance.cell_index)
         if not _gates(layout, cell, kit).is_empty():
             placed.append((cell.name, instance))
-    if not placed:
-        return [], "not a block: no placed cell holds a MOS"
     if core is None:
+        if not placed:
+            return [], "not a block: no placed cell holds a MOS"
         return [f"block places {len(placed)} MOS cells and names no core ring: device rings only"], ""
+
+    # A described core whose gates lie in no placed cell cannot be proven either way, so it fails.
+    loose = _gates(layout, top, kit)
+    for _, instance in placed:
+        loose -= _gates(layout, layout.cell(instance.cell_index), kit, instance.dcplx_trans.to_itrans(layout.dbu))
+    if not placed:
+        return [f"undecided: core ring {core['ring']} is described but no placed cell holds a MOS "
+                f"({loose.count()} gate areas flat in the top cell)"], ""
+    if not loose.is_empty():
+        return [f"undecided: {loose.count()} gate areas lie in no placed MOS cell (flat in the top cell)"], ""
 
     markers = []
     rings = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name == core["ring"]]

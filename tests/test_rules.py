@@ -56,6 +56,29 @@ def test_core_device_not_placed_is_flagged(tmp_path):
     assert furb_rules.check(path, tmp_path / "blk.core.json")[0] == ["core device blk_m3: not placed in the block"]
 
 
+def test_flat_block_with_a_core_description_is_undecided(tmp_path):
+    assert _markers(tmp_path, devices="flat") == [
+        "undecided: core ring blk_core_ring is described but no placed cell holds a MOS (8 gate areas flat in the "
+        "top cell)"]
+
+
+def test_block_without_mos_and_with_a_core_description_is_undecided(tmp_path):
+    assert _markers(tmp_path, devices="none") == [
+        "undecided: core ring blk_core_ring is described but no placed cell holds a MOS (0 gate areas flat in the "
+        "top cell)"]
+
+
+def test_one_flat_device_beside_a_placed_one_is_undecided(tmp_path):
+    assert _markers(tmp_path, devices="m2 flat") == [
+        "undecided: 4 gate areas lie in no placed MOS cell (flat in the top cell)"]
+
+
+def test_flat_layout_without_a_core_description_is_not_a_block(tmp_path):
+    path = block(tmp_path, devices="flat", core=False)
+    assert furb_rules.check(path, tmp_path / "blk.core.json") == (
+        [], ["guard ring: pass (not a block: no placed cell holds a MOS)"])
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(GeometryError, match="no GDS"):
         furb_rules.check(tmp_path / "none.gds")
@@ -83,6 +106,13 @@ def test_command_exits_on_a_marker_and_on_a_missing_file(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.gds"), "--out", str(tmp_path / "x.txt")],
                          capture_output=True, text=True)
     assert run.returncode == 2 and "no GDS" in run.stderr
+
+
+def test_command_fails_on_an_undecided_core(tmp_path):
+    path = block(tmp_path, devices="flat")
+    run = subprocess.run([sys.executable, SCRIPT, str(path), "--out", str(tmp_path / "blk.txt")],
+                         capture_output=True, text=True)
+    assert run.returncode == 1 and "blk: guard ring: undecided: core ring blk_core_ring" in run.stdout
 
 
 @pytest.mark.parametrize("name", grid.names())

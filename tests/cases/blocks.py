@@ -12,15 +12,16 @@ DEVICES = {"blk_m1": (3000, 5000), "blk_m2": (16000, 5000)}
 RING = "blk_core_ring"
 
 
-def block(folder, ring="closed", core=True, shift=(0, 0), own_ring=True, vss_label=True):
+def block(folder, ring="closed", core=True, shift=(0, 0), own_ring=True, vss_label=True, devices="placed"):
     """A block of two nmos cells inside a p+ core ring, written as folder/blk.gds (and blk.core.json).
 
     ring is "closed", "cut" or "missing"; shift moves blk_m2 in nm; own_ring=False drops blk_m1's tie.
+    devices is "placed", "flat" (their shapes copied into the top cell, no device cell left), "m2 flat" or "none".
     """
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("blk")
-    cells = {name: nmos(name, 2.0, 0.13, 4, ring=0.5) for name in DEVICES}
+    cells = {name: nmos(name, 2.0, 0.13, 4, ring=0.5) for name in DEVICES if devices != "none"}
     if not own_ring:
         drop_tie(cells["blk_m1"])
     if ring != "missing":
@@ -39,7 +40,10 @@ def block(folder, ring="closed", core=True, shift=(0, 0), own_ring=True, vss_lab
         x, y = (0, 0) if name == RING else DEVICES[name]
         if name == "blk_m2":
             x, y = x + shift[0], y + shift[1]
-        top.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+        placed = top.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+        if devices == "flat" and name in DEVICES or devices == "m2 flat" and name == "blk_m2":
+            placed.flatten()
+            layout.delete_cell(child.cell_index())
     path = folder / "blk.gds"
     layout.write(str(path))
     if core:

@@ -24,8 +24,11 @@ For such a block the rule requires:
   closed tie of its own (p+ for nmos, n-well tie for pmos).
 
 A block without a core description is flagged ("device rings only"). A layout that places no MOS cell, such
-as every primitive of the grid, is not a block and passes. The rule reads layers from the kit's layer map and
-no rule value.
+as every primitive of the grid, is not a block and passes, as long as no core description lies beside it.
+Where one does, and the layout places no cell holding MOS gates (the gates are drawn flat in the top cell, or
+there are none), the proof cannot be made and the rule fails with an "undecided" marker. The same marker is
+given when gates of a described block lie in no placed MOS cell. The rule reads layers from the kit's layer map
+and no rule value.
 
 | Case (tests/cases/blocks.py) | Result |
 |------------------------------|--------|
@@ -36,6 +39,9 @@ no rule value.
 | ring missing, or no core description | flagged |
 | a core device without its own tie | flagged |
 | ring without a VSS label | flagged |
+| devices drawn flat in the top cell, or absent, with a core description | flagged (undecided) |
+| one device flat beside a placed one, with a core description | flagged (undecided) |
+| devices drawn flat, no core description | pass (not a block) |
 
 The LNA's guard_ring_removed fault comes with the LNA's layout and is caught by `make rules`.
 
