@@ -7,7 +7,7 @@ from furb import grid
 from furb.models import inductor_pi as model
 from furb.pex import coil
 from furb.pex import run as pex
-from furb.primitives.inductor import inductor
+from furb.primitives.inductor import MAX_TURNS, inductor
 
 COILS = grid.of_primitive("inductor.inductor")
 
@@ -53,6 +53,26 @@ def test_bad_geometry_fails_before_the_pcell(change, words):
     parameters = {"w": 2.0, "s": 2.1, "d": 90.0, "turns": 5, **change}
     with pytest.raises(ValueError, match=words):
         inductor("coil", **parameters)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"d": 1000.0}, "d = 1000 um is over the pi model's largest = 999.995 um"),
+    ({"w": 1000.0}, "w = 1000 um is over the pi model's largest = 999.995 um"),
+    ({"s": 1000.0}, "s = 1000 um is over the pi model's largest = 999.995 um"),
+    ({"turns": 17}, "turns = 17 is over 16"),
+    ({"d": float("inf")}, "d = inf um is no finite number"),
+    ({"w": float("nan")}, "w = nan um is no finite number"),
+])
+def test_past_the_bounds_fails_before_the_pcell(change, words):
+    parameters = {"w": 2.0, "s": 2.1, "d": 90.0, "turns": 5, **change}
+    with pytest.raises(ValueError, match=words):
+        inductor("coil", **parameters)
+
+
+def test_coil_at_the_bounds_builds_and_has_a_model():
+    cell = inductor("coil", 2.0, 2.1, 999.995, MAX_TURNS)
+    assert cell.parameters["d"] == 999.995 and cell.parameters["turns"] == 16
+    assert model.elements(2e-6, 2.1e-6, 999.995e-6, 16)["lsheet"] > 0
 
 
 def test_least_diameter_passes():

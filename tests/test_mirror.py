@@ -77,3 +77,31 @@ def test_pair_bad_finger_counts(nf, words):
 
 def test_pair_ports():
     assert pair("ports", 4.0, 1.0, 2).port_names == ["DA", "DB", "GA", "GB", "S", "B"]
+
+
+# UPPER BOUNDS
+def test_mirror_of_the_most_units_builds():
+    cell = mirror("edge", 0.6, 0.13, 2, [32, 32])
+    assert [device.params["ng"] for device in cell.devices[:2]] == [64, 64]
+
+
+def test_mirror_of_the_most_devices_builds():
+    assert len(mirror("edge", 1.2, 0.13, 4, [1] * 8).port_names) == 8 + 3
+
+
+@pytest.mark.parametrize("kwargs, words", [
+    ({"ring": 10.005}, "ring = 10.005 um is over 10 um"),
+    ({"ring": float("inf")}, "ring = inf um is no finite number"),
+    ({"w": float("nan")}, "w = nan um is no finite number"),
+    ({"l": 10.005}, "l = 10.005 um is over nmos_maxL = 10 um"),
+])
+def test_mirror_and_pair_bounds(kwargs, words):
+    parameters = {"w": 4.0, "l": 4.0, "nf": 4, "ring": 0.5, **kwargs}
+    with pytest.raises(ValueError, match=words):
+        mirror("bad", ratios=[1, 1], **parameters)
+    with pytest.raises(ValueError, match=words):
+        pair("bad", **parameters)
+
+
+def test_pair_at_its_bounds_builds():
+    assert pair("edge", 0.6, 10.0, 2, ring=10.0).parameters["ring"] == 10.0

@@ -1,6 +1,13 @@
+import json
+
 import pytest
 
+from furb import kit as kits
+from furb.cell import Cell
+from furb.draw import Box
 from furb.primitives.mos import nmos, pmos
+from furb.primitives.params import RING_MOST, check_length, check_outline, die_side
+from tests.cases.fake_kit import copy_kit
 
 KINDS = [nmos, pmos]
 
@@ -59,3 +66,115 @@ def test_every_coordinate_on_grid():
     for (layer, purpose), boxes in cell.canvas.boxes.items():
         for box in boxes:
             assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), (layer, box)
+
+
+# NON-FINITE AND HUGE LENGTHS
+@pytest.mark.parametrize("label, args, kwargs", [
+    ("w", (float("inf"), 0.13, 1), {}),
+    ("w", (float("nan"), 0.13, 1), {}),
+    ("l", (0.3, float("inf"), 1), {}),
+    ("l", (0.3, float("-inf"), 1), {}),
+    ("ring", (0.3, 0.13, 1), {"ring": float("inf")}),
+    ("ring", (0.3, 0.13, 1), {"ring": float("nan")}),
+])
+def test_non_finite_lengths_fail_at_the_entry(label, args, kwargs):
+    with pytest.raises(ValueError, match=f"^{label} = .* um is no finite number"):
+        nmos("bad", *args, **kwargs)
+
+
+@pytest.mark.parametrize("value, words", [
+    (float("inf"), "no finite number"),
+    (float("nan"), "no finite number"),
+    (10 ** 400, "no finite number"),
+    (1e300, "over 10 um"),
+    (0, "above zero"),
+    (-0.005, "above zero"),
+    (10.005, "x = 10.005 um is over 10 um"),
+])
+def test_check_length_refuses(value, words):
+    with pytest.raises(ValueError, match=words):
+        check_length("x", value, 0.005, 10.0)
+
+
+def test_check_length_takes_its_bound():
+    assert check_length("x", 10.0, 0.005, 10.0) == 10.0
+    assert check_length("x", 10, 0.005, 10.0, "nmos_maxL") == 10.0
+
+
+def test_check_length_names_the_source():
+    with pytest.raises(ValueError, match="l = 10.005 um is over nmos_maxL = 10 um"):
+        check_length("l", 10.005, 0.005, 10.0, "nmos_maxL")
+
+
+# UPPER BOUNDS OF THE DEVICE
+def test_largest_total_width_builds():
+    # nmos_maxNG x nmos_maxW, 100 fingers of 10 um
+    assert nmos("edge", 1000.0, 0.13, 100).devices[0].params["w"] == "1000u"
+
+
+def test_total_width_past_the_kit_fails():
+    with pytest.raises(ValueError, match="w = 1000.01 um is over nmos_maxNG x nmos_maxW = 1000 um"):
+        nmos("bad", 1000.01, 0.13, 100)
+
+
+@pytest.mark.parametrize("primitive", KINDS)
+def test_longest_gate_builds(primitive):
+    assert primitive("edge", 0.3, 10.0, 1).devices[0].params["l"] == "10u"
+
+
+@pytest.mark.parametrize("primitive", KINDS)
+def test_widest_ring_builds(primitive):
+    assert primitive("edge", 0.3, 0.13, 1, ring=RING_MOST).parameters["ring"] == RING_MOST
+
+
+@pytest.mark.parametrize("primitive", KINDS)
+def test_ring_past_its_bound_fails(primitive):
+    with pytest.raises(ValueError, match="ring = 10.005 um is over 10 um"):
+        primitive("bad", 0.3, 0.13, 1, ring=RING_MOST + 0.005)
+
+
+def test_ring_bound_keeps_the_contact_array_under_30_rows():
+    cell = nmos("edge", 0.3, 0.13, 1, ring=RING_MOST)
+    ring = cell.ports[-1].box
+    rows = {box.bottom for box in cell.canvas.boxes[("Cont", "drawing")] if ring.bottom <= box.bottom < ring.top}
+    assert 1 < len(rows) < 30
+
+
+# CELL SIZE
+def test_die_side_is_the_kits():
+    # the seal ring PCell draws dies up to 25000 x 32000 um
+    assert die_side(kits.load()) == 25000.0
+
+
+def test_die_side_missing_from_the_kit_fails(tmp_path):
+    root = copy_kit(tmp_path)
+    path = root / kits.RULE_FILE
+    data = json.loads(path.read_text())
+    del data["techParams"]["sealring_complete_maxL"]
+    path.write_text(json.dumps(data))
+    kits.load.cache_clear()
+    try:
+        with pytest.raises(kits.KitError, match="rule sealring_complete_maxL missing"):
+            die_side(kits.load("ihp-sg13g2", str(tmp_path)))
+    finally:
+        kits.load.cache_clear()
+
+
+def outline_cell(width, height):
+    cell = Cell(kits.load(), "outline")
+    cell.canvas.box("Metal1", Box(0, 0, width, height))
+    return cell
+
+
+@pytest.mark.parametrize("width, height", [(25_000_000, 1000), (1000, 25_000_000)])
+def test_outline_at_the_die_side_passes(width, height):
+    assert check_outline(outline_cell(width, height)).name == "outline"
+
+
+@pytest.mark.parametrize("width, height, words", [
+    (25_000_005, 1000, "25000.005 um in width, over the 25000 um side"),
+    (1000, 25_000_005, "25000.005 um in height, over the 25000 um side"),
+])
+def test_outline_past_the_die_side_fails(width, height, words):
+    with pytest.raises(ValueError, match=words):
+        check_outline(outline_cell(width, height))

@@ -59,6 +59,56 @@ def test_capacitor_bad_parameters(args, kwargs, words):
         cmim_array("bad", *args, **kwargs)
 
 
+# UPPER BOUNDS
+@pytest.mark.parametrize("primitive, kind", [(rppd_array, "rppd"), (rsil_array, "rsil")])
+@pytest.mark.parametrize("args, words", [
+    ((1000.01, 2.0, 1), "w = 1000.01 um is over KIND_maxW = 1000 um"),
+    ((1.0, 1000.005, 1), "l = 1000.005 um is over KIND_maxL = 1000 um"),
+    ((float("inf"), 2.0, 1), "w = inf um is no finite number"),
+    ((1.0, float("nan"), 1), "l = nan um is no finite number"),
+])
+def test_resistor_past_the_kit_fails(primitive, kind, args, words):
+    with pytest.raises(ValueError, match=words.replace("KIND", kind)):
+        primitive("bad", *args, "series")
+
+
+@pytest.mark.parametrize("primitive", RESISTORS)
+def test_resistor_at_the_kit_bounds_builds(primitive):
+    assert primitive("edge", 1000.0, 1000.0, 1, "series").parameters["w"] == 1000.0
+
+
+def test_resistor_of_the_most_units_builds():
+    assert len(rppd_array("edge", 0.5, 0.5, 64, "series").devices) == 64
+
+
+def test_resistor_row_past_the_die_fails():
+    # 25 units of 1 mm and their gaps make a row past the 25 mm die side; 24 fit
+    assert rppd_array("edge", 1000.0, 0.5, 24, "series").canvas.bounds().width() < 25_000_000
+    with pytest.raises(ValueError, match="in width, over the 25000 um side"):
+        rppd_array("bad", 1000.0, 0.5, 25, "series")
+
+
+@pytest.mark.parametrize("args, words", [
+    ((1000.005, 5.0, 1, 1), "w = 1000.005 um is over cmim_maxLW = 1000 um"),
+    ((5.0, 1000.005, 1, 1), "l = 1000.005 um is over cmim_maxLW = 1000 um"),
+    ((float("inf"), 5.0, 1, 1), "w = inf um is no finite number"),
+    ((5.0, float("-inf"), 1, 1), "l = -inf um is no finite number"),
+])
+def test_capacitor_past_the_kit_fails(args, words):
+    with pytest.raises(ValueError, match=words):
+        cmim_array("bad", *args)
+
+
+def test_capacitor_at_the_kit_bounds_builds():
+    assert cmim_array("edge", 1000.0, 5.6, 1, 1).parameters["w"] == 1000.0
+    assert len(cmim_array("edge", 5.0, 5.0, 8, 8).devices) == 64
+
+
+def test_capacitor_row_past_the_die_fails():
+    with pytest.raises(ValueError, match="in width, over the 25000 um side"):
+        cmim_array("bad", 1000.0, 5.6, 25, 1)
+
+
 def test_capacitor_ports():
     assert cmim_array("joined", 7.0, 7.0, 2, 2).port_names == ["TOP", "BOT"]
     assert cmim_array("apart", 7.0, 7.0, 2, 1, joined=False).port_names == ["TOP0", "TOP1", "BOT"]

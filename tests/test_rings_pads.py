@@ -88,6 +88,37 @@ def test_guard_ring_bad_parameters(kwargs, words):
         guard_ring("bad", **parameters)
 
 
+# UPPER BOUNDS
+@pytest.mark.parametrize("kwargs, words", [
+    ({"ring": 10.005}, "ring = 10.005 um is over 10 um"),
+    ({"inner_w": 25000.005}, "inner_w = 25000.005 um is over the die side = 25000 um"),
+    ({"inner_h": float("inf")}, "inner_h = inf um is no finite number"),
+    ({"inner_w": float("nan")}, "inner_w = nan um is no finite number"),
+    ({"ring": float("inf")}, "ring = inf um is no finite number"),
+])
+def test_guard_ring_past_its_bounds_fails(kwargs, words):
+    parameters = {"inner_w": 20.0, "inner_h": 20.0, "ring": 1.0, **kwargs}
+    with pytest.raises(ValueError, match=re.escape(words)):
+        guard_ring("bad", **parameters)
+
+
+def test_widest_guard_ring_builds():
+    assert guard_ring("edge", 20.0, 20.0, 10.0).parameters["ring"] == 10.0
+
+
+# the outline is the inner box, two rings and the implant (pSD_c) or well (NW_e) past them on each side
+@pytest.mark.parametrize("kind, inner", [("p+", 24999.04), ("nwell", 24998.92)])
+def test_guard_ring_at_the_die_side_builds(kind, inner):
+    cell = guard_ring("edge", inner, 20.0, 0.3, kind=kind)
+    assert cell.canvas.bounds().width() == 25_000_000
+
+
+@pytest.mark.parametrize("kind, inner", [("p+", 24999.045), ("nwell", 24998.925)])
+def test_guard_ring_past_the_die_side_fails(kind, inner):
+    with pytest.raises(ValueError, match="25000.005 um in width, over the 25000 um side"):
+        guard_ring("bad", inner, 20.0, 0.3, kind=kind)
+
+
 def test_smallest_guard_rings_build():
     assert guard_ring("edge", 0.67, 0.67, 0.3).port_names == ["VSS"]
     assert guard_ring("edge", 1.1, 1.1, 0.3, kind="nwell").port_names == ["VDD"]
@@ -95,6 +126,7 @@ def test_smallest_guard_rings_build():
 
 @pytest.mark.parametrize("kwargs, words", [
     ({"size": 29.995}, "under Pad_aR"),
+    ({"size": 60.005}, "size = 60.005 um is no multiple of 10 nm"),
     ({"shield": "Metal3"}, "neither Metal1 nor Metal2"),
     ({"size": "60"}, "size must be a number"),
     ({"opening": 50.0}, "unknown parameter opening"),
@@ -104,6 +136,29 @@ def test_pad_bad_parameters(kwargs, words):
     parameters.update(kwargs)
     with pytest.raises(ValueError, match=words):
         rf_pad("bad", **parameters)
+
+
+# the shield reaches past the pad and its 7 um exit by ceil of the distance to TopMetal2 (10 um over Metal1,
+# 9 um over Metal2), so the cell is size + 27 um or size + 25 um tall
+@pytest.mark.parametrize("shield, size", [("Metal1", 24973.0), ("Metal2", 24975.0)])
+def test_pad_at_the_die_side_builds(shield, size):
+    assert rf_pad("edge", size, shield=shield).canvas.bounds().height() == 25_000_000
+
+
+@pytest.mark.parametrize("shield, size", [("Metal1", 24973.01), ("Metal2", 24975.01)])
+def test_pad_past_the_die_side_fails(shield, size):
+    with pytest.raises(ValueError, match="25000.01 um in height, over the 25000 um side"):
+        rf_pad("bad", size, shield=shield)
+
+
+@pytest.mark.parametrize("size, words", [
+    (25000.005, "size = 25000.005 um is over the die side = 25000 um"),
+    (float("inf"), "size = inf um is no finite number"),
+    (float("nan"), "size = nan um is no finite number"),
+])
+def test_pad_size_past_its_bound_fails(size, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        rf_pad("bad", size)
 
 
 def test_stack_gap_of_the_shields():

@@ -1,9 +1,9 @@
 from furb.cell import Cell, Device
 from furb.draw import Box, nm, snap_down
 from furb.primitives.fingers import load_kit
-from furb.primitives.params import check_count, check_length, check_name, check_unknown
+from furb.primitives.params import check_count, check_length, check_name, check_outline, check_unknown
 
-MAX_UNITS = 64
+MAX_UNITS = 64  # stated bound, sixteen times the grid's largest array (2 x 2)
 
 
 def cmim_array(name, w, l, cols, rows, joined=True, kit="ihp-sg13g2", **unknown):
@@ -12,8 +12,8 @@ def cmim_array(name, w, l, cols, rows, joined=True, kit="ihp-sg13g2", **unknown)
     check_name(name)
     kit = load_kit(kit)
     grid = kit.grid
-    w = check_length("w", w, grid)
-    l = check_length("l", l, grid)
+    w = check_length("w", w, grid, kit.rule("cmim_maxLW"), "cmim_maxLW")
+    l = check_length("l", l, grid, kit.rule("cmim_maxLW"), "cmim_maxLW")
     cols = check_count("cols", cols, 1, MAX_UNITS)
     rows = check_count("rows", rows, 1, MAX_UNITS)
     if cols * rows > MAX_UNITS:
@@ -78,7 +78,7 @@ def cmim_array(name, w, l, cols, rows, joined=True, kit="ihp-sg13g2", **unknown)
         plus = "TOP" if joined else f"TOP{index}"
         cell.add_device(Device(f"C{index}", "cap_cmim", [plus, "BOT"], {"w": f"{w:g}u", "l": f"{l:g}u"}))
     cell.add_port("BOT", "Metal5", bottom)
-    return cell
+    return check_outline(cell)
 
 
 def _vias(mim, size, space, inset, step):

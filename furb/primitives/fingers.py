@@ -1,6 +1,6 @@
 from furb import kit as kits
 from furb.draw import Box, nm, snap_down
-from furb.primitives.params import check_count, check_length
+from furb.primitives.params import RING_MOST, check_count, check_length
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -65,10 +65,11 @@ def check_device(kit, kind, w, l, nf, ring):
     if kind not in MODELS:
         raise ValueError(f"kind {kind!r} is neither nmos nor pmos")
     grid = kit.grid
-    w = check_length("w", w, grid)
-    l = check_length("l", l, grid)
-    ring = check_length("ring", ring, grid)
-    nf = check_count("nf", nf, 1, int(kit.rule(f"{kind}_maxNG")))
+    most_fingers = int(kit.rule(f"{kind}_maxNG"))
+    w = check_length("w", w, grid, most_fingers * kit.rule(f"{kind}_maxW"), f"{kind}_maxNG x {kind}_maxW")
+    l = check_length("l", l, grid, kit.rule(f"{kind}_maxL"), f"{kind}_maxL")
+    ring = check_length("ring", ring, grid, RING_MOST)
+    nf = check_count("nf", nf, 1, most_fingers)
     finger = w / nf
     if nm(w) % nf or (nm(w) // nf) % (2 * nm(grid)):
         raise ValueError(f"w/nf = {finger:g} um is no multiple of 10 nm, which the kit's contact rows need")
@@ -80,8 +81,6 @@ def check_device(kit, kind, w, l, nf, ring):
         raise ValueError(f"w/nf = {finger:g} um is over {kind}_maxW = {kit.rule(f'{kind}_maxW'):g} um")
     if l < kit.rule(f"{kind}_minL") - 1e-9:
         raise ValueError(f"l = {l:g} um is under {kind}_minL = {kit.rule(f'{kind}_minL'):g} um")
-    if l > kit.rule(f"{kind}_maxL") + 1e-9:
-        raise ValueError(f"l = {l:g} um is over {kind}_maxL = {kit.rule(f'{kind}_maxL'):g} um")
     tie = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
     if ring < tie - 1e-9:
         raise ValueError(f"ring = {ring:g} um is under {tie:g} um (Cnt_a + 2 Cnt_c)")

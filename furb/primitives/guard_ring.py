@@ -1,7 +1,7 @@
 from furb.cell import Cell
 from furb.draw import Box, nm
 from furb.primitives.fingers import Rules, draw_ring, load_kit
-from furb.primitives.params import check_length, check_name, check_unknown
+from furb.primitives.params import RING_MOST, check_length, check_name, check_outline, check_unknown, die_side
 
 KINDS = {"p+": ("nmos", "VSS"), "nwell": ("pmos", "VDD")}
 
@@ -14,9 +14,10 @@ def guard_ring(name, inner_w, inner_h, ring, kind="p+", kit="ihp-sg13g2", **unkn
         raise ValueError(f"kind = {kind!r} is neither 'p+' nor 'nwell'")
     kit = load_kit(kit)
     grid = kit.grid
-    inner_w = check_length("inner_w", inner_w, grid)
-    inner_h = check_length("inner_h", inner_h, grid)
-    ring = check_length("ring", ring, grid)
+    side = die_side(kit)
+    inner_w = check_length("inner_w", inner_w, grid, side, "the die side")
+    inner_h = check_length("inner_h", inner_h, grid, side, "the die side")
+    ring = check_length("ring", ring, grid, RING_MOST)
     tie = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
     if ring < tie - 1e-9:
         raise ValueError(f"ring = {ring:g} um is under {tie:g} um (Cnt_a + 2 Cnt_c)")
@@ -34,4 +35,4 @@ def guard_ring(name, inner_w, inner_h, ring, kind="p+", kit="ihp-sg13g2", **unkn
     outer = Box(0, 0, nm(inner_w), nm(inner_h)).grow(nm(ring))
     sides = draw_ring(cell.canvas, Rules(kit), device_kind, nm(ring), outer, well="annulus")
     cell.add_port(port, "Metal1", sides[0])
-    return cell
+    return check_outline(cell)

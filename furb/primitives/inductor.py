@@ -9,7 +9,7 @@ import klayout.db as db
 from furb.cell import Cell, Device
 from furb.draw import Box, nm
 from furb.primitives.fingers import Rules, draw_ring, load_kit
-from furb.primitives.params import check_count, check_length, check_name, check_unknown
+from furb.primitives.params import check_count, check_length, check_name, check_outline, check_unknown
 
 KINDS = {"inductor2": ["LA", "LB"], "inductor3": ["LA", "LB", "LC"]}
 SCRIPT = Path(__file__).resolve().parents[1] / "klayout" / "inductor_pcell.py"
@@ -19,6 +19,10 @@ LABELS = ("pin", "text")  # the kit's LVS deck, which signoff runs on coils, rea
 # the tie keeps this far from the coil's outline, in nm
 CLEARANCE = 5000
 
+# the pi model takes w, s and d under 1 mm, so the largest drawn is one grid step short of that
+MODEL_RANGE = 1000.0
+MAX_TURNS = 16  # stated bound, over three times the grid's most (5)
+
 
 def inductor(name, w, s, d, turns, kind="inductor2", kit="ihp-sg13g2", **unknown):
     """A spiral of the kit's SG13_dev PCell; the schematic device keeps the substrate (VSS) as third terminal."""
@@ -27,10 +31,11 @@ def inductor(name, w, s, d, turns, kind="inductor2", kit="ihp-sg13g2", **unknown
     if kind not in KINDS:
         raise ValueError(f"kind = {kind!r} is neither inductor2 nor inductor3")
     kit = load_kit(kit)
-    w = check_length("w", w, kit.grid)
-    s = check_length("s", s, kit.grid)
-    d = check_length("d", d, kit.grid)
-    turns = check_count("turns", turns, 1, 16)
+    most = MODEL_RANGE - kit.grid
+    w = check_length("w", w, kit.grid, most, "the pi model's largest")
+    s = check_length("s", s, kit.grid, most, "the pi model's largest")
+    d = check_length("d", d, kit.grid, most, "the pi model's largest")
+    turns = check_count("turns", turns, 1, MAX_TURNS)
 
     with tempfile.TemporaryDirectory() as folder:
         gds = Path(folder) / "coil.gds"
@@ -45,7 +50,7 @@ def inductor(name, w, s, d, turns, kind="inductor2", kit="ihp-sg13g2", **unknown
     cell.add_port("VSS", *_substrate_pin(cell), LABELS)
     params = {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d:g}u", "nr_r": turns}
     cell.add_device(Device("L1", kind, KINDS[kind] + ["VSS"], params))
-    return cell
+    return check_outline(cell)
 
 
 def pcell_estimate(kind="inductor2", kit="ihp-sg13g2"):

@@ -3,8 +3,9 @@ import klayout.db as db
 from furb.cell import Cell, Device
 from furb.draw import Box, Canvas, nm
 from furb.primitives.fingers import MODELS, FingerRow, Rules, check_device, draw_ring, load_kit
-from furb.primitives.params import check_count, check_name, check_unknown
+from furb.primitives.params import check_count, check_name, check_outline, check_unknown
 
+# stated bounds, well over the grid's largest mirror (three devices, seven units)
 MAX_DEVICES = 8
 MAX_UNITS = 64
 
@@ -49,7 +50,7 @@ def mirror(name, w, l, nf, ratios, rows=1, ring=0.5, kind="nmos", kit="ihp-sg13g
     dummy = 2 * rows
     cell.add_device(Device("MD", model, ["S", "S", "S", "B"],
                            {"w": f"{finger * slot * dummy:g}u", "l": f"{l:g}u", "ng": slot * dummy}))
-    return cell
+    return check_outline(cell)
 
 
 def _check_ratios(ratios):

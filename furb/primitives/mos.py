@@ -1,6 +1,6 @@
 from furb.cell import Cell, Device
 from furb.primitives.fingers import MODELS, FingerRow, Rules, check_device, draw_ring, load_kit
-from furb.primitives.params import check_name, check_unknown
+from furb.primitives.params import check_name, check_outline, check_unknown
 
 # gate straps on both ends above this finger count
 BOTTOM_STRAP_FINGERS = 8
@@ -30,4 +30,4 @@ def _mos(kind, name, w, l, nf, ring, kit_name, unknown):
     cell.add_port("B", "Metal1", sides[0])
     cell.add_device(Device("M1", MODELS[kind], ["D", "G", "S", "B"],
                            {"w": f"{w:g}u", "l": f"{l:g}u", "ng": nf}))
-    return cell
+    return check_outline(cell)

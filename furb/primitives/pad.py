@@ -3,7 +3,7 @@ import math
 from furb.cell import Cell
 from furb.draw import Box, nm, snap_down
 from furb.primitives.fingers import load_kit
-from furb.primitives.params import check_length, check_name, check_unknown
+from furb.primitives.params import check_length, check_name, check_outline, check_unknown, die_side
 
 SHIELDS = ("Metal1", "Metal2")
 
@@ -20,10 +20,12 @@ def rf_pad(name, size, shield="Metal1", kit="ihp-sg13g2", **unknown):
     if shield not in SHIELDS:
         raise ValueError(f"shield = {shield!r} is neither Metal1 nor Metal2")
     kit = load_kit(kit)
-    size = check_length("size", size, kit.grid)
+    size = check_length("size", size, kit.grid, die_side(kit), "the die side")
     least = kit.rule("Pad_aR")
     if size < least - 1e-9:
         raise ValueError(f"size = {size:g} um is under Pad_aR = {least:g} um")
+    if nm(size) % (2 * nm(kit.grid)):
+        raise ValueError(f"size = {size:g} um is no multiple of 10 nm, so the exit cannot be centred on the pad")
 
     r = lambda key: nm(kit.rule(key))
     step = nm(kit.grid)
@@ -65,7 +67,7 @@ def rf_pad(name, size, shield="Metal1", kit="ihp-sg13g2", **unknown):
 
     cell.add_port("PAD", "TopMetal2", exit_box)
     cell.add_port("VSS", shield, spine)
-    return cell
+    return check_outline(cell)
 
 
 def plate_geometry(cell):

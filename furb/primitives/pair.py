@@ -1,7 +1,7 @@
 from furb.cell import Cell, Device
 from furb.draw import nm
 from furb.primitives.fingers import MODELS, FingerRow, Rules, check_device, draw_ring, load_kit
-from furb.primitives.params import check_name, check_unknown
+from furb.primitives.params import check_name, check_outline, check_unknown
 
 DUMMY_FINGERS = 2
 
@@ -35,4 +35,4 @@ def pair(name, w, l, nf, ring=0.5, kind="nmos", kit="ihp-sg13g2", **unknown):
     cell.add_device(Device("MB", model, ["DB", "GB", "S", "B"], dict(size)))
     cell.add_device(Device("MD", model, ["S", "S", "S", "B"],
                            {"w": f"{finger * 2 * DUMMY_FINGERS:g}u", "l": f"{l:g}u", "ng": 2 * DUMMY_FINGERS}))
-    return cell
+    return check_outline(cell)

@@ -1,6 +1,11 @@
+import math
 import re
 
 from furb.draw import nm
+
+# stated bound on the width of a tie ring, in um; one contact row (0.3 um) makes the tie, and at 10 um the
+# ring's contact array stays under 30 rows
+RING_MOST = 10.0
 
 
 def check_unknown(unknown):
@@ -13,12 +18,22 @@ def check_name(name):
         raise ValueError(f"name {name!r} is no cell name (a letter, then letters, digits or _)")
 
 
-def check_length(label, value, grid):
-    """A length in um: a real number above zero on the kit's grid."""
+def check_length(label, value, grid, most, source=None):
+    """A length in um: a finite number above zero, at most most, on the kit's grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{label} must be a number in um, not {type(value).__name__} {value!r}")
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        finite = False
+    if not finite:
+        raise ValueError(f"{label} = {value!r} um is no finite number")
     if not value > 0:
         raise ValueError(f"{label} = {value!r} um must be above zero")
+    # the bound goes before the grid, because nm() of a huge value overflows
+    if value > most + 1e-9:
+        named = f"{source} = {most:.10g} um" if source else f"{most:.10g} um"
+        raise ValueError(f"{label} = {value:.10g} um is over {named}")
     step = nm(grid)
     if abs(value * 1000 - nm(value)) > 1e-6 or nm(value) % step:
         raise ValueError(f"{label} = {value!r} um is off the {grid:g} um grid")
@@ -33,3 +48,20 @@ def check_count(label, value, least, most):
     if value > most:
         raise ValueError(f"{label} = {value} is over {most}")
     return value
+
+
+# CELL SIZE
+def die_side(kit):
+    """The shorter side of the largest die the kit's seal ring PCell draws, in um."""
+    return min(kit.rule("sealring_complete_maxL"), kit.rule("sealring_complete_maxW"))
+
+
+def check_outline(cell):
+    """Raises where the drawn cell is wider or taller than die_side; returns the cell."""
+    side = die_side(cell.kit)
+    bounds = cell.canvas.bounds()
+    for label, value in (("width", bounds.width()), ("height", bounds.height())):
+        if value > nm(side):
+            raise ValueError(f"{cell.name} is {value / 1000:.10g} um in {label}, over the {side:g} um side of the "
+                             "kit's largest die (sealring_complete_maxL, sealring_complete_maxW)")
+    return cell

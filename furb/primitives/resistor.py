@@ -1,10 +1,10 @@
 from furb.cell import Cell, Device
 from furb.draw import Box, nm
 from furb.primitives.fingers import Rules, draw_ring, load_kit, ring_outline
-from furb.primitives.params import check_count, check_length, check_name, check_unknown
+from furb.primitives.params import check_count, check_length, check_name, check_outline, check_unknown
 
 CONNECTIONS = ("series", "parallel", "separate")
-MAX_UNITS = 64
+MAX_UNITS = 64  # stated bound, sixteen times the grid's largest array (4 units)
 
 
 def rppd_array(name, w, l, units, connect, dummies=False, kit="ihp-sg13g2", **unknown):
@@ -53,8 +53,8 @@ def _array(kind, name, w, l, units, connect, dummies, kit_name, unknown):
     check_name(name)
     kit = load_kit(kit_name)
     grid = kit.grid
-    w = check_length("w", w, grid)
-    l = check_length("l", l, grid)
+    w = check_length("w", w, grid, kit.rule(f"{kind}_maxW"), f"{kind}_maxW")
+    l = check_length("l", l, grid, kit.rule(f"{kind}_maxL"), f"{kind}_maxL")
     units = check_count("units", units, 1, MAX_UNITS)
     if connect not in CONNECTIONS:
         raise ValueError(f"connect = {connect!r} is none of {', '.join(CONNECTIONS)}")
@@ -64,9 +64,6 @@ def _array(kind, name, w, l, units, connect, dummies, kit_name, unknown):
         least = kit.rule(f"{kind}_{key}")
         if value < least - 1e-9:
             raise ValueError(f"{label} = {value:g} um is under {kind}_{key} = {least:g} um")
-        most = kit.rule(f"{kind}_max{key[3:]}")
-        if value > most + 1e-9:
-            raise ValueError(f"{label} = {value:g} um is over {kind}_max{key[3:]} = {most:g} um")
     if nm(w) % (2 * nm(grid)):
         raise ValueError(f"w = {w:g} um is no multiple of 10 nm, so its contacts cannot be centred")
 
@@ -128,7 +125,7 @@ def _array(kind, name, w, l, units, connect, dummies, kit_name, unknown):
     if dummies:
         for index in range(2):
             cell.add_device(Device(f"RD{index}", kind, ["SUB", "SUB", "SUB"], dict(size)))
-    return cell
+    return check_outline(cell)
 
 
 def _unit_nets(connect, units):

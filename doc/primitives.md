@@ -89,13 +89,14 @@ ihp-sg13g2 as read from the kit.
 
 | Parameter        | Limit                                   | Source                                         |
 |------------------|-----------------------------------------|------------------------------------------------|
-| w, l, ring       | on the 5 nm grid, above zero            | grid                                           |
+| w, l, ring       | finite, on the 5 nm grid, above zero    | grid                                           |
+| w                | at most 1000 um                         | nmos_maxNG x nmos_maxW, pmos_maxNG x pmos_maxW |
 | w/nf             | at least 0.3 um                         | larger of nmos_minW/pmos_minW (0.15 um) and Cnt_a + 2 Cnt_c (0.3 um) |
 | w/nf             | a multiple of 10 nm                     | the kit's contact rows                         |
 | w/nf             | at most 10 um                           | nmos_maxW, pmos_maxW                           |
 | l                | 0.13 um to 10 um                        | nmos_minL/pmos_minL, nmos_maxL/pmos_maxL       |
 | nf               | integer, 1 to 100                       | nmos_maxNG, pmos_maxNG                         |
-| ring             | at least 0.3 um                         | Cnt_a + 2 Cnt_c                                |
+| ring             | at least 0.3 um, at most the stated bound under Upper bounds | Cnt_a + 2 Cnt_c |
 | name             | a letter, then letters, digits or `_`   | cell name                                      |
 
 ### Grid
@@ -352,7 +353,8 @@ Below it lies a shield on Metal1 or Metal2 (port VSS): 5 um strips with 1.5 um s
 the far side, so no loop is left for eddy currents. The strips fill the pad's width exactly and the margin
 outside it, because a strip across a side of the pad reads as a short metal exit under Pad.fR. The shield
 reaches past the pad by the distance from TopMetal2 down to it (10 um for Metal1, 9 um for Metal2), which
-catches most of the fringe field. Pads under Pad_aR (30 um) raise ValueError.
+catches most of the fringe field. Pads under Pad_aR (30 um) raise ValueError, and so does a size that is no
+multiple of 10 nm, because the exit is centred on the pad.
 
 The row `pad_c` holds the largest PAD to VSS capacitance at 1, 6 and 10.6 GHz (`benches/primitives/pad.sp`,
 the substrate on VSS) at 60 fF. That is the pad capacitance the sizing of the LNA's input match assumes (the
@@ -479,3 +481,31 @@ bench, klayout-pex netlists, tt, 27 degC). Each coil's datasheet in doc/datashee
 Half of the 22.2 ohm Rdc of the 2 um coil lies in its ten TopVia2 arrays of a single cut each, which is why
 its Q stays under 4. The least self-resonance, 24.5 GHz at ff 125 degC, belongs to the LNA's output coil,
 ind2_w5u_s2u1_d140u_n3.
+
+## Upper bounds
+
+Every length is checked where it enters a primitive. It must be a finite number above zero, at most its
+bound and on the 5 nm grid, and NaN or infinity raises ValueError naming the parameter before anything is
+drawn. Counts are integers between their least and most. Each primitive also checks its drawn outline last,
+and a cell wider or taller than 25000 um raises ValueError. That is the shorter side of the largest die the
+kit's seal ring PCell draws (sealring_complete_maxL and sealring_complete_maxW, 25000 x 32000 um). For the
+guard ring and the pad the outline is the tighter bound. A 0.3 um p+ ring holds an inner box of at most
+24999.04 um, and a pad over a Metal1 shield is at most 24973 um, because the shield reaches 10 um past the pad
+and its 7 um exit.
+
+The MOS transistors take the kit's bounds listed under Parameter limits. The other bounds are these.
+
+| Primitive | Parameter | Upper bound | Source |
+|-----------|-----------|-------------|--------|
+| `mirror` | ratios | 8 devices, 64 units in all | stated, well over the grid's largest mirror (3 devices, 7 units) |
+| `mirror` | rows | 2 | the drawer places one or two rows |
+| `nmos`, `pmos`, `pair`, `mirror` | ring | 10 um | stated: one contact row (0.3 um) makes the tie, and at 10 um the ring's contact array stays under 30 rows |
+| `rppd_array`, `rsil_array` | w, l | 1000 um | rppd_maxW, rppd_maxL, rsil_maxW, rsil_maxL |
+| `rppd_array`, `rsil_array` | units | 64 | stated, 16 times the grid's largest array |
+| `cmim_array` | w, l | 1000 um | cmim_maxLW |
+| `cmim_array` | cols x rows | 64 | stated, 16 times the grid's largest array |
+| `guard_ring` | inner_w, inner_h | 25000 um | the die side |
+| `guard_ring` | ring | 10 um | stated, as for the MOS ring |
+| `rf_pad` | size | 25000 um | the die side |
+| `inductor` | w, s, d | 999.995 um | the pi model takes lengths under 1 mm |
+| `inductor` | turns | 16 | stated, over three times the grid's most (5) |
