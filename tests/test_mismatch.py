@@ -1,11 +1,13 @@
 import math
+import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from furb import kit as kits
-from furb.models.mismatch import device_sigma, ratio_sigma, simulate
+from furb.benches import UNIT_CURRENT
+from furb.models.mismatch import device_sigma, mirror_sigma, ratio_sigma, simulate
 from tests.cases.fake_kit import copy_kit
 
 KIT_MISMATCH = {"delvto": 0.004, "factuo": 0.0, "dw": 0.0, "dl": 0.0}
@@ -30,6 +32,59 @@ def test_width_term_scales_with_finger():
 def test_bad_device_fails(arguments):
     with pytest.raises(ValueError):
         device_sigma(KIT_MISMATCH, *arguments)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ((1.0, 0.0, 1, 5.0), "length = 0.0"),
+    ((1.0, 0, 1, 5.0), "length = 0"),
+    ((1.0, -4.0, 1, 5.0), "length = -4.0"),
+    ((1.0, float("nan"), 1, 5.0), "length = nan"),
+    ((1.0, float("inf"), 1, 5.0), "length = inf"),
+    ((float("nan"), 4.0, 1, 5.0), "finger width = nan"),
+    ((float("inf"), 4.0, 1, 5.0), "finger width = inf"),
+    ((-1.0, 4.0, 1, 5.0), "finger width = -1.0"),
+    ((True, 4.0, 1, 5.0), "finger width = True"),
+    ((1.0, 4.0, 1, float("nan")), "gm/Id = nan"),
+    ((1.0, 4.0, 1, float("inf")), "gm/Id = inf"),
+    ((1.0, 4.0, 1, 0.0), "gm/Id = 0.0"),
+    ((1.0, 4.0, -2, 5.0), "fingers = -2"),
+    ((1.0, 4.0, 2.5, 5.0), "fingers = 2.5"),
+    ((1.0, 4.0, 2.0, 5.0), "fingers = 2.0"),
+    ((1.0, 4.0, True, 5.0), "fingers = True"),
+    ((1.0, 4.0, float("inf"), 5.0), "fingers = inf"),
+    ((1.0, 4.0, float("nan"), 5.0), "fingers = nan"),
+])
+def test_bad_device_is_named(arguments, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        device_sigma(KIT_MISMATCH, *arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    (float("nan"), 4.0, 1, 1, 5.0), (1.0, 0.0, 1, 1, 5.0), (1.0, 4.0, 1, 0, 5.0), (1.0, 4.0, 1.5, 1, 5.0),
+])
+def test_bad_mirror_fails(arguments):
+    with pytest.raises(ValueError):
+        ratio_sigma(KIT_MISMATCH, *arguments)
+
+
+# WIDTH AND LENGTH TERMS
+EDGES = {"delvto": 0.0, "factuo": 0.0, "dw": 4e-9, "dl": 2e-9}
+
+
+def test_width_and_length_terms_keep_their_sides():
+    # 4 nm over a 2 um finger and 2 nm over a 0.5 um length: 0.2 % and 0.4 %; swapped they would be 0.8 % and 0.1 %
+    assert device_sigma(EDGES, 2.0, 0.5, 1, 5.0) == pytest.approx(math.hypot(0.002, 0.004))
+    assert ratio_sigma(EDGES, 2.0, 0.5, 1, 1, 5.0) == pytest.approx(math.sqrt(2) * math.hypot(0.002, 0.004))
+
+
+def test_grid_mirror_sigma_keeps_finger_and_length():
+    # 8 um in 4 fingers of 2 um, l = 4 um, 1:2 between D0 and D1: 4 input fingers, 8 output fingers
+    parameters = {"kind": "nmos", "w": 8.0, "l": 4.0, "nf": 4, "ratios": [1, 2, 4], "rows": 2, "ring": 1.0}
+    area, gm_over_id, sigma = mirror_sigma(EDGES, parameters, 1e-4)
+    per_finger = math.hypot(4e-3 / 2.0, 2e-3 / 4.0)
+    assert sigma == pytest.approx(per_finger * math.sqrt(1 / 4 + 1 / 8))
+    assert area == pytest.approx(32.0)
+    assert gm_over_id == pytest.approx(1e-4 / (UNIT_CURRENT * 8.0 / 4.0 / 4))
 
 
 def test_kit_mismatch_read():

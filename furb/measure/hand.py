@@ -4,10 +4,31 @@ import math
 from furb import grid
 from furb import kit as kits
 from furb.measure import ngspice
+from furb.primitives.resistor import CONNECTIONS
 
 
+# ENTRY CHECKS
+def _length(label, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{label} = {value!r} um is no positive finite number")
+
+
+def _units(value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"units = {value!r} is no whole number of 1 or more")
+
+
+# HAND VALUES
 def rppd_ohm(kit, w, l, units, connect):
-    """Sheet resistance x squares plus the two contact ends of every unit, joined as the array is."""
+    """Sheet resistance x squares plus the two contact ends of every unit, joined as the array is.
+
+    A separate array gives the value of each of its units.
+    """
+    _length("w", w)
+    _length("l", l)
+    _units(units)
+    if connect not in CONNECTIONS:
+        raise ValueError(f"connect = {connect!r} is none of {', '.join(CONNECTIONS)}")
     sheet = kit.si("rppdG2_rspec")
     ends = kit.si("rppd_rzspec") / (w * 1e-6)
     unit = sheet * l / w + 2 * ends
@@ -20,6 +41,9 @@ def rppd_ohm(kit, w, l, units, connect):
 
 def cmim_ff(kit, w, l, units):
     """Area and perimeter capacitance of every unit, in fF."""
+    _length("w", w)
+    _length("l", l)
+    _units(units)
     area = kit.si("cmim_caspec") * w * l * 1e-12
     edge = kit.si("cmim_cpspec") * 2 * (w + l) * 1e-6
     return (area + edge) * units * 1e15
@@ -54,15 +78,30 @@ def schematic_figure(name, unit, kit_name="ihp-sg13g2"):
     return ngspice.require(ngspice.figures(ngspice.run(lines, corners, kit_name)), "value")
 
 
+# PICKERS
+def largest_series_rppd(entries):
+    """The series array of the most squares among (cell, parameters) entries of rppd_array."""
+    series = [(name, p) for name, p in entries if p["connect"] == "series"]
+    if not series:
+        raise ngspice.MeasureError("the grid holds no series rppd array to compare")
+    return max(series, key=lambda item: item[1]["units"] * item[1]["l"] / item[1]["w"])
+
+
+def largest_joined_cmim(entries):
+    """The joined array of the most MIM area among (cell, parameters) entries of cmim_array."""
+    joined = [(name, p) for name, p in entries if p["joined"]]
+    if not joined:
+        raise ngspice.MeasureError("the grid holds no joined MIM array to compare")
+    return max(joined, key=lambda item: item[1]["cols"] * item[1]["rows"] * item[1]["w"] * item[1]["l"])
+
+
 def grid_comparisons(kit_name="ihp-sg13g2"):
     """(cell, unit, hand, simulated) for the largest rppd array and the largest joined MIM array of the grid."""
     kit = kits.load(kit_name)
     rows = []
-    resistors = [(name, p) for name, p in grid.of_primitive("resistor.rppd_array") if p["connect"] == "series"]
-    name, p = max(resistors, key=lambda item: item[1]["units"] * item[1]["l"] / item[1]["w"])
+    name, p = largest_series_rppd(grid.of_primitive("resistor.rppd_array"))
     rows.append((name, "ohm", rppd_ohm(kit, p["w"], p["l"], p["units"], p["connect"]), schematic_figure(name, "ohm")))
-    capacitors = [(name, p) for name, p in grid.of_primitive("capacitor.cmim_array") if p["joined"]]
-    name, p = max(capacitors, key=lambda item: item[1]["cols"] * item[1]["rows"] * item[1]["w"] * item[1]["l"])
+    name, p = largest_joined_cmim(grid.of_primitive("capacitor.cmim_array"))
     rows.append((name, "fF", cmim_ff(kit, p["w"], p["l"], p["cols"] * p["rows"]), schematic_figure(name, "ff")))
     return rows
 

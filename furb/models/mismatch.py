@@ -10,10 +10,18 @@ from furb.measure import ngspice
 # An extracted cell has one instance per finger, so a device of n fingers averages n draws.
 
 
+def _positive(label, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{label} = {value!r} is no positive finite number")
+
+
 def device_sigma(mismatch, finger_um, length_um, fingers, gm_over_id):
     """Relative sigma of one device's drain current in saturation."""
-    if fingers < 1 or finger_um <= 0 or length_um <= 0 or gm_over_id <= 0:
-        raise ValueError("fingers, finger width, length and gm/Id must be positive")
+    _positive("finger width", finger_um)
+    _positive("length", length_um)
+    _positive("gm/Id", gm_over_id)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers = {fingers!r} is no whole number of 1 or more")
     area = finger_um * length_um
     per_finger = [
         gm_over_id * mismatch["delvto"] / math.sqrt(area),
@@ -58,20 +66,33 @@ def simulate(kind, finger_um, length_um, fingers_in, fingers_out, current, seed=
     return ngspice.require(found, "ratio"), ngspice.require(found, "gm")
 
 
+# GRID MIRRORS
+def bench_point(parameters):
+    """Finger width, input current and the finger counts of D0 and D1 of a grid mirror on its bench."""
+    from furb.benches import UNIT_CURRENT
+    w, l, nf, ratios = (parameters[key] for key in ("w", "l", "nf", "ratios"))
+    return w / nf, UNIT_CURRENT * w / l * ratios[0], ratios[0] * nf, ratios[1] * nf
+
+
+def mirror_sigma(mismatch, parameters, gm):
+    """(unit area in um2, gm/Id, hand sigma of D1 over D0) of a grid mirror, from the gm of one input finger."""
+    finger, current, fingers_in, fingers_out = bench_point(parameters)
+    l = parameters["l"]
+    gm_over_id = gm / (current / fingers_in)
+    sigma = ratio_sigma(mismatch, finger, l, fingers_in, fingers_out, gm_over_id)
+    return finger * l * parameters["nf"], gm_over_id, sigma
+
+
 def grid_table(kit_name="ihp-sg13g2"):
     """Hand sigma of output D1 over D0 for every mirror of the grid, at its bench current, tt and 27 degC."""
-    from furb.benches import UNIT_CURRENT
     kit = kits.load(kit_name)
     rows = []
     for name, parameters in grid.of_primitive("mirror.mirror"):
-        kind, w, l, nf, ratios = (parameters[key] for key in ("kind", "w", "l", "nf", "ratios"))
-        finger = w / nf
-        current = UNIT_CURRENT * w / l * ratios[0]
-        fingers_in, fingers_out = ratios[0] * nf, ratios[1] * nf
-        _, gm = simulate(kind, finger, l, fingers_in, fingers_out, current, mismatch=False, kit_name=kit_name)
-        gm_over_id = gm / (current / fingers_in)
-        sigma = ratio_sigma(kit.mismatch(kind), finger, l, fingers_in, fingers_out, gm_over_id)
-        rows.append((name, finger * l * nf, gm_over_id, sigma))
+        kind = parameters["kind"]
+        finger, current, fingers_in, fingers_out = bench_point(parameters)
+        _, gm = simulate(kind, finger, parameters["l"], fingers_in, fingers_out, current, mismatch=False,
+                         kit_name=kit_name)
+        rows.append((name, *mirror_sigma(kit.mismatch(kind), parameters, gm)))
     return rows
 
 
