@@ -8,13 +8,15 @@ from furb import kit as kits
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CORNERS = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
 FIGURE = re.compile(r"^(\w+) = (.*)$")
+# against a hang only; every limit of the design is a count (README, Time-outs)
+TIMEOUT = 120  # s
 
 
 class MeasureError(RuntimeError):
     pass
 
 
-def run(lines, corners, kit_name="ihp-sg13g2", timeout=120):
+def run(lines, corners, kit_name="ihp-sg13g2", timeout=TIMEOUT):
     """ngspice in batch on a deck of lines after a title, with the kit's corner libraries; returns stdout."""
     kit = kits.load(kit_name)
     header = [f".lib {kit.root}/libs.tech/ngspice/models/{CORNERS[group]} {section}"

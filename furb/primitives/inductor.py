@@ -13,6 +13,7 @@ from furb.primitives.params import check_count, check_length, check_name, check_
 
 KINDS = {"inductor2": ["LA", "LB"], "inductor3": ["LA", "LB", "LC"]}
 SCRIPT = Path(__file__).resolve().parents[1] / "klayout" / "inductor_pcell.py"
+PCELL_TIMEOUT = 300  # s, against a hang only (README, Time-outs)
 METALS = ("TopMetal2", "TopMetal1")
 LABELS = ("pin", "text")  # the kit's LVS deck, which signoff runs on coils, reads text labels
 
@@ -72,9 +73,11 @@ def _place(kit, kind, name, w, s, d, turns, gds):
                        ("out", gds), ("report", report)):
         arguments += ["-rd", f"{key}={value}"]
     try:
-        run = subprocess.run(arguments, capture_output=True, text=True, timeout=300, env=environment)
+        run = subprocess.run(arguments, capture_output=True, text=True, timeout=PCELL_TIMEOUT, env=environment)
     except FileNotFoundError:
         raise RuntimeError("klayout is not on PATH; the inductor PCell runs inside it") from None
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"the inductor PCell run did not end within {PCELL_TIMEOUT} s") from None
     if run.returncode or not report.is_file():
         raise RuntimeError(f"the inductor PCell run failed (exit {run.returncode}): {run.stderr[-600:]}")
     return json.loads(report.read_text())

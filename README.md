@@ -71,6 +71,22 @@ compares `models/inductors.lib` with the one the model writes (signoff would rea
 change to a primitive, the grid, a testbench writer or the model, run `make update-views` and commit the
 result along with the change.
 
+## Time-outs
+
+Every limit of a design is a count of steps or samples. Time-outs only guard against a hang. They are set at
+more than ten times the slowest run of each kind measured on 2 cores with both cores held busy by two spinning
+processes (`taskset -c 6,7 pytest` over the inductor, LNA hand model, IIP3, bench, view, mismatch and
+scikit-rf tests on commit 609241f):
+
+| Run | Slowest | Time-out |
+|-----|--------:|---------:|
+| ngspice through `furb.measure.ngspice` | 0.81 s | 120 s |
+| the inductor PCell in klayout | 5.44 s | 300 s |
+| the tests' own ngspice, xschem and post-script runs | 0.51 s | 60 s |
+
+The sizing runs of `blocks/uwb_lna/sizing.py` took at most 0.33 s each on the same two cores without the load.
+A run that reaches its time-out fails.
+
 ## Sign-off
 
 The project needs `signoff`, a sign-off command installed on the build machine. It is not part of this
