@@ -130,5 +130,6 @@ def test_hand_sigma_against_monte_carlo():
         ratios = list(pool.map(lambda seed: simulate("nmos", finger, length, fingers, fingers, current,
                                                      seed=seed)[0], range(1, 31)))
     simulated = statistics.stdev(ratios) / statistics.mean(ratios)
+    print(f"sigma/mean of D1/D0: 30 samples {simulated * 100:.3f} %, hand {hand * 100:.3f} %")
     # 30 samples estimate a sigma within about 13 %; a factor of 2 either way must not pass
     assert 0.7 < simulated / hand < 1.4, (simulated, hand)
