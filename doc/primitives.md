@@ -242,8 +242,9 @@ signoff/primitives.toml` on the commit that adds this section (systematic error 
 
 The largest systematic error is 0.139 % (ff, -40 degC), and the nine points lie between 0.082 % and
 0.139 %. The 1:1 mirror with 16 um2 units has the least margin on its spread row (0.892 % against 1 %). A test
-also holds the hand sigma of that unit against 30 ngspice samples of bare per-finger instances (0.805 %
-against 0.855 % in this session's run) and fails outside 0.7 to 1.4 times.
+also holds the hand sigma of that unit against 30 ngspice samples of bare per-finger instances and fails
+outside 0.7 to 1.4 times. `pytest -s tests/test_mismatch.py -k hand_sigma_against` on commit 8fb909f printed
+0.805 % from the samples against 0.855 % by hand.
 
 Two faults guard these parts in every sign-off run. A patch that moves the Metal4 drain risers of the
 two-row mirror 0.1 um too close must fail drc (it is caught as M4.b), and a patch that draws the fourth finger
