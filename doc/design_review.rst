@@ -111,10 +111,13 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        conducting state.
      - high
      - The trim bench lets the reference settle after PD = 0 and prints no figure unless the transient current
-       at code 4 is within 5 % of the conducting .op value at that corner.
-     - Covered. The trim bench resets the register (PD = 1, which stops the reference), loads PD = 0 and
-       waits 300 ns; its post script gives no figure unless the current then lies within 5 % of the operating
-       point's at the same code, and a reference that did not restart fails its test.
+       at code 0 is within 5 % of the .op value, which is taken with the register's outputs at rest (PD = 0,
+       code 0), and both currents are those of a conducting reference.
+     - Covered. The trim bench resets the register (PD = 1, which stops the reference), loads PD = 0 at code 0
+       and waits 300 ns. Its post script gives no figure unless the code-0 current then lies within 5 % of the
+       operating point's, and both are at least a tenth of the code-0 current that sizing.py records for the
+       corner and temperature. A reference that did not restart fails its test, and so does one left in its
+       leakage state at both the .op and the transient (1 pA a leg).
    * - L7
      - The own layout rules (LU.b, wide-line spacing) run only through ``make rules``, which neither ``make``
        nor ``.ci/run`` calls, so a mirror of 50 x 50 um inside one ring, with N+ 25 um from its tie, ships.

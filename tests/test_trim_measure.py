@@ -1,10 +1,25 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from furb.measure import trim
 from furb.measure.ngspice import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS = ROOT / trim.PARAMS
 LINEAR = [28e-6 + 2.8e-6 * code for code in range(8)]
+# the reference left in its leakage state, every leg at 1 pA
+LEAKAGE = [1e-12 * (10 + code) for code in range(8)]
+LEAST = 2.8e-6
+
+# REGISTER TIMING, written out so that the module's own constants are checked against it
+LOADS_NS = [10, 310, 360, 410, 460, 510, 560, 610]
+READS_NS = [305, 355, 405, 455, 505, 555, 605, 655]
+STOP_NS = 660
+# each word is latched four clocks and a quarter after its load begins
+LATCH_NS = 17
 
 
 def test_linear_codes():
@@ -59,33 +74,68 @@ def test_falling_dac_fails():
 def test_start_check_edges(transient, fails):
     if fails:
         with pytest.raises(MeasureError, match="did not start"):
-            trim.started(transient, 1e-5)
+            trim.started(transient, 1e-5, LEAST)
     else:
-        trim.started(transient, 1e-5)
+        trim.started(transient, 1e-5, LEAST)
 
 
 def test_operating_point_that_does_not_conduct_fails():
     with pytest.raises(MeasureError, match="not conducting"):
-        trim.started(0.0, 0.0)
+        trim.started(0.0, 0.0, LEAST)
+
+
+# one current just under the floor, the other just over it and within the start tolerance of it
+@pytest.mark.parametrize("transient, operating_point", [(0.999 * LEAST, 1.02 * LEAST), (1.02 * LEAST, 0.999 * LEAST)])
+def test_either_current_under_the_floor_fails(transient, operating_point):
+    with pytest.raises(MeasureError, match="not conducting"):
+        trim.started(transient, operating_point, LEAST)
+
+
+def test_both_currents_just_over_the_floor_pass():
+    trim.started(1.001 * LEAST, 1.02 * LEAST, LEAST)
+
+
+def test_leakage_state_fails_the_restart_check():
+    with pytest.raises(MeasureError, match="operating point carries 1e-11 A"):
+        trim.started(LEAKAGE[0], LEAKAGE[0], LEAST)
+
+
+# REGISTER TIMING
+def test_register_timing():
+    assert [round(time * 1e9, 6) for time in trim.load_starts()] == LOADS_NS
+    assert [round(time * 1e9, 6) for time in trim.read_times()] == READS_NS
+    assert round(trim.stop_time() * 1e9, 6) == STOP_NS
 
 
 def _write(folder, currents, op=None):
-    times = np.arange(0, trim.stop_time() + trim.STEP / 2, trim.STEP)
-    values = np.interp(times, trim.read_times(), currents)
+    """The trim bench's two files: each code's current from its latch on, on the register timing above."""
+    times = np.arange(0, STOP_NS + 0.25, 0.5) * 1e-9
+    values = np.zeros_like(times)
+    for load, current in zip(LOADS_NS, currents):
+        values[times >= (load + LATCH_NS) * 1e-9] = current
     np.savetxt(folder / trim.WAVEFORM, np.column_stack([times, values]))
     (folder / trim.OPERATING_POINT).write_text(f" 0.0  {op if op is not None else currents[0]:.8e}\n")
 
 
 def test_measure_from_files(tmp_path):
     _write(tmp_path, LINEAR)
-    figures = trim.measure(tmp_path)
+    figures = trim.measure(tmp_path, LEAST)
     assert figures["i_code4_ua"] == pytest.approx(39.2) and figures["monotonic"] == 1
+    assert figures["i_code0_ua"] == pytest.approx(28.0)
 
 
 def test_reference_that_did_not_restart_fails(tmp_path):
     _write(tmp_path, [0.0] * 8, op=28e-6)
     with pytest.raises(MeasureError):
-        trim.measure(tmp_path)
+        trim.measure(tmp_path, LEAST)
+
+
+def test_leakage_at_the_operating_point_and_the_transient_fails(tmp_path):
+    # span 50 %, monotonic and no DNL: only the floor stops it
+    assert trim.linearity(LEAKAGE)["span_pct"] == pytest.approx(50.0)
+    _write(tmp_path, LEAKAGE)
+    with pytest.raises(MeasureError, match="not conducting"):
+        trim.measure(tmp_path, LEAST)
 
 
 @pytest.mark.parametrize("text", ["1.0 2.0\n3.0 x\n", "", "1.0\n"])
@@ -93,7 +143,7 @@ def test_garbled_waveform_fails(tmp_path, text):
     _write(tmp_path, LINEAR)
     (tmp_path / trim.WAVEFORM).write_text(text)
     with pytest.raises(MeasureError):
-        trim.measure(tmp_path)
+        trim.measure(tmp_path, LEAST)
 
 
 def test_short_waveform_fails(tmp_path):
@@ -101,8 +151,87 @@ def test_short_waveform_fails(tmp_path):
     data = np.loadtxt(tmp_path / trim.WAVEFORM)
     np.savetxt(tmp_path / trim.WAVEFORM, data[: len(data) // 2])
     with pytest.raises(MeasureError, match="outside the waveform"):
-        trim.measure(tmp_path)
+        trim.measure(tmp_path, LEAST)
 
 
-def test_post_script_fails_without_folder(tmp_path):
-    assert trim.main(["--dir", str(tmp_path / "none")]) == 1
+# FLOOR FROM THE DESIGN
+def _points():
+    return json.loads(PARAMS.read_text())["points"]
+
+
+@pytest.mark.parametrize("name", sorted(_points()))
+def test_floor_at_each_point(tmp_path, name):
+    corner, temp = name.split("_")
+    code0 = _points()[name]["trim_code0_ua"] * 1e-6
+    least = trim.least_current(PARAMS, corner, temp)
+    assert least == pytest.approx(trim.CONDUCTING * code0)
+    _write(tmp_path, [code0 * (10 + code) / 10 for code in range(8)])
+    assert trim.measure(tmp_path, least)["i_code0_ua"] == pytest.approx(code0 * 1e6)
+    _write(tmp_path, LEAKAGE)
+    with pytest.raises(MeasureError, match="not conducting"):
+        trim.measure(tmp_path, least)
+
+
+@pytest.mark.parametrize("temp", ["27", "27.0"])
+def test_temperature_as_signoff_prints_it(temp):
+    assert trim.least_current(PARAMS, "tt", temp) == pytest.approx(0.1 * _points()["tt_27"]["trim_code0_ua"] * 1e-6)
+
+
+@pytest.mark.parametrize("corner, temp, message", [("tt", "50", "no point tt_50"), ("nokit", "27", "no point"),
+                                                    ("tt", "27.5", "whole degrees"), ("tt", "warm", "no number"),
+                                                    (None, "27", "SIGNOFF_CORNER"), ("tt", None, "SIGNOFF_TEMP")])
+def test_point_not_in_the_design_fails(corner, temp, message):
+    with pytest.raises(MeasureError, match=message):
+        trim.least_current(PARAMS, corner, temp)
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read"), ("{", "no points"), ('{"sizes": {}}', "no points"),
+                                           ('{"points": {"tt_27": {}}}', "no code-0 current"),
+                                           ('{"points": {"tt_27": {"trim_code0_ua": 0}}}', "no code-0 current"),
+                                           ('{"points": {"tt_27": {"trim_code0_ua": "28"}}}', "no code-0 current")])
+def test_missing_or_garbled_params_fail(tmp_path, text, message):
+    params = tmp_path / "params.json"
+    if text is not None:
+        params.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        trim.least_current(params, "tt", "27")
+
+
+# POST SCRIPT
+@pytest.fixture
+def signoff_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+def test_post_script_on_a_good_folder(tmp_path, signoff_point, capsys):
+    _write(tmp_path, LINEAR)
+    assert trim.main(["--dir", str(tmp_path), "--params", str(PARAMS)]) == 0
+    assert "i_code4_ua = 39.2" in capsys.readouterr().out
+
+
+def test_post_script_reads_the_params_from_the_project_root(tmp_path, signoff_point, monkeypatch):
+    _write(tmp_path, LINEAR)
+    monkeypatch.chdir(ROOT)
+    assert trim.main(["--dir", str(tmp_path)]) == 0
+
+
+def test_post_script_fails_on_leakage(tmp_path, signoff_point, capsys):
+    _write(tmp_path, LEAKAGE)
+    assert trim.main(["--dir", str(tmp_path), "--params", str(PARAMS)]) == 1
+    assert "not conducting" in capsys.readouterr().err
+
+
+def test_post_script_fails_without_a_point(tmp_path, signoff_point, monkeypatch):
+    _write(tmp_path, LINEAR)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert trim.main(["--dir", str(tmp_path), "--params", str(PARAMS)]) == 1
+
+
+def test_post_script_fails_without_folder(tmp_path, signoff_point):
+    assert trim.main(["--dir", str(tmp_path / "none"), "--params", str(PARAMS)]) == 1
+
+
+def test_post_script_without_a_folder_given(signoff_point):
+    assert trim.main(["--params", str(PARAMS)]) == 2

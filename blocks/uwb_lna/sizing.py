@@ -87,8 +87,11 @@ def headroom(devices):
 def evaluate(spice, corner, temp):
     from furb.models import lna_hand
     idd, devices = operating_point(spice, corner, temp)
+    # the trim DAC at code 0 carries the fixed leg alone; the trim post script takes its floor from this
+    _, code0 = operating_point(spice, corner, temp, code=0)
     point = {"budget": budget(idd, devices), "headroom_v": headroom(devices),
-             "gm1_gmb1_ms": (devices["m1"]["gm"] + devices["m1"]["gmb"]) * 1e3}
+             "gm1_gmb1_ms": (devices["m1"]["gm"] + devices["m1"]["gmb"]) * 1e3,
+             "trim_code0_ua": code0["mb1"]["ids"] * 1e6}
     point.update(lna_hand.figures(devices, SIZES, temp))
     return point
 

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import sys
@@ -21,9 +22,15 @@ CODES = 8
 READ_BEFORE = 5e-9
 # the restarted reference must come within this of the operating point's current
 START_TOLERANCE = 0.05
+# A conducting reference carries at least this share of the code-0 current that sizing.py records for the point.
+# Mismatch spreads that current by about 16 % (one sigma at tt) and a reference left off passes nanoamperes at
+# most, so a tenth lies far from both.
+CONDUCTING = 0.1
 
 WAVEFORM = "trim.txt"
 OPERATING_POINT = "trim_op.txt"
+# signoff starts the post script in the project's root
+PARAMS = "blocks/uwb_lna/params.json"
 
 
 def load_starts():
@@ -113,10 +120,13 @@ def linearity(currents):
             "span_pct": (currents[-1] - currents[0]) / currents[4] * 100}
 
 
-def started(transient, operating_point):
-    """The reference restarted after PD = 0: the transient current of the operating point's code within tolerance."""
-    if not operating_point > 0:
-        raise MeasureError(f"the operating point carries {operating_point:.3g} A, so the reference is not conducting")
+def started(transient, operating_point, least):
+    """The reference restarted after PD = 0: the operating point's and the transient's currents at its code are
+    both those of a conducting reference, and agree within tolerance."""
+    for where, value in (("operating point", operating_point), ("transient after PD = 0", transient)):
+        if not value >= least:
+            raise MeasureError(f"the {where} carries {value:.4g} A at code 0, under the {least:.4g} A of a conducting "
+                               f"reference, so the reference is not conducting")
     error = abs(transient / operating_point - 1)
     if error > START_TOLERANCE:
         raise MeasureError(f"after PD = 0 the current reads {transient:.4g} A, {error * 100:.1f} % from the operating "
@@ -130,11 +140,36 @@ def read_operating_point(path):
     return float(data[0, 1])
 
 
-def measure(folder):
+def least_current(params, corner, temp):
+    """CONDUCTING of the code-0 current sizing.py records at the corner and temperature, in A."""
+    if not corner or temp is None:
+        raise MeasureError("no corner or temperature (SIGNOFF_CORNER, SIGNOFF_TEMP) to take the conducting floor at")
+    try:
+        degrees = float(temp)
+    except ValueError:
+        raise MeasureError(f"temperature {temp!r} is no number") from None
+    if degrees != round(degrees):
+        raise MeasureError(f"sizing.py records whole degrees, not {degrees:g} degC")
+    name = f"{corner}_{round(degrees)}"
+    try:
+        points = json.loads(Path(params).read_text())["points"]
+    except OSError as error:
+        raise MeasureError(f"cannot read {params}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError):
+        raise MeasureError(f"{params} holds no points") from None
+    if not isinstance(points, dict) or name not in points:
+        raise MeasureError(f"{params} has no point {name}")
+    value = points[name].get("trim_code0_ua") if isinstance(points[name], dict) else None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{params} gives no code-0 current at {name}")
+    return CONDUCTING * value * 1e-6
+
+
+def measure(folder, least):
     times, current = read_waveform(Path(folder) / WAVEFORM)
     currents = code_currents(times, current)
     # the operating point runs with the register's outputs at rest, PD = 0 and code 0
-    started(currents[0], read_operating_point(Path(folder) / OPERATING_POINT))
+    started(currents[0], read_operating_point(Path(folder) / OPERATING_POINT), least)
     figures = {f"i_code{code}_ua": value * 1e6 for code, value in enumerate(currents)}
     found = linearity(currents)
     figures.update(lsb_ua=found["lsb"] * 1e6, dnl_max_lsb=found["dnl_max_lsb"], monotonic=found["monotonic"],
@@ -145,12 +180,14 @@ def measure(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim DAC figures from the trim bench's waveform")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--params", default=PARAMS, help="the sizes and points sizing.py writes")
     args = parser.parse_args(argv)
     if not args.dir:
         print("trim: no run folder (SIGNOFF_DIR or --dir)", file=sys.stderr)
         return 2
     try:
-        figures = measure(args.dir)
+        least = least_current(args.params, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
+        figures = measure(args.dir, least)
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
