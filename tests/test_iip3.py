@@ -19,8 +19,9 @@ LOAD_OHM = 1e3
 # amplitude and the available power is A^2 / (2 Rs) for an input amplitude A. The cubic intercept
 # A^2 = 4 a1 / (3 a3) therefore gives IIP3 = 10 log10(A^2 / (2 Rs) / 1 mW) with no further correction.
 CUBIC = -0.5  # A/V^3
-FIFTH = -40.0  # A/V^5
+FIFTH = -4000.0  # A/V^5, its IM3 products 30 dB over the floor at the lower level
 TOLERANCE_DB = 0.2
+LOWER = iip3.LEVELS[0]
 
 
 # ngspice's ^ in a B-source raises the magnitude of a negative base, so the odd powers are written as products
@@ -76,9 +77,9 @@ def test_control_window():
 
 # CUBIC
 def test_wrdata_format(cubic):
-    first = (cubic / iip3.data_name(-30)).read_text().splitlines()[0]
+    first = (cubic / iip3.data_name(LOWER)).read_text().splitlines()[0]
     assert re.fullmatch(r" [-\d]\.\d{8}e[-+]\d\d [- ]\d\.\d{8}e[-+]\d\d ", first)
-    times, _ = iip3.read_wrdata(cubic / iip3.data_name(-30))
+    times, _ = iip3.read_wrdata(cubic / iip3.data_name(LOWER))
     assert len(times) == round(iip3.WINDOW / iip3.STEP) + 1
 
 
@@ -86,6 +87,7 @@ def test_cubic_iip3(cubic):
     done = _post(cubic)
     assert done.returncode == 0, done.stderr
     found = ngspice.figures(done.stdout)
+    assert ngspice.require(found, "floor_margin_db") >= iip3.MARGIN
     amplitude_squared = 4 * LINEAR / (3 * abs(CUBIC))
     expected = 10 * math.log10(amplitude_squared / (2 * SOURCE_OHM) / 1e-3)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm"):
@@ -105,13 +107,13 @@ def test_fifth_order_slope(tmp_path):
 
 # WINDOW CHECKS
 def test_window_one_sample_short(cubic):
-    times, values = iip3.read_wrdata(cubic / iip3.data_name(-30))
+    times, values = iip3.read_wrdata(cubic / iip3.data_name(LOWER))
     with pytest.raises(MeasureError, match="window"):
         iip3.products(times[:-1], values[:-1])
 
 
 def test_tone_off_bin(cubic):
-    times, values = iip3.read_wrdata(cubic / iip3.data_name(-30))
+    times, values = iip3.read_wrdata(cubic / iip3.data_name(LOWER))
     with pytest.raises(MeasureError, match="whole number"):
         iip3.products(times, values, tones=(5.96e9, 6.05e9))
 
@@ -125,7 +127,7 @@ def test_window_off_tone_bins():
 
 
 def test_uneven_samples(cubic):
-    times, values = iip3.read_wrdata(cubic / iip3.data_name(-30))
+    times, values = iip3.read_wrdata(cubic / iip3.data_name(LOWER))
     times = times.copy()
     times[100] += 0.1 * iip3.STEP
     with pytest.raises(MeasureError, match="uniformly"):
@@ -137,7 +139,7 @@ def test_uneven_samples(cubic):
 def test_damaged_file(cubic, tmp_path, damage):
     for level in iip3.LEVELS:
         (tmp_path / iip3.data_name(level)).write_text((cubic / iip3.data_name(level)).read_text())
-    target = tmp_path / iip3.data_name(-25)
+    target = tmp_path / iip3.data_name(iip3.LEVELS[-1])
     lines = target.read_text().splitlines()
     if damage == "missing":
         target.unlink()
@@ -150,7 +152,7 @@ def test_damaged_file(cubic, tmp_path, damage):
     with pytest.raises(MeasureError):
         iip3.measure(tmp_path)
     done = _post(tmp_path)
-    assert done.returncode != 0 and done.stderr.startswith("iip3:")
+    assert done.returncode == 1 and done.stderr.startswith("iip3:")
     assert "iip3_dbm" not in done.stdout
 
 
@@ -158,34 +160,144 @@ def test_no_folder():
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, "-m", "furb.measure.iip3"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+    assert done.returncode == 2 and "SIGNOFF_DIR" in done.stderr
 
 
 # SYNTHETIC TONES
-def _synthetic(folder, intercepts, slope=3.0):
-    """Two-tone records with the IM3 products of the given lower and upper intercepts (dBm, gain 1)."""
+def _grid():
+    return np.arange(round(iip3.WINDOW / iip3.STEP) + 1) * iip3.STEP
+
+
+def _products_db(level, intercepts, slopes):
+    """IM3 power in dB of each side at level, for the given intercepts at the lower level and slopes."""
+    return [slope * (level - LOWER) + 3 * LOWER - 2 * intercept for intercept, slope in zip(intercepts, slopes)]
+
+
+def _record(level, intercepts, slopes=(3.0, 3.0), extra=()):
+    """Two tones of gain 1 with their IM3 products, and extra cosines given as (frequency, dB)."""
     low, high = iip3.TONES
-    times = np.arange(round(iip3.WINDOW / iip3.STEP) + 1) * iip3.STEP
+    times = _grid()
+    fundamental = 10 ** (level / 20)
+    values = fundamental * (np.cos(2 * np.pi * low * times) + np.cos(2 * np.pi * high * times))
+    for product, power in zip((2 * low - high, 2 * high - low), _products_db(level, intercepts, slopes)):
+        values += 10 ** (power / 20) * np.cos(2 * np.pi * product * times + 0.3)
+    for frequency, power in extra:
+        values += 10 ** (power / 20) * np.cos(2 * np.pi * frequency * times + 1.1)
+    return times, values
+
+
+def _synthetic(folder, intercepts, slopes=(3.0, 3.0), floor=None):
+    """Both levels' records; floor is (level, bin, dB under the weaker IM3 product) for one cosine on a floor bin."""
     for level in iip3.LEVELS:
-        fundamental = 10 ** (level / 20)
-        values = fundamental * (np.cos(2 * np.pi * low * times) + np.cos(2 * np.pi * high * times))
-        for product, intercept in zip((2 * low - high, 2 * high - low), intercepts):
-            rise = slope * (level - iip3.LEVELS[0]) + iip3.LEVELS[0] - 2 * (intercept - iip3.LEVELS[0])
-            values += 10 ** (rise / 20) * np.cos(2 * np.pi * product * times + 0.3)
-        _write(folder / iip3.data_name(level), times, values)
+        extra = []
+        if floor and floor[0] == level:
+            weaker = min(_products_db(level, intercepts, slopes))
+            extra.append((floor[1] / iip3.WINDOW, weaker - floor[2]))
+        _write(folder / iip3.data_name(level), *_record(level, intercepts, slopes, extra))
     return folder
 
 
 @pytest.mark.parametrize("intercepts", [(-3.0, 1.5), (1.5, -3.0)])
 def test_lower_pair_wins(tmp_path, intercepts):
     found = iip3.measure(_synthetic(tmp_path, intercepts))
-    assert found["iip3_low_dbm"] == pytest.approx(intercepts[0], abs=1e-6)
-    assert found["iip3_high_dbm"] == pytest.approx(intercepts[1], abs=1e-6)
-    assert found["iip3_dbm"] == pytest.approx(-3.0, abs=1e-6)
-    assert found["slope_db_db"] == pytest.approx(3.0, abs=1e-6)
+    # wrdata's nine digits hold the weaker product to about 1e-4 of itself
+    assert found["iip3_low_dbm"] == pytest.approx(intercepts[0], abs=1e-3)
+    assert found["iip3_high_dbm"] == pytest.approx(intercepts[1], abs=1e-3)
+    assert found["iip3_dbm"] == pytest.approx(-3.0, abs=1e-3)
+    assert found["slope_db_db"] == pytest.approx(3.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("slope", [2.6, 3.4])
 def test_synthetic_slope_off(tmp_path, slope):
     with pytest.raises(MeasureError, match="IM3 slope"):
-        iip3.measure(_synthetic(tmp_path, (0.0, 0.0), slope))
+        iip3.measure(_synthetic(tmp_path, (0.0, 0.0), (slope, slope)))
+
+
+# WORST SLOPE
+@pytest.mark.parametrize("slopes, worst", [((3.2, 2.95), 3.2), ((2.95, 3.2), 3.2), ((2.75, 3.2), 2.75),
+                                           ((3.2, 2.75), 2.75)])
+def test_worst_slope_either_side(tmp_path, slopes, worst):
+    found = iip3.measure(_synthetic(tmp_path, (0.0, 0.0), slopes))
+    assert found["slope_db_db"] == pytest.approx(worst, abs=1e-3)
+
+
+@pytest.mark.parametrize("slopes", [(3.0, 3.31), (3.31, 3.0), (3.0, 2.69), (2.69, 3.0)])
+def test_one_side_past_the_slope_tolerance(tmp_path, slopes):
+    with pytest.raises(MeasureError, match="IM3 slope"):
+        iip3.measure(_synthetic(tmp_path, (0.0, 0.0), slopes))
+
+
+@pytest.mark.parametrize("slopes", [(3.0, 3.29), (2.71, 3.0)])
+def test_one_side_within_the_slope_tolerance(tmp_path, slopes):
+    iip3.measure(_synthetic(tmp_path, (0.0, 0.0), slopes))
+
+
+# GRID LIMITS
+def _two_tones(times):
+    return sum(np.cos(2 * np.pi * tone * times) for tone in iip3.TONES)
+
+
+@pytest.mark.parametrize("spread, uniform", [(0.99, True), (1.01, False)])
+def test_sample_spacing_either_side_of_its_limit(spread, uniform):
+    times = _grid()
+    values = _two_tones(times)
+    times[100] += spread * iip3.UNIFORM * iip3.STEP
+    if uniform:
+        iip3.products(times, values)
+    else:
+        with pytest.raises(MeasureError, match="uniformly"):
+            iip3.products(times, values)
+
+
+@pytest.mark.parametrize("offset, on_bin", [(0.99, True), (1.01, False)])
+def test_frequency_either_side_of_the_bin_limit(offset, on_bin):
+    times = _grid()
+    frequency = (119 + offset * iip3.ON_BIN) / iip3.WINDOW
+    if on_bin:
+        assert iip3.spectrum(times, _two_tones(times), [frequency])[frequency] == pytest.approx(1.0, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="whole number"):
+            iip3.spectrum(times, _two_tones(times), [frequency])
+
+
+# FLOOR
+def test_floor_bins_miss_every_odd_order_product():
+    bins = [round(frequency * iip3.WINDOW) for frequency in iip3.floor_frequencies()]
+    assert bins == list(range(100, 141, 2))
+    low, high = (round(tone * iip3.WINDOW) for tone in iip3.TONES)
+    products = {order * low - (order - 1) * high for order in range(-20, 21)}
+    assert not products & set(bins)
+
+
+def test_tones_on_adjacent_bins_leave_no_floor():
+    with pytest.raises(MeasureError, match="no bin"):
+        iip3.floor_frequencies(tones=(5.95e9, 6.0e9))
+
+
+# a cosine on a floor bin either side of the margin, at each level, at both ends of the floor bins and beside a
+# tone, with the weaker product on either side
+@pytest.mark.parametrize("where, intercepts", [((iip3.LEVELS[0], 100), (-3.0, 1.5)),
+                                               ((iip3.LEVELS[0], 118), (1.5, -3.0)),
+                                               ((iip3.LEVELS[-1], 140), (-3.0, 1.5)),
+                                               ((iip3.LEVELS[-1], 122), (1.5, -3.0))])
+@pytest.mark.parametrize("under, passes", [(0.05, True), (-0.05, False)])
+def test_floor_either_side_of_the_margin(tmp_path, where, intercepts, under, passes):
+    folder = _synthetic(tmp_path, intercepts, floor=(*where, iip3.MARGIN + under))
+    if passes:
+        found = iip3.measure(folder)
+        assert found["floor_margin_db"] == pytest.approx(iip3.MARGIN + under, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="FFT floor"):
+            iip3.measure(folder)
+
+
+def test_floor_past_the_margin_gives_no_value(tmp_path):
+    done = _post(_synthetic(tmp_path, (-3.0, 1.5), floor=(LOWER, 110, iip3.MARGIN - 1)))
+    assert done.returncode == 1 and "FFT floor" in done.stderr
+    assert "iip3_dbm" not in done.stdout
+
+
+def test_good_folder_exits_zero(tmp_path):
+    done = _post(_synthetic(tmp_path, (-3.0, 1.5)))
+    assert done.returncode == 0, done.stderr
+    assert ngspice.require(ngspice.figures(done.stdout), "iip3_dbm") == pytest.approx(-3.0, abs=1e-3)

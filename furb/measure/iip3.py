@@ -9,7 +9,7 @@ import numpy as np
 from furb.measure.ngspice import MeasureError
 
 TONES = (5.95e9, 6.05e9)  # Hz
-LEVELS = (-30.0, -25.0)  # available power of each tone, dBm
+LEVELS = (-40.0, -35.0)  # dBm available per tone, 15 and 10 dB under an intercept of -25 dBm
 WINDOW = 20e-9  # s, whole periods of the tone spacing
 STEP = 5e-12  # s, 32 points a period at the upper IM3 product
 SETTLE = 10e-9  # s
@@ -19,6 +19,10 @@ ON_BIN = 1e-6  # periods in the window
 LENGTH = 1e-6  # relative
 # wrdata prints nine significant digits, so a sample time late in a long run is good to about 1e-4 of the step
 UNIFORM = 1e-3  # relative to the step
+# The floor is the largest bin within FLOOR_SPAN tone spacings of the tones that no odd-order product reaches. At
+# 30 dB under each IM3 bin it moves that bin by 0.28 dB at most, so the slope by 0.11 dB/dB over the two levels.
+FLOOR_SPAN = 10  # tone spacings
+MARGIN = 30.0  # dB
 
 
 # SOURCE AND FILES
@@ -129,6 +133,27 @@ def products(times, values, window=WINDOW, tones=TONES):
     return tuple(powers)
 
 
+def floor_frequencies(window=WINDOW, tones=TONES):
+    """Bins near the tones that no odd-order product of the two tones falls on, as frequencies."""
+    low, high = sorted(round(tone * window) for tone in tones)
+    spacing = high - low
+    bins = [index for index in range(max(low - FLOOR_SPAN * spacing, 1), high + FLOOR_SPAN * spacing + 1)
+            if (index - low) % spacing]
+    if not bins:
+        raise MeasureError("the tones lie on adjacent bins, which leaves no bin for the floor")
+    return [index / window for index in bins]
+
+
+def floor(times, values, window=WINDOW, tones=TONES):
+    """Largest power in dB of the floor bins."""
+    found = spectrum(times, values, floor_frequencies(window, tones), window)
+    largest = max(found.values())
+    if largest <= 0:
+        # a simulated record always carries some power off the tones
+        raise MeasureError("the floor bins hold no power")
+    return 20 * math.log10(largest)
+
+
 # FIGURES
 def intercept(level_dbm, fundamental_db, product_db):
     """Input-referred third-order intercept in dBm from one level."""
@@ -147,9 +172,22 @@ def measure(folder, levels=LEVELS, window=WINDOW, tones=TONES):
     if len(levels) < 2 or levels[0] == levels[-1]:
         raise MeasureError("the IM3 slope needs two distinct levels")
     folder = Path(folder)
-    results = [products(*read_wrdata(folder / data_name(level)), window, tones) for level in levels]
+    results, floors = [], []
+    for level in levels:
+        record = read_wrdata(folder / data_name(level))
+        results.append(products(*record, window, tones))
+        floors.append(floor(*record, window, tones))
 
-    figures = {}
+    # floor against the weaker IM3 bin at each level
+    margins = []
+    for level, result, level_floor in zip(levels, results, floors):
+        weaker = min(product for _, product in result)
+        margins.append(weaker - level_floor)
+        if weaker - level_floor < MARGIN:
+            raise MeasureError(f"at {level:g} dBm the FFT floor ({level_floor:.1f} dB) lies {weaker - level_floor:.1f} dB "
+                               f"under an IM3 bin, not the {MARGIN:g} dB needed, so no intercept is given")
+
+    figures = {"floor_margin_db": min(margins)}
     for side, index in (("low", 0), ("high", 1)):
         fundamental, product = results[0][index]
         figures[f"iip3_{side}_dbm"] = intercept(levels[0], fundamental, product)
@@ -179,7 +217,8 @@ def main(argv=None):
     except MeasureError as error:
         print(f"iip3: {error}", file=sys.stderr)
         return 1
-    for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "slope_db_db", "slope_low_db_db", "slope_high_db_db"):
+    for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "slope_db_db", "slope_low_db_db", "slope_high_db_db",
+                 "floor_margin_db"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 
