@@ -23,6 +23,11 @@ FIFTH = -4000.0  # A/V^5, its IM3 products 30 dB over the floor at the lower lev
 TOLERANCE_DB = 0.2
 LOWER = iip3.LEVELS[0]
 
+# the measurement's limits, written out so that a change to the module's own shows here
+UNIFORM = 1e-3  # of the step
+ON_BIN = 1e-6  # periods in the window
+MARGIN_DB = 30.0
+
 
 # ngspice's ^ in a B-source raises the magnitude of a negative base, so the odd powers are written as products
 def _circuit(current):
@@ -87,7 +92,7 @@ def test_cubic_iip3(cubic):
     done = _post(cubic)
     assert done.returncode == 0, done.stderr
     found = ngspice.figures(done.stdout)
-    assert ngspice.require(found, "floor_margin_db") >= iip3.MARGIN
+    assert ngspice.require(found, "floor_margin_db") >= MARGIN_DB
     amplitude_squared = 4 * LINEAR / (3 * abs(CUBIC))
     expected = 10 * math.log10(amplitude_squared / (2 * SOURCE_OHM) / 1e-3)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm"):
@@ -241,7 +246,7 @@ def _two_tones(times):
 def test_sample_spacing_either_side_of_its_limit(spread, uniform):
     times = _grid()
     values = _two_tones(times)
-    times[100] += spread * iip3.UNIFORM * iip3.STEP
+    times[100] += spread * UNIFORM * iip3.STEP
     if uniform:
         iip3.products(times, values)
     else:
@@ -252,7 +257,7 @@ def test_sample_spacing_either_side_of_its_limit(spread, uniform):
 @pytest.mark.parametrize("offset, on_bin", [(0.99, True), (1.01, False)])
 def test_frequency_either_side_of_the_bin_limit(offset, on_bin):
     times = _grid()
-    frequency = (119 + offset * iip3.ON_BIN) / iip3.WINDOW
+    frequency = (119 + offset * ON_BIN) / iip3.WINDOW
     if on_bin:
         assert iip3.spectrum(times, _two_tones(times), [frequency])[frequency] == pytest.approx(1.0, rel=1e-6)
     else:
@@ -282,17 +287,17 @@ def test_tones_on_adjacent_bins_leave_no_floor():
                                                ((iip3.LEVELS[-1], 122), (1.5, -3.0))])
 @pytest.mark.parametrize("under, passes", [(0.05, True), (-0.05, False)])
 def test_floor_either_side_of_the_margin(tmp_path, where, intercepts, under, passes):
-    folder = _synthetic(tmp_path, intercepts, floor=(*where, iip3.MARGIN + under))
+    folder = _synthetic(tmp_path, intercepts, floor=(*where, MARGIN_DB + under))
     if passes:
         found = iip3.measure(folder)
-        assert found["floor_margin_db"] == pytest.approx(iip3.MARGIN + under, abs=1e-3)
+        assert found["floor_margin_db"] == pytest.approx(MARGIN_DB + under, abs=1e-3)
     else:
         with pytest.raises(MeasureError, match="FFT floor"):
             iip3.measure(folder)
 
 
 def test_floor_past_the_margin_gives_no_value(tmp_path):
-    done = _post(_synthetic(tmp_path, (-3.0, 1.5), floor=(LOWER, 110, iip3.MARGIN - 1)))
+    done = _post(_synthetic(tmp_path, (-3.0, 1.5), floor=(LOWER, 110, MARGIN_DB - 1)))
     assert done.returncode == 1 and "FFT floor" in done.stderr
     assert "iip3_dbm" not in done.stdout
 
