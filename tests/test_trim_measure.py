@@ -1,4 +1,5 @@
 import json
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ from furb.measure import trim
 from furb.measure.ngspice import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMS = ROOT / trim.PARAMS
+PARAMS = ROOT / "blocks" / "uwb_lna" / "params.json"
 LINEAR = [28e-6 + 2.8e-6 * code for code in range(8)]
 # the reference left in its leakage state, every leg at 1 pA
 LEAKAGE = [1e-12 * (10 + code) for code in range(8)]
@@ -211,10 +212,19 @@ def test_post_script_on_a_good_folder(tmp_path, signoff_point, capsys):
     assert "i_code4_ua = 39.2" in capsys.readouterr().out
 
 
-def test_post_script_reads_the_params_from_the_project_root(tmp_path, signoff_point, monkeypatch):
+def test_post_script_reads_the_params_the_configuration_names(tmp_path, signoff_point, monkeypatch):
+    # signoff starts the post script in the project's root, with the command line of signoff/uwb_lna.toml
     _write(tmp_path, LINEAR)
     monkeypatch.chdir(ROOT)
-    assert trim.main(["--dir", str(tmp_path)]) == 0
+    command = tomllib.loads((ROOT / "signoff" / "uwb_lna.toml").read_text())
+    post = next(bench["post"] for bench in command["bench"] if bench["name"] == "trim").split()
+    assert post[:3] == ["python3", "-m", "furb.measure.trim"]
+    assert trim.main(post[3:] + ["--dir", str(tmp_path)]) == 0
+
+
+def test_post_script_without_params(tmp_path, signoff_point):
+    _write(tmp_path, LINEAR)
+    assert trim.main(["--dir", str(tmp_path)]) == 2
 
 
 def test_post_script_fails_on_leakage(tmp_path, signoff_point, capsys):

@@ -29,8 +29,6 @@ CONDUCTING = 0.1
 
 WAVEFORM = "trim.txt"
 OPERATING_POINT = "trim_op.txt"
-# signoff starts the post script in the project's root
-PARAMS = "blocks/uwb_lna/params.json"
 
 
 def load_starts():
@@ -180,10 +178,13 @@ def measure(folder, least):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim DAC figures from the trim bench's waveform")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--params", default=PARAMS, help="the sizes and points sizing.py writes")
+    parser.add_argument("--params", help="the block's params.json, with the points its sizing records")
     args = parser.parse_args(argv)
     if not args.dir:
         print("trim: no run folder (SIGNOFF_DIR or --dir)", file=sys.stderr)
+        return 2
+    if not args.params:
+        print("trim: no params file (--params)", file=sys.stderr)
         return 2
     try:
         least = least_current(args.params, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
