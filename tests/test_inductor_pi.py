@@ -1,4 +1,5 @@
 import math
+import re
 
 import klayout.db as db
 import pytest
@@ -88,6 +89,46 @@ def test_band_centre_resistance_rises_with_temperature_less_than_dc():
     assert 1 < hot["rac"] / room["rac"] < hot["rdc"] / room["rdc"]
 
 
+@pytest.mark.parametrize("name, parameters", COILS, ids=[name for name, _ in COILS])
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_skin_branch_keeps_the_recorded_rac(name, parameters, temp):
+    values = model.elements(*_si(parameters), temp=temp)
+    # at the band centre the branch adds Rskin / 2, with Rskin carried by its fitted tc1 and tc2
+    assert values["rdc"] + values["rskin"] / 2 == pytest.approx(values["rac"], rel=0.01)
+
+
+def test_library_names_no_temperature():
+    # a resistor whose value reaches temper is noiseless in ngspice
+    assert not re.search(r"\btemper\b", model.LIBRARY.read_text(), re.IGNORECASE)
+
+
+# NOISE
+K_BOLTZMANN = 1.380649e-23
+
+
+def _noise_density(coil, temp, frequency=1e6):
+    """Output noise in V/rtHz across the library's inductor2, LB and the substrate grounded."""
+    w, s, d, turns = coil
+    lines = ["FURB inductor noise check",
+             f".include {model.LIBRARY}",
+             f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns}",
+             "I1 0 a dc 0 ac 1",
+             f".temp {temp:g}",
+             ".control", "set num_threads=1",
+             f"noise v(a) I1 lin 1 {frequency:g} {frequency:g}",
+             "let density = onoise_spectrum", 'echo "density = $&density"',
+             ".endc", ".end"]
+    return ngspice.require(ngspice.figures(ngspice.run(lines, {})), "density")
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_coil_noise_is_that_of_its_resistance(temp):
+    # at 1 MHz the coil is its Rdc: the skin branch is shorted and wL is 30 mohm
+    rdc = model.elements(*MANY_TURNS, temp=temp)["rdc"]
+    hand = math.sqrt(4 * K_BOLTZMANN * (temp + 273.15) * rdc)
+    assert _noise_density(MANY_TURNS, temp) == pytest.approx(hand, rel=0.02)
+
+
 # HAND VALUES
 def test_skin_depth_at_band_centre():
     values = model.elements(*ONE_TURN)
@@ -161,6 +202,75 @@ def test_lengths_and_vias_match_the_drawn_coil(built, name, parameters):
     assert drawn["TopMetal2"] / w == pytest.approx(values["len2"] / UM, rel=0.05)
     assert drawn["TopMetal1"] / w == pytest.approx(values["len1"] / UM, rel=0.05)
     assert drawn["TopVia2"] == (2 * turns * values["nvia"] ** 2 if turns > 1 else 0)
+
+
+# LOSS BY HAND
+HAND_COIL = "ind2_w5u_s2u1_d60u_n2"
+HAND_TOLERANCE = 0.03
+
+
+def _hand_loss(path, w, frequency):
+    """Rdc and Rac (ohm) of a built coil from its drawn metal and the kit's stack, lengths as area / w."""
+    kit = kits.load()
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    # each metal's drawn length at its sheet resistance, and its skin factor at frequency
+    rdc, rac = 0.0, 0.0
+    for metal in ("TopMetal2", "TopMetal1"):
+        fields = kit.conductor(metal)
+        length = region(metal).area() * layout.dbu ** 2 * 1e-12 / w
+        thickness = fields["THICKNESS"] * 1e-6
+        resistivity = fields["RPSQ"] * thickness
+        delta = math.sqrt(resistivity / (math.pi * frequency * 4e-7 * math.pi))
+        resistance = fields["RPSQ"] * length / w
+        rdc += resistance
+        rac += resistance * (thickness / delta) / (1 - math.exp(-thickness / delta))
+
+    # TopVia2 arrays in series, the cuts of each in parallel; cuts 1.96 um apart merge into one array
+    cuts = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("TopVia2"))))
+    arrays = cuts.sized(int(round(1.0 / layout.dbu))).merged()
+    per_cut = kit.stack["VIA"]["TopVia2"]["RPV"]
+    vias = sum(per_cut / cuts.interacting(db.Region(array)).count() for array in arrays.each())
+    return rdc + vias, rac + vias
+
+
+def _simulate_at(coil, frequency):
+    """Rdc, and L and Q at frequency, of the library's inductor2 at 27 degC."""
+    w, s, d, turns = coil
+    lines = ["FURB inductor hand check",
+             f".include {model.LIBRARY}",
+             f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns}",
+             "I1 0 a dc 1m ac 1",
+             ".control", "set num_threads=1", "op",
+             "let rdc = v(a) / 1m", 'echo "rdc = $&rdc"',
+             f"ac lin 1 {frequency:g} {frequency:g}",
+             f"let l = imag(v(a)) / (2 * pi * {frequency:g})", 'echo "l = $&l"',
+             "let q = imag(v(a)) / real(v(a))", 'echo "q = $&q"',
+             ".endc", ".end"]
+    found = ngspice.figures(ngspice.run(lines, {}))
+    return {name: ngspice.require(found, name) for name in ("rdc", "l", "q")}
+
+
+def test_loss_matches_the_drawn_coil_by_hand(built):
+    # A factor of 2 on one term of the 5 um two-turn coil moves Rdc by at least 7.6 % (rdc1 halved) and R at
+    # 6 GHz by at least 8.2 % (rdc1 halved): rdc2 -21 %/-30 %, rvias -22 %/-12 %, rskin 0/-23 %.
+    out, _ = built
+    parameters = dict(COILS)[HAND_COIL]
+    coil = _si(parameters)
+    frequency = 6e9
+    rdc, rac = _hand_loss(out / "gds" / f"{HAND_COIL}.gds", coil[0], frequency)
+    simulated = _simulate_at(coil, frequency)
+    hand_q = 2 * math.pi * frequency * simulated["l"] / rac
+    assert simulated["rdc"] == pytest.approx(rdc, rel=HAND_TOLERANCE), \
+        f"Rdc of {HAND_COIL} is {simulated['rdc']:.3f} ohm against {rdc:.3f} ohm by hand"
+    assert simulated["q"] == pytest.approx(hand_q, rel=HAND_TOLERANCE), \
+        f"Q at 6 GHz of {HAND_COIL} is {simulated['q']:.3f} against {hand_q:.3f} by hand"
 
 
 # PARAMETER CHECKS

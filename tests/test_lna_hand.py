@@ -41,19 +41,31 @@ def devices(schematic):
     return operating_point(schematic, "tt", TEMP)[1]
 
 
-def _bench(title, schematic):
+@pytest.fixture(scope="module")
+def quiet_coils(tmp_path_factory):
+    """The inductor library with the coils' resistors noiseless, as the hand model leaves their noise out."""
+    lines = (ROOT / "models" / "inductors.lib").read_text().splitlines()
+    quiet = [f"{line} noisy=0" if line.split()[:1] in (["Rdc"], ["Rskin"]) else line for line in lines]
+    if sum(line.endswith("noisy=0") for line in quiet) != 4:
+        raise AssertionError("expected Rdc and Rskin in each of the library's two coils")
+    path = tmp_path_factory.mktemp("models") / "inductors.lib"
+    path.write_text("\n".join(quiet) + "\n")
+    return path
+
+
+def _bench(title, schematic, library=ROOT / "models" / "inductors.lib"):
     # The pad cell's schematic holds no device, so the testbench adds the pad's hand capacitance on RFIN.
     pad = lna_hand.pad_farad(SIZES)
-    return [title, f".temp {TEMP}", f".include {ROOT / 'models' / 'inductors.lib'}", f".include {schematic}",
+    return [title, f".temp {TEMP}", f".include {library}", f".include {schematic}",
             "Vdd vdd 0 1.2", "Vpd pd 0 0", "Vtrim2 trim2 0 1.2", "Vtrim1 trim1 0 0", "Vtrim0 trim0 0 0",
             "XDUT rfin rfout vdd 0 pd trim2 trim1 trim0 uwb_lna", "Cload rfout 0 150f", f"Cpad rfin 0 {pad:.6g}"]
 
 
 @pytest.fixture(scope="module")
-def simulated(schematic):
+def simulated(schematic, quiet_coils):
     """Zin, v(RFOUT)/v(RFIN) and the output noise density at each frequency, from ac and noise runs."""
-    # the source resistor is noiseless because the hand model leaves the source's own noise out
-    lines = _bench("uwb_lna hand model check", schematic)
+    # the source resistor and the coils are noiseless because the hand model leaves their noise out
+    lines = _bench("uwb_lna hand model check", schematic, quiet_coils)
     lines += ["Vsource source 0 dc 0 ac 1", "Rsource source rfin 50 noisy=0", ".control", "set num_threads=1"]
     # every figure is echoed in the plot that holds it, since each run makes a new current plot
     echo = lambda *names: [f'echo "{name} = $&{name}"' for name in names]

@@ -48,10 +48,10 @@ def stack(kit):
 
 
 # EXPRESSIONS
-# One text for both: Python evaluates it, and the library writes it as .param lines. Lengths are in m,
-# temper in degC. The coil turns are TopMetal2; with two turns or more the feeds and the underpasses are
-# TopMetal1, joined by 2 nr_r TopVia2 arrays. Each underpass crosses under one turn and each feed under
-# nr_r - 1, which gives 3 (nr_r - 1) crossings of w x w.
+# One text for both: Python evaluates it, and the library writes it as .param lines. Lengths are in m, and
+# every value is that of 27 degC. The coil turns are TopMetal2; with two turns or more the feeds and the
+# underpasses are TopMetal1, joined by 2 nr_r TopVia2 arrays. Each underpass crosses under one turn and each
+# feed under nr_r - 1, which gives 3 (nr_r - 1) crossings of w x w.
 EXPRESSIONS = [
     ("guard", "ln(w * s * d * nr_r)"),
     ("multi", "min(nr_r - 1, 1)"),
@@ -65,47 +65,72 @@ EXPRESSIONS = [
     ("len2", "8 * {tan8} * (nr_r * (d + w) + nr_r * (nr_r - 1) * pitch) + (1 - multi) * 2 * {feed}"),
     ("len1", "multi * (2 * feed + (nr_r - 1) * 3 * (w + s))"),
     ("nvia", "floor((w + {via_margin}) / {via_pitch})"),
-    ("heat", "1 + {tc1} * (temper - {tnom})"),
-    ("rdc2", "{rsh_tm2} * len2 / w * heat"),
-    ("rdc1", "{rsh_tm1} * len1 / w * heat"),
-    ("rvias", "multi * 2 * nr_r * {rvia} / (nvia * nvia) * heat"),
+    ("rdc2", "{rsh_tm2} * len2 / w"),
+    ("rdc1", "{rsh_tm1} * len1 / w"),
+    ("rvias", "multi * 2 * nr_r * {rvia} / (nvia * nvia)"),
     ("rdc", "rdc2 + rdc1 + rvias + 0 * guard"),
-    ("skin2", "sqrt({rsh_tm2} * {t_tm2} * heat / ({pi} * {f0} * {mu0}))"),
-    ("skin1", "sqrt({rsh_tm1} * {t_tm1} * heat / ({pi} * {f0} * {mu0}))"),
+    ("skin2", "sqrt({rsh_tm2} * {t_tm2} / ({pi} * {f0} * {mu0}))"),
+    ("skin1", "sqrt({rsh_tm1} * {t_tm1} / ({pi} * {f0} * {mu0}))"),
     ("rac", "rdc2 * {t_tm2} / (skin2 * (1 - exp(-{t_tm2} / skin2)))"
             " + rdc1 * {t_tm1} / (skin1 * (1 - exp(-{t_tm1} / skin1))) + rvias"),
     ("rskin", "2 * (rac - rdc)"),
-    # The branch's inductance is that of 27 degC. An inductor whose value depends on temper becomes a
-    # behavioural element in ngspice, which fails on the register's edges in the trim bench.
-    ("skin2nom", "sqrt({rsh_tm2} * {t_tm2} / ({pi} * {f0} * {mu0}))"),
-    ("skin1nom", "sqrt({rsh_tm1} * {t_tm1} / ({pi} * {f0} * {mu0}))"),
-    ("rdc2nom", "{rsh_tm2} * len2 / w"),
-    ("rdc1nom", "{rsh_tm1} * len1 / w"),
-    ("racnom", "rdc2nom * {t_tm2} / (skin2nom * (1 - exp(-{t_tm2} / skin2nom)))"
-               " + rdc1nom * {t_tm1} / (skin1nom * (1 - exp(-{t_tm1} / skin1nom)))"),
-    ("lskin", "2 * (racnom - rdc2nom - rdc1nom) / (2 * {pi} * {f0})"),
+    ("lskin", "rskin / (2 * {pi} * {f0})"),
     ("lmain", "lsheet - lskin"),
     ("cox", "ox * ({cox_tm2} * w * len2 + {cox_tm1} * w * len1)"),
     ("cs", "ox * multi * 3 * (nr_r - 1) * w * w * {cs_area}"),
 ]
 
-# the pi network: L and the skin branch in series, Cox half at each end, Cs across. A coil whose skin branch
-# outgrows its L gets a logarithm of a negative number, which ngspice refuses.
+HEATED = ("rdc2", "rdc1", "rvias", "rdc")  # rise by METAL_TC1
+SKIN = ("skin2", "skin1")  # rise by its square root
+
+# The pi network: L and the skin branch in series, Cox half at each end, Cs across. A coil whose skin branch
+# outgrows its L gets a logarithm of a negative number, which ngspice refuses. The resistors carry the
+# temperature by tc1 and tc2, because ngspice makes a resistor whose value names temper a behavioural element
+# without thermal noise. The coefficients count from ngspice's tnom, so a deck must leave tnom at 27 degC.
+# Lskin keeps its 27 degC value for the same reason: a behavioural inductor failed on the register's edges
+# in the trim bench.
 NETWORK = [
-    "Lmain la mid {lmain + 0 * ln(lmain)}",
-    "Rdc mid skin {rdc}",
-    "Rskin skin lb {rskin}",
-    "Lskin skin lb {lskin}",
-    "Cla la sub {cox / 2}",
-    "Clb lb sub {cox / 2}",
-    "Cs la lb {cs}",
+    "Lmain la mid {{lmain + 0 * ln(lmain)}}",
+    "Rdc mid skin {{rdc}} tc1={tc1!r}",
+    "Rskin skin lb {{rskin}} tc1={skin_tc1!r} tc2={skin_tc2!r}",
+    "Lskin skin lb {{lskin}}",
+    "Cla la sub {{cox / 2}}",
+    "Clb lb sub {{cox / 2}}",
+    "Cs la lb {{cs}}",
 ]
+
+
+def skin_ratio(rsh, thickness, temp):
+    """Rac - Rdc of one metal at temp over its 27 degC value, with the skin depth following the resistivity."""
+    heat = 1 + METAL_TC1 * (temp - TNOM)
+
+    def excess(depth):
+        x = thickness / depth
+        return x / (1 - math.exp(-x)) - 1
+
+    depth = math.sqrt(rsh * thickness / (math.pi * BAND_CENTRE * MU0))
+    return heat * excess(depth * math.sqrt(heat)) / excess(depth)
+
+
+def skin_coefficients(kit):
+    """tc1 and tc2 of Rskin, through TopMetal2's Rac - Rdc at -40 and 125 degC.
+
+    The turns hold most of every coil's skin term. TopMetal1 rises 0.7 % more by 125 degC, which moves a
+    coil's Rac by well under 0.1 %.
+    """
+    values = stack(kit)
+    cold, hot = -40.0 - TNOM, 125.0 - TNOM
+    rise_cold, rise_hot = (skin_ratio(values["rsh_tm2"], values["t_tm2"], TNOM + dt) - 1 for dt in (cold, hot))
+    det = cold * hot * (hot - cold)
+    tc1 = (rise_cold * hot * hot - rise_hot * cold * cold) / det
+    tc2 = (rise_hot * cold - rise_cold * hot) / det
+    return tc1, tc2
 
 
 def constants(kit):
     values = {**CURRENT_SHEET, **stack(kit)}
     values.update(mu0=MU0, pi=math.pi, tan8=math.tan(math.pi / 8), step=PCELL_STEP, feed=FEED,
-                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, tc1=METAL_TC1, tnom=TNOM, f0=BAND_CENTRE)
+                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, f0=BAND_CENTRE)
     return values
 
 
@@ -134,10 +159,24 @@ def elements(w, s, d, nr_r, temp=TNOM, kit=None, ox=1):
     if ox not in (0, 1):
         raise ValueError(f"ox must be 0 or 1, not {ox!r}")
     kit = kit or kits.load()
-    names = {**FUNCTIONS, "w": w, "s": s, "d": d, "nr_r": nr_r, "ox": ox, "temper": temp}
-    for name, text in _expressions(kit):
+    names = {**FUNCTIONS, "w": w, "s": s, "d": d, "nr_r": nr_r, "ox": ox}
+    texts = dict(_expressions(kit))
+    for name, text in texts.items():
         names[name] = eval(text, {"__builtins__": {}}, names)
-    return {name: names[name] for name, _ in EXPRESSIONS}
+
+    # the resistors as ngspice heats them
+    dt = temp - TNOM
+    heat = 1 + METAL_TC1 * dt
+    skin_tc1, skin_tc2 = skin_coefficients(kit)
+    for name in HEATED:
+        names[name] *= heat
+    names["rskin"] *= 1 + skin_tc1 * dt + skin_tc2 * dt * dt
+
+    # the recorded Rac at temp: skin depth and Rdc both follow the resistivity
+    for name in SKIN:
+        names[name] *= math.sqrt(heat)
+    names["rac"] = eval(texts["rac"], {"__builtins__": {}}, names)
+    return {name: names[name] for name in texts}
 
 
 def wheeler(w, s, d, nr_r, kit=None):
@@ -171,13 +210,15 @@ def library(kit=None):
              "* FURB's lumped pi model of the SG13_dev spiral inductors: current-sheet L, TopMetal2 and",
              "* TopMetal1 resistance with temperature and a skin branch matched at "
              f"{BAND_CENTRE / 1e9:g} GHz, oxide and underpass capacitance.",
+             "* Every value is that of 27 degC, and the resistors follow the temperature by tc1 and tc2.",
              "* No field solver: coupling to other coils and substrate loss are not modelled.",
              "* ox = 0 leaves Cox and Cs out, for an extracted netlist that carries the coil's own capacitance."]
     for name in SUBCIRCUITS:
         # a parameter left at its zero default makes guard infinite and Rdc no number, which ngspice refuses
         lines += ["", f".subckt {name} la lb sub w=0 s=0 d=0 nr_r=0 ox=1"]
         lines += [f".param {key} = {{{text}}}" for key, text in _expressions(kit)]
-        lines += NETWORK
+        skin_tc1, skin_tc2 = skin_coefficients(kit)
+        lines += [line.format(tc1=METAL_TC1, skin_tc1=skin_tc1, skin_tc2=skin_tc2) for line in NETWORK]
         lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
