@@ -268,9 +268,9 @@ def test_loss_matches_the_drawn_coil_by_hand(built):
     simulated = _simulate_at(coil, frequency)
     hand_q = 2 * math.pi * frequency * simulated["l"] / rac
     assert simulated["rdc"] == pytest.approx(rdc, rel=HAND_TOLERANCE), \
-        f"Rdc of {HAND_COIL} is {simulated['rdc']:.3f} ohm against {rdc:.3f} ohm by hand"
+        f"Rdc of {HAND_COIL} disagrees with the hand value: {simulated['rdc']:.3f} ohm against {rdc:.3f} ohm"
     assert simulated["q"] == pytest.approx(hand_q, rel=HAND_TOLERANCE), \
-        f"Q at 6 GHz of {HAND_COIL} is {simulated['q']:.3f} against {hand_q:.3f} by hand"
+        f"Q at 6 GHz of {HAND_COIL} disagrees with the hand value: {simulated['q']:.3f} against {hand_q:.3f}"
 
 
 # PARAMETER CHECKS
