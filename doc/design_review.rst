@@ -3,7 +3,8 @@ Design review table
 
 This is FURB's review table. It holds the findings of the design review of the FURB plan, one row per
 finding, with the failing case, its severity, the fix now in the plan and the test or run that covers it. The
-ids follow the review, with O for ordinary operation, L for limits, errors and mode changes, and B for budgets.
+ids follow the review, with O for ordinary operation, L for limits, errors and mode changes, B for budgets, and
+C for the second round, held on the revised LNA.
 
 The project holds the primitives so far: MOS cells, mirrors and pairs, resistor and MIM arrays, guard rings, the
 RF pad and the spiral inductors with their pi model. Where the part that covers a finding is not built yet, the
@@ -129,9 +130,11 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - high
      - Every resistance of the pi model rises by 3.9e-3 per K (aluminium films, since the kit's stack gives no
        coefficient), and the skin depth follows the resistivity, so the band-centre loss rises by less than
-       the DC loss (Rdc +38 %, R at 6 GHz +24 % for the 8 um coil at 125 degC).
-     - Covered now. ngspice on models/inductors.lib recovers the model's Rdc at -40, 27 and 125 degC, and a
-       test holds the ratio to 1 + 3.9e-3 x 98.
+       the DC loss (Rdc +38 %, R at 6 GHz +24 % for the 8 um coil at 125 degC). The resistors carry this by
+       tc1, and the skin branch by a tc1 and tc2 fitted to the skin depth's rise (see C6).
+     - Covered now. ngspice on models/inductors.lib recovers the model's Rdc at -40, 27 and 125 degC, a test
+       holds the ratio to 1 + 3.9e-3 x 98, and another holds Rdc + Rskin/2 within 1 % of the recorded R at
+       6 GHz for every grid coil at the three temperatures.
    * - B1
      - With M3 32 um, M6 8 um and M4 at 100 uA, I(M3) reaches 0.67 mA at ff 125, and the total is 1.43 mA
        (1.72 mW) before M2 and the DAC.
@@ -174,9 +177,10 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - The fault runs are counted in the budget line of the FURB architecture, section 13, and the trim bench
        is sized at 8 x 50 ns with a step of at most 0.5 ns.
      - Partly covered. The two mirror faults (a Metal4 spacing cut, caught by drc, and a moved finger,
-       caught by the geometry proof) and the inductor formula fault run in every sign-off of the primitives,
-       and the three measurement faults of the LNA (source noise temperature, IIP3 window, trim bits) in every
-       sign-off of uwb_lna. The spec faults that rerun the LNA at every point come with its layout.
+       caught by the geometry proof) and the inductor formula and loss faults run in every sign-off of the
+       primitives, and the three measurement faults of the LNA (source noise temperature, IIP3 window, trim
+       bits) in every sign-off of uwb_lna. The spec faults that rerun the LNA at every point come with its
+       layout.
    * - B6
      - The budget table does not add up (0.85 + 0.25 + 0.1 = 1.20 mA against a total of 1.05 mA), and every
        branch follows the reference. A constant-gm reference with an rppd in weak inversion runs 1.55 times
@@ -188,3 +192,17 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - Covered. ``sizing.py`` evaluates the budget at all nine points, and the sizes keep the highest
        point, ff 125 degC, at 1.432 mW on the schematic. The reference runs from 0.74 to 1.43 times
        its tt 27 degC current over the nine points.
+   * - C6
+     - The coil model wrote each resistance as an expression in temper, and ngspice makes such a resistor a
+       behavioural element without thermal noise. A 100 ohm resistor written that way gives 0 V/rtHz in
+       .noise, so the loss of Ls, L1, Ld and the output coil was missing from every NF and output noise
+       figure of the LNA.
+     - high
+     - Every resistor of the pi network holds its 27 degC value and carries the temperature by tc1 (3.9e-3
+       per K), and the skin branch by a tc1 and tc2 fitted to its rise. The library names no temper.
+     - Covered. A test holds the 1 MHz output noise of a five-turn coil to 4kTRdc within 2 % at -40, 27 and
+       125 degC (the former library gives 0), and another finds no temper in the library. On the schematic
+       the noise bench now reads nf_max_db 8.16 dB at ff -40 degC to 13.13 dB at ss 125 degC (7.50 to 12.38
+       dB before) and out_noise 170.0 to 186.4 uVrms (154.9 to 169.4), so the coils give 15 to 17 % of the
+       output noise power. The figures come from ``signoff sim signoff/uwb_lna.toml noise --corner C
+       --schematic --at temp=-40,27,125`` for tt, ss and ff, on commit 295e1bc, and on 609241f before.

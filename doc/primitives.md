@@ -417,11 +417,16 @@ expressions as `.param` lines, the very text that Python evaluates.
 - Every resistance rises by 3.9e-3 per K from 27 degC. The kit's stack gives no temperature coefficient, so
   this is the value of aluminium films. At 125 degC Rdc is 38 % above its 27 degC value.
 - The skin effect is a parallel R-L branch in series with Rdc. At 27 degC its real part at 6 GHz equals
-  Rdc t / (delta (1 - exp(-t/delta))) - Rdc, with delta from the sheet resistance times thickness. Its
-  resistance follows the temperature, skin depth included, while its inductance keeps the 27 degC value,
-  because an inductor whose value depends on the temperature becomes a behavioural element in ngspice, which
-  failed at the register's edges in the trim bench. At DC the branch is a short, so Rdc holds there. The branch also takes
-  (Rac - Rdc)/omega off L at 6 GHz, so the extracted coils read 2 to 13 % less L at 6 GHz than at 1 GHz.
+  Rdc t / (delta (1 - exp(-t/delta))) - Rdc, with delta from the sheet resistance times thickness. At DC the
+  branch is a short, so Rdc holds there. The branch also takes (Rac - Rdc)/omega off L at 6 GHz, so the
+  extracted coils read 2 to 13 % less L at 6 GHz than at 1 GHz.
+- The library writes every value at 27 degC and names no `temper`, because ngspice makes a resistor whose
+  value depends on `temper` a behavioural element without thermal noise. Rdc carries the temperature by
+  tc1 = 3.9e-3. Rskin carries tc1 = 1.530e-3 and tc2 = -1.654e-6, fitted so that TopMetal2's Rac - Rdc, with
+  the skin depth growing as the square root of the resistivity, is exact at -40 and 125 degC. TopMetal1 rises
+  0.7 % more by 125 degC, and Rdc + Rskin/2 stays within 0.06 % of the model's Rac for every grid coil. The
+  inductance of the branch keeps its 27 degC value, because an inductor whose value depends on the
+  temperature is a behavioural element too, which failed at the register's edges in the trim bench.
 - Cox is the coil metal's area over the substrate, with the series permittivity of the oxide below each
   metal in the itf stack, half at each end to the substrate terminal. Cs is the 3 (n - 1) crossings of w x w
   between TopMetal1 and TopMetal2 that hold no via, between LA and LB.
@@ -452,8 +457,18 @@ pex check compares the netlist with the schematic instead.
 - The lengths behind Rdc agree with the drawn TopMetal2 and TopMetal1 areas over w within 5 % for every grid
   coil, and the TopVia2 count is exact. The Cox and Cs measured from the GDS agree with the closed form
   within 3 %.
-- A missing or garbled parameter fails in ngspice, and a planted swap of c2 and c4 (fault
-  `inductor_formula`) fails the Wheeler comparison.
+- The coil's output noise in .noise at 1 MHz, where it is its Rdc, equals sqrt(4kT Rdc) within 2 % at -40,
+  27 and 125 degC for five turns of 2 um.
+- Rdc and Q at 6 GHz of ind2_w5u_s2u1_d60u_n2 in ngspice agree within 3 % with a hand value from its GDS
+  and the kit's stack. Each metal's length is its drawn area over w, at the stack's sheet resistance, and
+  each TopVia2 array counts its cuts in parallel at the stack's resistance per cut. Rac adds each metal's
+  skin factor (t/delta)/(1 - exp(-t/delta)), with delta = sqrt(rho/(pi f mu0)) and rho = sheet resistance x
+  thickness, and the hand Q is omega L/Rac with the library's L at 6 GHz. The hand values are 2.526 ohm and
+  3.58, against 2.538 ohm and 3.52. A factor of 2 on one term moves Rdc or R at 6 GHz by at least 7.6 %
+  (rdc1 halved), so each of rdc2, rdc1, rvias and rskin halved or doubled fails.
+- A missing or garbled parameter fails in ngspice. A planted swap of c2 and c4 (fault `inductor_formula`)
+  fails the Wheeler comparison, and rdc2 halved with the library regenerated (fault `inductor_loss`) fails
+  the hand value.
 
 ### Grid and results
 
