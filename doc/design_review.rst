@@ -6,8 +6,8 @@ finding, with the failing case, its severity, the fix now in the plan and the te
 ids follow the review, with O for ordinary operation, L for limits, errors and mode changes, B for budgets, and
 C for the second round, held on the revised LNA.
 
-The project holds the primitives so far: MOS cells, mirrors and pairs, resistor and MIM arrays, guard rings, the
-RF pad and the spiral inductors with their pi model. Where the part that covers a finding is not built yet, the
+The project holds the primitives (MOS cells, mirrors and pairs, resistor and MIM arrays, guard rings, the RF
+pad and the spiral inductors with their pi model) and the LNA's sized schematic with its benches. Where the part that covers a finding is not built yet, the
 last column reads open and names the part that will build it. Rows L6 to L8 and B6 come from a second review of
 the plan. We rate a finding high when its case breaks a binding row of the specification or would let a
 regression land, and medium when it breaks a test, a stretch row or the CI budget.
@@ -126,10 +126,11 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - The own layout rules (LU.b, wide-line spacing) run only through ``make rules``, which neither ``make``
        nor ``.ci/run`` calls, so a mirror of 50 x 50 um inside one ring, with N+ 25 um from its tie, ships.
      - high
-     - ``make`` runs ``make rules`` on every built GDS directly after gds, and a marker fails CI. LU.b itself
-       is the kit deck's, which signoff's drc runs with its latch-up table on every layout.
-     - Covered now. signoff's drc log shows LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR executed on every cell of
-       every sign-off in CI. ``make rules`` carries the guard-ring rule.
+     - ``make`` runs ``make rules`` on every built GDS directly after gds, and a marker fails CI. FURB's own
+       measures of LU.b and the wide-line spacings join the rule script and report each layout's margin.
+     - Partly covered. ``make rules`` runs the guard-ring rule on every built GDS in CI. The own LU.b and
+       wide-line measures are not built yet (furb:rules:lu_b and furb:rules:wide_spacing in signoff/pending)
+       and come with the LNA's layout.
    * - L8
      - The coil's series resistance had no temperature term, and no extraction adds coil loss, so the 125
        degC rows ran with the loss of 27 degC, about a third too low.
