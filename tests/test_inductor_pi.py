@@ -21,21 +21,21 @@ def _si(parameters):
     return parameters["w"] * UM, parameters["s"] * UM, parameters["d"] * UM, parameters["turns"]
 
 
+def _coil_deck(title, coil, temp, drive, control, extra=""):
+    """The library's inductor2 driven into LA by I1, LB and the substrate grounded."""
+    w, s, d, turns = coil
+    return [title, f".include {model.LIBRARY}",
+            f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns} {extra}",
+            f"I1 0 a {drive}", f".temp {temp:g}",
+            ".control", "set num_threads=1", *control, ".endc", ".end"]
+
+
 def _simulate(coil, temp, extra=""):
     """Rdc, L at 100 MHz and Q at 6 GHz of the library's inductor2 into LA, LB and the substrate grounded."""
-    w, s, d, turns = coil
-    lines = ["FURB inductor library check",
-             f".include {model.LIBRARY}",
-             f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns} {extra}",
-             "I1 0 a dc 1m ac 1",
-             f".temp {temp:g}",
-             ".control", "set num_threads=1", "op",
-             "let rdc = v(a) / 1m", 'echo "rdc = $&rdc"',
-             "ac lin 1 1e8 1e8",
-             "let l = imag(v(a)) / (2 * pi * 1e8)", 'echo "l = $&l"',
-             "ac lin 1 6e9 6e9",
-             "let q = imag(v(a)) / real(v(a))", 'echo "q = $&q"',
-             ".endc", ".end"]
+    control = ["op", "let rdc = v(a) / 1m", 'echo "rdc = $&rdc"',
+               "ac lin 1 1e8 1e8", "let l = imag(v(a)) / (2 * pi * 1e8)", 'echo "l = $&l"',
+               "ac lin 1 6e9 6e9", "let q = imag(v(a)) / real(v(a))", 'echo "q = $&q"']
+    lines = _coil_deck("FURB inductor library check", coil, temp, "dc 1m ac 1", control, extra)
     found = ngspice.figures(ngspice.run(lines, {}))
     return {name: ngspice.require(found, name) for name in ("rdc", "l", "q")}
 
@@ -108,16 +108,9 @@ K_BOLTZMANN = 1.380649e-23
 
 def _noise_density(coil, temp, frequency=1e6):
     """Output noise in V/rtHz across the library's inductor2, LB and the substrate grounded."""
-    w, s, d, turns = coil
-    lines = ["FURB inductor noise check",
-             f".include {model.LIBRARY}",
-             f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns}",
-             "I1 0 a dc 0 ac 1",
-             f".temp {temp:g}",
-             ".control", "set num_threads=1",
-             f"noise v(a) I1 lin 1 {frequency:g} {frequency:g}",
-             "let density = onoise_spectrum", 'echo "density = $&density"',
-             ".endc", ".end"]
+    control = [f"noise v(a) I1 lin 1 {frequency:g} {frequency:g}",
+               "let density = onoise_spectrum", 'echo "density = $&density"']
+    lines = _coil_deck("FURB inductor noise check", coil, temp, "dc 0 ac 1", control)
     return ngspice.require(ngspice.figures(ngspice.run(lines, {})), "density")
 
 
