@@ -60,8 +60,8 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        difference. The corrected form must agree with .noise within 1 dB at tt.
      - Covered by ``tests/test_lna_hand.py``: test_output_noise_corrected holds the corrected form against
        .noise within 1 dB at 3.9, 6 and 10.6 GHz at tt. test_output_noise_printed runs the paper's printed
-       form at the same three frequencies, and all three are listed misses (strict xfail), 2.5, 1.4 and
-       -2.9 dB off ngspice.
+       form at the same three frequencies, and all three are listed misses (strict xfail), +2.48, +1.40 and
+       -2.93 dB off ngspice (note "The uwb_lna block", Listed misses).
    * - L1
      - With PD = 1, M2's drain rises to VDD and M3 turns fully on into M6 (33 to 94 uA at tt 27, 86 to 239 uA
        at ff 125 for M6 of 1 to 4 um).

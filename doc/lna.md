@@ -127,31 +127,85 @@ The same signoff run gives, on the schematic:
 | trim_spread_mc | sigma/mean at most 0.05 | 0.158 |
 | pd_stretch | at most 1 uA | 0.001 to 2.02 uA (ff, 125 degC) |
 
+The trim bench's post script gives figures only for a reference that conducts. The code-0 current, at the
+operating point and after PD = 0 in the transient, must be at least a tenth of the code-0 current that
+sizing.py records for the corner and temperature (`trim_code0_ua` in params.json, 20.9 uA at ss -40 degC to
+40.2 uA at ff 125 degC), and the two must agree within 5 %. A reference left in its leakage state (1 pA a
+leg) fails there, and so does a corner or temperature that sizing.py has not evaluated. The configuration
+passes params.json to the script with `--params`.
+
 The spread misses because the reference's MN1 and MN2 are narrow devices at 0.13 um, whose threshold mismatch
 moves every current of the block, the trim current with it. We tried MN1 and MN2 four times as wide and as
 long (2.4 by 0.52 um and 9.6 by 0.52 um) in a sign-off run of a working copy that was not committed: the
 spread fell to 0.061, but the span dropped to 34.6 % at ss -40 degC, under its 40 % row, and the best gain
-fell to 0.77 dB. The sizes stay as they are until the reference is redesigned.
+fell to 0.77 dB. The sizes stay as they are until the reference is redesigned. Note that the DNL at ss
+-40 degC is 0.597 LSB (the step from code 3 to 4 is 0.70 uA against a 1.73 uA LSB); the DNL row holds only
+over the samples at tt.
 
 ## Noise and linearity
 
 The noise bench drives RFIN from a noiseless 50 ohm source and forms F = 1 + inoise^2/(4 k T0 Rs) at 290 K
-(`furb/measure/noise.py`); `python -m furb.measure.skrf_check` rebuilds the two-port from ngspice's .sp noise
-parameters with scikit-rf, and its NF agrees with the bench's within 0.134 dB over the band at tt, 27 degC (limit 0.3 dB). The
-iip3 bench drives two tones at 5.95 and 6.05 GHz, at -30 and -25 dBm available each, and `furb/measure/iip3.py`
-reads the fundamentals and the IM3 products from exact bins of a 20 ns window. The same signoff run as above
-gives:
+(`furb/measure/noise.py`). The coils' loss is part of the noise, because every resistor of their model
+carries its temperature by tc1 and so keeps its thermal noise (review row C6). `python -m
+furb.measure.skrf_check` rebuilds the two-port from ngspice's .sp noise parameters with scikit-rf, and on
+commit 681953a its NF agrees with the bench's within 0.136 dB over the band at tt, 27 degC (limit 0.3 dB).
+
+The iip3 bench drives two tones at 5.95 and 6.05 GHz, at -40 and -35 dBm available each, and
+`furb/measure/iip3.py` reads the fundamentals and the IM3 products from exact bins of a 20 ns window. It gives
+an intercept only where the IM3 slope between the two levels lies within 3 +/- 0.3 dB/dB and every IM3 bin at
+-40 dBm stands at least 30 dB above the FFT's floor (the largest bin within ten tone spacings of the tones on
+which no odd-order product lands). At 30 dB the floor moves an IM3 bin by at most 0.28 dB.
+
+The rows below come from `signoff run signoff/uwb_lna.toml` in `bash .ci/run` on a clean clone of commit
+9d2b0ad (nf and iip3 at the nine points, out_noise at 27 degC):
 
 | Row | Limit | Schematic | Paper |
 |-----|------:|----------:|------:|
-| nf | at most 5.5 dB | 7.50 dB (ff, -40 degC) to 12.38 dB (ss, 125 degC) | 1.5 dB |
-| out_noise, 3.9 to 15 GHz | none | 156 to 167 uVrms | 300 uVrms |
-| iip3 | at least -10 dBm | no value | 20 dBm |
+| nf | at most 5.5 dB | 8.16 dB (ff, -40 degC) to 13.13 dB (ss, 125 degC) | 1.5 dB |
+| nf_typ (tt, 27 degC) | none | 10.56 dB | 1.5 dB |
+| out_noise, 3.9 to 15 GHz | none | 170.6 to 183.0 uVrms | 300 uVrms |
+| iip3 | at least -10 dBm | -19.88 dBm at tt 125 degC, no value at the other eight points | 20 dBm |
 
-The iip3 bench gives no value because the IM3 slope between its two levels lies between 0.41 and 1.68 dB/dB
-at the nine points, far from 3, so the block already compresses at -30 dBm a tone. M1 runs near weak
-inversion, where its current is an exponential of the input swing, and the gain stages behind it run at the
-small currents the power row leaves. Both rows share the gain row's cause.
+Before the coils kept their noise, the same rows read 7.50 to 12.38 dB and 154.9 to 169.4 uVrms, so the coils
+give 15 to 17 % of the output noise power (`signoff sim signoff/uwb_lna.toml noise --schematic` at the nine
+points on commit 295e1bc, and on 609241f before).
+
+| Point | IM3 slope low / high (dB/dB) | Floor margin at -40 dBm (dB) | iip3 |
+|-------|-----------------------------:|-----------------------------:|-----:|
+| tt -40 | 2.150 / 2.127 | 45.9 | no value (slope) |
+| tt 27 | 2.438 / 2.439 | 37.2 | no value (slope) |
+| tt 125 | 2.707 / 2.714 | 33.2 | -19.88 dBm |
+| ss -40 | 2.432 / 2.417 | 44.0 | no value (slope) |
+| ss 27 | 2.588 / 2.595 | 35.9 | no value (slope) |
+| ss 125 | 2.783 / 2.786 | 29.8 | no value (floor) |
+| ff -40 | 1.826 / 1.797 | 44.3 | no value (slope) |
+| ff 27 | 2.198 / 2.188 | 38.1 | no value (slope) |
+| ff 125 | 2.588 / 2.588 | 36.4 | no value (slope) |
+
+The slopes come from the post scripts' logs of that run, and the margins of the points without a value from
+`signoff sim signoff/uwb_lna.toml trim iip3` on commit 99a21ef, whose bench and measurement are the same.
+The block already compresses at -35 dBm a tone: its fundamentals rise by only 3.4 to 4.6 dB over the 5 dB
+step. A working copy of commit 99a21ef with the levels at -50 and -45 dBm, not committed, gave at tt 27 degC
+(`signoff sim signoff/uwb_lna.toml iip3 --corner tt --at temp=27`) slopes of 2.95 and 3.00 dB/dB and an
+intercept of -23.46 dBm, but there the IM3 bins stand only 20.1 dB above the floor, under the 30 dB the
+measurement needs. M1 runs near weak inversion, where its current is an exponential of the input swing, and the gain
+stages behind it run at the small currents the power row leaves. The nf and iip3 rows share the gain row's
+cause.
+
+## Listed misses
+
+These test cases fail and stay in as listed misses (strict xfail), so they are run on every landing and do
+not fail CI. The figures are those `pytest -s tests/test_lna_hand.py` printed on commit 681953a, hand over
+ngspice at tt, 27 degC.
+
+| Test | Case | Figure |
+|------|------|--------|
+| tests/test_lna_hand.py::test_output_noise_printed[3.9GHz] | the UWB LNA paper's printed output-noise form (Section IV.A, eqs. 6 to 9) against .noise | +2.48 dB, bar 1 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[6GHz] | the same | +1.40 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[10.6GHz] | the same | -2.93 dB |
+
+The hand model leaves out the coils' own noise, so these tests and test_output_noise_corrected compare it
+with a copy of the coil library whose resistors are noiseless.
 
 ## Gain, attempt 1 of 3
 
