@@ -235,17 +235,11 @@ def _hand_loss(path, w, frequency):
 
 def _simulate_at(coil, frequency):
     """Rdc, and L and Q at frequency, of the library's inductor2 at 27 degC."""
-    w, s, d, turns = coil
-    lines = ["FURB inductor hand check",
-             f".include {model.LIBRARY}",
-             f"X1 a 0 0 inductor2 w={w:g} s={s:g} d={d:g} nr_r={turns}",
-             "I1 0 a dc 1m ac 1",
-             ".control", "set num_threads=1", "op",
-             "let rdc = v(a) / 1m", 'echo "rdc = $&rdc"',
-             f"ac lin 1 {frequency:g} {frequency:g}",
-             f"let l = imag(v(a)) / (2 * pi * {frequency:g})", 'echo "l = $&l"',
-             "let q = imag(v(a)) / real(v(a))", 'echo "q = $&q"',
-             ".endc", ".end"]
+    control = ["op", "let rdc = v(a) / 1m", 'echo "rdc = $&rdc"',
+               f"ac lin 1 {frequency:g} {frequency:g}",
+               f"let l = imag(v(a)) / (2 * pi * {frequency:g})", 'echo "l = $&l"',
+               "let q = imag(v(a)) / real(v(a))", 'echo "q = $&q"']
+    lines = _coil_deck("FURB inductor hand check", coil, 27, "dc 1m ac 1", control)
     found = ngspice.figures(ngspice.run(lines, {}))
     return {name: ngspice.require(found, name) for name in ("rdc", "l", "q")}
 
