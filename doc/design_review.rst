@@ -174,9 +174,10 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - medium
      - The budget is kept in CPU-minutes (serial <= 10 min, parallel <= 80 CPU-min, so 50 min on 2 cores), and
        ``.ci/run`` prints each stage's time.
-     - Covered for the schematic. ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the LNA's
-       schematic, its seven benches at nine points and 30 mismatch samples, took 8 min 26 s (setup 33 s,
-       pytest 93 s, build 20 s, make and both sign-offs 360 s). The layout and extraction will add to it.
+     - Covered for the schematic. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 263515d, with
+       the LNA's schematic, its seven benches at nine points, 30 mismatch samples and eight fault entries,
+       took 10 min 50 s (setup 34 s, pytest 160 s, build 32 s, make and both sign-offs 424 s). The layout and
+       extraction will add to it.
    * - B5
      - The fault runs were counted as 5 but are about 57 simulations and 3 LNA rebuilds, because a spec fault
        runs its row at every point.
