@@ -175,7 +175,7 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - The budget is kept in CPU-minutes (serial <= 10 min, parallel <= 80 CPU-min, so 50 min on 2 cores), and
        ``.ci/run`` prints each stage's time.
      - Covered for the schematic. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 263515d, with
-       the LNA's schematic, its seven benches at nine points, 30 mismatch samples and eight fault entries,
+       the LNA's schematic, its seven benches at nine points, 30 mismatch samples and seven fault entries,
        took 10 min 50 s (setup 34 s, pytest 160 s, build 32 s, make and both sign-offs 424 s). The layout and
        extraction will add to it.
    * - B5
