@@ -4,18 +4,8 @@ import math
 from furb import grid
 from furb import kit as kits
 from furb.measure import ngspice
+from furb.primitives.params import check_positive, check_whole
 from furb.primitives.resistor import CONNECTIONS
-
-
-# ENTRY CHECKS
-def _length(label, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{label} = {value!r} um is no positive finite number")
-
-
-def _units(value):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ValueError(f"units = {value!r} is no whole number of 1 or more")
 
 
 # HAND VALUES
@@ -24,9 +14,9 @@ def rppd_ohm(kit, w, l, units, connect):
 
     A separate array gives the value of each of its units.
     """
-    _length("w", w)
-    _length("l", l)
-    _units(units)
+    check_positive("w", w, "um")
+    check_positive("l", l, "um")
+    check_whole("units", units)
     if connect not in CONNECTIONS:
         raise ValueError(f"connect = {connect!r} is none of {', '.join(CONNECTIONS)}")
     sheet = kit.si("rppdG2_rspec")
@@ -41,9 +31,9 @@ def rppd_ohm(kit, w, l, units, connect):
 
 def cmim_ff(kit, w, l, units):
     """Area and perimeter capacitance of every unit, in fF."""
-    _length("w", w)
-    _length("l", l)
-    _units(units)
+    check_positive("w", w, "um")
+    check_positive("l", l, "um")
+    check_whole("units", units)
     area = kit.si("cmim_caspec") * w * l * 1e-12
     edge = kit.si("cmim_cpspec") * 2 * (w + l) * 1e-6
     return (area + edge) * units * 1e15

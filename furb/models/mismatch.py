@@ -4,24 +4,19 @@ import math
 from furb import grid
 from furb import kit as kits
 from furb.measure import ngspice
+from furb.primitives.params import check_positive, check_whole
 
 # The kit gives every transistor instance its own draw (agauss, one sigma):
 #   delvto = delvto_mm / sqrt(w l / um2), factuo = 1 + factuo_mm / sqrt(w l / um2), w + dw_mm, l + dl_mm.
 # An extracted cell has one instance per finger, so a device of n fingers averages n draws.
 
 
-def _positive(label, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{label} = {value!r} is no positive finite number")
-
-
 def device_sigma(mismatch, finger_um, length_um, fingers, gm_over_id):
     """Relative sigma of one device's drain current in saturation."""
-    _positive("finger width", finger_um)
-    _positive("length", length_um)
-    _positive("gm/Id", gm_over_id)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"fingers = {fingers!r} is no whole number of 1 or more")
+    check_positive("finger width", finger_um)
+    check_positive("length", length_um)
+    check_positive("gm/Id", gm_over_id)
+    check_whole("fingers", fingers)
     area = finger_um * length_um
     per_finger = [
         gm_over_id * mismatch["delvto"] / math.sqrt(area),

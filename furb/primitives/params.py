@@ -40,6 +40,21 @@ def check_length(label, value, grid, most, source=None):
     return float(value)
 
 
+def check_positive(label, value, unit=""):
+    """A finite number above zero, not a bool."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        shown = f"{value!r} {unit}" if unit else repr(value)
+        raise ValueError(f"{label} = {shown} is no positive finite number")
+    return value
+
+
+def check_whole(label, value):
+    """An integer of 1 or more, not a bool."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{label} = {value!r} is no whole number of 1 or more")
+    return value
+
+
 def check_count(label, value, least, most):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ValueError(f"{label} must be an integer, not {type(value).__name__} {value!r}")
