@@ -192,6 +192,17 @@ class Kit:
             raise KitError(f"no dielectric between {low:g} and {high:g} um in {self.root / STACK_FILE}")
         return depth
 
+    def permittivity_sum(self, low, high):
+        """Sum of thickness times relative permittivity, in um, of the dielectrics between heights low and high."""
+        total = 0.0
+        for bottom, top, permittivity in self.heights()[1]:
+            overlap = min(top, high) - max(bottom, low)
+            if overlap > 0:
+                total += overlap * permittivity
+        if total <= 0:
+            raise KitError(f"no dielectric between {low:g} and {high:g} um in {self.root / STACK_FILE}")
+        return total
+
     def conductor(self, name):
         if name not in self.stack["CONDUCTOR"]:
             raise KitError(f"conductor {name} missing from {self.root / STACK_FILE}")

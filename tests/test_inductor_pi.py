@@ -282,4 +282,137 @@ def test_missing_parameter_fails():
 
 
 def test_one_turn_is_the_least():
-    assert model.elements(2e-6, 2.1e-6, 60e-6, 1)["cs"] == 0
+    values = model.elements(2e-6, 2.1e-6, 60e-6, 1)
+    assert values["cs"] == 0 and values["ct"] == 0
+
+
+@pytest.mark.parametrize("s, refused", [(0.99 * model.WIDE_SPACING * 2e-6, False),
+                                        (1.01 * model.WIDE_SPACING * 2e-6, True)], ids=["under", "past"])
+def test_spacing_beyond_the_fringe_expression_is_refused(s, refused):
+    coil = (2e-6, s, 90e-6, 3)
+    if refused:
+        with pytest.raises(ValueError, match="fringe expression"):
+            model.elements(*coil)
+        with pytest.raises(ngspice.MeasureError):
+            _simulate(coil, 27)
+    else:
+        assert model.elements(*coil)["ct"] > 0
+        assert _simulate(coil, 27)["rdc"] > 0
+
+
+# TURN TO TURN
+FIT_COIL = (8.22 * UM, 3.74 * UM, 141.975 * UM, 4)
+# an independent lumped fit of the kit's inductor2 PCell from an openEMS simulation of the drawn cell, at
+# 27 degC, with the model's figures before the turn-to-turn term, as filed in the issue "The coil model's
+# turn-to-turn capacitance, held against an independent fit"
+FIT = {"l1": 4.27e-9, "q_peak": 11.4, "f_peak": 3.8e9, "srf": 9.4e9, "l6": 6.85e-9}
+BEFORE = {"l1": 4.59e-9, "q_peak": 11.7, "f_peak": 4.1e9, "srf": 11.2e9, "l6": 6.14e-9}
+FIT_TOLERANCE = 0.10
+
+
+def _elliptic_ratio(k):
+    """K(k')/K(k) through the arithmetic-geometric mean, a second route to Hilberg's closed form."""
+    def complete(modulus):
+        a, b = 1.0, math.sqrt(1 - modulus * modulus)
+        for _ in range(40):
+            a, b = (a + b) / 2, math.sqrt(a * b)
+        return math.pi / (2 * a)
+    return complete(math.sqrt(1 - k * k)) / complete(k)
+
+
+def test_turn_to_turn_capacitance_by_hand():
+    # TopMetal2 3 um thick in oxide of 4.1; above it 0.4 um of nitride (6.6) under air, below it 4.8 um of oxide
+    w, s, d, turns = 8.22, 3.74, 141.975, 4
+    side = 4.1 * 3.0 / s
+    above = (0.4 * 6.6 + (s - 0.4) * 1.0) / s
+    below = 4.1
+    per_um = 8.854e-18 * (side + (above + below) / 2 * _elliptic_ratio(s / (s + 2 * w)))
+    # the three gaps' centre lines, and V/4 across each
+    pitch = w + s + 0.01
+    shared = sum(8 * math.tan(math.pi / 8) * (d + 2 * w + s + 2 * k * pitch) for k in range(turns - 1))
+    hand = per_um * shared / turns ** 2
+    assert model.elements(*FIT_COIL)["ct"] == pytest.approx(hand, rel=0.02), \
+        f"Ct {model.elements(*FIT_COIL)['ct'] * 1e15:.3f} fF against the hand value {hand * 1e15:.3f} fF"
+
+
+def test_fringe_reaches_through_the_stack():
+    values = model.elements(4e-6, 12e-6, 90e-6, 3)
+    # within 12 um below TopMetal2: 10.79 um of oxide, 0.04 um of nitride, 0.4 um of field oxide, then trench
+    assert values["below"] == pytest.approx((4.1 * 10.79 + 6.5 * 0.04 + 3.95 * 0.4 + 8.85 * 0.77) / 12, rel=1e-3)
+    assert values["above"] == pytest.approx((6.6 * 0.4 + 11.6) / 12, rel=1e-3)
+
+
+def _figures_against_the_fit(ct=None):
+    """L at 1 and 6 GHz, peak Q and its frequency, and the self-resonance of the fit's coil, with Ct replaced."""
+    values = model.elements(*FIT_COIL)
+    if ct is not None:
+        values["ct"] = ct
+
+    def reactance(frequency):
+        return model.impedance(values, frequency).imag
+
+    found = {"l1": reactance(1e9) / (2 * math.pi * 1e9), "l6": reactance(6e9) / (2 * math.pi * 6e9)}
+    q, frequency = max((model.impedance(values, f).imag / model.impedance(values, f).real, f)
+                       for f in (1e9 * 1.01 ** step for step in range(300)))
+    found.update(q_peak=q, f_peak=frequency)
+    low, high = 1e9, 50e9
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if reactance(middle) > 0 else (low, middle)
+    found["srf"] = low
+    return found
+
+
+def test_fit_coil_against_the_independent_fit():
+    found = _figures_against_the_fit()
+    values = model.elements(*FIT_COIL)
+    gaps = [values["cgap"] * 8 * math.tan(math.pi / 8) * (FIT_COIL[2] + 2 * FIT_COIL[0] + FIT_COIL[1]
+                                                          + 2 * k * values["pitch"]) for k in range(3)]
+    series = _figures_against_the_fit(1 / sum(1 / gap for gap in gaps))
+    rows = [("L at 1 GHz (nH)", "l1", 1e9), ("peak Q", "q_peak", 1), ("at (GHz)", "f_peak", 1e-9),
+            ("self-resonance (GHz)", "srf", 1e-9), ("L at 6 GHz (nH)", "l6", 1e9)]
+    print(f"\nw 8.22 um, s 3.74 um, d 141.975 um, 4 turns, 27 degC; Ct {values['ct'] * 1e15:.2f} fF, "
+          f"plain series {1e15 / sum(1 / gap for gap in gaps):.2f} fF")
+    print(f"{'figure':22} {'before':>8} {'model':>8} {'series':>8} {'fit':>8}")
+    for label, key, scale in rows:
+        print(f"{label:22} {BEFORE[key] * scale:8.2f} {found[key] * scale:8.2f} {series[key] * scale:8.2f} "
+              f"{FIT[key] * scale:8.2f}")
+    assert found["srf"] == pytest.approx(FIT["srf"], rel=FIT_TOLERANCE), \
+        f"self-resonance {found['srf'] / 1e9:.2f} GHz against the fit's 9.4 GHz"
+    assert found["l1"] == pytest.approx(FIT["l1"], rel=FIT_TOLERANCE), \
+        f"L at 1 GHz {found['l1'] * 1e9:.3f} nH against the fit's 4.27 nH"
+
+
+@pytest.mark.parametrize("coil", [FIT_COIL, MANY_TURNS], ids=["fit_coil", "five_turns"])
+@pytest.mark.parametrize("ox", [1, 0])
+def test_library_resonates_where_python_does(coil, ox):
+    # with ox = 0 the turn-to-turn capacitance alone stays, as in the extracted netlist
+    w, s, d, turns = coil
+    values = model.elements(*coil, ox=ox)
+    low, high = 1e9, 400e9
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if model.impedance(values, middle).imag > 0 else (low, middle)
+    control = ["ac dec 400 1e9 400e9", "meas ac srf when vp(a)=0 fall=1", 'echo "srf = $&srf"']
+    lines = _coil_deck("FURB inductor resonance check", coil, 27, "dc 0 ac 1", control, f"ox={ox}")
+    simulated = ngspice.require(ngspice.figures(ngspice.run(lines, {})), "srf")
+    assert simulated == pytest.approx(low, rel=0.01)
+
+
+@pytest.mark.parametrize("name, parameters", [entry for entry in COILS if entry[1]["turns"] > 1],
+                         ids=[name for name, parameters in COILS if parameters["turns"] > 1])
+def test_shared_length_matches_the_drawn_gaps(built, name, parameters):
+    # facing TopMetal2 edges at the coil's spacing, each gap the mean of its two edges; the crossings cut the
+    # drawn gaps short by 3 to 8 % of the centre-line length the model counts
+    out, _ = built
+    kit = kits.load()
+    layout = db.Layout()
+    layout.read(str(out / "gds" / f"{name}.gds"))
+    top = layout.top_cells()[0]
+    marker, metal = (db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer(layer)))).merged()
+                     for layer in ("IND", "TopMetal2"))
+    reach = int(round((parameters["s"] + 0.05) / layout.dbu))
+    pairs = (metal & marker).space_check(reach, False, db.Metrics.Projection)
+    drawn = sum(pair.first.length() + pair.second.length() for pair in pairs.each()) / 2 * layout.dbu
+    modelled = model.elements(*_si(parameters))["shared"] / UM
+    assert 0.90 < drawn / modelled <= 1.0, f"drawn gaps {drawn:.1f} um against the model's {modelled:.1f} um"

@@ -92,3 +92,19 @@ def test_kit_lengths():
 def clear_cache():
     yield
     kits.load.cache_clear()
+
+
+def test_permittivity_sum_over_topmetal2():
+    kit = kits.load()
+    bottom, top = kit.heights()[0]["TopMetal2"]
+    # 3 um of oxide (4.1) beside the metal, and 0.4 um of nitride (6.6) with 0.6 um of air above it
+    assert kit.permittivity_sum(bottom, top) == pytest.approx(12.3)
+    assert kit.permittivity_sum(top, top + 1.0) == pytest.approx(0.4 * 6.6 + 0.6)
+
+
+def test_permittivity_sum_outside_the_stack_fails():
+    kit = kits.load()
+    _, dielectrics = kit.heights()
+    ceiling = max(top for _, top, _ in dielectrics)
+    with pytest.raises(kits.KitError, match="no dielectric"):
+        kit.permittivity_sum(ceiling + 1, ceiling + 2)

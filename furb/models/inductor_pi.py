@@ -19,6 +19,9 @@ TNOM = 27.0
 # skin-effect branch matched here, the centre of the band
 BAND_CENTRE = 6e9
 
+# Hilberg's closed form of K(k')/K(k) holds for k up to 1/sqrt(2), which is s up to (2 + 2 sqrt(2)) w
+WIDE_SPACING = 2 + 2 * math.sqrt(2)
+
 # PCell geometry in m: the extra step between turns and the feed from the pin to the outer turn
 PCELL_STEP = 0.01e-6
 FEED = 31e-6
@@ -44,7 +47,39 @@ def stack(kit):
     values["rvia"] = via["RPV"]
     gap = kit.dielectric_depth(conductors["TopMetal1"][1], conductors["TopMetal2"][0])
     values["cs_area"] = EPS0 / (gap * 1e-6)
+    bottom, top = conductors["TopMetal2"]
+    values["side_tm2"] = kit.permittivity_sum(bottom, top) / (top - bottom)
     return values
+
+
+def _layers(kit, start, upward):
+    """Dielectrics met going up or down from height start (um), as (near, far, ER) in m from start.
+
+    Neighbours of one permittivity merge, and the last layer reaches on without end.
+    """
+    layers = []
+    for bottom, top, permittivity in sorted(kit.heights()[1], reverse=not upward):
+        near, far = (bottom - start, top - start) if upward else (start - top, start - bottom)
+        if far <= 0:
+            continue
+        near = max(near, 0.0)
+        if layers and layers[-1][2] == permittivity and abs(layers[-1][1] - near) < 1e-9:
+            layers[-1] = (layers[-1][0], far, permittivity)
+        else:
+            layers.append((near, far, permittivity))
+    if not layers:
+        raise kits.KitError(f"no dielectric {'above' if upward else 'below'} TopMetal2 in the kit's stack")
+    return [(float(f"{near * 1e-6:.6g}"), float(f"{far * 1e-6:.6g}"), permittivity) for near, far, permittivity in layers]
+
+
+def reach(kit, upward):
+    """Expression in s (m) of thickness times ER of the dielectrics within s above or below TopMetal2."""
+    bottom, top = kit.heights()[0]["TopMetal2"]
+    layers = _layers(kit, top if upward else bottom, upward)
+    terms = [f"{permittivity!r} * max(0, min(s, {far!r}) - {near!r})" for near, far, permittivity in layers[:-1]]
+    near, _, permittivity = layers[-1]
+    terms.append(f"{permittivity!r} * max(0, s - {near!r})")
+    return " + ".join(terms)
 
 
 # EXPRESSIONS
@@ -78,12 +113,32 @@ EXPRESSIONS = [
     ("lmain", "lsheet - lskin"),
     ("cox", "ox * ({cox_tm2} * w * len2 + {cox_tm1} * w * len1)"),
     ("cs", "ox * multi * 3 * (nr_r - 1) * w * w * {cs_area}"),
+    ("kgap", "s / (s + 2 * w)"),
+    ("fringe", "ln(2 * (1 + sqrt(sqrt(1 - kgap * kgap))) / (1 - sqrt(sqrt(1 - kgap * kgap)))) / {pi}"),
+    ("above", "({above}) / s"),
+    ("below", "({below}) / s"),
+    ("cgap", "{eps0} * ({side_tm2} * {t_tm2} / s + (above + below) / 2 * fringe)"),
+    ("shared", "8 * {tan8} * (nr_r - 1) * (d + 2 * w + s + (nr_r - 2) * pitch)"),
+    ("ct", "cgap * shared / (nr_r * nr_r) + 0 * ln({wide} * w - s)"),
 ]
 
 HEATED = ("rdc2", "rdc1", "rvias", "rdc")  # rise by METAL_TC1
 SKIN = ("skin2", "skin1")  # rise by its square root
 
-# The pi network: L and the skin branch in series, Cox half at each end, Cs across. A coil whose skin branch
+# TURN TO TURN
+# Adjacent TopMetal2 turns face each other across s along the gap's centre line, 8 tan(pi/8) times its
+# diameter d + 2w + s + 2k pitch for the gap k = 0 .. n-2. Per metre a gap holds the sidewall plate,
+# eps t/s with the oxide beside the metal, and the fringe of two coplanar strips, eps K(k')/K(k) with
+# k = s/(s + 2w) and eps the mean of the permittivities within s above and below the metal (conformal
+# mapping of coplanar strips; Gupta, Garg, Bahl and Bhartia, Microstrip Lines and Slotlines, the chapter on
+# coplanar lines). K(k')/K(k) is Hilberg's closed form, exact to a few parts per million up to k = 1/sqrt(2).
+# The n - 1 gaps lie in series across the turns between LA and LB. Below resonance the voltage falls evenly
+# along the conductor, so every gap carries V/n, and their stored energy is that of Ct = sum(C_k) / n^2
+# between the ends: the energy method that Zolfaghari, Chan and Razavi use for the capacitance between the
+# spirals of a stacked inductor (Stacked Inductors and Transformers in CMOS Technology, the section on
+# stacked inductors), applied to the gaps of one planar spiral.
+
+# The pi network: L and the skin branch in series, Cox half at each end, Cs and Ct across. A coil whose skin branch
 # outgrows its L gets a logarithm of a negative number, which ngspice refuses. The resistors carry the
 # temperature by tc1 and tc2, because ngspice makes a resistor whose value names temper a behavioural element
 # without thermal noise. The coefficients count from ngspice's tnom, so a deck must leave tnom at 27 degC.
@@ -97,6 +152,7 @@ NETWORK = [
     "Cla la sub {{cox / 2}}",
     "Clb lb sub {{cox / 2}}",
     "Cs la lb {{cs}}",
+    "Ct la lb {{ct}}",
 ]
 
 
@@ -129,17 +185,18 @@ def skin_coefficients(kit):
 
 def constants(kit):
     values = {**CURRENT_SHEET, **stack(kit)}
-    values.update(mu0=MU0, pi=math.pi, tan8=math.tan(math.pi / 8), step=PCELL_STEP, feed=FEED,
-                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, f0=BAND_CENTRE)
+    values.update(mu0=MU0, eps0=EPS0, pi=math.pi, tan8=math.tan(math.pi / 8), step=PCELL_STEP, feed=FEED,
+                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, f0=BAND_CENTRE, wide=WIDE_SPACING)
     return values
 
 
 def _expressions(kit):
     numbers = {key: repr(float(value)) for key, value in constants(kit).items()}
+    numbers.update(above=reach(kit, True), below=reach(kit, False))
     return [(name, text.format(**numbers)) for name, text in EXPRESSIONS]
 
 
-FUNCTIONS = {"ln": math.log, "exp": math.exp, "sqrt": math.sqrt, "floor": math.floor, "min": min}
+FUNCTIONS = {"ln": math.log, "exp": math.exp, "sqrt": math.sqrt, "floor": math.floor, "min": min, "max": max}
 
 
 def check(w, s, d, nr_r):
@@ -151,10 +208,13 @@ def check(w, s, d, nr_r):
             raise ValueError(f"{name} = {value!r} m is outside 0 to 1 mm; lengths are in m")
     if isinstance(nr_r, bool) or not isinstance(nr_r, int) or nr_r < 1:
         raise ValueError(f"nr_r must be an integer of 1 or more, not {nr_r!r}")
+    if s >= WIDE_SPACING * w:
+        raise ValueError(f"s = {s!r} m is {WIDE_SPACING:.3f} w or more, beyond the fringe expression of the "
+                         "turn-to-turn capacitance")
 
 
 def elements(w, s, d, nr_r, temp=TNOM, kit=None, ox=1):
-    """Every named value of the model at temp (degC), lengths in m; ox = 0 leaves the capacitances out."""
+    """Every named value of the model at temp (degC), lengths in m; ox = 0 leaves Cox and Cs out."""
     check(w, s, d, nr_r)
     if ox not in (0, 1):
         raise ValueError(f"ox must be 0 or 1, not {ox!r}")
@@ -193,7 +253,7 @@ def impedance(values, frequency):
     omega = 2 * math.pi * frequency
     skin = 1 / (1 / values["rskin"] + 1 / (1j * omega * values["lskin"]))
     series = 1j * omega * values["lmain"] + values["rdc"] + skin
-    shunt = 1j * omega * (values["cox"] / 2 + values["cs"])
+    shunt = 1j * omega * (values["cox"] / 2 + values["cs"] + values["ct"])
     return 1 / (1 / series + shunt)
 
 
@@ -203,16 +263,48 @@ def figures(w, s, d, nr_r, frequency, temp=TNOM, kit=None):
     return z.imag / (2 * math.pi * frequency), z.imag / z.real
 
 
+def self_resonance(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=500e9):
+    """First frequency (Hz) where the reactance into LA, LB and the substrate grounded, turns capacitive."""
+    values = elements(w, s, d, nr_r, temp, kit)
+    steps = 2000
+    ratio = (stop / start) ** (1 / steps)
+    low = start
+    if impedance(values, low).imag <= 0:
+        raise ValueError(f"the coil is capacitive already at {start:g} Hz")
+    for _ in range(steps):
+        high = low * ratio
+        if impedance(values, high).imag <= 0:
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if impedance(values, middle).imag > 0 else (low, middle)
+            return math.sqrt(low * high)
+        low = high
+    raise ValueError(f"no self-resonance of the coil below {stop:g} Hz")
+
+
+def peak_q(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=50e9):
+    """Highest Q into LA and its frequency (Hz), on a sweep of 1 % steps."""
+    values = elements(w, s, d, nr_r, temp, kit)
+    best = (-math.inf, None)
+    frequency = start
+    while frequency <= stop:
+        z = impedance(values, frequency)
+        best = max(best, (z.imag / z.real, frequency))
+        frequency *= 1.01
+    return best
+
+
 # LIBRARY
 def library(kit=None):
     kit = kit or kits.load()
     lines = ["* generated by furb/models/inductor_pi.py (python -m furb.models.inductor_pi); do not edit",
              "* FURB's lumped pi model of the SG13_dev spiral inductors: current-sheet L, TopMetal2 and",
              "* TopMetal1 resistance with temperature and a skin branch matched at "
-             f"{BAND_CENTRE / 1e9:g} GHz, oxide and underpass capacitance.",
+             f"{BAND_CENTRE / 1e9:g} GHz, oxide, underpass and turn-to-turn capacitance.",
              "* Every value is that of 27 degC, and the resistors follow the temperature by tc1 and tc2.",
              "* No field solver: coupling to other coils and substrate loss are not modelled.",
-             "* ox = 0 leaves Cox and Cs out, for an extracted netlist that carries the coil's own capacitance."]
+             "* ox = 0 leaves Cox and Cs out, for an extracted netlist that carries them beside the device;",
+             "* Ct stays, because the extraction sees the coil as one net."]
     for name in SUBCIRCUITS:
         # a parameter left at its zero default makes guard infinite and Rdc no number, which ngspice refuses
         lines += ["", f".subckt {name} la lb sub w=0 s=0 d=0 nr_r=0 ox=1"]
@@ -234,7 +326,8 @@ def main():
         for temp in (-40.0, TNOM, 125.0):
             values = elements(w, s, d, turns, temp)
             print(f"{temp:6g} degC  L {values['lsheet'] * 1e9:.4f} nH  Rdc {values['rdc']:.4f} ohm  "
-                  f"Rac {values['rac']:.4f} ohm  Cox {values['cox'] * 1e15:.3f} fF  Cs {values['cs'] * 1e15:.3f} fF")
+                  f"Rac {values['rac']:.4f} ohm  Cox {values['cox'] * 1e15:.3f} fF  Cs {values['cs'] * 1e15:.3f} fF  "
+                  f"Ct {values['ct'] * 1e15:.3f} fF")
         return
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(library())

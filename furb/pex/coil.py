@@ -42,8 +42,12 @@ def measure(gds, kit=None):
 
 
 def add_capacitance(text, gds, kit=None):
-    """The extracted netlist with the coil's capacitance beside its device, and ox=0 on the device so that the
-    model does not count it again; klayout-pex leaves the metal under IND out (NoRCX)."""
+    """The extracted netlist with the coil's Cox and Cs beside its device, and ox=0 on the device so that the
+    model does not count them again; klayout-pex leaves the metal under IND out (NoRCX).
+
+    The capacitance between the coil's own turns stays in the model under ox=0, because the extraction sees
+    the coil as one net and can't give it.
+    """
     lines, coils = [], 0
     for line in text.splitlines():
         words = line.split()
