@@ -43,12 +43,12 @@ def inductor_sheet(name, parameters, runs):
              f"| {parameters['w']:g} | {parameters['s']:g} | {parameters['d']:g} | {parameters['turns']} | "
              f"{room['dout'] / um:.1f} |", "",
              "## Model", "",
-             "| temp (degC) | L (nH) | Rdc (ohm) | R at 6 GHz (ohm) | Cox (fF) | Cs (fF) |",
-             "|---:|---:|---:|---:|---:|---:|"]
+             "| temp (degC) | L (nH) | Rdc (ohm) | R at 6 GHz (ohm) | Cox (fF) | Cs (fF) | Ct (fF) |",
+             "|---:|---:|---:|---:|---:|---:|---:|"]
     for temp in (-40, 27, 125):
         values = model.elements(*coil, temp=temp)
         lines.append(f"| {temp} | {values['lsheet'] * 1e9:.3f} | {values['rdc']:.3f} | {values['rac']:.3f} | "
-                     f"{values['cox'] * 1e15:.2f} | {values['cs'] * 1e15:.2f} |")
+                     f"{values['cox'] * 1e15:.2f} | {values['cs'] * 1e15:.2f} | {values['ct'] * 1e15:.2f} |")
     lines += ["", "## Extracted coil", "",
               "From the ind bench of `signoff run signoff/primitives.toml` on the klayout-pex netlist, with LB and "
               "the substrate grounded. The model has no process corner, so tt, ss and ff read alike.", "",

@@ -84,10 +84,10 @@ INDUCTORS = [
     ("inductor2", 4.0, 2.1, 90.0, 4),
     ("inductor2", 2.0, 2.1, 90.0, 5),
     # the coils of the uwb_lna block: Ls, L1, Ld and the output coil
-    ("inductor2", 3.6, 2.1, 149.1, 3),
+    ("inductor2", 4.0, 3.0, 97.5, 4),
     ("inductor2", 2.0, 2.1, 91.6, 5),
     ("inductor2", 2.3, 2.1, 113.2, 4),
-    ("inductor2", 5.0, 2.1, 140.0, 3),
+    ("inductor2", 4.4, 2.1, 87.3, 4),
 ]
 
 

@@ -63,7 +63,7 @@ CASES = [
     Case("mirror_key_unknown", replaced(("sizes", "mirror", "kind"), "nmos"), "sizes.mirror.kind", "rows"),
     Case("legs_short", replaced(("sizes", "legs"), [8, 8, 10, 1, 2, 4, 1]), "sizes.legs", "a list of 8"),
     Case("leg_zero", replaced(("sizes", "legs", 3), 0), "sizes.legs[3]", "a positive integer"),
-    Case("coil_short", replaced(("sizes", "lo"), [5.0, 2.1, 140.0]), "sizes.lo", "[w, s, d, turns]"),
+    Case("coil_short", replaced(("sizes", "lo"), [4.4, 2.1, 87.3]), "sizes.lo", "[w, s, d, turns]"),
     Case("cap_rows_float", replaced(("sizes", "cx", 3), 4.5), "sizes.cx[3]", "an integer"),
     Case("units_string", replaced(("sizes", "rs", 3), "2"), "sizes.rs[3]", "an integer"),
     Case("pad_null", replaced(("sizes", "pad"), None), "sizes.pad", "a number"),

@@ -433,10 +433,50 @@ expressions as `.param` lines, the very text that Python evaluates.
 - Cox is the coil metal's area over the substrate, with the series permittivity of the oxide below each
   metal in the itf stack, half at each end to the substrate terminal. Cs is the 3 (n - 1) crossings of w x w
   between TopMetal1 and TopMetal2 that hold no via, between LA and LB.
+- Ct is the capacitance between adjacent turns, also between LA and LB. Gap k (k = 0 to n - 2) runs along
+  8 tan(pi/8) (d + 2w + s + 2k pitch), the centre line between two turns. Per metre it holds the sidewall
+  plate, eps t/s with TopMetal2's 3 um and the oxide beside it, and the fringe of two coplanar strips,
+  eps0 eps_f K(k')/K(k) with k = s/(s + 2w), where eps_f is the mean of the permittivities within s above the
+  metal (nitride, then air) and within s below it (oxide). The thickness and every permittivity come from
+  the itf stack. The fringe term is the conformal mapping of coplanar strips (Gupta, Garg, Bahl and
+  Bhartia, Microstrip Lines and Slotlines, the chapter on coplanar lines), with K(k')/K(k) in Hilberg's
+  closed form. That form holds up to k = 1/sqrt(2), so Python and ngspice both refuse s of 4.83 w or more.
+- The n - 1 gaps lie in series across the turns. Below resonance the voltage falls evenly along the
+  conductor, so each gap carries V/n, and the gaps store the energy of Ct = sum(C_k)/n^2 between the ends.
+  This is the energy method that Zolfaghari, Chan and Razavi apply to the spirals of a stacked inductor
+  (Stacked Inductors and Transformers in CMOS Technology, the section on stacked inductors), here applied
+  to the gaps of one spiral. The plain series combination 1/sum(1/C_k) takes each turn as one node at one
+  voltage. For two turns it puts the whole gap between the ends, four times the energy form, and for n
+  equal gaps (n/(n - 1))^2 times it.
+- `ox = 0` leaves Cox and Cs out but keeps Ct, because klayout-pex sees the coil as one net and cannot give
+  the capacitance between its own turns (see Extraction).
 
-Substrate loss and the coupling between coils are not modelled, so Q is high where the substrate would take
-its share, and coils must keep one outer diameter apart. A coil whose skin branch would exceed its own L (the
-PCell's default 35 pH coil with its 31 um feeds) is refused by Python and by ngspice alike.
+The kit's stack gives no resistivity for the substrate, so the substrate's loss under the coil is not
+modelled, and Q falls above its peak only through the skin branch and the capacitances. Coupling between
+coils is not modelled either, so coils must keep one outer diameter apart. A coil whose skin branch would
+exceed its own L (the PCell's default 35 pH coil with its 31 um feeds) is refused by Python and by ngspice
+alike.
+
+### Against an independent fit
+
+An independent lumped fit of the kit's inductor2 PCell, made from an openEMS simulation of the drawn cell,
+was filed with the figures below for w = 8.22 um, s = 3.74 um, d = 141.975 um and four turns at 27 degC.
+`pytest -s tests/test_inductor_pi.py -k independent_fit` prints the model's figures beside them (commit
+f8d9eca). The model before Ct is the column the fit was filed against, and "series" is the model with the
+plain series combination in place of the energy form.
+
+| Figure | Before Ct | Model | Series | Fit |
+|--------|----------:|------:|-------:|----:|
+| L at 1 GHz | 4.59 nH | 4.60 nH | 4.60 nH | 4.27 nH |
+| Peak Q | 11.7 at 4.1 GHz | 11.35 at 3.79 GHz | 11.13 at 3.61 GHz | 11.4 at 3.8 GHz |
+| Self-resonance, LB and substrate grounded | 11.2 GHz | 10.33 GHz | 9.73 GHz | 9.4 GHz |
+| L at 6 GHz | 6.14 nH | 6.66 nH | 7.12 nH | 6.85 nH |
+
+Ct is 9.06 fF here (the plain series form 15.92 fF). The test holds the self-resonance and L at 1 GHz within
+10 % of the fit's, and the model stands at +9.9 % and +7.6 %. The energy form comes nearer the fit in peak Q,
+its frequency and L at 6 GHz, the series form in the self-resonance. Cox is an area term and leaves out the
+fringe of the coil's edges to the substrate, which would lower the self-resonance further. The fit covers
+one geometry, and no constant of the model was set from it.
 
 ### Extraction
 
@@ -445,7 +485,8 @@ signoff/primitives.toml), made by `make pex`. klayout-pex 0.11.1 (2.5D, RC mode)
 environment, `.venv-kpex`, which `make setup` creates. The PCell covers the coil with NoRCX, so klayout-pex
 extracts the wiring around it and leaves the coil out. `furb/pex/coil.py` then measures the coil's metal
 under IND in the GDS and writes its Cox and Cs beside the device, which gets `ox=0` so that the model does not
-count them again. signoff asks an extracted netlist to hold at least half of the capacitance that Magic finds
+count them again. Ct stays in the model under `ox=0`, since the extraction sees the coil as one net and cannot
+give the capacitance between its own turns. signoff asks an extracted netlist to hold at least half of the capacitance that Magic finds
 on the coil metal, and this netlist holds it. klayout-pex takes about 6 s a coil. Its own netlist check is
 off (`--check n`), because it refuses a schematic whose only device has no model in its catalog. signoff's
 pex check compares the netlist with the schematic instead.
@@ -469,6 +510,13 @@ pex check compares the netlist with the schematic instead.
   thickness, and the hand Q is omega L/Rac with the library's L at 6 GHz. The hand values are 2.526 ohm and
   3.58, against 2.538 ohm and 3.52. A factor of 2 on one term moves Rdc or R at 6 GHz by at least 7.6 %
   (rdc1 halved), so each of rdc2, rdc1, rvias and rskin halved or doubled fails.
+- Ct of the fit's coil agrees within 2 % with a hand value from the stack's figures, with K(k')/K(k) taken
+  through the arithmetic-geometric mean in place of Hilberg's form (9.06 fF; the plain series form, 1.76
+  times, fails). The fringe's reach through the stack is held at s = 12 um, where it crosses four dielectrics.
+- The gaps drawn in every grid coil of two turns or more, measured as the facing TopMetal2 edges at spacing
+  s, run 92 to 97 % of the centre-line length the model counts; the crossings cut them short.
+- ngspice places the self-resonance of the fit's coil and of five 2 um turns within 1 % of Python, with
+  ox = 1 and with ox = 0, where Ct alone stays.
 - A missing or garbled parameter fails in ngspice. A planted swap of c2 and c4 (fault `inductor_formula`)
   fails the Wheeler comparison, and rdc2 halved with the library regenerated (fault `inductor_loss`) fails
   the hand value.
