@@ -214,3 +214,18 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        dB before) and out_noise 170.0 to 186.4 uVrms (154.9 to 169.4), so the coils give 15 to 17 % of the
        output noise power. The figures come from ``signoff sim signoff/uwb_lna.toml noise --corner C
        --schematic --at temp=-40,27,125`` for tt, ss and ff, on commit 295e1bc, and on 609241f before.
+   * - C7
+     - The coil model held the oxide and underpass capacitance but none between adjacent turns. Against an
+       independent lumped fit from an openEMS simulation of a drawn four-turn inductor2 it put the
+       self-resonance at 11.2 GHz against 9.4 GHz, and so too high for every coil of two turns or more.
+     - high
+     - The model adds Ct: the sidewall plate and the coplanar fringe of each gap along its centre line,
+       with the thickness and permittivities of the itf stack, and the n - 1 gaps combined by the energy
+       they store at V/n each, sum(C_k)/n^2. Ct stays in the extracted netlist's model under ox = 0. The
+       former Ls and output coil then resonated under the ind_srf row's 20 GHz (19.60 and 18.61 GHz in
+       Python), so both were redrawn at their former L at 1 GHz.
+     - Covered. A test holds Ct to a hand value within 2 %, prints the fit's four figures beside the model
+       (self-resonance 10.33 GHz, +9.9 %; L at 1 GHz 4.60 nH, +7.6 %) and holds both within 10 %. The
+       drawn gaps of every grid coil run 92 to 97 % of the modelled length, and ngspice finds the
+       self-resonance within 1 % of Python. The least extracted self-resonance of the grid is 21.09 GHz
+       (Ls, tt 125 degC), in ``signoff run signoff/primitives.toml`` on commit 63f03bc.

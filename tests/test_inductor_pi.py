@@ -416,3 +416,26 @@ def test_shared_length_matches_the_drawn_gaps(built, name, parameters):
     drawn = sum(pair.first.length() + pair.second.length() for pair in pairs.each()) / 2 * layout.dbu
     modelled = model.elements(*_si(parameters))["shared"] / UM
     assert 0.90 < drawn / modelled <= 1.0, f"drawn gaps {drawn:.1f} um against the model's {modelled:.1f} um"
+
+
+def test_self_resonance_is_where_the_reactance_turns():
+    frequency = model.self_resonance(*FIT_COIL)
+    values = model.elements(*FIT_COIL)
+    assert model.impedance(values, frequency * 0.999).imag > 0 > model.impedance(values, frequency * 1.001).imag
+
+
+@pytest.mark.parametrize("start, stop, message", [(1e8, 5e9, "no self-resonance"), (20e9, 50e9, "capacitive already")],
+                         ids=["stop_below", "start_above"])
+def test_self_resonance_outside_the_sweep_fails(start, stop, message):
+    with pytest.raises(ValueError, match=message):
+        model.self_resonance(*FIT_COIL, start=start, stop=stop)
+
+
+@pytest.mark.parametrize("start, stop, edge", [(1e9, 2.5e9, "stop"), (6e9, 9e9, "start")],
+                         ids=["rising", "falling"])
+def test_peak_q_takes_the_greatest_of_the_sweep(start, stop, edge):
+    # the fit coil's Q peaks near 3.8 GHz, so below it the last step holds the greatest Q and above it the first
+    q, frequency = model.peak_q(*FIT_COIL, start=start, stop=stop)
+    assert frequency == pytest.approx(stop if edge == "stop" else start, rel=0.011)
+    whole, _ = model.peak_q(*FIT_COIL)
+    assert q < whole

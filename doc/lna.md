@@ -66,15 +66,15 @@ current of MB1, the DAC's output, at the end of each code.
 of the schematic: the current of each branch, every saturated device's Vds - Vdsat, M1's gm + gmb, and the hand
 model of `furb/models/lna_hand.py` for S11, each stage's gain and M6's share of the output conductance. It
 writes `blocks/uwb_lna/params.json`, which design.py reads. The table at ss 125 degC and ff -40 degC below comes
-from `make sizing` on the commit that adds the trim and pd benches.
+from `make sizing` on commit 63f03bc.
 
 | point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ss_125 | 0.621 | 0.112 | 0.088 | 0.821 | 11.24 | mp6 121 | -10.0/-8.7 | -3.1/-3.7 | 0.003 |
-| ff_-40 | 0.743 | 0.104 | 0.101 | 0.948 | 15.26 | m4 223 | -10.5/-10.3 | 2.8/1.2 | 0.001 |
+| ss_125 | 0.645 | 0.112 | 0.088 | 0.845 | 11.56 | mp6 121 | -9.2/-8.5 | -2.4/-4.1 | 0.003 |
+| ff_-40 | 0.770 | 0.104 | 0.101 | 0.975 | 15.66 | m4 223 | -10.2/-10.0 | 3.5/0.9 | 0.001 |
 
-sizing.py reports one point that cannot close: ss_125: gm1 + gmb1 11.24 mS under 13.8 mS, the figure of design
-review B2. The s11 row holds at ss 125 degC all the same (-9.93 dB on the schematic), because Ls and the input
+sizing.py reports one point that cannot close: ss_125: gm1 + gmb1 11.56 mS under 13.8 mS, the figure of design
+review B2. The s11 row holds at ss 125 degC all the same (-9.15 dB on the schematic), because Ls and the input
 capacitance are tuned for the lower gm. The hand S11 includes the pad's 26 fF, which the schematic lacks, since
 the pad cell holds no device; its capacitance enters with extraction.
 
@@ -89,31 +89,52 @@ refusals are passed on with the key they came from.
 
 ## Results on the schematic
 
-`signoff run signoff/uwb_lna.toml` on the commit that adds the trim and pd benches, on the schematic (dc, sp
-and ac benches, trim code 4, PD = 0):
+`signoff run signoff/uwb_lna.toml` on commit 63f03bc, on the schematic (dc, sp and ac benches, trim code 4,
+PD = 0):
 
 | Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | mu |
 |---|---:|---:|---:|---:|---:|
-| tt | -40 | 0.942 | -9.15 | -0.64 | 1.012 |
-| tt | 27 | 1.020 | -9.65 | -1.26 | 1.012 |
-| tt | 125 | 1.194 | -10.55 | -2.18 | 1.012 |
-| ss | -40 | 0.755 | -8.61 | -2.31 | 1.012 |
-| ss | 27 | 0.837 | -9.14 | -2.75 | 1.011 |
-| ss | 125 | 0.985 | -9.93 | -3.81 | 1.011 |
-| ff | -40 | 1.138 | -9.67 | 1.21 | 1.012 |
-| ff | 27 | 1.230 | -10.23 | 0.62 | 1.012 |
-| ff | 125 | 1.432 | -11.20 | -0.30 | 1.013 |
+| tt | -40 | 0.964 | -8.79 | -1.11 | 1.008 |
+| tt | 27 | 1.049 | -9.14 | -1.65 | 1.008 |
+| tt | 125 | 1.234 | -9.79 | -2.48 | 1.008 |
+| ss | -40 | 0.770 | -8.22 | -2.87 | 1.008 |
+| ss | 27 | 0.858 | -8.60 | -3.23 | 1.008 |
+| ss | 125 | 1.014 | -9.15 | -4.19 | 1.008 |
+| ff | -40 | 1.171 | -9.35 | 0.83 | 1.008 |
+| ff | 27 | 1.272 | -9.76 | 0.32 | 1.008 |
+| ff | 125 | 1.488 | -10.49 | -0.52 | 1.009 |
 
 | Row | Limit | Worst | Where |
 |---|---:|---:|---|
-| power | at most 1.5 mW | 1.432 mW | ff, 125 degC |
-| s11 | at most -8 dB | -8.61 dB | ss, -40 degC |
-| gain | at least 6 dB | -3.81 dB | ss, 125 degC |
-| mu | at least 1 | 1.011 | ss, 125 degC |
+| power | at most 1.5 mW | 1.488 mW | ff, 125 degC |
+| s11 | at most -8 dB | -8.22 dB | ss, -40 degC |
+| gain | at least 6 dB | -4.19 dB | ss, 125 degC |
+| mu | at least 1 | 1.0078 | ss, 125 degC |
 
-Power, S11 and mu hold at all nine points. The gain misses everywhere, and the 30 mismatch samples at tt
-spread it from -4.99 to 0.80 dB, because MN1 and MN2 of the reference are small devices whose mismatch moves
-every current.
+Power, S11 and mu hold at all nine points, power by 12 uW and S11 by 0.22 dB. The gain misses everywhere,
+and the 30 mismatch samples at tt spread it from -4.73 to 0.46 dB, because MN1 and MN2 of the reference are
+small devices whose mismatch moves every current.
+
+### The coils' turn-to-turn capacitance
+
+The coil model carries the capacitance between adjacent turns since commit f8d9eca (FURB primitives, section
+"Pi model"). Under it the former Ls (3 turns of 3.6 um at d = 149.1 um) and output coil (3 turns of
+5 um at d = 140 um) resonate at 19.60 and 18.61 GHz in Python, and the extracted output coil at 18.48 GHz
+(tt 125 degC, `signoff run signoff/primitives.toml` on f8d9eca), under the 20 GHz of the ind_srf row. Ls is
+now 4 turns of 4 um at s = 3 um and d = 97.5 um, and Lo 4 turns of 4.4 um at s = 2.1 um and d = 87.3 um,
+each at its former L at 1 GHz (3.190 and 2.836 nH). They resonate at 21.22 and 21.57 GHz in Python and at
+21.1 and 21.4 GHz at worst when extracted. From 4 um up each TopVia2 array holds four cuts, so Ls's Rdc
+falls from 12.2 to 7.45 ohm and its Q at 6 GHz rises from 4.61 to 6.34. Lo's Q at 6 GHz falls from 7.25 to
+6.65.
+
+On the schematic, the new model with the former coils (`signoff sim signoff/uwb_lna.toml sp ac --schematic`
+on f8d9eca) gave S11 at worst -8.73 dB, mu at least 1.0065 and gain -4.29 to 0.71 dB. With the redrawn coils
+the nf row reads 7.67 to 12.49 dB, against 8.16 to 13.13 dB before, and the power at ff 125 degC rises from
+1.432 to 1.488 mW. M1's source sits on Ls's Rdc, so the smaller drop raises M1's current: the dc bench of
+63f03bc at ff 125 degC with the former Ls in place reads 1.432 mW again. A larger Ls would buy S11 margin at
+the bottom of the band (ss -40 degC, ngspice on the sp deck of 63f03bc): d = 103, 108 and 113 um give -8.44,
+-8.61 and -8.76 dB, but resonate at 20.16, 19.29 and 18.48 GHz in Python, too near or under the ind_srf row.
+Ls stays at the L it had.
 
 ## Trim and power-down
 
@@ -125,7 +146,7 @@ The same signoff run gives, on the schematic:
 | trim_monotonic_mc | 1 in every sample | 1 in all 30 samples |
 | trim_dnl_mc | at most 0.5 LSB | at most 0.128 LSB |
 | trim_spread_mc | sigma/mean at most 0.05 | 0.158 |
-| pd_stretch | at most 1 uA | 0.001 to 2.02 uA (ff, 125 degC) |
+| pd_stretch | at most 1 uA | -0.003 to 2.02 uA (ff, 125 degC) |
 
 The trim bench's post script gives figures only for a reference that conducts. The code-0 current, at the
 operating point and after PD = 0 in the transient, must be at least a tenth of the code-0 current that
@@ -156,15 +177,15 @@ an intercept only where the IM3 slope between the two levels lies within 3 +/- 0
 -40 dBm stands at least 30 dB above the FFT's floor (the largest bin within ten tone spacings of the tones on
 which no odd-order product lands). At 30 dB the floor moves an IM3 bin by at most 0.28 dB.
 
-The rows below come from `signoff run signoff/uwb_lna.toml` in `bash .ci/run` on a clean clone of commit
-9d2b0ad (nf and iip3 at the nine points, out_noise at 27 degC):
+The rows below come from `signoff run signoff/uwb_lna.toml` on commit 63f03bc (nf and iip3 at the nine
+points, out_noise at 27 degC):
 
 | Row | Limit | Schematic | Paper |
 |-----|------:|----------:|------:|
-| nf | at most 5.5 dB | 8.16 dB (ff, -40 degC) to 13.13 dB (ss, 125 degC) | 1.5 dB |
-| nf_typ (tt, 27 degC) | none | 10.56 dB | 1.5 dB |
-| out_noise, 3.9 to 15 GHz | none | 170.6 to 183.0 uVrms | 300 uVrms |
-| iip3 | at least -10 dBm | -19.88 dBm at tt 125 degC, no value at the other eight points | 20 dBm |
+| nf | at most 5.5 dB | 7.67 dB (ff, -40 degC) to 12.49 dB (ss, 125 degC) | 1.5 dB |
+| nf_typ (tt, 27 degC) | none | 9.98 dB | 1.5 dB |
+| out_noise, 3.9 to 15 GHz | none | 171.0 to 184.2 uVrms | 300 uVrms |
+| iip3 | at least -10 dBm | no value at any of the nine points | 20 dBm |
 
 Before the coils kept their noise, the same rows read 7.50 to 12.38 dB and 154.9 to 169.4 uVrms, so the coils
 give 15 to 17 % of the output noise power (`signoff sim signoff/uwb_lna.toml noise --schematic` at the nine
@@ -172,18 +193,20 @@ points on commit 295e1bc, and on 609241f before).
 
 | Point | IM3 slope low / high (dB/dB) | Floor margin at -40 dBm (dB) | iip3 |
 |-------|-----------------------------:|-----------------------------:|-----:|
-| tt -40 | 2.150 / 2.127 | 45.9 | no value (slope) |
-| tt 27 | 2.438 / 2.439 | 37.2 | no value (slope) |
-| tt 125 | 2.707 / 2.714 | 33.2 | -19.88 dBm |
-| ss -40 | 2.432 / 2.417 | 44.0 | no value (slope) |
-| ss 27 | 2.588 / 2.595 | 35.9 | no value (slope) |
-| ss 125 | 2.783 / 2.786 | 29.8 | no value (floor) |
-| ff -40 | 1.826 / 1.797 | 44.3 | no value (slope) |
-| ff 27 | 2.198 / 2.188 | 38.1 | no value (slope) |
-| ff 125 | 2.588 / 2.588 | 36.4 | no value (slope) |
+| tt -40 | 2.060 / 2.031 | 48.6 | no value (slope) |
+| tt 27 | 2.327 / 2.316 | 36.5 | no value (slope) |
+| tt 125 | 2.654 / 2.655 | 31.4 | no value (slope) |
+| ss -40 | 2.335 / 2.326 | 50.4 | no value (slope) |
+| ss 27 | 2.496 / 2.484 | 39.3 | no value (slope) |
+| ss 125 | 2.731 / 2.742 | 28.8 | no value (floor) |
+| ff -40 | 1.740 / 1.697 | 44.8 | no value (slope) |
+| ff 27 | 2.105 / 2.088 | 37.9 | no value (slope) |
+| ff 125 | 2.532 / 2.531 | 34.7 | no value (slope) |
 
-The slopes come from the post scripts' logs of that run, and the margins of the points without a value from
-`signoff sim signoff/uwb_lna.toml trim iip3` on commit 99a21ef, whose bench and measurement are the same.
+The slopes and margins are those of that run's two-tone records, read with the functions of
+`furb/measure/iip3.py`; the post script stops at the first test that fails, so its log gives the slopes of
+eight points and the margin of ss 125 degC. On commit 9d2b0ad, before the turn-to-turn capacitance, tt
+125 degC gave -19.88 dBm at slopes of 2.707 and 2.714 dB/dB.
 The block already compresses at -35 dBm a tone: its fundamentals rise by only 3.4 to 4.6 dB over the 5 dB
 step. A working copy of commit 99a21ef with the levels at -50 and -45 dBm, not committed, gave at tt 27 degC
 (`signoff sim signoff/uwb_lna.toml iip3 --corner tt --at temp=27`) slopes of 2.95 and 3.00 dB/dB and an
@@ -195,14 +218,14 @@ cause.
 ## Listed misses
 
 These test cases fail and stay in as listed misses (strict xfail), so they are run on every landing and do
-not fail CI. The figures are those `pytest -s tests/test_lna_hand.py` printed on commit 681953a, hand over
+not fail CI. The figures are those `pytest -s tests/test_lna_hand.py` printed on commit 63f03bc, hand over
 ngspice at tt, 27 degC.
 
 | Test | Case | Figure |
 |------|------|--------|
-| tests/test_lna_hand.py::test_output_noise_printed[3.9GHz] | the UWB LNA paper's printed output-noise form (Section IV.A, eqs. 6 to 9) against .noise | +2.48 dB, bar 1 dB |
-| tests/test_lna_hand.py::test_output_noise_printed[6GHz] | the same | +1.40 dB |
-| tests/test_lna_hand.py::test_output_noise_printed[10.6GHz] | the same | -2.93 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[3.9GHz] | the UWB LNA paper's printed output-noise form (Section IV.A, eqs. 6 to 9) against .noise | +2.32 dB, bar 1 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[6GHz] | the same | +1.46 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[10.6GHz] | the same | -2.82 dB |
 
 The hand model leaves out the coils' own noise, so these tests and test_output_noise_corrected compare it
 with a copy of the coil library whose resistors are noiseless.

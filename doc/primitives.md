@@ -323,7 +323,7 @@ The rppd schematic reads low because the kit's model widens the body by 6 nm (we
 
 ## Results of the grid
 
-`signoff run signoff/primitives.toml` on the commit that adds the trim and pd benches read OPEN on the 45 cells: drc,
+`signoff run signoff/primitives.toml` on commit 63f03bc read OPEN on the 45 cells: drc,
 pex and rebuilt clean on all of them, lvs clean on the 39 that hold a device (the rings and pads stand open, as
 below), all three faults caught, and the rows at their worst as follows.
 
@@ -335,7 +335,7 @@ below), all three faults caught, and the rows at their worst as follows.
 | res_error | 0.819 % | ff, -40 degC | at most 1 % |
 | cap_error | 1.777 % | ff, -40 degC | at most 2 % |
 | pad_c | 38.23 fF | every corner | at most 60 fF |
-| ind_srf | 24.53 GHz | ff, 125 degC | at least 20 GHz |
+| ind_srf | 21.09 GHz | tt, 125 degC | at least 20 GHz |
 
 ## Guard rings
 
@@ -527,24 +527,45 @@ The grid spans 0.5 to 5 nH, and its last four coils are those of the uwb_lna blo
 coil). ind2_w8u_s2u1_d150u_n2 is the wide coil of design review L4:
 its 8 um TopMetal2 sides lie 2.1 um apart under IND. The row `ind_srf` holds the least self-resonance of an
 extracted coil, with LB and the substrate grounded, above 20 GHz at every corner and temperature. The figures
-below come from `signoff run signoff/primitives.toml` on the commit that adds the trim and pd benches (ind
-bench, klayout-pex netlists, tt, 27 degC). Each coil's datasheet in doc/datasheets gives all nine points.
+below come from `signoff run signoff/primitives.toml` on commit 63f03bc (ind bench, klayout-pex netlists, tt,
+27 degC). Each coil's datasheet in doc/datasheets gives all nine points.
 
 | Cell | L at 1 GHz | L at 6 GHz | Q at 6 GHz | Q at 6 GHz, 125 degC | Self-resonance |
 |------|-----------:|-----------:|-----------:|---------------------:|---------------:|
 | ind2_w8u_s2u1_d60u_n1 | 0.135 nH | 0.117 nH | 4.06 | 3.65 | 243.9 GHz |
-| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.450 nH | 3.52 | 2.98 | 98.4 GHz |
-| ind2_w8u_s2u1_d150u_n2 | 1.380 nH | 1.354 nH | 9.30 | 8.12 | 31.9 GHz |
-| ind2_w4u_s2u1_d90u_n4 | 2.958 nH | 2.902 nH | 6.57 | 5.64 | 27.2 GHz |
-| ind2_w2u_s2u1_d90u_n5 | 4.732 nH | 4.441 nH | 3.73 | 3.14 | 30.2 GHz |
-| ind2_w3u6_s2u1_d149u1_n3 | 3.190 nH | 3.098 nH | 4.88 | 4.06 | 28.0 GHz |
-| ind2_w2u_s2u1_d91u6_n5 | 4.828 nH | 4.541 nH | 3.77 | 3.17 | 29.7 GHz |
-| ind2_w2u3_s2u1_d113u2_n4 | 4.064 nH | 3.821 nH | 3.96 | 3.34 | 31.2 GHz |
-| ind2_w5u_s2u1_d140u_n3 | 2.834 nH | 2.839 nH | 7.64 | 6.57 | 24.6 GHz |
+| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.452 nH | 3.50 | 2.97 | 70.5 GHz |
+| ind2_w8u_s2u1_d150u_n2 | 1.381 nH | 1.396 nH | 9.01 | 7.87 | 23.9 GHz |
+| ind2_w4u_s2u1_d90u_n4 | 2.960 nH | 2.989 nH | 6.37 | 5.46 | 21.9 GHz |
+| ind2_w2u_s2u1_d90u_n5 | 4.733 nH | 4.586 nH | 3.60 | 3.02 | 22.7 GHz |
+| ind2_w4u_s3u_d97u5_n4 | 3.194 nH | 3.242 nH | 6.34 | 5.45 | 21.1 GHz |
+| ind2_w2u_s2u1_d91u6_n5 | 4.830 nH | 4.695 nH | 3.63 | 3.05 | 22.3 GHz |
+| ind2_w2u3_s2u1_d113u2_n4 | 4.066 nH | 3.976 nH | 3.79 | 3.18 | 22.1 GHz |
+| ind2_w4u4_s2u1_d87u3_n4 | 2.839 nH | 2.887 nH | 6.65 | 5.68 | 21.5 GHz |
 
 Half of the 22.2 ohm Rdc of the 2 um coil lies in its ten TopVia2 arrays of a single cut each, which is why
-its Q stays under 4. The least self-resonance, 24.5 GHz at ff 125 degC, belongs to the LNA's output coil,
-ind2_w5u_s2u1_d140u_n3.
+its Q stays under 4. The least self-resonance, 21.09 GHz at tt 125 degC, belongs to Ls,
+ind2_w4u_s3u_d97u5_n4.
+
+The turn-to-turn capacitance moved every coil of two turns or more down, by 22 to 30 % for the coils of the
+former grid (tt, 27 degC, extracted; before on the commit that adds the trim and pd benches):
+
+| Cell | Before | With Ct |
+|------|-------:|--------:|
+| ind2_w8u_s2u1_d60u_n1 | 243.9 GHz | 243.9 GHz |
+| ind2_w5u_s2u1_d60u_n2 | 98.4 GHz | 70.5 GHz |
+| ind2_w8u_s2u1_d150u_n2 | 31.9 GHz | 23.9 GHz |
+| ind2_w4u_s2u1_d90u_n4 | 27.2 GHz | 21.9 GHz |
+| ind2_w2u_s2u1_d90u_n5 | 30.2 GHz | 22.7 GHz |
+| ind2_w2u_s2u1_d91u6_n5 (L1) | 29.7 GHz | 22.3 GHz |
+| ind2_w2u3_s2u1_d113u2_n4 (Ld) | 31.2 GHz | 22.1 GHz |
+| ind2_w3u6_s2u1_d149u1_n3 (former Ls) | 28.0 GHz | 19.60 GHz in Python |
+| ind2_w5u_s2u1_d140u_n3 (former output coil) | 24.6 GHz | 18.61 GHz in Python, 18.48 GHz extracted at tt 125 degC |
+
+The former Ls and output coil fell under the ind_srf row, so the LNA's Ls is now ind2_w4u_s3u_d97u5_n4 and
+its output coil ind2_w4u4_s2u1_d87u3_n4, each at its former L at 1 GHz (the uwb_lna block, section "The
+coils' turn-to-turn capacitance"). The former coils' extracted figure comes from `signoff run
+signoff/primitives.toml` on f8d9eca, which gave the ind bench's least only, and the Python figures from
+`inductor_pi.self_resonance` on that commit.
 
 ## Upper bounds
 
