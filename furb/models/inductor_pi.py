@@ -69,7 +69,8 @@ def _layers(kit, start, upward):
             layers.append((near, far, permittivity))
     if not layers:
         raise kits.KitError(f"no dielectric {'above' if upward else 'below'} TopMetal2 in the kit's stack")
-    return [(float(f"{near * 1e-6:.6g}"), float(f"{far * 1e-6:.6g}"), permittivity) for near, far, permittivity in layers]
+    return [(float(f"{near * 1e-6:.6g}"), float(f"{far * 1e-6:.6g}"), permittivity)
+            for near, far, permittivity in layers]
 
 
 def reach(kit, upward):
