@@ -181,27 +181,24 @@ class Kit:
                 conductors[fields["name"]] = (above, above + fields["THICKNESS"])
         return conductors, dielectrics
 
-    def dielectric_depth(self, low, high):
-        """Sum of thickness over relative permittivity, in um, of the dielectrics between heights low and high."""
-        depth = 0.0
+    def _overlaps(self, low, high):
+        """Thickness in um and relative permittivity of each dielectric's part between heights low and high."""
+        found = []
         for bottom, top, permittivity in self.heights()[1]:
             overlap = min(top, high) - max(bottom, low)
             if overlap > 0:
-                depth += overlap / permittivity
-        if depth <= 0:
+                found.append((overlap, permittivity))
+        if not found:
             raise KitError(f"no dielectric between {low:g} and {high:g} um in {self.root / STACK_FILE}")
-        return depth
+        return found
+
+    def dielectric_depth(self, low, high):
+        """Sum of thickness over relative permittivity, in um, of the dielectrics between heights low and high."""
+        return sum(overlap / permittivity for overlap, permittivity in self._overlaps(low, high))
 
     def permittivity_sum(self, low, high):
         """Sum of thickness times relative permittivity, in um, of the dielectrics between heights low and high."""
-        total = 0.0
-        for bottom, top, permittivity in self.heights()[1]:
-            overlap = min(top, high) - max(bottom, low)
-            if overlap > 0:
-                total += overlap * permittivity
-        if total <= 0:
-            raise KitError(f"no dielectric between {low:g} and {high:g} um in {self.root / STACK_FILE}")
-        return total
+        return sum(overlap * permittivity for overlap, permittivity in self._overlaps(low, high))
 
     def conductor(self, name):
         if name not in self.stack["CONDUCTOR"]:

@@ -348,18 +348,10 @@ def _figures_against_the_fit(ct=None):
     if ct is not None:
         values["ct"] = ct
 
-    def reactance(frequency):
-        return model.impedance(values, frequency).imag
-
-    found = {"l1": reactance(1e9) / (2 * math.pi * 1e9), "l6": reactance(6e9) / (2 * math.pi * 6e9)}
-    q, frequency = max((model.impedance(values, f).imag / model.impedance(values, f).real, f)
-                       for f in (1e9 * 1.01 ** step for step in range(300)))
-    found.update(q_peak=q, f_peak=frequency)
-    low, high = 1e9, 50e9
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if reactance(middle) > 0 else (low, middle)
-    found["srf"] = low
+    found = {f"l{label}": model.impedance(values, frequency).imag / (2 * math.pi * frequency)
+             for label, frequency in (("1", 1e9), ("6", 6e9))}
+    found["q_peak"], found["f_peak"] = model.greatest_q(values, 1e9, 20e9)
+    found["srf"] = model.resonance(values, 1e9, 50e9)
     return found
 
 
@@ -387,16 +379,11 @@ def test_fit_coil_against_the_independent_fit():
 @pytest.mark.parametrize("ox", [1, 0])
 def test_library_resonates_where_python_does(coil, ox):
     # with ox = 0 the turn-to-turn capacitance alone stays, as in the extracted netlist
-    w, s, d, turns = coil
-    values = model.elements(*coil, ox=ox)
-    low, high = 1e9, 400e9
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if model.impedance(values, middle).imag > 0 else (low, middle)
+    python = model.resonance(model.elements(*coil, ox=ox), 1e9, 400e9)
     control = ["ac dec 400 1e9 400e9", "meas ac srf when vp(a)=0 fall=1", 'echo "srf = $&srf"']
     lines = _coil_deck("FURB inductor resonance check", coil, 27, "dc 0 ac 1", control, f"ox={ox}")
     simulated = ngspice.require(ngspice.figures(ngspice.run(lines, {})), "srf")
-    assert simulated == pytest.approx(low, rel=0.01)
+    assert simulated == pytest.approx(python, rel=0.01)
 
 
 @pytest.mark.parametrize("name, parameters", [entry for entry in COILS if entry[1]["turns"] > 1],

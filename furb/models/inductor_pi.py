@@ -264,9 +264,8 @@ def figures(w, s, d, nr_r, frequency, temp=TNOM, kit=None):
     return z.imag / (2 * math.pi * frequency), z.imag / z.real
 
 
-def self_resonance(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=500e9):
-    """First frequency (Hz) where the reactance into LA, LB and the substrate grounded, turns capacitive."""
-    values = elements(w, s, d, nr_r, temp, kit)
+def resonance(values, start=0.1e9, stop=500e9):
+    """First frequency (Hz) where the reactance of a coil's values, LB and the substrate grounded, turns capacitive."""
     steps = 2000
     ratio = (stop / start) ** (1 / steps)
     low = start
@@ -283,9 +282,8 @@ def self_resonance(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=500e9):
     raise ValueError(f"no self-resonance of the coil below {stop:g} Hz")
 
 
-def peak_q(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=50e9):
-    """Highest Q into LA and its frequency (Hz), on a sweep of 1 % steps."""
-    values = elements(w, s, d, nr_r, temp, kit)
+def greatest_q(values, start=0.1e9, stop=50e9):
+    """Highest Q into LA of a coil's values and its frequency (Hz), on a sweep of 1 % steps."""
     best = (-math.inf, None)
     frequency = start
     while frequency <= stop:
@@ -293,6 +291,14 @@ def peak_q(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=50e9):
         best = max(best, (z.imag / z.real, frequency))
         frequency *= 1.01
     return best
+
+
+def self_resonance(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=500e9):
+    return resonance(elements(w, s, d, nr_r, temp, kit), start, stop)
+
+
+def peak_q(w, s, d, nr_r, temp=TNOM, kit=None, start=0.1e9, stop=50e9):
+    return greatest_q(elements(w, s, d, nr_r, temp, kit), start, stop)
 
 
 # LIBRARY
