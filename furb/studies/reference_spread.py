@@ -1,0 +1,508 @@
+import argparse
+import math
+import re
+import statistics
+
+from furb import kit as kits
+from furb.measure import ngspice
+
+# POINTS
+CORNERS = {"tt": ("mos_tt", "res_typ"), "ss": ("mos_ss", "res_wcs"), "ff": ("mos_ff", "res_bcs")}
+TEMPS = (-40, 27, 125)
+NINE = [(corner, temp) for corner in CORNERS for temp in TEMPS]
+# each corner alone at 27 degC, beside tt 27 degC
+ALONE = {"mos": [("mos_ss", "res_typ"), ("mos_ff", "res_typ")],
+         "res": [("mos_tt", "res_wcs"), ("mos_tt", "res_bcs")]}
+AIM = 1.25
+BUDGET_UA = 60.0  # the reference's own current at ff 125 degC
+
+# OUTPUT LEG
+# a 14-unit leg of the block's mirror into MB1, as the trim bench loads it at code 4
+UNIT = {"w": 2.0, "l": 1.0, "nf": 4}
+OUT_UNITS = 14
+MB1 = "w=15u l=0.13u ng=6"
+OUT_DEVICE = "@n.xmb1.nsg13_lv_nmos[ids]"
+
+# START-UP
+RAMPS = (1e-6, 100e-6)
+STARTUP_POINTS = [("ss", -40), ("tt", 27), ("ff", 125)]
+STEPS = 4000             # time steps of one transient
+SAMPLES = 100            # readings of the output current over it
+SETTLED = 0.05           # band around the operating current
+ZERO_STOP = 20e-6
+ZERO_IC = ".ic v(xref.vbn)=0 v(xref.rsn)=0 v(xref.su)=0 v(vbp)=1.2 v(gb1)=0"
+
+# MISMATCH
+MC_SAMPLES = 30
+MC_SECTIONS = {"mos": "mos_tt_mismatch", "res": "res_typ_mismatch"}
+LEG_SIGMA_LIMIT = 0.05
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# DEVICES
+def pmos_units(name, drain, gate, units, unit=UNIT):
+    w, l, nf = unit["w"], unit["l"], unit["nf"]
+    return f"X{name} {drain} {gate} vdd vdd sg13_lv_pmos w={w * units:g}u l={l:g}u ng={nf * units}"
+
+
+def mos(name, kind, drain, gate, source, size):
+    body = "vdd" if kind == "pmos" else "vss"
+    return f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={size['w']:g}u l={size['l']:g}u ng={size['nf']}"
+
+
+def series(name, top, resistor, bottom="vss"):
+    """The resistor's units of w x l um from top to bottom, in a chain."""
+    kind, w, l, units = resistor
+    nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, units)] + [bottom]
+    return [f"X{name}{index} {nodes[index]} {nodes[index + 1]} vss {kind} w={w:g}u l={l:g}u b=0"
+            for index in range(units)]
+
+
+def size(w, l, nf=1):
+    return {"w": w, "l": l, "nf": nf}
+
+
+# CANDIDATES
+# sizes in the form of the block's params.json: MOS as w, l (um) and fingers, resistors as kind, w, l, units
+BLOCK = {"mn1": size(0.6, 0.13), "mn2": size(2.4, 0.13, 4), "rs": ["rppd", 1.0, 10.0, 2],
+         "msu1": size(0.3, 10.0), "msu2": size(1.0, 0.13), "msu3": size(1.0, 0.13), "ref_units": 8}
+RECOMMENDED = {"mn1": size(4.0, 2.0), "mn2": size(20.0, 1.0, 4), "rs": ["rppd", 1.0, 20.0, 4],
+               "msu1": size(0.3, 10.0), "msu2": size(4.0, 0.5), "msu3": size(0.3, 4.0), "ref_units": 8}
+
+
+def beta_multiplier(sizes):
+    units = sizes["ref_units"]
+    return [pmos_units("MP0", "vbn", "vbp", units), pmos_units("MP1", "vbp", "vbp", units),
+            mos("MN1", "nmos", "vbn", "vbn", "vss", sizes["mn1"]),
+            mos("MN2", "nmos", "vbp", "vbn", "rsn", sizes["mn2"]),
+            *series("RS", "rsn", sizes["rs"]),
+            mos("MSU1", "pmos", "su", "pd", "vdd", sizes["msu1"]),
+            mos("MSU2", "nmos", "su", "vbn", "vss", sizes["msu2"]),
+            mos("MSU3", "nmos", "vbp", "su", "vss", sizes["msu3"])]
+
+
+def threshold_reference(sizes):
+    """MN1's gate-source voltage across RS; MN2 follows MN1's drain and feeds RS from MP's diode. MSU2 senses RS,
+    and MSU3 is weak, because a strong one holds VBP so low that MN2 cannot lift RSN and clear SU."""
+    units = sizes["ref_units"]
+    return [pmos_units("MP0", "vbn", "vbp", units), pmos_units("MP1", "vbp", "vbp", units),
+            mos("MN1", "nmos", "vbn", "rsn", "vss", sizes["mn1"]),
+            mos("MN2", "nmos", "vbp", "vbn", "rsn", sizes["mn2"]),
+            *series("RS", "rsn", sizes["rs"]),
+            mos("MSU1", "pmos", "su", "pd", "vdd", sizes["msu1"]),
+            mos("MSU2", "nmos", "su", "rsn", "vss", sizes["msu2"]),
+            mos("MSU3", "nmos", "vbp", "su", "vss", sizes["msu3"])]
+
+
+def mixed_reference():
+    """A: MN1A's gate-source voltage over RA, below its flat-temperature current; B: a long beta multiplier
+    in weak inversion; two units of each into MS, which MS2 copies into MP's diode."""
+    small = size(2.0, 2.0, 2)
+    weak_pull, sense, pull_up = size(0.3, 4.0), size(4.0, 0.5), size(0.3, 10.0)
+    return [pmos_units("MPA0", "vbna", "vbpa", 2, small), pmos_units("MPA1", "vbpa", "vbpa", 2, small),
+            pmos_units("MPA2", "sum", "vbpa", 2, small),
+            mos("MN1A", "nmos", "vbna", "rsa", "vss", size(8.0, 2.0, 2)),
+            mos("MN2A", "nmos", "vbpa", "vbna", "rsa", size(20.0, 1.0, 4)),
+            *series("RA", "rsa", ["rppd", 1.0, 50.0, 4]),
+            mos("MSU1A", "pmos", "sua", "pd", "vdd", pull_up),
+            mos("MSU2A", "nmos", "sua", "rsa", "vss", sense),
+            mos("MSU3A", "nmos", "vbpa", "sua", "vss", weak_pull),
+            pmos_units("MPB0", "vbnb", "vbpb", 2, small), pmos_units("MPB1", "vbpb", "vbpb", 2, small),
+            pmos_units("MPB2", "sum", "vbpb", 2, small),
+            mos("MN1B", "nmos", "vbnb", "vbnb", "vss", size(8.0, 2.0, 2)),
+            mos("MN2B", "nmos", "vbpb", "vbnb", "rsb", size(32.0, 2.0, 8)),
+            *series("RB", "rsb", ["rppd", 1.0, 17.0, 4]),
+            mos("MSU1B", "pmos", "sub", "pd", "vdd", pull_up),
+            mos("MSU2B", "nmos", "sub", "vbnb", "vss", sense),
+            mos("MSU3B", "nmos", "vbpb", "sub", "vss", weak_pull),
+            mos("MS", "nmos", "sum", "sum", "vss", size(4.0, 2.0, 4)),
+            mos("MS2", "nmos", "vbp", "sum", "vss", size(9.0, 2.0, 9)),
+            pmos_units("MP1", "vbp", "vbp", 8)]
+
+
+CANDIDATES = {
+    "a": ("constant-gm reference with rppd (the block today)", lambda: beta_multiplier(BLOCK)),
+    "b": ("constant-gm reference with rsil", lambda: beta_multiplier({**BLOCK, "rs": ["rsil", 0.5, 95.0, 4]})),
+    "c": ("Vgs/R part and PTAT part summed", mixed_reference),
+    "d": ("threshold reference, MN1 at its flat-temperature current, rppd",
+          lambda: threshold_reference(RECOMMENDED)),
+    "e": ("threshold reference in weak inversion, rhigh",
+          lambda: threshold_reference({**RECOMMENDED, "mn1": size(20.0, 2.0, 2), "rs": ["rhigh", 1.0, 5.0, 2]})),
+    "f": ("threshold reference above its flat-temperature current, rsil",
+          lambda: threshold_reference({**RECOMMENDED, "mn1": size(0.6, 2.0), "rs": ["rsil", 0.5, 160.0, 8]})),
+}
+
+
+def subcircuit(key, drop=()):
+    if key not in CANDIDATES:
+        raise StudyError(f"no candidate {key!r} (candidates: {', '.join(CANDIDATES)})")
+    title, build = CANDIDATES[key]
+    body = [line for line in build() if line.split()[0] not in drop]
+    return [f"* {title}", f".subckt ref_{key} vdd vss pd vbp", *body, f".ends ref_{key}"]
+
+
+# DECKS
+def deck(key, temp, supply="1.2", control=None, seed=None, drop=()):
+    lines = [f"FURB reference study: candidate {key}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {temp}", *subcircuit(key, drop), f"Vdd vdd 0 {supply}",
+              "Xref vdd 0 0 vbp ref_" + key,
+              pmos_units("MOUT", "gb1", "vbp", OUT_UNITS), f"XMB1 gb1 gb1 0 0 sg13_lv_nmos {MB1}"]
+    lines += [".control", "set num_threads=1"] + (control or operating_point()) + [".endc", ".end"]
+    return lines
+
+
+def operating_point():
+    return ["op",
+            f"let iout_ua = {OUT_DEVICE} * 1e6",
+            "let iown_ua = -i(vdd) * 1e6 - iout_ua",
+            "let idiode_ua = @n.xref.xmp1.nsg13_lv_pmos[ids] * 1e6",
+            'echo "iout_ua = $&iout_ua"', 'echo "iown_ua = $&iown_ua"', 'echo "idiode_ua = $&idiode_ua"']
+
+
+def current(found, name="iout_ua"):
+    """A current (or a voltage or gm of the operating point) that must be there, finite and positive."""
+    value = ngspice.require(found, name)
+    if not math.isfinite(value) or value <= 0:
+        raise StudyError(f"{name} = {value} is no positive current")
+    return value
+
+
+def solve(key, mos, res, temp, kit_name="ihp-sg13g2"):
+    found = ngspice.figures(ngspice.run(deck(key, temp), {"mos": mos, "res": res}, kit_name))
+    return {name: current(found, name) for name in ("iout_ua", "iown_ua", "idiode_ua")}
+
+
+# ARITHMETIC
+def spread(values):
+    """Largest over least of currents that must all be there, finite and positive."""
+    values = list(values)
+    if len(values) < 2:
+        raise StudyError(f"a spread needs two currents or more, not {len(values)}")
+    for value in values:
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"{value!r} is no positive current")
+    return max(values) / min(values)
+
+
+def nine_point_spread(currents):
+    missing = [f"{corner} {temp}" for corner, temp in NINE if (corner, temp) not in currents]
+    if missing:
+        raise StudyError(f"no current at {', '.join(missing)}")
+    return spread(currents[point] for point in NINE)
+
+
+def shares(currents, alone):
+    """Spread of each corner alone: MOS and resistor at 27 degC, and temperature at tt."""
+    missing = [f"tt {temp}" for temp in TEMPS if ("tt", temp) not in currents]
+    missing += [" with ".join(pair) for group in ALONE.values() for pair in group if pair not in alone]
+    if missing:
+        raise StudyError(f"no current at {', '.join(missing)}")
+    base = currents[("tt", 27)]
+    return {"mos": spread([base, *(alone[pair] for pair in ALONE["mos"])]),
+            "res": spread([base, *(alone[pair] for pair in ALONE["res"])]),
+            "temp": spread([currents[("tt", temp)] for temp in TEMPS])}
+
+
+def study(key, kit_name="ihp-sg13g2"):
+    currents, own, diode = {}, {}, {}
+    for corner, temp in NINE:
+        mos, res = CORNERS[corner]
+        result = solve(key, mos, res, temp, kit_name)
+        point = (corner, temp)
+        currents[point], own[point], diode[point] = result["iout_ua"], result["iown_ua"], result["idiode_ua"]
+    alone = {pair: solve(key, *pair, 27, kit_name)["iout_ua"] for group in ALONE.values() for pair in group}
+    return {"currents": currents, "own": own, "alone": alone, "spread": nine_point_spread(currents),
+            "diode_spread": nine_point_spread(diode), "shares": shares(currents, alone)}
+
+
+# TABLES
+def corner_table(results):
+    head = " | ".join(f"{corner} {temp}" for corner, temp in NINE)
+    lines = [f"| candidate | {head} | spread |", "|---|" + "---:|" * (len(NINE) + 1)]
+    for key, result in results.items():
+        cells = " | ".join(f"{result['currents'][point]:.2f}" for point in NINE)
+        lines.append(f"| {key} | {cells} | {result['spread']:.3f} |")
+    return lines
+
+
+def share_table(results):
+    lines = ["| candidate | MOS alone (ss, ff at 27 degC) | resistor alone (wcs, bcs at 27 degC) | "
+             "temperature alone (tt -40, 125 degC) | MP diode's spread | own current at ff 125 degC (uA) |",
+             "|---|---:|---:|---:|---:|---:|"]
+    for key, result in results.items():
+        base = result["currents"][("tt", 27)]
+        ratio = lambda value: f"{value / base:.3f}"
+        mos = ", ".join(ratio(result["alone"][pair]) for pair in ALONE["mos"])
+        res = ", ".join(ratio(result["alone"][pair]) for pair in ALONE["res"])
+        temp = ", ".join(ratio(result["currents"][("tt", temp)]) for temp in (-40, 125))
+        share = result["shares"]
+        lines.append(f"| {key} | {mos} ({share['mos']:.3f}) | {res} ({share['res']:.3f}) | {temp} "
+                     f"({share['temp']:.3f}) | {result['diode_spread']:.3f} | {result['own'][('ff', 125)]:.1f} |")
+    return lines
+
+
+# START-UP
+def startup_control(stop, extra=""):
+    times = [stop * (index + 1) / SAMPLES for index in range(SAMPLES)]
+    step = stop / STEPS
+    # two steps past the last reading, so that it lies inside the run
+    lines = [f"save all {OUT_DEVICE}", f"tran {step:.6g} {stop + 2 * step:.6g} 0 {step:.6g}{extra}",
+             f"let iout_ua = {OUT_DEVICE} * 1e6"]
+    for index, time in enumerate(times):
+        lines += [f"meas tran i{index} find iout_ua at={time:.6g}", f'echo "i{index} = $&i{index}"']
+    return lines, times
+
+
+def settle_time(times, values, target, band=SETTLED):
+    """First time after which every reading stays within band of target; None if the last one is outside."""
+    if len(times) != len(values) or not values:
+        raise StudyError("the start-up readings and their times differ in number")
+    inside = [abs(value / target - 1) <= band for value in values]
+    if not inside[-1]:
+        return None
+    index = len(inside) - 1
+    while index > 0 and inside[index - 1]:
+        index -= 1
+    return times[index]
+
+
+def readings(found, count):
+    values = [ngspice.require(found, f"i{index}") for index in range(count)]
+    for value in values:
+        if not math.isfinite(value):
+            raise StudyError(f"a start-up reading is no number: {value}")
+    return values
+
+
+def startup(key, corner, temp, ramp, kit_name="ihp-sg13g2"):
+    """The output current after VDD ramps from 0 to 1.2 V in ramp seconds, against the operating point's."""
+    mos, res = CORNERS[corner]
+    target = solve(key, mos, res, temp, kit_name)["iout_ua"]
+    control, times = startup_control(2 * ramp + 10e-6)
+    supply = f"pwl(0 0 {ramp:.6g} 1.2)"
+    found = ngspice.figures(ngspice.run(deck(key, temp, supply, control), {"mos": mos, "res": res}, kit_name))
+    values = readings(found, len(times))
+    return {"target": target, "final": values[-1], "settle": settle_time(times, values, target)}
+
+
+def zero_state(key, corner, temp, pull=True, kit_name="ihp-sg13g2"):
+    """The output current from every branch off at t = 0, VDD steady, with or without the start-up's MSU3.
+
+    Here .ic holds the reference off at the start, so it can only delay the start-up, never cause it."""
+    mos, res = CORNERS[corner]
+    target = solve(key, mos, res, temp, kit_name)["iout_ua"]
+    control, times = startup_control(ZERO_STOP, " uic")
+    lines = deck(key, temp, control=control, drop=() if pull else ("XMSU3",))
+    lines.insert(lines.index(".control"), ZERO_IC)
+    found = ngspice.figures(ngspice.run(lines, {"mos": mos, "res": res}, kit_name))
+    values = readings(found, len(times))
+    return {"target": target, "final": values[-1], "settle": settle_time(times, values, target)}
+
+
+def startup_table(key, kit_name="ihp-sg13g2"):
+    lines = ["| point | start | operating current (uA) | current at the end (uA) | "
+             "within 5 % from (us) |", "|---|---|---:|---:|---:|"]
+
+    def row(corner, temp, start, result):
+        settle = "never" if result["settle"] is None else f"{result['settle'] * 1e6:.2f}"
+        lines.append(f"| {corner} {temp} | {start} | {result['target']:.2f} | {result['final']:.2f} | {settle} |")
+
+    for corner, temp in STARTUP_POINTS:
+        for ramp in RAMPS:
+            row(corner, temp, f"VDD ramp of {ramp * 1e6:g} us", startup(key, corner, temp, ramp, kit_name))
+    for corner, temp in STARTUP_POINTS:
+        for pull in (True, False):
+            start = "all off, VDD steady" + ("" if pull else ", MSU3 removed")
+            row(corner, temp, start, zero_state(key, corner, temp, pull, kit_name))
+    return lines
+
+
+# MISMATCH
+def sample(key, seed, kit_name="ihp-sg13g2"):
+    found = ngspice.figures(ngspice.run(deck(key, 27, seed=seed), MC_SECTIONS, kit_name))
+    return current(found, "iout_ua")
+
+
+def sigma_over_mean(values):
+    values = list(values)
+    if len(values) < 2:
+        raise StudyError(f"sigma over mean needs two samples or more, not {len(values)}")
+    for value in values:
+        if not math.isfinite(value) or value <= 0:
+            raise StudyError(f"{value!r} is no positive current")
+    if len(set(values)) == 1:
+        raise StudyError(f"all {len(values)} samples gave {values[0]}, so nothing shows that mismatch acts")
+    return statistics.stdev(values) / statistics.mean(values)
+
+
+def model_text(name, kit_name="ihp-sg13g2"):
+    path = kits.load(kit_name).root / "libs.tech/ngspice/models" / name
+    try:
+        return path, path.read_text()
+    except OSError as error:
+        raise StudyError(f"kit model file unreadable: {path} ({error.strerror})") from None
+
+
+def resistor_mismatch(kind, kit_name="ihp-sg13g2"):
+    """smm_rsh (% um), smm_w and smm_l (um^1.5) of one resistor kind, from the kit's resistor models."""
+    path, text = model_text("resistors_mod.lib", kit_name)
+    section = re.search(rf"^\.subckt {kind}\b(.*?)^\.ends", text, re.S | re.M)
+    if not section:
+        raise StudyError(f"no subcircuit {kind} in {path}")
+    found = {}
+    for name in ("smm_rsh", "smm_w", "smm_l"):
+        match = re.search(rf"^\+{name}=(\S+)", section.group(1), re.M)
+        if not match:
+            raise StudyError(f"{name} missing from {kind} in {path}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def hand_operating_point(key, kit_name="ihp-sg13g2"):
+    names = {"x": "v(xref.rsn)", "i1": "@n.xref.xmn1.nsg13_lv_nmos[ids]", "gm1": "@n.xref.xmn1.nsg13_lv_nmos[gm]",
+             "ip": "@n.xref.xmp1.nsg13_lv_pmos[ids]", "gmp": "@n.xref.xmp1.nsg13_lv_pmos[gm]"}
+    control = ["op"] + [f"let {name} = {vector}" for name, vector in names.items()]
+    control += [f'echo "{name} = $&{name}"' for name in names]
+    found = ngspice.figures(ngspice.run(deck(key, 27, control=control), {"mos": "mos_tt", "res": "res_typ"},
+                                        kit_name))
+    return {name: current(found, name) for name in names}
+
+
+def device_sigma(kind, w, l, kit_name="ihp-sg13g2"):
+    """Sigma of Vth (V) and of beta (relative) of one device of w x l um, as the kit draws them."""
+    mismatch = kits.load(kit_name).mismatch(kind)
+    area = w * l
+    vth = mismatch["delvto"] / math.sqrt(area)
+    beta = math.sqrt((mismatch["factuo"] / math.sqrt(area)) ** 2 + (mismatch["dw"] * 1e6 / w) ** 2
+                     + (mismatch["dl"] * 1e6 / l) ** 2)
+    return vth, beta
+
+
+def hand_threshold(sizes=RECOMMENDED, kit_name="ihp-sg13g2", op=None):
+    """Pelgrom estimate of sigma/mean of candidate d's diode current and of its 14-unit leg, with each share.
+
+    RS carries V(RSN)/RS while MN1 must sink the mirrored current at that V(RSN), so a threshold shift dV of MN1
+    moves the current by dV / (V(RSN) - I/gm1); a mirror error or a beta error enters through I/gm1."""
+    op = op or hand_operating_point("d", kit_name)
+    overdrive = op["i1"] / op["gm1"]
+    depth = op["x"] - overdrive
+    slope = op["gmp"] / op["ip"]
+    units = sizes["ref_units"]
+    vth1, beta1 = device_sigma("nmos", sizes["mn1"]["w"], sizes["mn1"]["l"], kit_name)
+    unit_w, unit_l = UNIT["w"], UNIT["l"]
+    vth_ref, beta_ref = device_sigma("pmos", unit_w * units, unit_l, kit_name)
+    vth_out, beta_out = device_sigma("pmos", unit_w * OUT_UNITS, unit_l, kit_name)
+    kind, w, l, count = sizes["rs"]
+    smm = resistor_mismatch(kind, kit_name)
+    unit = math.sqrt((smm["smm_rsh"] / 100 / math.sqrt(w * l)) ** 2 + (smm["smm_w"] / math.sqrt(l) / w) ** 2
+                     + (smm["smm_l"] / math.sqrt(w) / l) ** 2)
+    ratio = math.sqrt(2 * (slope * vth_ref) ** 2 + 2 * beta_ref ** 2)
+    shares = {
+        "MN1 threshold": vth1 / depth,
+        "MN1 beta": overdrive * beta1 / depth,
+        "MP ref_n against ref_p": overdrive * ratio / depth,
+        "RS": op["x"] * unit / math.sqrt(count) / depth,
+    }
+    reference = math.sqrt(sum(value ** 2 for value in shares.values()))
+    leg = math.sqrt((slope * vth_out) ** 2 + (slope * vth_ref) ** 2 + beta_out ** 2 + beta_ref ** 2)
+    shares["14-unit leg against ref_p"] = leg
+    total = math.sqrt(reference ** 2 + leg ** 2)
+    rest = math.sqrt(max(total ** 2 - shares["MN1 threshold"] ** 2, 0.0))
+    room = LEG_SIGMA_LIMIT ** 2 - rest ** 2
+    least_area = (kits.load(kit_name).mismatch("nmos")["delvto"] / depth) ** 2 / room if room > 0 else math.inf
+    return {"op": op, "shares": shares, "reference": reference, "total": total, "least_mn1_area": least_area}
+
+
+def mismatch_table(key, samples=MC_SAMPLES, kit_name="ihp-sg13g2"):
+    values = [sample(key, seed, kit_name) for seed in range(1, samples + 1)]
+    lines = [f"| figure | {samples} samples at tt 27 degC |", "|---|---:|",
+             f"| mean of the 14-unit leg (uA) | {statistics.mean(values):.3f} |",
+             f"| sigma (uA) | {statistics.stdev(values):.3f} |",
+             f"| sigma/mean | {sigma_over_mean(values):.4f} |",
+             f"| least, greatest (uA) | {min(values):.3f}, {max(values):.3f} |"]
+    return lines, values
+
+
+def hand_table(hand):
+    lines = ["| source | sigma/mean |", "|---|---:|"]
+    lines += [f"| {name} | {value:.4f} |" for name, value in hand["shares"].items()]
+    lines += [f"| reference (diode current) | {hand['reference']:.4f} |",
+              f"| 14-unit leg, reference included | {hand['total']:.4f} |",
+              f"| least MN1 area for {LEG_SIGMA_LIMIT:g}, other shares held (um2) | {hand['least_mn1_area']:.3f} |"]
+    return lines
+
+
+# KIT FIGURES
+def kit_table(kit_name="ihp-sg13g2"):
+    """Sheet resistance at each resistor corner and TC1 of each kind, read from the kit's model files."""
+    corners = model_text("cornerRES.lib", kit_name)[1]
+    models = model_text("resistors_mod.lib", kit_name)[1]
+    lines = ["| kind | res_bcs (ohm/sq) | res_typ | res_wcs | wcs over bcs | TC1 (ppm/K) |",
+             "|---|---:|---:|---:|---:|---:|"]
+    for kind in ("rppd", "rsil", "rhigh"):
+        sheet = {}
+        for section in ("res_bcs", "res_typ", "res_wcs"):
+            body = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL", corners, re.S | re.M)
+            match = body and re.search(rf"\.param rsh_{kind}\s*=\s*(\S+)", body.group(1))
+            if not match:
+                raise StudyError(f"rsh_{kind} missing from {section} of cornerRES.lib")
+            sheet[section] = float(match.group(1))
+        model = re.search(rf"^\.subckt {kind}\b(.*?)^\.ends", models, re.S | re.M)
+        match = model and re.search(r"^\+tc1=(\S+)", model.group(1), re.M)
+        if not match:
+            raise StudyError(f"tc1 of {kind} missing from resistors_mod.lib")
+        lines.append(f"| {kind} | {sheet['res_bcs']:g} | {sheet['res_typ']:g} | {sheet['res_wcs']:g} | "
+                     f"{sheet['res_wcs'] / sheet['res_bcs']:.3f} | {float(match.group(1)) * 1e6:+.0f} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="bias reference candidates over the nine points")
+    parser.add_argument("--candidates", default="".join(CANDIDATES), help="keys of the candidates, e.g. ad")
+    parser.add_argument("--startup", metavar="KEY", help="VDD ramps of 1 and 100 us at ss -40, tt 27, ff 125 degC")
+    parser.add_argument("--mismatch", metavar="KEY", help=f"{MC_SAMPLES} mismatch samples at tt 27 degC")
+    parser.add_argument("--hand", action="store_true", help="Pelgrom estimate of candidate d")
+    parser.add_argument("--netlist", metavar="KEY", help="print the candidate's subcircuit")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args()
+
+    if args.netlist:
+        print("\n".join(subcircuit(args.netlist)))
+        return
+    if args.startup:
+        print("\n".join(startup_table(args.startup, args.kit)))
+        return
+    if args.hand:
+        print("\n".join(hand_table(hand_threshold(kit_name=args.kit))))
+        return
+    if args.mismatch:
+        print("\n".join(mismatch_table(args.mismatch, kit_name=args.kit)[0]))
+        return
+
+    for key in args.candidates:
+        subcircuit(key)
+    print("\n".join(kit_table(args.kit)))
+    print()
+    results = {key: study(key, args.kit) for key in args.candidates}
+    print("Current of the 14-unit leg into MB1 (uA):")
+    print()
+    print("\n".join(corner_table(results)))
+    print()
+    print("Each corner alone, over tt 27 degC (spread in parentheses):")
+    print()
+    print("\n".join(share_table(results)))
+    print()
+    for key, result in results.items():
+        verdict = "meets" if result["spread"] <= AIM else "misses"
+        budget = "within" if result["own"][("ff", 125)] <= BUDGET_UA else "over"
+        print(f"- {key}: {CANDIDATES[key][0]}: spread {result['spread']:.3f} {verdict} {AIM}; "
+              f"own current {budget} {BUDGET_UA:g} uA at ff 125 degC")
+
+
+if __name__ == "__main__":
+    main()
