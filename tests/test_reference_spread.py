@@ -144,3 +144,9 @@ def test_recommended_reference_holds_its_current_at_one_point():
 def test_sigma_over_mean_fails_when_mismatch_does_not_act():
     with pytest.raises(study.StudyError, match="mismatch acts"):
         study.sigma_over_mean([39.66] * 30)
+
+
+def test_recommended_reference_clears_its_start_up_at_one_point():
+    found = study.levels("d", "ss", -40)
+    assert found["su"] < 0.05
+    assert found["vbp"] - found["rsn"] > 0.1

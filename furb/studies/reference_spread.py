@@ -246,6 +246,28 @@ def share_table(results):
     return lines
 
 
+# LEVELS
+LEVELS = {"vbn": "v(xref.vbn)", "vbp": "v(vbp)", "rsn": "v(xref.rsn)", "su": "v(xref.su)", "gb1": "v(gb1)"}
+
+
+def levels(key, corner, temp, kit_name="ihp-sg13g2"):
+    mos, res = CORNERS[corner]
+    control = ["op"] + [f"let {name} = {vector}" for name, vector in LEVELS.items()]
+    control += [f'echo "{name} = $&{name}"' for name in LEVELS]
+    found = ngspice.figures(ngspice.run(deck(key, temp, control=control), {"mos": mos, "res": res}, kit_name))
+    return {name: ngspice.require(found, name) for name in LEVELS}
+
+
+def levels_table(key, kit_name="ihp-sg13g2"):
+    """Node voltages of a reference built as a, b or d to f, with MP0's source-drain and MN2's drain-source."""
+    lines = ["| point | VBN | VBP | RSN | SU | GB1 | MP0 Vsd | MN2 Vds |", "|---|" + "---:|" * 7]
+    for corner, temp in NINE:
+        found = levels(key, corner, temp, kit_name)
+        cells = " | ".join(f"{found[name]:.3f}" for name in LEVELS)
+        lines.append(f"| {corner} {temp} | {cells} | {1.2 - found['vbn']:.3f} | {found['vbp'] - found['rsn']:.3f} |")
+    return lines
+
+
 # START-UP
 def startup_control(stop, extra=""):
     times = [stop * (index + 1) / SAMPLES for index in range(SAMPLES)]
@@ -467,12 +489,16 @@ def main():
     parser.add_argument("--startup", metavar="KEY", help="VDD ramps of 1 and 100 us at ss -40, tt 27, ff 125 degC")
     parser.add_argument("--mismatch", metavar="KEY", help=f"{MC_SAMPLES} mismatch samples at tt 27 degC")
     parser.add_argument("--hand", action="store_true", help="Pelgrom estimate of candidate d")
+    parser.add_argument("--levels", metavar="KEY", help="node voltages at the nine points")
     parser.add_argument("--netlist", metavar="KEY", help="print the candidate's subcircuit")
     parser.add_argument("--kit", default="ihp-sg13g2")
     args = parser.parse_args()
 
     if args.netlist:
         print("\n".join(subcircuit(args.netlist)))
+        return
+    if args.levels:
+        print("\n".join(levels_table(args.levels, args.kit)))
         return
     if args.startup:
         print("\n".join(startup_table(args.startup, args.kit)))
