@@ -85,8 +85,11 @@ def beta_multiplier(sizes):
 
 
 def threshold_reference(sizes):
-    """MN1's gate-source voltage across RS; MN2 follows MN1's drain and feeds RS from MP's diode. MSU2 senses RS,
-    and MSU3 is weak, because a strong one holds VBP so low that MN2 cannot lift RSN and clear SU."""
+    """MN1's gate-source voltage across RS; MN2 follows MN1's drain and feeds RS from MP's diode.
+
+    MSU2 senses RSN, which sits only 0.43 to 0.51 V up, so it is wide enough to hold SU low against MSU1; at the
+    switch size SU stays up. MSU3 is weak, so that a start-up left on adds microamperes, where a switch-size MSU3
+    left on holds VBP low and the reference latches at ten times its current."""
     units = sizes["ref_units"]
     return [pmos_units("MP0", "vbn", "vbp", units), pmos_units("MP1", "vbp", "vbp", units),
             mos("MN1", "nmos", "vbn", "rsn", "vss", sizes["mn1"]),
@@ -326,6 +329,25 @@ def zero_state(key, corner, temp, pull=True, kit_name="ihp-sg13g2"):
     return {"target": target, "final": values[-1], "settle": settle_time(times, values, target)}
 
 
+def startup_sizes_table(kit_name="ihp-sg13g2"):
+    """Candidate d with MSU2 and MSU3 at the block's switch size or at the recommended sizes."""
+    lines = ["| MSU2 | MSU3 | spread | highest SU over the nine points (V) | after a 1 us ramp at ss -40 degC (uA) |",
+             "|---|---|---:|---:|---:|"]
+    label = lambda size: f"{size['w']:g}/{size['l']:g}"
+    for msu2 in (BLOCK["msu2"], RECOMMENDED["msu2"]):
+        for msu3 in (BLOCK["msu3"], RECOMMENDED["msu3"]):
+            sizes = {**RECOMMENDED, "msu2": msu2, "msu3": msu3}
+            CANDIDATES["trial"] = ("candidate d with other start-up sizes", lambda: threshold_reference(sizes))
+            try:
+                result = study("trial", kit_name)
+                highest = max(levels("trial", corner, temp, kit_name)["su"] for corner, temp in NINE)
+                ramp = startup("trial", "ss", -40, RAMPS[0], kit_name)["final"]
+            finally:
+                del CANDIDATES["trial"]
+            lines.append(f"| {label(msu2)} | {label(msu3)} | {result['spread']:.3f} | {highest:.3f} | {ramp:.2f} |")
+    return lines
+
+
 def startup_table(key, kit_name="ihp-sg13g2"):
     lines = ["| point | start | operating current (uA) | current at the end (uA) | "
              "within 5 % from (us) |", "|---|---|---:|---:|---:|"]
@@ -489,6 +511,7 @@ def main():
     parser.add_argument("--startup", metavar="KEY", help="VDD ramps of 1 and 100 us at ss -40, tt 27, ff 125 degC")
     parser.add_argument("--mismatch", metavar="KEY", help=f"{MC_SAMPLES} mismatch samples at tt 27 degC")
     parser.add_argument("--hand", action="store_true", help="Pelgrom estimate of candidate d")
+    parser.add_argument("--startup-sizes", action="store_true", help="candidate d's start-up at other sizes")
     parser.add_argument("--levels", metavar="KEY", help="node voltages at the nine points")
     parser.add_argument("--netlist", metavar="KEY", help="print the candidate's subcircuit")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -496,6 +519,9 @@ def main():
 
     if args.netlist:
         print("\n".join(subcircuit(args.netlist)))
+        return
+    if args.startup_sizes:
+        print("\n".join(startup_sizes_table(args.kit)))
         return
     if args.levels:
         print("\n".join(levels_table(args.levels, args.kit)))
