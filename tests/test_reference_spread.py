@@ -150,3 +150,9 @@ def test_recommended_reference_clears_its_start_up_at_one_point():
     found = study.levels("d", "ss", -40)
     assert found["su"] < 0.05
     assert found["vbp"] - found["rsn"] > 0.1
+
+
+def test_coefficient_table_lists_both_devices_and_the_resistor():
+    text = "\n".join(study.coefficient_table())
+    for name in ("sg13_lv_nmos", "sg13_lv_pmos", "| rppd |"):
+        assert name in text

@@ -48,9 +48,9 @@ def pmos_units(name, drain, gate, units, unit=UNIT):
     return f"X{name} {drain} {gate} vdd vdd sg13_lv_pmos w={w * units:g}u l={l:g}u ng={nf * units}"
 
 
-def mos(name, kind, drain, gate, source, size):
+def transistor(name, kind, drain, gate, source, dims):
     body = "vdd" if kind == "pmos" else "vss"
-    return f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={size['w']:g}u l={size['l']:g}u ng={size['nf']}"
+    return f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={dims['w']:g}u l={dims['l']:g}u ng={dims['nf']}"
 
 
 def series(name, top, resistor, bottom="vss"):
@@ -76,12 +76,12 @@ RECOMMENDED = {"mn1": size(4.0, 2.0), "mn2": size(20.0, 1.0, 4), "rs": ["rppd", 
 def beta_multiplier(sizes):
     units = sizes["ref_units"]
     return [pmos_units("MP0", "vbn", "vbp", units), pmos_units("MP1", "vbp", "vbp", units),
-            mos("MN1", "nmos", "vbn", "vbn", "vss", sizes["mn1"]),
-            mos("MN2", "nmos", "vbp", "vbn", "rsn", sizes["mn2"]),
+            transistor("MN1", "nmos", "vbn", "vbn", "vss", sizes["mn1"]),
+            transistor("MN2", "nmos", "vbp", "vbn", "rsn", sizes["mn2"]),
             *series("RS", "rsn", sizes["rs"]),
-            mos("MSU1", "pmos", "su", "pd", "vdd", sizes["msu1"]),
-            mos("MSU2", "nmos", "su", "vbn", "vss", sizes["msu2"]),
-            mos("MSU3", "nmos", "vbp", "su", "vss", sizes["msu3"])]
+            transistor("MSU1", "pmos", "su", "pd", "vdd", sizes["msu1"]),
+            transistor("MSU2", "nmos", "su", "vbn", "vss", sizes["msu2"]),
+            transistor("MSU3", "nmos", "vbp", "su", "vss", sizes["msu3"])]
 
 
 def threshold_reference(sizes):
@@ -92,37 +92,37 @@ def threshold_reference(sizes):
     left on holds VBP low and the reference latches at ten times its current."""
     units = sizes["ref_units"]
     return [pmos_units("MP0", "vbn", "vbp", units), pmos_units("MP1", "vbp", "vbp", units),
-            mos("MN1", "nmos", "vbn", "rsn", "vss", sizes["mn1"]),
-            mos("MN2", "nmos", "vbp", "vbn", "rsn", sizes["mn2"]),
+            transistor("MN1", "nmos", "vbn", "rsn", "vss", sizes["mn1"]),
+            transistor("MN2", "nmos", "vbp", "vbn", "rsn", sizes["mn2"]),
             *series("RS", "rsn", sizes["rs"]),
-            mos("MSU1", "pmos", "su", "pd", "vdd", sizes["msu1"]),
-            mos("MSU2", "nmos", "su", "rsn", "vss", sizes["msu2"]),
-            mos("MSU3", "nmos", "vbp", "su", "vss", sizes["msu3"])]
+            transistor("MSU1", "pmos", "su", "pd", "vdd", sizes["msu1"]),
+            transistor("MSU2", "nmos", "su", "rsn", "vss", sizes["msu2"]),
+            transistor("MSU3", "nmos", "vbp", "su", "vss", sizes["msu3"])]
 
 
 def mixed_reference():
     """A: MN1A's gate-source voltage over RA, below its flat-temperature current; B: a long beta multiplier
-    in weak inversion; two units of each into MS, which MS2 copies into MP's diode."""
+    near weak inversion. A 1:1 copy of each sums into MS, which MS2 copies into MP's diode."""
     small = size(2.0, 2.0, 2)
     weak_pull, sense, pull_up = size(0.3, 4.0), size(4.0, 0.5), size(0.3, 10.0)
     return [pmos_units("MPA0", "vbna", "vbpa", 2, small), pmos_units("MPA1", "vbpa", "vbpa", 2, small),
             pmos_units("MPA2", "sum", "vbpa", 2, small),
-            mos("MN1A", "nmos", "vbna", "rsa", "vss", size(8.0, 2.0, 2)),
-            mos("MN2A", "nmos", "vbpa", "vbna", "rsa", size(20.0, 1.0, 4)),
+            transistor("MN1A", "nmos", "vbna", "rsa", "vss", size(8.0, 2.0, 2)),
+            transistor("MN2A", "nmos", "vbpa", "vbna", "rsa", size(20.0, 1.0, 4)),
             *series("RA", "rsa", ["rppd", 1.0, 50.0, 4]),
-            mos("MSU1A", "pmos", "sua", "pd", "vdd", pull_up),
-            mos("MSU2A", "nmos", "sua", "rsa", "vss", sense),
-            mos("MSU3A", "nmos", "vbpa", "sua", "vss", weak_pull),
+            transistor("MSU1A", "pmos", "sua", "pd", "vdd", pull_up),
+            transistor("MSU2A", "nmos", "sua", "rsa", "vss", sense),
+            transistor("MSU3A", "nmos", "vbpa", "sua", "vss", weak_pull),
             pmos_units("MPB0", "vbnb", "vbpb", 2, small), pmos_units("MPB1", "vbpb", "vbpb", 2, small),
             pmos_units("MPB2", "sum", "vbpb", 2, small),
-            mos("MN1B", "nmos", "vbnb", "vbnb", "vss", size(8.0, 2.0, 2)),
-            mos("MN2B", "nmos", "vbpb", "vbnb", "rsb", size(32.0, 2.0, 8)),
+            transistor("MN1B", "nmos", "vbnb", "vbnb", "vss", size(8.0, 2.0, 2)),
+            transistor("MN2B", "nmos", "vbpb", "vbnb", "rsb", size(32.0, 2.0, 8)),
             *series("RB", "rsb", ["rppd", 1.0, 17.0, 4]),
-            mos("MSU1B", "pmos", "sub", "pd", "vdd", pull_up),
-            mos("MSU2B", "nmos", "sub", "vbnb", "vss", sense),
-            mos("MSU3B", "nmos", "vbpb", "sub", "vss", weak_pull),
-            mos("MS", "nmos", "sum", "sum", "vss", size(4.0, 2.0, 4)),
-            mos("MS2", "nmos", "vbp", "sum", "vss", size(9.0, 2.0, 9)),
+            transistor("MSU1B", "pmos", "sub", "pd", "vdd", pull_up),
+            transistor("MSU2B", "nmos", "sub", "vbnb", "vss", sense),
+            transistor("MSU3B", "nmos", "vbpb", "sub", "vss", weak_pull),
+            transistor("MS", "nmos", "sum", "sum", "vss", size(4.0, 2.0, 4)),
+            transistor("MS2", "nmos", "vbp", "sum", "vss", size(9.0, 2.0, 9)),
             pmos_units("MP1", "vbp", "vbp", 8)]
 
 
@@ -473,11 +473,28 @@ def mismatch_table(key, samples=MC_SAMPLES, kit_name="ihp-sg13g2"):
 
 
 def hand_table(hand):
-    lines = ["| source | sigma/mean |", "|---|---:|"]
+    op = hand["op"]
+    lines = ["| operating point at tt 27 degC | value |", "|---|---:|",
+             f"| V(RSN) (V) | {op['x']:.3f} |", f"| I/gm of MN1 (V) | {op['i1'] / op['gm1']:.3f} |",
+             f"| gm/I of MP's diode (1/V) | {op['gmp'] / op['ip']:.2f} |", ""]
+    lines += ["| source | sigma/mean |", "|---|---:|"]
     lines += [f"| {name} | {value:.4f} |" for name, value in hand["shares"].items()]
     lines += [f"| reference (diode current) | {hand['reference']:.4f} |",
               f"| 14-unit leg, reference included | {hand['total']:.4f} |",
               f"| least MN1 area for {LEG_SIGMA_LIMIT:g}, other shares held (um2) | {hand['least_mn1_area']:.3f} |"]
+    return lines
+
+
+def coefficient_table(kit_name="ihp-sg13g2"):
+    """The kit's mismatch coefficients that the hand estimate uses, as read from its model files."""
+    lines = ["| device | Vth (mV um) | mobility (% um) | dW (nm) | dL (nm) |", "|---|---:|---:|---:|---:|"]
+    for kind in ("nmos", "pmos"):
+        found = kits.load(kit_name).mismatch(kind)
+        lines.append(f"| sg13_lv_{kind} | {found['delvto'] * 1e3:g} | {found['factuo'] * 1e2:g} | "
+                     f"{found['dw'] * 1e9:g} | {found['dl'] * 1e9:g} |")
+    smm = resistor_mismatch(RECOMMENDED["rs"][0], kit_name)
+    lines += ["", "| resistor | sheet (% um) | w (um^1.5) | l (um^1.5) |", "|---|---:|---:|---:|",
+              f"| {RECOMMENDED['rs'][0]} | {smm['smm_rsh']:g} | {smm['smm_w']:g} | {smm['smm_l']:g} |"]
     return lines
 
 
@@ -530,6 +547,8 @@ def main():
         print("\n".join(startup_table(args.startup, args.kit)))
         return
     if args.hand:
+        print("\n".join(coefficient_table(args.kit)))
+        print()
         print("\n".join(hand_table(hand_threshold(kit_name=args.kit))))
         return
     if args.mismatch:
