@@ -132,7 +132,7 @@ CANDIDATES = {
     "c": ("Vgs/R part and PTAT part summed", mixed_reference),
     "d": ("threshold reference, MN1 at its flat-temperature current, rppd",
           lambda: threshold_reference(RECOMMENDED)),
-    "e": ("threshold reference in weak inversion, rhigh",
+    "e": ("threshold reference below its flat-temperature current, rhigh",
           lambda: threshold_reference({**RECOMMENDED, "mn1": size(20.0, 2.0, 2), "rs": ["rhigh", 1.0, 5.0, 2]})),
     "f": ("threshold reference above its flat-temperature current, rsil",
           lambda: threshold_reference({**RECOMMENDED, "mn1": size(0.6, 2.0), "rs": ["rsil", 0.5, 160.0, 8]})),
