@@ -44,3 +44,24 @@ def test_headroom_of_pmos_and_nmos_alike(first, second):
 def test_missing_device_fails():
     with pytest.raises(KeyError):
         sizing.headroom({"m1": {"vds": 0.5, "vdss": 0.1}})
+
+
+@pytest.mark.parametrize("first, second", [(1.20, 1.00), (1.00, 1.20)])
+def test_spread_is_largest_over_least_in_either_order(first, second):
+    assert sizing.spread({"a": first, "b": second, "c": 1.1}) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("totals", [{}, {"a": 1.0, "b": None}, {"a": 1.0, "b": 0.0}, {"a": 1.0, "b": "1.1"}])
+def test_spread_refuses_a_missing_or_garbled_current(totals):
+    with pytest.raises(ValueError):
+        sizing.spread(totals)
+
+
+def test_branches_sum_each_branch():
+    devices = {key: {"ids": 1e-6} for _, keys, _ in sizing.BRANCHES for key in keys}
+    devices["mp0"] = {"ids": -3e-6}
+    found = sizing.branches(devices)
+    assert found["ref"] == pytest.approx(4.0) and found["trim"] == pytest.approx(3.0) and found["m1"] == pytest.approx(1.0)
+    del devices["msk"]
+    with pytest.raises(KeyError):
+        sizing.branches(devices)

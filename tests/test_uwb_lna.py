@@ -51,10 +51,15 @@ def test_committed_view_is_the_sizes(schematic):
 
 
 def test_trim_legs_and_fixed_leg_give_the_span():
+    """(I7 - I0) / I4 of MB1's current from the branch currents sizing.py recorded at each point: the trim legs
+    add 7 units to T1, and MB1 carries T1's current less the shift current."""
     units = dict(zip(design.LEGS, sizing.SIZES["legs"]))
-    code = lambda value: units["fixed"] + sum(units[f"trim{bit}"] for bit in range(3) if value >> bit & 1)
-    # (I7 - I0) / I4 of the replica's current, which the span row measures
-    assert (code(7) - code(0)) / code(4) >= 0.40
+    for name, point in design.load_params(design.PARAMS)["points"].items():
+        branch = point["branches_ua"]
+        unit = branch["ref"] / (units["ref_n"] + units["ref_p"])
+        assert branch["mb1"] == pytest.approx(branch["fixed"] + branch["trim"] - branch["shift"], rel=0.01), name
+        span = sum(units[f"trim{bit}"] for bit in range(3)) * unit / branch["mb1"]
+        assert span >= 0.40, f"{name}: span {span:.3f}"
 
 
 @pytest.mark.parametrize("deck, figures", [

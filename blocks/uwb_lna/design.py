@@ -18,13 +18,14 @@ PARAMS = HERE / "params.json"
 PORTS = ["RFIN", "RFOUT", "VDD", "VSS", "PD", "TRIM2", "TRIM1", "TRIM0"]
 
 # legs of the p-side bias mirror, in unit currents: the reference's two branches, the fixed leg and the three
-# trim legs into M1's replica, then the follower's replica and M4's bias diode
+# trim legs into the top of M1's replica stack, then the follower's replica and M4's bias diode
 LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower", "sink"]
 RESISTORS = {"rppd": rppd_array, "rsil": rsil_array}
 COILS = ("ls", "l1", "ld", "lo")
 CAPS = ("cx", "c1", "c2", "cg1")
-RESISTOR_KEYS = ("r1", "rb2", "rb3", "rg1", "rs")
-MOS = ("m1", "m2", "m3", "m4", "m6", "mb1", "mr3", "mr4", "mn1", "mn2", "switch", "startup_pull")
+RESISTOR_KEYS = ("r1", "r1r", "rb2", "rb3", "rg1", "rs", "rsh")
+MOS = ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mr3", "mr4", "mn1", "mn2", "msu2", "msu3", "switch",
+       "pswitch", "trim_switch", "rs_switch", "startup_pull")
 
 
 # FORMS OF PARAMS.JSON
@@ -114,7 +115,8 @@ SIZES_FORM = Record({
     **{key: Row(("w", "l", "cols", "rows"), (NUMBER, NUMBER, INTEGER, INTEGER)) for key in CAPS},
     **{key: Row(("kind", "w", "l", "units"), (KIND, NUMBER, NUMBER, INTEGER)) for key in RESISTOR_KEYS},
 }, expected="an object of the block's sizes, as sizing.py writes them")
-PARAMS_FORM = Record({"generated": TEXT, "sizes": SIZES_FORM, "points": OBJECT, "cannot_close": TEXTS})
+PARAMS_FORM = Record({"generated": TEXT, "sizes": SIZES_FORM, "points": OBJECT, "supply_spread": NUMBER,
+                      "cannot_close": TEXTS})
 
 
 class _Repeated(Exception):
@@ -219,34 +221,56 @@ def build(sizes, name="uwb_lna", source="build()"):
     join("SO", "M3.S", "LO.LA")
     join("RFOUT", "LO.LB", "M4.D", "M6.D", "M6.G")
 
-    # CONSTANT-GM REFERENCE WITH START-UP
+    # THRESHOLD REFERENCE WITH START-UP
+    # MN1's gate-source voltage stands across RS, and MN2, a follower on MN1's drain, feeds RS from MP's diode
+    # leg. MN1 runs at the current where its Vgs hardly moves with temperature, so the current follows rppd
+    # (doc/studies/reference.md). MSU1 lifts SU while RSN is low, MSU3 then draws current from VBP, and MSU2
+    # pulls SU back down once RSN has risen.
     units = dict(zip(LEGS, sizes["legs"]))
     ratios = [units[leg] for leg in LEGS]
     block.place("MP", cell("mp", "mirror and sizes.legs", mirror, **sizes["mirror"], ratios=ratios, kind="pmos"))
     block.place("MN1", mos("mn1", "n"))
     block.place("MN2", mos("mn2", "n"))
     block.place("RS", res("rs"))
+    join("VBN", "MP.D0", "MN1.D", "MN2.G")
     join("VBP", "MP.G", "MP.D1", "MN2.D")
-    join("VBN", "MP.D0", "MN1.D", "MN1.G", "MN2.G")
-    join("RSN", "MN2.S", "RS.A")
+    join("RSN", "MN2.S", "RS.A", "MN1.G")
+    block.place("MRS", mos("rs_switch", "n"))
+    join("RSB", "RS.B", "MRS.D")
     block.place("MSU1", mos("msu1", "p", "startup_pull"))
-    block.place("MSU2", mos("msu2", "n", "switch"))
-    block.place("MSU3", mos("msu3", "n", "switch"))
+    block.place("MSU2", mos("msu2", "n"))
+    block.place("MSU3", mos("msu3", "n"))
     join("SU", "MSU1.D", "MSU2.D", "MSU3.G")
-    block.connect("VBN", "MSU2.G")
+    block.connect("RSN", "MSU2.G")
     block.connect("VBP", "MSU3.D")
 
-    # M1 BIAS: FIXED AND TRIM LEGS INTO M1'S REPLICA
+    # M1 BIAS: A REPLICA STACK WHOSE MB1 SEES M1'S VDS
+    # MB1, R1R and MC1 copy M1, R1 and M2 at their current densities, and MC1's gate sits on M2's feed, so MB1's
+    # drain follows N1D. A diode MB1 would sit 0.2 V under N1D at ff 125 degC, where M1 then carries 40 % more.
+    # RSH, carrying MSK's copy of MN1's current, holds MB1's gate GB1 under the stack's top T1.
     block.place("MB1", mos("mb1", "n"))
+    block.place("MC1", mos("mc1", "n"))
+    block.place("R1R", res("r1r"))
+    block.place("RSH", res("rsh"))
+    block.place("MSK", mos("msk", "n"))
     block.place("RG1", res("rg1"))
     block.place("CG1", cap("cg1"))
-    join("GB1", "MP.D2", "MB1.D", "MB1.G", "RG1.A")
+    join("T1", "MP.D2", "MC1.D", "RSH.A")
+    join("XR", "MC1.S", "R1R.A")
+    join("D1R", "R1R.B", "MB1.D")
+    join("GB1", "RSH.B", "MB1.G", "MSK.D", "RG1.A")
+    block.connect("RSN", "MSK.G")
     join("G1", "RG1.B", "CG1.TOP", "M1.G")
+
+    # TRIM: PMOS SWITCHES FROM THE 1, 2 AND 4 UNIT LEGS TO T1, EACH DRIVEN BY AN INVERTER OF ITS BIT
     for bit in range(3):
-        block.place(f"MT{bit}", mos("switch", "n"))
-        join(f"LEG{bit}", f"MP.D{3 + bit}", f"MT{bit}.D")
-        block.connect(f"TRIM{bit}", f"MT{bit}.G")
-        block.connect("GB1", f"MT{bit}.S")
+        block.place(f"MT{bit}", mos("trim_switch", "p"))
+        block.place(f"MTP{bit}", mos("pswitch", "p"))
+        block.place(f"MTN{bit}", mos("switch", "n"))
+        join(f"LEG{bit}", f"MP.D{3 + bit}", f"MT{bit}.S")
+        block.connect("T1", f"MT{bit}.D")
+        join(f"TRIM{bit}B", f"MT{bit}.G", f"MTP{bit}.D", f"MTN{bit}.D")
+        block.connect(f"TRIM{bit}", f"MTP{bit}.G", f"MTN{bit}.G")
 
     # FOLLOWER REPLICA AND M4 BIAS
     block.place("MR3", mos("mr3", "n"))
@@ -257,21 +281,38 @@ def build(sizes, name="uwb_lna", source="build()"):
     join("GB4", "MP.D7", "MB4.D", "MB4.G", "MR4.G", "M4.G")
 
     # POWER-DOWN
-    for key, node in (("MPD1", "VBN"), ("MPD2", "SU"), ("MPD3", "G1"), ("MPD4", "VR3"), ("MPD5", "GB4")):
+    # NMOS switches take every NMOS bias gate and M2's gate to VSS; a PMOS switch lifts the mirror's gate VBP to
+    # VDD, and another, off under PD, is RB2's feed G2F from VDD. MRS, on while PD = 0, opens RS's foot under PD,
+    # so MN2's leakage from VBP at VDD finds no path to VSS.
+    for key, node in (("MPD1", "VBN"), ("MPD2", "SU"), ("MPD3", "G1"), ("MPD4", "VR3"), ("MPD5", "GB4"),
+                      ("MPD6", "G2")):
         block.place(key, mos("switch", "n"))
         block.connect(node, f"{key}.D")
         block.connect("PD", f"{key}.G")
-    block.connect("PD", "MSU1.G")
+    block.place("MPDP", mos("pswitch", "p"))
+    block.place("MPDN", mos("switch", "n"))
+    join("PDB", "MPDP.D", "MPDN.D")
+    block.place("MPU", mos("pswitch", "p"))
+    join("VBP", "MPU.D")
+    block.connect("PDB", "MPU.G", "MRS.G")
+    block.place("MFD", mos("pswitch", "p"))
+    join("G2F", "MFD.D", "RB2.B", "MC1.G")
+    block.connect("PD", "MSU1.G", "MPDP.G", "MPDN.G", "MFD.G")
 
     # SUPPLIES
     supply = [f"{key}.VSS" for key in ("PAD", "LS", "L1", "LD", "LO")]
-    grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "RS.B", "MN1.S", "MSU2.S", "MSU3.S", "MB1.S", "MR4.S", "MB4.S", "M4.S", "M6.S"]
-    grounded += [f"{key}.S" for key in ("MPD1", "MPD2", "MPD3", "MPD4", "MPD5")]
-    bodies = [f"{key}.B" for key, item in block.instances.items()
-              if item.cell.port_names == ["D", "G", "S", "B"] and key != "MSU1"]
+    grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "MRS.S", "MN1.S", "MSU2.S", "MSU3.S", "MB1.S", "MSK.S", "MR4.S", "MB4.S",
+                "M4.S", "M6.S", "MPDN.S", *(f"MTN{bit}.S" for bit in range(3))]
+    grounded += [f"{key}.S" for key in ("MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPD6")]
+    mos_cells = {key: item.cell for key, item in block.instances.items()
+                 if item.cell.port_names == ["D", "G", "S", "B"]}
+    p_side = [key for key, item in mos_cells.items() if item.parameters["kind"] == "pmos"]
+    bodies = [f"{key}.B" for key in mos_cells if key not in p_side]
     subs = [f"{key}.SUB" for key, item in block.instances.items() if "SUB" in item.cell.port_names]
     join("VSS", *supply, *grounded, *bodies, *subs)
-    join("VDD", "LD.LA", "RB2.B", "M3.D", "MP.S", "MP.B", "MSU1.S", "MSU1.B")
+    # every PMOS sits in a well on VDD
+    sources = ["MSU1.S", "MPDP.S", "MPU.S", "MFD.S", *(f"MTP{bit}.S" for bit in range(3))]
+    join("VDD", "LD.LA", "M3.D", "MP.S", "MP.B", *sources, *(f"{key}.B" for key in p_side))
     return block
 
 

@@ -21,18 +21,25 @@ SIZES = {
     "m3": {"w": 80.0, "l": 0.13, "nf": 16},
     "m4": {"w": 9.6, "l": 0.5, "nf": 2},
     "m6": {"w": 0.3, "l": 0.13, "nf": 1},
-    "mb1": {"w": 15.0, "l": 0.13, "nf": 6},
+    "mb1": {"w": 9.2, "l": 0.13, "nf": 4},
+    "mc1": {"w": 2.3, "l": 0.13, "nf": 1},
+    "msk": {"w": 2.5, "l": 2.0, "nf": 1},
     "mr3": {"w": 2.5, "l": 0.13, "nf": 1},
     "mr4": {"w": 0.3, "l": 0.5, "nf": 1},
-    "mn1": {"w": 0.6, "l": 0.13, "nf": 1},
-    "mn2": {"w": 2.4, "l": 0.13, "nf": 4},
-    "switch": {"w": 1.0, "l": 0.13, "nf": 1},
+    "mn1": {"w": 4.0, "l": 2.0, "nf": 1},
+    "mn2": {"w": 20.0, "l": 1.0, "nf": 4},
+    "msu2": {"w": 4.0, "l": 0.5, "nf": 1},
+    "msu3": {"w": 0.3, "l": 4.0, "nf": 1},
+    "switch": {"w": 1.0, "l": 0.5, "nf": 1},
+    "pswitch": {"w": 2.0, "l": 0.5, "nf": 1},
+    "trim_switch": {"w": 4.0, "l": 0.13, "nf": 2},
+    "rs_switch": {"w": 10.0, "l": 0.13, "nf": 2},
     "startup_pull": {"w": 0.3, "l": 10.0, "nf": 1},
     "mirror": {"w": 2.0, "l": 1.0, "nf": 4, "rows": 2, "ring": 0.5},
-    "legs": [8, 8, 10, 1, 2, 4, 1, 1],
+    "legs": [8, 8, 14, 1, 2, 4, 1, 1],
     "cx": [18.0, 18.0, 5, 4], "c1": [18.0, 18.0, 5, 2], "c2": [15.0, 15.0, 2, 2], "cg1": [18.0, 18.0, 2, 2],
-    "r1": ["rsil", 2.0, 16.0, 1], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
-    "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 10.0, 2],
+    "r1": ["rsil", 2.0, 16.0, 1], "r1r": ["rsil", 2.0, 16.0, 22], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
+    "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 20.0, 4], "rsh": ["rppd", 1.0, 20.0, 6],
 }
 
 # POINTS AND LIMITS
@@ -43,14 +50,23 @@ VDD = 1.2
 BUDGET_MA = 1.25
 HEADROOM_V = 0.05
 GM1_LEAST_MS = 13.8
+SPREAD_MOST = 1.25
 
 # devices whose operating point is read, as (key, instance path, model)
-NMOS = {key: (f"x{key}.xm1", "nsg13_lv_nmos") for key in ("m1", "m2", "m3", "m4", "m6", "mb1", "mn1", "mn2", "mr3", "mr4")}
+NMOS = {key: (f"x{key}.xm1", "nsg13_lv_nmos") for key in ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mn1", "mn2", "mr3",
+                                                            "mr4")}
 PMOS = {f"mp{index}": (f"xmp.xm{index}", "nsg13_lv_pmos") for index in range(8)}
 QUANTITIES = ("ids", "gm", "gmb", "gds", "vds", "vgs", "vdss", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjs",
               "cjd", "sid")
-# saturation is not asked of diodes' partners at the reference, of the trim legs or of M6 (a diode)
-HEADROOM = ("m1", "m2", "m3", "m4", "mb1", "mr3", "mp2", "mp6", "mp7")
+# saturation is asked of the RF devices, of MB1 and of every mirror leg that is on at code 4 (the fixed leg, the
+# 4-unit trim leg, the follower's and M4's), not of the reference's own branches, of M6 (a diode) or of MC1, which
+# only sets MB1's drain and may run into triode at ff 125 degC
+HEADROOM = ("m1", "m2", "m3", "m4", "mb1", "mr3", "mp2", "mp5", "mp6", "mp7")
+# every branch that sizing.py prints, in uA, as (name, device, what it carries)
+BRANCHES = (("ref", ("mp0", "mp1"), "the reference's two branches"), ("fixed", ("mp2",), "the fixed leg into T1"),
+            ("trim", ("mp3", "mp4", "mp5"), "the trim legs into T1"), ("shift", ("msk",), "MSK, from GB1"),
+            ("mb1", ("mb1",), "M1's replica"), ("follower_leg", ("mp6",), "the follower's replica"),
+            ("m4_leg", ("mp7",), "M4's bias diode"), ("m1", ("m1",), "M1 and M2"), ("m3", ("m3",), "the follower"))
 
 
 def operating_point(spice, corner, temp, code=4):
@@ -84,13 +100,31 @@ def headroom(devices):
     return {key: abs(devices[key]["vds"]) - abs(devices[key]["vdss"]) for key in HEADROOM}
 
 
+def branches(devices):
+    """The current of every branch in uA, as BRANCHES names them."""
+    return {name: sum(abs(devices[key]["ids"]) for key in keys) * 1e6 for name, keys, _ in BRANCHES}
+
+
+def spread(totals):
+    """Largest over least of the supply currents of the points; a missing or non-positive value is refused."""
+    values = list(totals.values())
+    if not values:
+        raise ValueError("no supply current to spread")
+    for name, value in totals.items():
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise ValueError(f"{name}: supply current {value!r} is no positive number")
+    return max(values) / min(values)
+
+
 def evaluate(spice, corner, temp):
     from furb.models import lna_hand
     idd, devices = operating_point(spice, corner, temp)
     # the trim DAC at code 0 carries the fixed leg alone; the trim post script takes its floor from this
     _, code0 = operating_point(spice, corner, temp, code=0)
-    point = {"budget": budget(idd, devices), "headroom_v": headroom(devices),
+    point = {"budget": budget(idd, devices), "headroom_v": headroom(devices), "branches_ua": branches(devices),
              "gm1_gmb1_ms": (devices["m1"]["gm"] + devices["m1"]["gmb"]) * 1e3,
+             # MB1's Vds less M1's: the replica stack holds it near zero (M1 copies MB1 only when they agree)
+             "replica_vds_mv": (devices["mb1"]["vds"] - devices["m1"]["vds"]) * 1e3,
              "trim_code0_ua": code0["mb1"]["ids"] * 1e6}
     point.update(lna_hand.figures(devices, SIZES, temp))
     return point
@@ -132,10 +166,25 @@ def main():
               f"{point['s11_db'][0]:.1f}/{point['s11_db'][1]:.1f} | {point['gain_db'][0]:.1f}/{point['gain_db'][1]:.1f} | "
               f"{point['m6_share']:.3f} |")
         found += misses(name, point)
+    print()
+    print("| point | " + " | ".join(f"{name} uA" for name, _, _ in BRANCHES) + " | MB1 - M1 Vds mV |")
+    print("|---|" + "---:|" * (len(BRANCHES) + 1))
+    for name, point in points.items():
+        print(f"| {name} | " + " | ".join(f"{value:.2f}" for value in point["branches_ua"].values()) +
+              f" | {point['replica_vds_mv']:.0f} |")
+    print("Branches: " + "; ".join(f"{name}, {about}" for name, _, about in BRANCHES) + ".")
+    totals = {name: point["budget"]["total_ma"] for name, point in points.items()}
+    supply = spread(totals)
+    print(f"supply current spread over the nine points: {supply:.3f} (largest {max(totals.values()):.3f} mA at "
+          f"{max(totals, key=totals.get)}, least {min(totals.values()):.3f} mA at {min(totals, key=totals.get)}; "
+          f"at most {SPREAD_MOST})")
+    if supply > SPREAD_MOST:
+        found.append(f"supply current spread {supply:.3f} over {SPREAD_MOST}")
     for line in found:
         print(f"cannot close: {line}")
     record = {"generated": "by blocks/uwb_lna/sizing.py from its SIZES and ngspice runs of the kit's models; "
-                           "do not edit", "sizes": SIZES, "points": points, "cannot_close": found}
+                           "do not edit", "sizes": SIZES, "points": points, "supply_spread": supply,
+              "cannot_close": found}
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
 
 
