@@ -23,7 +23,7 @@ LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower", "sink"
 RESISTORS = {"rppd": rppd_array, "rsil": rsil_array}
 COILS = ("ls", "l1", "ld", "lo")
 CAPS = ("cx", "c1", "c2", "cg1")
-RESISTOR_KEYS = ("r1", "r1r", "rb2", "rb3", "rg1", "rs", "rsh")
+RESISTOR_KEYS = ("r1", "r1r", "rsr", "rb2", "rb3", "rg1", "rs", "rsh")
 MOS = ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mr3", "mr4", "mn1", "mn2", "msu2", "msu3", "switch",
        "pswitch", "trim_switch", "rs_switch", "startup_pull")
 
@@ -246,11 +246,13 @@ def build(sizes, name="uwb_lna", source="build()"):
 
     # M1 BIAS: A REPLICA STACK WHOSE MB1 SEES M1'S VDS
     # MB1, R1R and MC1 copy M1, R1 and M2 at their current densities, and MC1's gate sits on M2's feed, so MB1's
-    # drain follows N1D. A diode MB1 would sit 0.2 V under N1D at ff 125 degC, where M1 then carries 40 % more.
+    # drain follows N1D. RSR in MB1's source stands for Ls's Rdc under M1's source. A diode MB1 would sit 0.1 V
+    # under N1D at ff 125 degC and 0.18 V over it at ss -40 degC, and M1 would copy it 15 % apart.
     # RSH, carrying MSK's copy of MN1's current, holds MB1's gate GB1 under the stack's top T1.
     block.place("MB1", mos("mb1", "n"))
     block.place("MC1", mos("mc1", "n"))
     block.place("R1R", res("r1r"))
+    block.place("RSR", res("rsr"))
     block.place("RSH", res("rsh"))
     block.place("MSK", mos("msk", "n"))
     block.place("RG1", res("rg1"))
@@ -258,6 +260,7 @@ def build(sizes, name="uwb_lna", source="build()"):
     join("T1", "MP.D2", "MC1.D", "RSH.A")
     join("XR", "MC1.S", "R1R.A")
     join("D1R", "R1R.B", "MB1.D")
+    join("S1R", "MB1.S", "RSR.A")
     join("GB1", "RSH.B", "MB1.G", "MSK.D", "RG1.A")
     block.connect("RSN", "MSK.G")
     join("G1", "RG1.B", "CG1.TOP", "M1.G")
@@ -301,7 +304,7 @@ def build(sizes, name="uwb_lna", source="build()"):
 
     # SUPPLIES
     supply = [f"{key}.VSS" for key in ("PAD", "LS", "L1", "LD", "LO")]
-    grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "MRS.S", "MN1.S", "MSU2.S", "MSU3.S", "MB1.S", "MSK.S", "MR4.S", "MB4.S",
+    grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "MRS.S", "MN1.S", "MSU2.S", "MSU3.S", "RSR.B", "MSK.S", "MR4.S", "MB4.S",
                 "M4.S", "M6.S", "MPDN.S", *(f"MTN{bit}.S" for bit in range(3))]
     grounded += [f"{key}.S" for key in ("MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPD6")]
     mos_cells = {key: item.cell for key, item in block.instances.items()

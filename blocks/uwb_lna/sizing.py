@@ -12,7 +12,8 @@ from furb.measure import ngspice  # noqa: E402
 
 # SIZES
 # Lengths in um. Coils are (w, s, d, turns); capacitors (w, l, cols, rows) of cap_cmim; resistors (kind, w, l,
-# units in series). The replicas run at 1/13.3 (M1), 1/32 (M3, M4) of their devices.
+# units in series). M1's replica stack (MB1, MC1, R1R, RSR) runs at 1/20 of M1, M2, R1 and Ls's Rdc, and the
+# follower's at 1/32 of M3 and M4. MN1 sits at its flat-temperature current, and MSK at 5/8 of its width.
 SIZES = {
     "pad": 60.0,
     "ls": [4.0, 3.0, 97.5, 4], "l1": [2.0, 2.1, 91.6, 5], "ld": [2.3, 2.1, 113.2, 4], "lo": [4.4, 2.1, 87.3, 4],
@@ -21,8 +22,8 @@ SIZES = {
     "m3": {"w": 80.0, "l": 0.13, "nf": 16},
     "m4": {"w": 9.6, "l": 0.5, "nf": 2},
     "m6": {"w": 0.3, "l": 0.13, "nf": 1},
-    "mb1": {"w": 9.2, "l": 0.13, "nf": 4},
-    "mc1": {"w": 2.3, "l": 0.13, "nf": 1},
+    "mb1": {"w": 10.0, "l": 0.13, "nf": 4},
+    "mc1": {"w": 2.5, "l": 0.13, "nf": 1},
     "msk": {"w": 2.5, "l": 2.0, "nf": 1},
     "mr3": {"w": 2.5, "l": 0.13, "nf": 1},
     "mr4": {"w": 0.3, "l": 0.5, "nf": 1},
@@ -38,7 +39,8 @@ SIZES = {
     "mirror": {"w": 2.0, "l": 1.0, "nf": 4, "rows": 2, "ring": 0.5},
     "legs": [8, 8, 14, 1, 2, 4, 1, 1],
     "cx": [18.0, 18.0, 5, 4], "c1": [18.0, 18.0, 5, 2], "c2": [15.0, 15.0, 2, 2], "cg1": [18.0, 18.0, 2, 2],
-    "r1": ["rsil", 2.0, 16.0, 1], "r1r": ["rsil", 2.0, 16.0, 22], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
+    "r1": ["rsil", 2.0, 16.0, 1], "r1r": ["rsil", 2.0, 16.0, 20],
+    "rsr": ["rsil", 2.0, 14.2, 3], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
     "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 20.0, 4], "rsh": ["rppd", 1.0, 20.0, 6],
 }
 
