@@ -197,9 +197,62 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - The budget is set at the reference's highest point first, and the branches at tt 27 degC sum to 1.25 mA
        over that rise. In strong inversion the highest point is ff -40 degC at 1.20 times
        (``python -m furb.studies.reference_rise``, one sizing of each).
-     - Covered. ``sizing.py`` evaluates the budget at all nine points, and the sizes keep the highest
-       point, ff 125 degC, at 1.432 mW on the schematic. The reference runs from 0.74 to 1.43 times
-       its tt 27 degC current over the nine points.
+     - Covered. ``sizing.py`` evaluates the budget at all nine points and prints the supply current's spread.
+       With the threshold reference of C3 the highest point is ss -40 degC at 1.406 mW on the schematic, and
+       the supply current spreads 1.065 over the nine points (``make sizing`` and ``signoff run
+       signoff/uwb_lna.toml``, both on commit b62b382).
+   * - C1
+     - Power-down as first worded grounds the PMOS mirror's gate VBP, which turns every leg fully on: 914 uA
+       at tt 27 and 976 uA at ff 125 degC with one 1/0.13 um switch from VBP to VSS.
+     - high
+     - NMOS switches take VBN, SU, G1, VR3, GB4 and G2 to VSS. A PMOS switch, driven by an inverter of PD,
+       lifts VBP to VDD, and another NMOS switch opens RS's foot, so MN2's leakage from VBP finds no path to
+       VSS. Without that switch MN2 carried 0.70 of 1.31 uA at ff 125 degC in an ngspice operating point with
+       PD = 1 held (a scratch deck on a working copy, not committed).
+     - Covered. The pd bench at the nine points reads -0.012 to 0.445 uA (ff 125 degC), under the 1 uA
+       stretch row, in ``signoff run signoff/uwb_lna.toml`` on commit b62b382.
+   * - C2
+     - With a flatter reference, NMOS switches between the PMOS legs and MB1's diode sit at GB1 of 0.53 to
+       0.55 V at ss -40 degC and cannot pass the MSB leg's current: the span falls to 38.9 % and code 4
+       falls under code 3, which a monotonic row at tt alone does not see.
+     - high
+     - The trim legs reach the top T1 of M1's replica stack through PMOS switches whose gates an inverter of
+       each TRIM bit drives, so a switch passes its leg with its source at T1 (0.96 V at ss -40 degC) and
+       a Vsg near 1 V. ``sizing.py`` asks saturation of the fixed leg and the 4-unit leg at every point. A row
+       of our own, trim_monotonic, holds monotonicity at the nine points.
+     - Covered. trim_span reads 49.0 % (ss -40 degC) to 50.7 %, trim_monotonic 1 at the nine points, and the
+       DNL over the 30 samples at most 0.120 LSB (``signoff run signoff/uwb_lna.toml`` on commit b62b382).
+       The 4-unit leg keeps at least 76 mV of Vds - Vdsat (``make sizing`` on the same commit).
+   * - C3
+     - A current set by a voltage over one resistor spreads 1.22 (rppd) to 1.33 (rsil) from the resistor
+       corners alone, and M1 copies MB1 only when their Vds agree (0.59 to 0.85 mA at ff 125 degC for Vds1
+       of 0.30 to 0.60 V with MB1 fixed).
+     - high
+     - A threshold reference, MN1's Vgs over an rppd at MN1's flat-temperature current, whose MOS corner
+       works against the resistor's (chosen from six candidates in FURB's bias reference study). M1's
+       replica is a stack of copies of M1, R1 and M2 at 1/20, with Ls's Rdc copied in MB1's source, so MB1's
+       drain sits within -17 to 23 mV of M1's at the nine points, where a diode MB1 was -109 to 178 mV off.
+     - Covered. The supply current spreads 1.065 over the nine points (1.100 to 1.172 mA), printed by
+       ``make sizing``, which refuses a spread over 1.25, and the dc bench holds the power row at 1.406 mW at
+       worst (both on commit b62b382).
+   * - C4
+     - With PD = 1 at ff 125 degC, 1.70 of the 2.03 uA is M1 leaking through M2, whose gate RB2 holds at VDD.
+       Grounding G2 alone would draw 61 uA through RB2.
+     - high
+     - RB2 is fed from VDD through a PMOS switch that PD opens, and an NMOS switch grounds G2. M2's replica
+       MC1 takes its gate from the same feed.
+     - Covered. The pd bench reads 0.445 uA at ff 125 degC against 2.03 uA before (``signoff run
+       signoff/uwb_lna.toml`` on commit b62b382). In an operating point of the same schematic with PD = 1 held
+       (scratch deck, not committed) M1 and M2 still carry 0.26 uA and the follower 0.18 uA with their gates
+       at VSS.
+   * - C5
+     - The headroom bound was the wrong one. X = V(G2) - Vgs2 with body effect, and with a replica that puts
+       RFOUT near M4's Vgs, M3 would sit in triode once its drain moves to X.
+     - high
+     - RFOUT held low by M4's width and the replica of M3 over M4, and Vgs2 + Vdsat3 + 50 mV + V(RFOUT) at
+       most 1.2 V at ss -40 degC in ``sizing.py``, with M2's gate capacitance counted in the gain.
+     - Open. M3's drain is still on VDD. The signal path's third attempt, which moves it to X, brings the
+       bound and its test.
    * - C6
      - The coil model wrote each resistance as an expression in temper, and ngspice makes such a resistor a
        behavioural element without thermal noise. A 100 ohm resistor written that way gives 0 V/rtHz in
