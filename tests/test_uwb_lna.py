@@ -1,8 +1,10 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from blocks.uwb_lna import benches, design, sizing
+from furb.measure import startup
 
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "inductor2"}
 
@@ -78,3 +80,57 @@ def test_benches_print_their_figures(deck, figures):
 def test_sp_bench_blocks_dc_at_port_2():
     text = benches.sp_deck()
     assert "Cblock rfout port2 10n" in text and "Vport2 port2 0" in text and "Cload rfout 0 150f" in text
+
+
+# START-UP BENCHES
+STARTUP = {"startup_1us.sp": 1e-6, "startup_100us.sp": 100e-6}
+
+
+def _control(text):
+    return text.split(".control\n")[1].split(".endc")[0].splitlines()
+
+
+@pytest.mark.parametrize("deck, ramp", STARTUP.items())
+def test_startup_bench_ramps_the_supply(deck, ramp):
+    text = benches.DECKS[deck]()
+    assert text.splitlines()[0].startswith(f"FURB uwb_lna {deck[:-3]}: VDD ramped from 0 V")
+    assert f"Vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})" in text.splitlines()
+    # PD = 0, TRIM2 on the ramped supply, TRIM1 and TRIM0 at 0
+    assert "XDUT rfin rfout vdd 0 0 vdd 0 0 uwb_lna" in text.splitlines()
+    assert "Cload rfout 0 150f" in text and "Rsource rfin 0 50" in text
+    tran = [line for line in _control(text) if line.startswith("tran ")]
+    step = ramp / benches.STARTUP_STEPS
+    assert tran == [f"tran {step:g} {ramp + benches.STARTUP_SETTLE:g} 0 {step:g}"]
+
+
+@pytest.mark.parametrize("deck", STARTUP)
+def test_startup_bench_has_a_steady_copy(deck):
+    lines = benches.DECKS[deck]().splitlines()
+    assert "Vsteady steady 0 {vdd}" in lines
+    assert "XSTEADY rfin_steady rfout_steady steady 0 0 steady 0 0 uwb_lna" in lines
+    assert "Cload_steady rfout_steady 0 150f" in lines and "Rsource_steady rfin_steady 0 50" in lines
+    assert benches.STEADY_CURRENT.replace("xsteady", "xdut") == benches.TRIM_CURRENT
+
+
+@pytest.mark.parametrize("deck", STARTUP)
+def test_startup_bench_writes_what_the_post_reads(deck):
+    control = _control(benches.DECKS[deck]())
+    assert control[0] == "set num_threads=1"
+    assert f"let mb1 = {benches.TRIM_CURRENT}" in control
+    assert f"let mb1_steady = {benches.STEADY_CURRENT}" in control
+    assert "let supply = -i(vdd)" in control and "let supply_steady = -i(vsteady)" in control
+    assert control[-1] == f"wrdata {startup.WAVEFORM} mb1 mb1_steady supply supply_steady"
+    assert startup.COLUMNS == ["time", "mb1", "mb1_steady", "supply", "supply_steady"]
+
+
+@pytest.mark.parametrize("deck", STARTUP)
+def test_startup_bench_starts_from_the_operating_point(deck):
+    text = benches.DECKS[deck]().lower()
+    assert not re.search(r"^\s*\.(ic|nodeset)\b", text, re.MULTILINE)
+    assert not re.search(r"\buic\b|\bic\s*=", text)
+
+
+def test_makefile_lists_every_lna_deck():
+    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    listed = re.search(r"^LNA_BENCHES := \$\(addprefix build/benches/uwb_lna/,([^)]*)\)", makefile, re.MULTILINE)
+    assert listed and set(listed.group(1).replace("\\", " ").split()) == set(benches.DECKS)

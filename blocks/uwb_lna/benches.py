@@ -1,10 +1,11 @@
 import sys
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from furb.benches import write_decks  # noqa: E402
-from furb.measure import iip3, trim  # noqa: E402
+from furb.measure import iip3, startup, trim  # noqa: E402
 from furb.measure.noise import noise_figure, output_noise, source  # noqa: E402
 from furb.measure.rf import band_extreme, mu, sweep  # noqa: E402
 
@@ -147,8 +148,41 @@ def pd_deck():
     return _deck(lines, control)
 
 
+# START-UP
+# The transient starts from the operating point at t = 0, where the ramped copy has no supply, so its reference
+# has to come on by itself. The run ends 2 us after the ramp. MB1's current is within 0.005 % of the steady
+# copy's 0.2 us after either ramp at ss -40, tt 27 and ff 125 degC, but the supply current settles more slowly and
+# needs the 2 us to come within 0.2 %.
+STARTUP_SETTLE = 2e-6
+STARTUP_STEPS = 1000          # per ramp, at the largest time step
+STEADY_CURRENT = "@n.xsteady.xmb1.xm1.nsg13_lv_nmos[ids]"
+
+
+def startup_deck(ramp):
+    microseconds = f"{ramp * 1e6:g}"
+    step = ramp / STARTUP_STEPS
+    # PD = 0 and trim code 4 in both copies, with TRIM2 on the copy's own supply
+    lines = [f"FURB uwb_lna startup_{microseconds}us: VDD ramped from 0 V in {microseconds} us, beside a copy on a "
+             "steady supply", GENERATED, "",
+             "* RAMPED COPY",
+             f"Vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})",
+             "XDUT rfin rfout vdd 0 0 vdd 0 0 uwb_lna", f"Cload rfout 0 {LOAD}", "Rsource rfin 0 50", "",
+             "* STEADY COPY",
+             "Vsteady steady 0 {vdd}",
+             "XSTEADY rfin_steady rfout_steady steady 0 0 steady 0 0 uwb_lna", f"Cload_steady rfout_steady 0 {LOAD}",
+             "Rsource_steady rfin_steady 0 50"]
+    control = [f"save {TRIM_CURRENT} {STEADY_CURRENT} vdd#branch vsteady#branch",
+               f"tran {step:g} {ramp + STARTUP_SETTLE:g} 0 {step:g}",
+               f"let mb1 = {TRIM_CURRENT}", f"let mb1_steady = {STEADY_CURRENT}",
+               "let supply = -i(vdd)", "let supply_steady = -i(vsteady)",
+               "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {startup.WAVEFORM} {' '.join(startup.COLUMNS[1:])}"]
+    return _deck(lines, control)
+
+
 DECKS = {"dc.sp": dc_deck, "sp.sp": sp_deck, "ac.sp": ac_deck, "noise.sp": noise_deck, "iip3.sp": iip3_deck,
-         "trim.sp": trim_deck, "pd.sp": pd_deck}
+         "trim.sp": trim_deck, "pd.sp": pd_deck, "startup_1us.sp": partial(startup_deck, 1e-6),
+         "startup_100us.sp": partial(startup_deck, 100e-6)}
 
 
 def main():
