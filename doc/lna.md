@@ -163,6 +163,54 @@ fell to 0.77 dB. The sizes stay as they are until the reference is redesigned. N
 -40 degC is 0.597 LSB (the step from code 3 to 4 is 0.70 uA against a 1.73 uA LSB); the DNL row holds only
 over the samples at tt.
 
+## Start-up
+
+The startup_1us and startup_100us benches ramp the block's VDD from 0 V to the supply in 1 us and in 100 us,
+with PD = 0 and trim code 4, beside a second copy of the block on a steady supply. The transient starts from
+the operating point at t = 0, where the ramped copy has no supply, and neither deck holds an .ic, a .nodeset or
+uic. Each run ends 2 us after the ramp, because MB1's current is settled long before then but the supply
+current needs the 2 us to come within 0.2 % of the steady copy's. The largest time step is a thousandth of the
+ramp. The post script (`furb/measure/startup.py`) prints:
+
+| Figure | Meaning |
+|--------|---------|
+| mb1_end_ratio | MB1's current at the end of the run over the steady copy's |
+| supply_end_ratio | the ramped supply's current at the end over the steady copy's |
+| settle_us | time from the start of the ramp after which MB1's current stays within 5 % of the steady copy's |
+
+The script fails the run when the steady copy's MB1 carries less than the trim bench's floor at the operating
+point or at the end, since two copies left off would otherwise read a ratio of 1. It also fails a run whose MB1
+current ends outside the 5 % band, after printing the two ratios. Our own rows startup_1us and startup_100us
+hold mb1_end_ratio between 0.95 and 1.05 at ss -40 degC. Both benches together take about 5 s of `signoff sim`
+on two cores, so the rows stand with the signed-off ones.
+
+`signoff sim signoff/uwb_lna.toml startup_1us startup_100us --schematic --corner C --at temp=T` on commit
+627ed46 gives:
+
+| Point | Ramp | mb1_end_ratio | supply_end_ratio | settle_us | VDD at settle_us |
+|-------|-----:|--------------:|-----------------:|----------:|-----------------:|
+| ss, -40 degC | 1 us | 1 | 1.00046 | 0.802 | 0.96 V |
+| ss, -40 degC | 100 us | 0.999995 | 1.00003 | 79.22 | 0.95 V |
+| tt, 27 degC | 1 us | 1 | 1.00113 | 0.780 | 0.94 V |
+| tt, 27 degC | 100 us | 0.999999 | 1.00006 | 86.27 | 1.04 V |
+| ff, 125 degC | 1 us | 1 | 1.00204 | 0.784 | 0.94 V |
+| ff, 125 degC | 100 us | 0.999999 | 1.00006 | 80.39 | 0.96 V |
+
+On the 100 us ramp MB1's current follows the supply, so settle_us marks the supply at which the current comes
+within 5 % of its final value rather than the moment the reference starts.
+
+The reference also starts without its start-up branch, through leakage. In a working copy of commit 627ed46 with
+MSU1, MSU2 and MSU3 removed from the schematic view, not committed, the same command gave settle_us of 1.081 and
+79.24 at ss -40 degC (0.28 us later than with the branch on the 1 us ramp), 0.785 and 86.27 at tt 27 degC and 0.784
+and 80.37 at ff 125 degC, with every mb1_end_ratio within 0.004 % of 1. VBN has no driver in the off state. An
+ngspice DC sweep of that copy's VDD from 0 to 1.2 V in 10 mV steps at ss -40 degC (a deck of our own, not
+committed) keeps VBN within 1 mV of VDD from 0.28 to 0.65 V, where MB1 already carries 12.5 uA. We read this as
+MP's leg into VBN leaking more than MN1 and MPD1 draw, so MN2's gate rises with the supply and the loop starts. A
+second working copy, with the branch removed and a 10 Mohm resistor from VBN to VSS added to hold VBN down against
+that leakage, stays off at ss -40 degC on both ramps (mb1_end_ratio 1.7e-9 and 1.8e-9, and the post script fails
+both runs). The same resistor with the branch in place starts at 0.803 and 79.29 us. At tt 27 and ff 125 degC the
+copy without the branch starts even with the resistor.
+
 ## Noise and linearity
 
 The noise bench drives RFIN from a noiseless 50 ohm source and forms F = 1 + inoise^2/(4 k T0 Rs) at 290 K
