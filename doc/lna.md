@@ -18,29 +18,55 @@ layout exists yet, so signoff holds the schematic to the locked rows.
 - M1 (200 um, common gate) takes RFIN at its source. Ls to VSS resonates the pad, M1's source-side capacitance
   and the input at the band, and 1/(gm1 + gmb1) sets the real part. Its gate is bypassed by CG1.
 - M1's drain load is R1 (rsil) and L1 to node X, which CX bypasses to VSS. C1 couples M1's drain to M2's gate.
-- M2 (50 um, common source) has its source at X, so it reuses M1's current. RB2 biases its gate from VDD,
-  which puts X at VDD less Vgs2. Ld from VDD is its load, resonating near the top of the band.
+- M2 (50 um, common source) has its source at X, so it reuses M1's current. RB2 biases its gate from G2F, which
+  a PMOS switch holds at VDD while PD is low, so X sits at VDD less Vgs2. Ld from VDD is its load, resonating
+  near the top of the band.
 - C2 couples M2's drain to M3 (80 um, common drain), whose source drives RFOUT through the output coil Lo.
   M4 sinks the follower's current at RFOUT and M6, a diode, sits beside it.
 
 ## Bias, trim and power-down
 
-A constant-gm reference (MN1, MN2 of four times its width, RS in MN2's source, and two branches of the
-common-centroid p-side mirror MP) sets every current. A start-up branch (a long PMOS pull-up on node SU, whose
-NMOS pulls VBP down until VBN rises) brings it out of the zero state. The mirror's legs, in units of one eighth
-of a reference branch, are:
+A threshold reference sets every current. MN1 (4/2 um) holds its gate-source voltage across RS (four rppd of
+1 by 20 um), and MN2 (20/1 um), a follower on MN1's drain VBN, feeds RS from the diode branch of the
+common-centroid p-side mirror MP. MN1 runs at the current where its Vgs hardly moves with temperature, so the
+current follows rppd's small TC1, and its MOS corner works against the resistor's (ff lowers Vgs where res_bcs
+lowers RS). A start-up branch (a long PMOS pull-up on node SU, whose NMOS MSU3 draws current from VBP until
+RSN rises and MSU2 pulls SU down) brings it out of the all-off state. The choice among six candidates is
+written up in FURB's bias reference study (doc/studies/reference.md). The mirror's legs, in units of one
+eighth of a reference branch (2/1 um in four fingers), are:
 
 | Leg | Units | Feeds |
 |-----|------:|-------|
 | ref_n, ref_p | 8, 8 | the reference |
-| fixed | 10 | MB1, M1's replica |
-| trim0, trim1, trim2 | 1, 2, 4 | MB1, each through an NMOS switch on TRIMn |
+| fixed | 14 | T1, the top of M1's replica stack |
+| trim0, trim1, trim2 | 1, 2, 4 | T1, each through a PMOS switch |
 | follower | 1 | MR3 over MR4, the replica of M3 over M4 |
 | sink | 1 | MB4, the diode that biases M4 and MR4 |
 
-At code 4 MB1 carries 14 units, so (I7 - I0)/I4 of M1's current is 7/14. RG1 and CG1 filter M1's gate. RB3 takes
-M3's gate from the follower's replica. With PD high, NMOS switches pull VBN, SU, G1, VR3 and GB4 to VSS, and
-the start-up pull-up, whose gate is PD, turns off.
+M1 copies its replica only where their Vds agree: at L = 0.13 um its current rises by about 1.2 % for every
+10 mV of Vds. So the replica is a stack at 1/20 of the signal path, in which MB1 copies M1, R1R (20 units of
+R1) copies R1, MC1 copies M2 with its gate on M2's feed G2F, and RSR (rsil, 149 ohm) copies Ls's Rdc under
+M1's source. MB1's drain then sits within -17 to 23 mV of M1's at the nine points (`make sizing`), where a
+diode MB1 of the same size sits -109 to 178 mV off. The legs feed the stack's top T1. RSH (six rppd of 1 by
+20 um) drops T1 to MB1's gate GB1 by the current of MSK (2.5/2 um, gate on RSN), a copy of MN1's at 5/8 of its
+width, so the loop settles where MB1 carries the legs' current less MSK's. The drop is about 0.37 V, which keeps
+T1 low enough for the legs (0.96 V at ss -40 degC) and high enough over MC1's source (0.72 V at ff 125 degC).
+
+At code 4 MB1 carries 18 units less MSK's 4.3, about 36 to 39 uA, so (I7 - I0)/I4 of M1's current is 7 units
+over 13.7, about 50 %. The trim switches (4/0.13 um PMOS) sit between each leg and T1, with their gates on an
+inverter of each TRIM bit, so an on switch conducts with its source near 1 V whatever GB1 does. RG1 and CG1
+filter M1's gate. RB3 takes M3's gate from the follower's replica.
+
+With PD high:
+
+- NMOS switches (1/0.5 um) pull VBN, SU, G1, VR3, GB4 and G2 to VSS, and the start-up pull-up, whose gate is
+  PD, turns off.
+- A PMOS switch, driven by an inverter of PD, lifts the mirror's gate VBP to VDD, so every leg turns off.
+  Pulling VBP to VSS would turn every leg fully on.
+- The PMOS switch of RB2's feed G2F opens, so grounding G2 draws no current through RB2, and M2's gate at VSS
+  keeps M1 from leaking through it.
+- MRS (10/0.13 um), on while PD is low, opens RS's foot, because MN2's leakage from VBP at VDD would otherwise
+  run to VSS through RS (0.70 uA at ff 125 degC).
 
 ## Control register
 
@@ -65,55 +91,69 @@ current of MB1, the DAC's output, at the end of each code.
 `blocks/uwb_lna/sizing.py` holds the sizes and evaluates them at the nine points from ngspice operating points
 of the schematic: the current of each branch, every saturated device's Vds - Vdsat, M1's gm + gmb, and the hand
 model of `furb/models/lna_hand.py` for S11, each stage's gain and M6's share of the output conductance. It
-writes `blocks/uwb_lna/params.json`, which design.py reads. The table at ss 125 degC and ff -40 degC below comes
-from `make sizing` on commit 63f03bc.
+prints the current of every branch and the spread of the supply current over the nine points, and reports a
+point that cannot close (a total over 1.25 mA, a saturated device under 50 mV of Vds - Vdsat, gm1 + gmb1 under
+13.8 mS at ss 125 degC, or a spread over 1.25). It writes `blocks/uwb_lna/params.json`, which design.py reads.
+The tables below come from `make sizing` on commit b62b382, and no point is reported that cannot close.
 
-| point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ss_125 | 0.645 | 0.112 | 0.088 | 0.845 | 11.56 | mp6 121 | -9.2/-8.5 | -2.4/-4.1 | 0.003 |
-| ff_-40 | 0.770 | 0.104 | 0.101 | 0.975 | 15.66 | m4 223 | -10.2/-10.0 | 3.5/0.9 | 0.001 |
+| point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_-40 | 0.933 | 0.116 | 0.100 | 1.148 | 18.01 | mp5 158 | -11.0/-10.4 | 6.0/3.3 |
+| tt_27 | 0.916 | 0.108 | 0.100 | 1.124 | 16.55 | mp5 157 | -10.7/-10.3 | 3.8/1.5 |
+| tt_125 | 0.899 | 0.100 | 0.101 | 1.100 | 14.39 | m4 166 | -10.4/-9.8 | 0.0/-1.6 |
+| ss_-40 | 0.936 | 0.138 | 0.097 | 1.172 | 18.86 | mp6 82 | -11.4/-10.4 | 7.6/4.7 |
+| ss_27 | 0.916 | 0.125 | 0.097 | 1.138 | 17.14 | mp5 76 | -11.0/-10.3 | 5.3/2.6 |
+| ss_125 | 0.892 | 0.112 | 0.098 | 1.102 | 14.64 | mp5 78 | -10.5/-9.7 | 1.1/-0.8 |
+| ff_-40 | 0.941 | 0.095 | 0.103 | 1.140 | 18.07 | m4 222 | -11.0/-10.5 | 5.3/2.7 |
+| ff_27 | 0.928 | 0.092 | 0.104 | 1.123 | 16.72 | m4 194 | -10.8/-10.5 | 3.2/1.0 |
+| ff_125 | 0.923 | 0.088 | 0.104 | 1.116 | 14.72 | m4 136 | -10.5/-10.0 | -0.2/-1.7 |
 
-sizing.py reports one point that cannot close: ss_125: gm1 + gmb1 11.56 mS under 13.8 mS, the figure of design
-review B2. The s11 row holds at ss 125 degC all the same (-9.15 dB on the schematic), because Ls and the input
-capacitance are tuned for the lower gm. The hand S11 includes the pad's 26 fF, which the schematic lacks, since
-the pad cell holds no device; its capacitance enters with extraction.
+| point | reference uA | fixed leg uA | trim legs uA | MSK uA | MB1 uA | M1 uA | M3 uA | MB1 - M1 Vds mV |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_-40 | 44.15 | 38.08 | 10.86 | 11.80 | 37.14 | 932.8 | 115.6 | 11 |
+| tt_27 | 44.25 | 38.34 | 10.94 | 12.13 | 37.15 | 916.5 | 107.5 | 11 |
+| tt_125 | 44.33 | 38.63 | 11.03 | 12.44 | 37.21 | 899.4 | 99.8 | 7 |
+| ss_-40 | 43.11 | 36.85 | 10.51 | 11.23 | 36.13 | 936.4 | 138.4 | 20 |
+| ss_27 | 43.25 | 37.15 | 10.59 | 11.62 | 36.11 | 915.8 | 125.3 | 22 |
+| ss_125 | 43.31 | 37.45 | 10.68 | 12.00 | 36.13 | 892.2 | 112.2 | 23 |
+| ff_-40 | 45.46 | 39.52 | 11.28 | 12.42 | 38.38 | 940.9 | 95.4 | 2 |
+| ff_27 | 45.59 | 39.77 | 11.35 | 12.71 | 38.41 | 927.8 | 91.6 | -1 |
+| ff_125 | 45.80 | 40.14 | 11.52 | 12.98 | 38.65 | 923.3 | 88.5 | -17 |
+
+The follower's leg and M4's diode carry 2.6 to 2.9 uA each. The supply current spreads 1.065 over the nine
+points, from 1.100 mA at tt 125 degC to 1.172 mA at ss -40 degC, so the highest point leaves 6 % of the power
+row for the layout. The hand S11 includes the pad's 26 fF, which the schematic lacks, since the pad cell holds
+no device; its capacitance enters with extraction.
 
 design.py reads params.json through one loader, `load_params`, and `build()` checks the sizes it is given in the
 same way. Every key that `build()` reads must be present in its form (coils `[w, s, d, turns]`, capacitors
 `[w, l, cols, rows]`, resistors `[kind, w, l, units]` with kind `rppd` or `rsil`, MOS objects of `w`, `l`, `nf`
 and an optional `ring`, eight positive leg counts), integers where the primitive takes a count, and any other
-key is refused, at the top level, in `sizes` and in each device. `points` is only required to be an object. A
+key is refused, at the top level, in `sizes` and in each device. `points` is only required to be an object,
+and `supply_spread` a number. A
 refusal is a `ParamsError` that names the file, the key path (such as `sizes.rb2[0]`) and the expected form, and
 the command then exits with status 2. The grid and kit limits of each number are left to the primitives, whose
 refusals are passed on with the key they came from.
 
 ## Results on the schematic
 
-`signoff run signoff/uwb_lna.toml` on commit 63f03bc, on the schematic (dc, sp and ac benches, trim code 4,
-PD = 0):
-
-| Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | mu |
-|---|---:|---:|---:|---:|---:|
-| tt | -40 | 0.964 | -8.79 | -1.11 | 1.008 |
-| tt | 27 | 1.049 | -9.14 | -1.65 | 1.008 |
-| tt | 125 | 1.234 | -9.79 | -2.48 | 1.008 |
-| ss | -40 | 0.770 | -8.22 | -2.87 | 1.008 |
-| ss | 27 | 0.858 | -8.60 | -3.23 | 1.008 |
-| ss | 125 | 1.014 | -9.15 | -4.19 | 1.008 |
-| ff | -40 | 1.171 | -9.35 | 0.83 | 1.008 |
-| ff | 27 | 1.272 | -9.76 | 0.32 | 1.008 |
-| ff | 125 | 1.488 | -10.49 | -0.52 | 1.009 |
+The nine points are tabled under "Gain, attempt 2 of 3". The worst of each row, from `signoff run
+signoff/uwb_lna.toml -j 4` on commit b62b382 (trim code 4, PD = 0):
 
 | Row | Limit | Worst | Where |
 |---|---:|---:|---|
-| power | at most 1.5 mW | 1.488 mW | ff, 125 degC |
-| s11 | at most -8 dB | -8.22 dB | ss, -40 degC |
-| gain | at least 6 dB | -4.19 dB | ss, 125 degC |
-| mu | at least 1 | 1.0078 | ss, 125 degC |
+| power | at most 1.5 mW | 1.406 mW | ss, -40 degC |
+| s11 | at most -8 dB | -9.95 dB | ff, -40 degC |
+| gain | at least 6 dB | -1.77 dB | ff, 125 degC |
+| nf | at most 5.5 dB | 10.79 dB | tt, 125 degC |
+| iip3 | at least -10 dBm | no value | every point |
+| mu | at least 1 | 1.0078 | tt, 125 degC |
+| gain_floor (ours) | at least -5 dB | -1.77 dB | ff, 125 degC |
+| gain_10g6_floor (ours) | at least -5 dB | -1.77 dB | ff, 125 degC |
 
-Power, S11 and mu hold at all nine points, power by 12 uW and S11 by 0.22 dB. The gain misses everywhere,
-and the 30 mismatch samples at tt spread it from -4.73 to 0.46 dB, because MN1 and MN2 of the reference are
-small devices whose mismatch moves every current.
+Power, S11 and mu hold at all nine points, power by 94 uW and S11 by 1.95 dB. The gain misses everywhere. Over
+the 30 mismatch samples at tt it spreads from 0.02 to 2.43 dB (gain_mc), against -4.73 to 0.46 dB with the
+former reference. In every band the least gain lies at 10.6 GHz, so gain_min_db and gain_10g6_db agree.
 
 ### The coils' turn-to-turn capacitance
 
@@ -142,26 +182,30 @@ The same signoff run gives, on the schematic:
 
 | Row | Limit | Schematic |
 |-----|------:|----------:|
-| trim_span | at least 40 % | 43.9 % (ss, -40 degC) to 50.2 % (ff, 125 degC) |
+| trim_span | at least 40 % | 49.0 % (ss, -40 degC) to 50.7 % (ff, 27 degC) |
+| trim_monotonic (ours, nine points) | 1 at every point | 1 at every point |
 | trim_monotonic_mc | 1 in every sample | 1 in all 30 samples |
-| trim_dnl_mc | at most 0.5 LSB | at most 0.128 LSB |
-| trim_spread_mc | sigma/mean at most 0.05 | 0.158 |
-| pd_stretch | at most 1 uA | -0.003 to 2.02 uA (ff, 125 degC) |
+| trim_dnl_mc | at most 0.5 LSB | at most 0.120 LSB |
+| trim_spread_mc | sigma/mean at most 0.05 | 0.0098 |
+| pd_stretch | at most 1 uA | -0.012 to 0.445 uA (ff, 125 degC) |
 
 The trim bench's post script gives figures only for a reference that conducts. The code-0 current, at the
 operating point and after PD = 0 in the transient, must be at least a tenth of the code-0 current that
-sizing.py records for the corner and temperature (`trim_code0_ua` in params.json, 20.9 uA at ss -40 degC to
-40.2 uA at ff 125 degC), and the two must agree within 5 %. A reference left in its leakage state (1 pA a
-leg) fails there, and so does a corner or temperature that sizing.py has not evaluated. The configuration
-passes params.json to the script with `--params`.
+sizing.py records for the corner and temperature (`trim_code0_ua` in params.json), and the two must agree
+within 5 %. A reference left in its leakage state (1 pA a leg) fails there, and so does a corner or temperature
+that sizing.py has not evaluated. This restart check passes at all nine points and in all 30 samples. The
+configuration passes params.json to the script with `--params`.
 
-The spread misses because the reference's MN1 and MN2 are narrow devices at 0.13 um, whose threshold mismatch
-moves every current of the block, the trim current with it. We tried MN1 and MN2 four times as wide and as
-long (2.4 by 0.52 um and 9.6 by 0.52 um) in a sign-off run of a working copy that was not committed: the
-spread fell to 0.061, but the span dropped to 34.6 % at ss -40 degC, under its 40 % row, and the best gain
-fell to 0.77 dB. The sizes stay as they are until the reference is redesigned. Note that the DNL at ss
--40 degC is 0.597 LSB (the step from code 3 to 4 is 0.70 uA against a 1.73 uA LSB); the DNL row holds only
-over the samples at tt.
+The spread of the code-4 current fell from 0.158 to 0.0098, because MN1 and MN2 are now 4/2 and 20/1 um, and
+besides the mirror legs only MSK (2.5/2 um) lies in the path of the trim current. MB1, MC1 and R1R sit inside
+the loop that sets GB1, so their mismatch moves GB1 and M1's copy of the current, not the trim current itself.
+After each latch from code 1 to 5 MB1's current comes within 1 % of its final value in 4.5 to 7.5 ns, and then
+creeps by the last 0.6 to 1.0 % over the 50 ns of a code, with no ringing (the trim bench's waveform at tt
+27 degC in the same run).
+
+Of the 0.445 uA under PD at ff 125 degC, M1 and M2 still carry about 0.26 uA and the follower 0.18 uA with their
+gates at VSS (an ngspice operating point of the schematic with PD held high, a scratch deck, not committed).
+Only a switch in the signal path would cut them, so they stay.
 
 ## Start-up
 
@@ -225,15 +269,20 @@ an intercept only where the IM3 slope between the two levels lies within 3 +/- 0
 -40 dBm stands at least 30 dB above the FFT's floor (the largest bin within ten tone spacings of the tones on
 which no odd-order product lands). At 30 dB the floor moves an IM3 bin by at most 0.28 dB.
 
-The rows below come from `signoff run signoff/uwb_lna.toml` on commit 63f03bc (nf and iip3 at the nine
+The rows below come from `signoff run signoff/uwb_lna.toml -j 4` on commit b62b382 (nf and iip3 at the nine
 points, out_noise at 27 degC):
 
 | Row | Limit | Schematic | Paper |
 |-----|------:|----------:|------:|
-| nf | at most 5.5 dB | 7.67 dB (ff, -40 degC) to 12.49 dB (ss, 125 degC) | 1.5 dB |
-| nf_typ (tt, 27 degC) | none | 9.98 dB | 1.5 dB |
-| out_noise, 3.9 to 15 GHz | none | 171.0 to 184.2 uVrms | 300 uVrms |
+| nf | at most 5.5 dB | 6.27 dB (ss, -40 degC) to 10.79 dB (tt, 125 degC) | 1.5 dB |
+| nf_typ (tt, 27 degC) | none | 8.28 dB | 1.5 dB |
+| out_noise, 3.9 to 15 GHz | none | 176.1 to 212.3 uVrms | 300 uVrms |
 | iip3 | at least -10 dBm | no value at any of the nine points | 20 dBm |
+
+The IM3 slopes between -40 and -35 dBm of that run are 1.43 to 1.55 dB/dB at -40 degC, 1.94 to 2.03 at 27 degC
+and 2.52 to 2.57 at 125 degC (low and high tone, every corner), so the post script stops at its slope test at
+every point. With more current in the stack the block compresses earlier than before. The table below is that
+of commit 63f03bc, before the new bias.
 
 Before the coils kept their noise, the same rows read 7.50 to 12.38 dB and 154.9 to 169.4 uVrms, so the coils
 give 15 to 17 % of the output noise power (`signoff sim signoff/uwb_lna.toml noise --schematic` at the nine
@@ -288,3 +337,45 @@ bandwidth is about gm/(2 pi C), some 12 GHz at M1's drain. The second reason is 
 current must sit near 0.85 mA for ff 125 degC to stay under 1.5 mW. That leaves ss 125 degC with little current
 and the least gain. The next attempts are a reference with a smaller spread, which lets the nominal current
 rise, and more gm in the follower.
+
+## Gain, attempt 2 of 3
+
+The second attempt changed the bias and left the signal path as it was:
+
+- The constant-gm reference became the threshold reference, whose current spreads 1.061 over the nine points in
+  the study against 1.929 for the former one.
+- M1's replica became the stack of MB1, R1R, MC1 and RSR, which holds MB1's Vds within 23 mV of M1's. With the
+  threshold reference and a diode MB1 (9.2 um, without RSR), the supply current spread 1.158 and reached 1.500 mA at
+  ff 125 degC (`make sizing` on a working copy of commit 163041e, not committed).
+- With the spread down to 1.065, the nominal current rose until the highest point (ss -40 degC) stands at
+  1.172 mA, 6 % under the power row. M1 and M2 now carry 0.89 to 0.94 mA at every point, against 0.47 to 0.99
+  mA before, and 0.89 mA at ss 125 degC against 0.64 mA.
+
+`signoff run signoff/uwb_lna.toml -j 4` on commit b62b382, on the schematic:
+
+| Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | NF (dB) | IIP3 | mu |
+|---|---:|---:|---:|---:|---:|---|---:|
+| tt | -40 | 1.378 | -10.23 | 3.14 | 6.65 | no value | 1.008 |
+| tt | 27 | 1.349 | -10.36 | 1.31 | 8.28 | no value | 1.008 |
+| tt | 125 | 1.320 | -10.33 | -1.72 | 10.79 | no value | 1.008 |
+| ss | -40 | 1.406 | -10.87 | 4.43 | 6.27 | no value | 1.009 |
+| ss | 27 | 1.366 | -10.95 | 2.43 | 7.88 | no value | 1.008 |
+| ss | 125 | 1.323 | -10.77 | -1.00 | 10.45 | no value | 1.008 |
+| ff | -40 | 1.368 | -9.95 | 2.58 | 6.74 | no value | 1.008 |
+| ff | 27 | 1.348 | -10.12 | 0.91 | 8.34 | no value | 1.008 |
+| ff | 125 | 1.339 | -10.20 | -1.77 | 10.76 | no value | 1.008 |
+
+The worst gain rose from -4.19 dB (ss 125 degC) to -1.77 dB (ff 125 degC), and the worst NF fell from 12.49 to
+10.79 dB. A flat 1.24 mA at the former sizes was estimated at about 4.9 dB more than attempt 1. The current
+here is 5 to 11 % lower, and the worst point is now 125 degC at every corner, because a flat current leaves gm to fall with the
+mobility while every coil's loss rises with its tc1 (3.9e-3 per K). A current that rises with temperature would
+spend the 0.07 to 0.09 mW that the 125 degC points leave under the highest one. We tried it through MSK's
+length, which changes the temperature course of the shift current (working copies of commit 163041e, sizes
+otherwise those of that commit, ngspice operating points, not committed). MSK at 0.5 um made the current fall with
+temperature, and MSK of 5/4 um made it rise at ss only (0.960 to 1.007 mA from -40 to 125 degC, flat at tt
+and ff) and lifted T1 to 1.087 V at ss -40 degC, where the legs lose their headroom. MSK stays at 2.5/2 um.
+
+The trim spread row is now met (0.0098). The next attempt changes the signal path, which now limits the gain:
+M3's drain moves to X so that M2's current feeds the follower, the follower's current rises towards 0.4 mA,
+M4 is driven from N1D, a gate coil goes on M1, and the widths follow from gm/ID tables, with the headroom bound
+of review row C5 in sizing.py.
