@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -156,3 +158,137 @@ def test_coefficient_table_lists_both_devices_and_the_resistor():
     text = "\n".join(study.coefficient_table())
     for name in ("sg13_lv_nmos", "sg13_lv_pmos", "| rppd |"):
         assert name in text
+
+
+# THE BLOCK'S TRIM CURRENT
+def block_op(gds=1e-15, **changes):
+    """An operating point of the block's form: MSK at MN1's gm/I, so A - B = 1, and the gds of every device but the
+    two switches set to gds."""
+    op = {}
+    for key, current, ratio in (("mn1", 22e-6, 7.5), ("ref_n", 22e-6, 10.6), ("ref_p", 22e-6, 10.6),
+                                ("fixed", 38e-6, 10.6), ("trim", 11e-6, 10.6), ("msk", 12e-6, 7.5),
+                                ("mb1", 37e-6, 16.0), ("mc1", 37e-6, 11.0), ("mrs", 22e-6, 1.1), ("mt", 11e-6, 2.8)):
+        op.update({f"{key}_ids": current, f"{key}_gm": current * ratio, f"{key}_gds": gds,
+                   f"{key}_gmb": current * ratio * 0.15})
+    op.update(mrs_gds=16e-3, mt_gds=1e-3, v_rsn=0.465, v_rsh=0.38, v_r1r=0.05)
+    op.update(changes)
+    return op
+
+
+def block_draws(**changes):
+    draws = {key: (1.5e-3, 2e-3) for key in study.BLOCK_DEVICES}
+    draws.update(rs=(2e-3,), rsh=(1.7e-3,), r1r=(0.5e-3,))
+    draws.update(changes)
+    return draws
+
+
+def test_copy_of_mn1_cancels_the_reference_and_rs_passes_whole():
+    estimate = study.block_estimate(block_op(), block_draws())
+    overdrive = 1 / 7.5
+    depth = 0.465 - overdrive
+    shift = 12 / 37
+    through = 1 - shift * depth / overdrive
+    assert estimate["legs"] == pytest.approx(49 / 37)
+    assert estimate["through"] == pytest.approx(through, rel=1e-6)
+    assert estimate["resistor_through"] == pytest.approx(1.0, rel=1e-6)
+    assert estimate["shares"]["RS"] == pytest.approx(0.465 * 2e-3 / depth, rel=1e-6)
+    assert estimate["shares"]["MN1"] == pytest.approx(abs(through) / depth * math.hypot(1.5e-3, overdrive * 2e-3),
+                                                      rel=1e-6)
+    assert estimate["diode"] > estimate["shares"]["MN1"]
+
+
+def test_msk_current_moves_the_legs_through_rsh_drop():
+    bare = study.block_estimate(block_op(), block_draws())
+    loaded = study.block_estimate(block_op(fixed_gds=4e-6, trim_gds=1e-6), block_draws())
+    assert loaded["shift"] == pytest.approx((12e-6 + 5e-6 * 0.38) / 37e-6, rel=1e-6)
+    assert loaded["shares"]["MSK"] / bare["shares"]["MSK"] == pytest.approx(loaded["shift"] / bare["shift"])
+    assert loaded["through"] < bare["through"]
+
+
+def test_devices_inside_the_loop_enter_only_through_output_conductance():
+    inner = ("MB1", "MC1", "R1R", "RSH", "MT2, the trim switch")
+    bare = study.block_estimate(block_op(), block_draws())
+    loaded = study.block_estimate(block_op(gds=3e-6, mc1_gds=40e-6, mb1_gds=40e-6), block_draws())
+    for name in inner:
+        assert bare["shares"][name] < 1e-8, name
+        assert 0 < loaded["shares"][name] < 0.2 * loaded["total"], name
+
+
+@pytest.mark.parametrize("shares, name", [({"a": 0.002, "b": 0.005}, "b"), ({"b": 0.005, "a": 0.002}, "b"),
+                                          ({"a": 0.007, "b": 0.005, "c": 0.001}, "a"),
+                                          ({"a": 0.001, "b": 0.005, "c": 0.009}, "c")])
+def test_greatest_share_in_any_order(shares, name):
+    assert study.greatest(shares) == (name, shares[name])
+
+
+@pytest.mark.parametrize("shares", [{}, {"a": 0.002, "b": math.nan}, {"a": 0.002, "b": None},
+                                    {"a": -0.005, "b": 0.002}, {"a": "0.005"}])
+def test_greatest_refuses_missing_or_garbled_shares(shares):
+    with pytest.raises(study.StudyError):
+        study.greatest(shares)
+
+
+@pytest.mark.parametrize("msk, name", [(10e-3, "MSK"), (1e-3, "ref_p")])
+def test_block_estimate_names_the_greatest_share(msk, name):
+    estimate = study.block_estimate(block_op(), block_draws(msk=(msk, 2e-3)))
+    assert estimate["greatest"][0] == name
+    assert estimate["greatest"][1] == max(estimate["shares"].values())
+
+
+@pytest.mark.parametrize("name", ["mn1_gm", "msk_ids", "mb1_gds", "mt_gmb", "v_rsn", "v_rsh"])
+def test_block_estimate_fails_without_an_operating_point_figure(name):
+    op = block_op()
+    del op[name]
+    with pytest.raises(study.StudyError, match=name):
+        study.block_estimate(op, block_draws())
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -37e-6, 0.0, "37e-6", None, True])
+def test_block_estimate_fails_on_a_garbled_figure(value):
+    with pytest.raises(study.StudyError, match="mb1_ids"):
+        study.block_estimate(block_op(mb1_ids=value), block_draws())
+
+
+@pytest.mark.parametrize("changes", [{"msk": (1.7e-3,)}, {"rs": (2e-3, 1e-3)}, {"fixed": (math.nan, 2e-3)},
+                                     {"trim": (-1e-3, 2e-3)}, {"r1r": 0.5e-3}])
+def test_block_estimate_fails_on_a_garbled_sigma(changes):
+    with pytest.raises(study.StudyError, match=next(iter(changes))):
+        study.block_estimate(block_op(), block_draws(**changes))
+
+
+def test_block_estimate_fails_without_a_sigma():
+    draws = block_draws()
+    del draws["rsh"]
+    with pytest.raises(study.StudyError, match="rsh"):
+        study.block_estimate(block_op(), draws)
+
+
+def test_block_estimate_fails_when_rsn_sits_just_under_mn1_overdrive():
+    overdrive = 1 / 7.5
+    assert study.block_estimate(block_op(v_rsn=overdrive + 1e-3), block_draws())["total"] > 0
+    with pytest.raises(study.StudyError, match="V\\(RSN\\)"):
+        study.block_estimate(block_op(v_rsn=overdrive - 1e-3), block_draws())
+
+
+@pytest.mark.parametrize("key, field, before, after", [("mn1", "w", 4.0, 4.04), ("msk", "w", 2.5, 2.53),
+                                                       ("rs", 2, 20.0, 20.2)])
+def test_nudge_is_the_least_grid_step_past_one_percent(key, field, before, after):
+    sizes = {key: {field: before} if field == "w" else ["rppd", 1.0, before, 4]}
+    assert study.nudged(sizes, key, field)[key][field] == after
+    assert sizes[key][field] == before
+
+
+def test_unknown_nudge_fails():
+    with pytest.raises(study.StudyError, match="no nudge"):
+        study.nudge("MN2 wider", base={})
+
+
+def test_block_operating_point_matches_sizing_record_and_the_mn1_nudge():
+    points = json.loads((Path(__file__).parents[1] / "blocks/uwb_lna/params.json").read_text())["points"]
+    recorded = points["tt_27"]["branches_ua"]
+    op = study.block_operating_point()
+    for key, branch in (("fixed", "fixed"), ("trim", "trim"), ("msk", "shift"), ("mb1", "mb1")):
+        assert op[f"{key}_ids"] * 1e6 == pytest.approx(recorded[branch], rel=2e-3), key
+    estimate = study.block_estimate(op, study.block_draws())
+    found = study.nudge("MN1 wider", base=op)
+    assert found["ratio"] == pytest.approx(estimate["through"], abs=0.02)

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import math
 import re
 import statistics
@@ -407,6 +408,15 @@ def resistor_mismatch(kind, kit_name="ihp-sg13g2"):
     return found
 
 
+def resistor_sigma(resistor, kit_name="ihp-sg13g2"):
+    """Relative sigma of a chain of units, given as kind, w, l (um) and units, each unit drawn on its own."""
+    kind, w, l, count = resistor
+    smm = resistor_mismatch(kind, kit_name)
+    unit = math.sqrt((smm["smm_rsh"] / 100 / math.sqrt(w * l)) ** 2 + (smm["smm_w"] / math.sqrt(l) / w) ** 2
+                     + (smm["smm_l"] / math.sqrt(w) / l) ** 2)
+    return unit / math.sqrt(count)
+
+
 def hand_operating_point(key, kit_name="ihp-sg13g2"):
     names = {"x": "v(xref.rsn)", "i1": "@n.xref.xmn1.nsg13_lv_nmos[ids]", "gm1": "@n.xref.xmn1.nsg13_lv_nmos[gm]",
              "ip": "@n.xref.xmp1.nsg13_lv_pmos[ids]", "gmp": "@n.xref.xmp1.nsg13_lv_pmos[gm]"}
@@ -441,16 +451,12 @@ def hand_threshold(sizes=RECOMMENDED, kit_name="ihp-sg13g2", op=None):
     unit_w, unit_l = UNIT["w"], UNIT["l"]
     vth_ref, beta_ref = device_sigma("pmos", unit_w * units, unit_l, kit_name)
     vth_out, beta_out = device_sigma("pmos", unit_w * OUT_UNITS, unit_l, kit_name)
-    kind, w, l, count = sizes["rs"]
-    smm = resistor_mismatch(kind, kit_name)
-    unit = math.sqrt((smm["smm_rsh"] / 100 / math.sqrt(w * l)) ** 2 + (smm["smm_w"] / math.sqrt(l) / w) ** 2
-                     + (smm["smm_l"] / math.sqrt(w) / l) ** 2)
     ratio = math.sqrt(2 * (slope * vth_ref) ** 2 + 2 * beta_ref ** 2)
     shares = {
         "MN1 threshold": vth1 / depth,
         "MN1 beta": overdrive * beta1 / depth,
         "MP ref_n against ref_p": overdrive * ratio / depth,
-        "RS": op["x"] * unit / math.sqrt(count) / depth,
+        "RS": op["x"] * resistor_sigma(sizes["rs"], kit_name) / depth,
     }
     reference = math.sqrt(sum(value ** 2 for value in shares.values()))
     leg = math.sqrt((slope * vth_out) ** 2 + (slope * vth_ref) ** 2 + beta_out ** 2 + beta_ref ** 2)
@@ -482,6 +488,249 @@ def hand_table(hand):
     lines += [f"| reference (diode current) | {hand['reference']:.4f} |",
               f"| 14-unit leg, reference included | {hand['total']:.4f} |",
               f"| least MN1 area for {LEG_SIGMA_LIMIT:g}, other shares held (um2) | {hand['least_mn1_area']:.3f} |"]
+    return lines
+
+
+# THE BLOCK'S TRIM CURRENT
+# At code 4 the fixed leg and the 4-unit trim leg feed T1, and MB1 carries T1's current less MSK's.
+BLOCK_TEMP = 27
+TRIM_BIT = 2
+BLOCK_QUANTITIES = ("ids", "gm", "gds", "gmb")
+BLOCK_LEVELS = {"v_rsn": "v(xdut.rsn)", "v_rsh": "v(xdut.t1) - v(xdut.gb1)", "v_r1r": "v(xdut.xr) - v(xdut.d1r)"}
+BLOCK_DEVICES = ("mn1", "ref_n", "ref_p", "fixed", "trim", "msk", "mb1", "mc1", "mrs", "mt")
+BLOCK_OP = tuple(f"{key}_{quantity}" for key in BLOCK_DEVICES for quantity in BLOCK_QUANTITIES) + tuple(BLOCK_LEVELS)
+# a MOS draws Vth and beta, a resistor its value
+BLOCK_DRAWS = {**{key: 2 for key in BLOCK_DEVICES}, "rs": 1, "rsh": 1, "r1r": 1}
+BLOCK_ROWS = (("MN1", "reference", "mn1"), ("ref_n", "reference", "ref_n"), ("RS", "reference", "rs"),
+              ("MRS, at RS's foot", "reference", "mrs"),
+              ("ref_p", "18 units into T1 against ref_p", "ref_p"),
+              ("fixed leg, 14 units", "18 units into T1 against ref_p", "fixed"),
+              ("trim leg, 4 units", "18 units into T1 against ref_p", "trim"),
+              ("MSK", "MSK against MN1", "msk"),
+              ("MB1", "inside the loop", "mb1"), ("MC1", "inside the loop", "mc1"), ("R1R", "inside the loop", "r1r"),
+              ("RSH", "inside the loop", "rsh"), ("MT2, the trim switch", "inside the loop", "mt"))
+# each nudge is the least 10 nm step at or above 1 %, small enough to stay linear
+NUDGE = 1.01
+# (name, sizes key, entry, current read against); RS's entry 2 is its unit length
+NUDGES = (("MN1 wider", "mn1", "w", "diode"), ("RS longer", "rs", 2, "diode"), ("MSK wider", "msk", "w", "msk"))
+
+
+def block_paths():
+    """Instance path and model under XDUT of each device that the block's estimate reads."""
+    from blocks.uwb_lna.design import LEGS
+
+    nmos, pmos = "nsg13_lv_nmos", "nsg13_lv_pmos"
+    leg = lambda name: (f"xmp.xm{LEGS.index(name)}", pmos)
+    return {"mn1": ("xmn1.xm1", nmos), "ref_n": leg("ref_n"), "ref_p": leg("ref_p"), "fixed": leg("fixed"),
+            "trim": leg(f"trim{TRIM_BIT}"), "msk": ("xmsk.xm1", nmos), "mb1": ("xmb1.xm1", nmos),
+            "mc1": ("xmc1.xm1", nmos), "mrs": ("xmrs.xm1", nmos), "mt": (f"xmt{TRIM_BIT}.xm1", pmos)}
+
+
+def block_deck(control, sizes=None):
+    """The block's schematic, by default from sizing.py's SIZES, at PD = 0 and code 4, loaded as sizing.py loads it."""
+    from blocks.uwb_lna.design import build
+    from blocks.uwb_lna.sizing import ROOT, SIZES, VDD
+
+    source = "blocks/uwb_lna/sizing.py SIZES" if sizes is None else "the study's sizes"
+    spice = build(SIZES if sizes is None else sizes, source=source).spice()
+    return ["FURB reference study: the uwb_lna block at code 4", f".temp {BLOCK_TEMP}",
+            f".include {ROOT / 'models' / 'inductors.lib'}", *spice.splitlines(), f"Vdd vdd 0 {VDD}", "Vpd pd 0 0",
+            *(f"Vt{bit} t{bit} 0 {VDD if bit == TRIM_BIT else 0}" for bit in range(3)),
+            "Rsource rfin 0 50", "Cload rfout 0 150f", "XDUT rfin rfout vdd 0 pd t2 t1 t0 uwb_lna",
+            ".control", "set num_threads=1", *control, ".endc", ".end"]
+
+
+def block_operating_point(kit_name="ihp-sg13g2", sizes=None):
+    """Currents, gm, gds and gmb (magnitudes) of the estimate's devices and its voltages, at tt 27 degC."""
+    from blocks.uwb_lna.sizing import CORNERS
+
+    vectors = {f"{key}_{quantity}": f"abs(@n.xdut.{path}.{model}[{quantity}])"
+               for key, (path, model) in block_paths().items() for quantity in BLOCK_QUANTITIES}
+    vectors.update(BLOCK_LEVELS)
+    control = ["op"] + [f"let {name} = {vector}" for name, vector in vectors.items()]
+    control += [f'echo "{name} = $&{name}"' for name in vectors]
+    mos, res, cap = CORNERS["tt"]
+    found = ngspice.figures(ngspice.run(block_deck(control, sizes), {"mos": mos, "res": res, "cap": cap}, kit_name))
+    return {name: current(found, name) for name in vectors}
+
+
+def block_draws(kit_name="ihp-sg13g2"):
+    """The kit's sigma of each device: Vth (V) and beta (relative) of a MOS, the value (relative) of a resistor."""
+    from blocks.uwb_lna.design import LEGS
+    from blocks.uwb_lna.sizing import SIZES
+
+    units = dict(zip(LEGS, SIZES["legs"]))
+    unit = SIZES["mirror"]
+    mos = lambda kind, key: device_sigma(kind, SIZES[key]["w"], SIZES[key]["l"], kit_name)
+    leg = lambda name: device_sigma("pmos", unit["w"] * units[name], unit["l"], kit_name)
+    return {"mn1": mos("nmos", "mn1"), "ref_n": leg("ref_n"), "ref_p": leg("ref_p"), "fixed": leg("fixed"),
+            "trim": leg(f"trim{TRIM_BIT}"), "msk": mos("nmos", "msk"), "mb1": mos("nmos", "mb1"),
+            "mc1": mos("nmos", "mc1"), "mrs": mos("nmos", "rs_switch"), "mt": mos("pmos", "trim_switch"),
+            **{key: (resistor_sigma(SIZES[key], kit_name),) for key in ("rs", "rsh", "r1r")}}
+
+
+def checked(record, names, what):
+    """The named entries of record, each a finite positive number; a missing or unusable one fails."""
+    found = {}
+    for name in names:
+        if name not in record:
+            raise StudyError(f"no {what} {name}")
+        value = record[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"{what} {name} = {value!r} is no positive number")
+        found[name] = float(value)
+    return found
+
+
+def greatest(shares):
+    """Name and value of the largest share."""
+    if not shares:
+        raise StudyError("no shares to choose from")
+    values = checked(shares, list(shares), "share")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def block_estimate(op, draws):
+    """Pelgrom estimate of sigma/mean of MB1's current at code 4, with the share of every device.
+
+    MB1 carries the legs' current less MSK's, and MSK's gate sits on RSN, so an error that moves the diode
+    current by x, and V(RSN) with it, reaches MB1 as x (A - B gm/I(MSK) V(RSN)). A is the legs' current over
+    MB1's. B is MSK's over MB1's, plus the legs' gds times RSH's drop over MB1's current, because MSK's current
+    also sets RSH's drop and so the legs' Vsd. RS moves V(RSN) by its own error as well. MB1, MC1, R1R, RSH and
+    MT2 carry currents that the loop sets, so they move only node voltages, which reach MB1 through the output
+    conductance of the legs and of MSK."""
+    op = checked(op, BLOCK_OP, "operating point figure")
+    for key, count in BLOCK_DRAWS.items():
+        if key not in draws:
+            raise StudyError(f"no mismatch sigma of {key}")
+        if not isinstance(draws[key], (tuple, list)) or len(draws[key]) != count:
+            raise StudyError(f"the mismatch sigma of {key} must be {count} number(s), not {draws[key]!r}")
+        checked(dict(enumerate(draws[key])), range(count), f"mismatch sigma of {key}, entry")
+
+    ids = lambda key: op[f"{key}_ids"]
+    ratio = lambda key: op[f"{key}_gm"] / op[f"{key}_ids"]
+
+    def mirrored(key):
+        vth, beta = draws[key]
+        return math.hypot(ratio(key) * vth, beta)
+
+    def source_shift(key):
+        # gate and drain held, current fixed
+        vth, beta = draws[key]
+        held = op[f"{key}_gm"] + op[f"{key}_gmb"] + op[f"{key}_gds"]
+        return math.hypot(op[f"{key}_gm"] * vth, ids(key) * beta) / held
+
+    def drain_shift(key):
+        # gate and source held, current fixed
+        vth, beta = draws[key]
+        return math.hypot(op[f"{key}_gm"] * vth, ids(key) * beta) / op[f"{key}_gds"]
+
+    # LOOP GAINS
+    v_rsn = op["v_rsn"]
+    overdrive = 1 / ratio("mn1")
+    depth = v_rsn - overdrive
+    if depth <= 0:
+        raise StudyError(f"V(RSN) {v_rsn:.3f} V does not exceed MN1's I/gm {overdrive:.3f} V")
+    out = ids("mb1")
+    leg_gds = op["fixed_gds"] + op["trim_gds"]
+    legs = (ids("fixed") + ids("trim")) / out
+    shift = (ids("msk") + leg_gds * op["v_rsh"]) / out
+    through = legs - shift * ratio("msk") * v_rsn
+    gate_side = through / depth
+    resistor_side = gate_side + shift * ratio("msk")
+    outer = (leg_gds * (1 + op["msk_gds"] * op["v_rsh"] / ids("msk")) + op["msk_gds"]) / out
+    follow = op["mb1_gds"] / op["mb1_gm"]  # GB1's shift per volt of MB1's drain
+
+    # SHARES
+    vth1, beta1 = draws["mn1"]
+    vth_msk, beta_msk = draws["msk"]
+    vth_mb1, beta_mb1 = draws["mb1"]
+    device = {
+        "mn1": abs(gate_side) * math.hypot(vth1, overdrive * beta1),
+        "ref_n": abs(gate_side) * overdrive * mirrored("ref_n"),
+        "rs": abs(resistor_side) * v_rsn * draws["rs"][0],
+        "mrs": abs(resistor_side) * drain_shift("mrs"),
+        "ref_p": abs(gate_side * overdrive + legs) * mirrored("ref_p"),
+        "fixed": ids("fixed") / out * mirrored("fixed"),
+        "trim": ids("trim") / out * mirrored("trim"),
+        "msk": shift * math.hypot(ratio("msk") * vth_msk, beta_msk),
+        "mb1": outer * math.hypot(vth_mb1, beta_mb1 / ratio("mb1")),
+        "mc1": outer * follow * source_shift("mc1"),
+        "r1r": outer * follow * op["v_r1r"] * draws["r1r"][0],
+        "rsh": leg_gds / out * op["v_rsh"] * draws["rsh"][0],
+        "mt": op["trim_gds"] / out * source_shift("mt"),
+    }
+    shares = {name: device[key] for name, _, key in BLOCK_ROWS}
+    diode = math.hypot(vth1, overdrive * beta1, overdrive * mirrored("ref_n"), overdrive * mirrored("ref_p"),
+                       v_rsn * draws["rs"][0], drain_shift("mrs")) / depth
+    return {"op": op, "shares": shares, "total": math.sqrt(sum(value ** 2 for value in shares.values())),
+            "diode": diode, "legs": legs, "shift": shift, "through": through,
+            "resistor_through": resistor_side * depth, "greatest": greatest(shares)}
+
+
+# NUDGES
+def nudged(sizes, key, field):
+    """sizes with one entry raised to the least 10 nm step at or above NUDGE times its value."""
+    changed = copy.deepcopy(sizes)
+    changed[key][field] = math.ceil(round(changed[key][field] * NUDGE * 100, 6)) / 100
+    return changed
+
+
+def nudge(name, kit_name="ihp-sg13g2", base=None):
+    """MB1's relative change over that of the diode current (or of MSK's current) under one nudge."""
+    from blocks.uwb_lna.sizing import SIZES
+
+    label = {entry[0]: entry for entry in NUDGES}
+    if name not in label:
+        raise StudyError(f"no nudge {name!r} (nudges: {', '.join(label)})")
+    _, key, field, against = label[name]
+    base = base or block_operating_point(kit_name)
+    moved = block_operating_point(kit_name, nudged(SIZES, key, field))
+    change = lambda figure: moved[figure] / base[figure] - 1
+    reference = change("ref_p_ids" if against == "diode" else "msk_ids")
+    if reference == 0:
+        raise StudyError(f"{name} does not move the current it is read against")
+    return {"diode": change("ref_p_ids"), "msk": change("msk_ids"), "mb1": change("mb1_ids"),
+            "ratio": change("mb1_ids") / reference}
+
+
+def share_figure(value):
+    return f"{value:.4f}" if value >= 1e-4 else f"{value:.1e}"
+
+
+def block_table(estimate):
+    op = estimate["op"]
+    micro = lambda key: f"{op[key + '_ids'] * 1e6:.2f}"
+    lines = ["| operating point at tt 27 degC, code 4 | value |", "|---|---:|",
+             f"| V(RSN) (V) | {op['v_rsn']:.3f} |",
+             f"| gm/I of MN1, MSK (1/V) | {op['mn1_gm'] / op['mn1_ids']:.2f}, {op['msk_gm'] / op['msk_ids']:.2f} |",
+             f"| MN1, ref_p (uA) | {micro('mn1')}, {micro('ref_p')} |",
+             f"| fixed leg, trim leg, MSK, MB1 (uA) | {micro('fixed')}, {micro('trim')}, {micro('msk')}, "
+             f"{micro('mb1')} |",
+             f"| RSH's drop (V) | {op['v_rsh']:.3f} |",
+             f"| A, B | {estimate['legs']:.3f}, {estimate['shift']:.3f} |",
+             f"| A - B gm/I(MSK) V(RSN) | {estimate['through']:+.3f} |", ""]
+    lines += ["| group | source | sigma/mean of MB1's current |", "|---|---|---:|"]
+    lines += [f"| {group} | {name} | {share_figure(estimate['shares'][name])} |" for name, group, _ in BLOCK_ROWS]
+    name, value = estimate["greatest"]
+    lines += [f"| | MB1's current at code 4, every share | {share_figure(estimate['total'])} |",
+              f"| | greatest share: {name} | {share_figure(value)} |",
+              f"| | the reference's diode current alone | {share_figure(estimate['diode'])} |"]
+    return lines
+
+
+def nudge_table(estimate, kit_name="ihp-sg13g2"):
+    """Each nudge's ratio on the schematic beside the estimate's."""
+    expected = {"MN1 wider": estimate["through"], "RS longer": estimate["resistor_through"],
+                "MSK wider": -estimate["shift"]}
+    lines = ["| nudge | diode current | MSK | MB1 | MB1 over | ratio | estimate |",
+             "|---|---:|---:|---:|---|---:|---:|"]
+    for name, _, _, against in NUDGES:
+        found = nudge(name, kit_name, estimate["op"])
+        lines.append(f"| {name} | {found['diode'] * 100:+.3f} % | {found['msk'] * 100:+.3f} % | "
+                     f"{found['mb1'] * 100:+.3f} % | {'diode current' if against == 'diode' else 'MSK'} | "
+                     f"{found['ratio']:+.3f} | {expected[name]:+.3f} |")
     return lines
 
 
@@ -528,6 +777,7 @@ def main():
     parser.add_argument("--startup", metavar="KEY", help="VDD ramps of 1 and 100 us at ss -40, tt 27, ff 125 degC")
     parser.add_argument("--mismatch", metavar="KEY", help=f"{MC_SAMPLES} mismatch samples at tt 27 degC")
     parser.add_argument("--hand", action="store_true", help="Pelgrom estimate of candidate d")
+    parser.add_argument("--hand-block", action="store_true", help="Pelgrom estimate of the block's code-4 current")
     parser.add_argument("--startup-sizes", action="store_true", help="candidate d's start-up at other sizes")
     parser.add_argument("--levels", metavar="KEY", help="node voltages at the nine points")
     parser.add_argument("--netlist", metavar="KEY", help="print the candidate's subcircuit")
@@ -550,6 +800,12 @@ def main():
         print("\n".join(coefficient_table(args.kit)))
         print()
         print("\n".join(hand_table(hand_threshold(kit_name=args.kit))))
+        return
+    if args.hand_block:
+        estimate = block_estimate(block_operating_point(args.kit), block_draws(args.kit))
+        print("\n".join(block_table(estimate)))
+        print()
+        print("\n".join(nudge_table(estimate, args.kit)))
         return
     if args.mismatch:
         print("\n".join(mismatch_table(args.mismatch, kit_name=args.kit)[0]))
