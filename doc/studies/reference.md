@@ -8,8 +8,10 @@ with temperature, so the current follows rppd alone (TC1 +170 ppm/K). The MOS co
 resistor corner, since ff lowers MN1's Vgs as res_bcs lowers RS and ss raises both. Over the nine points the
 14-unit leg moves from 38.79 to 41.17 uA, a spread of 1.061 against the aim of 1.25.
 
-Every figure below comes from `furb/studies/reference_spread.py` on commit 55dc489, run as
+Every figure below, up to In the block, comes from `furb/studies/reference_spread.py`, run on commit 55dc489 as
 `taskset -c 4-6 .venv/bin/python -m furb.studies.reference_spread` with the option named under each table.
+Main holds that commit, rebased, as 0f37355. The study, its tests and the ngspice runner are the same files in
+both, and furb/kit.py differs only in the stack's dielectric sums, which the study does not call.
 Each candidate is a transistor-level deck of kit devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, rsil, rhigh),
 fed by the 1.2 V supply and no other source, with the kit's corner libraries. The output of every deck is a
 14-unit leg of the block's mirror unit (2/1 um, 4 fingers) into a diode of MB1's size (15/0.13 um), as the trim
@@ -243,10 +245,109 @@ MN1 could shrink to about 0.06 um2 before the 0.05 row binds, so its 4/2 um is c
 current and for margin, not for the row. MB1's own mismatch does not move the leg current, but it does move
 M1's copy of it, and at 0.13 um its dL of 2 nm alone is about 1.5 % of its beta.
 
+## In the block
+
+The block carries candidate d since commit 1273a54, but its trim current is made differently from the study's
+14-unit leg. At code 4 the fixed leg (14 units) and the 4-unit trim leg, through its PMOS switch MT2, feed T1,
+the top of the replica stack MC1, R1R and MB1. MSK (2.5/2 um) has its gate on RSN, as MN1 has, and draws a
+shift current out of GB1 through RSH. MB1 therefore carries T1's current less MSK's, and the trim_spread_mc row
+reads MB1's drain current. The study's own decks keep their 15/0.13 um diode, and the block's MB1 is
+9.2/0.13 um.
+
+The operating point comes from an ngspice .op of the block's schematic, built from sizing.py's SIZES, at
+tt 27 degC with PD = 0 and code 4. Its branch currents equal those that params.json records for tt 27 degC.
+
+| operating point at tt 27 degC, code 4 | value |
+|---|---:|
+| V(RSN) (V) | 0.465 |
+| gm/I of MN1, MSK (1/V) | 7.52, 7.87 |
+| MN1, ref_p (uA) | 22.00, 22.25 |
+| fixed leg, trim leg, MSK, MB1 (uA) | 38.34, 10.94, 12.13, 37.15 |
+| RSH's drop (V) | 0.379 |
+| A, B | 1.326, 0.391 |
+| A - B gm/I(MSK) V(RSN) | -0.105 |
+
+The estimate follows each draw of the kit to MB1's current:
+
+- An error that moves the diode current by x moves V(RSN) by the same fraction, and MSK's current by
+  gm/I(MSK) V(RSN) x. The legs carry A times MB1's current, so the error reaches MB1 as
+  (A - B gm/I(MSK) V(RSN)) x. B is MSK's current over MB1's, plus the legs' gds times RSH's drop over MB1's
+  current, because MSK's current also sets RSH's drop and so the legs' Vsd. With MSK's current alone
+  (B = 0.326) the factor would be +0.131.
+- MN1 and ref_n reach the diode current as in the study, and then MB1 through this factor, so little of
+  either is left. MN1's half of the pair "MSK against MN1" lies in the MN1 row, because MN1 moves MSK's gate
+  and the diode current together. The MSK row holds MSK's own draw.
+- RS also moves V(RSN) by its own error, so it reaches MB1 at 0.917 of its effect on the diode current. MRS,
+  the switch at RS's foot, which the study's decks lack, enters in the same way through its drop.
+- ref_p sets both the diode current and all 18 units, so its row holds both paths. The fixed and trim legs are
+  drawn as separate devices.
+- MB1, MC1, R1R and RSH sit inside the loop and carry currents that the legs and MSK fix at T1 and GB1. Their
+  errors move node voltages only: MB1's moves GB1 and T1 together, MC1's and R1R's move MB1's drain (and GB1 by
+  gds/gm of MB1), and RSH's moves T1. These voltages reach the current only through the output conductance of
+  the legs and of MSK, so none of them moves it to first order. MT2, a switch in triode, moves only the trim
+  leg's drain.
+
+| group | source | sigma/mean of MB1's current |
+|---|---|---:|
+| reference | MN1 | 0.0004 |
+| reference | ref_n | 0.0003 |
+| reference | RS | 0.0026 |
+| reference | MRS, at RS's foot | 6.3e-05 |
+| 18 units into T1 against ref_p | ref_p | 0.0080 |
+| 18 units into T1 against ref_p | fixed leg, 14 units | 0.0050 |
+| 18 units into T1 against ref_p | trim leg, 4 units | 0.0025 |
+| MSK against MN1 | MSK | 0.0055 |
+| inside the loop | MB1 | 0.0010 |
+| inside the loop | MC1 | 0.0001 |
+| inside the loop | R1R | 4.7e-07 |
+| inside the loop | RSH | 0.0001 |
+| inside the loop | MT2, the trim switch | 7.5e-06 |
+| | MB1's current at code 4, every share | 0.0116 |
+| | greatest share: ref_p | 0.0080 |
+| | the reference's diode current alone | 0.0062 |
+
+The reference's diode current spreads as in the study (0.0062), but little of that reaches MB1. Read as three
+independent pairs (the reference, the 18 units against ref_p and MSK against MN1), the shares would overstate
+the spread, because MN1 and ref_n enter through the diode current and through MSK's gate with opposite signs.
+
+To check the factors, one size at a time is raised by the first 10 nm step past 1 % and the schematic's .op is
+read again. The ratio is MB1's relative change over that of the diode current, or of MSK's current for MSK:
+
+| nudge | diode current | MSK | MB1 | MB1 over | ratio | estimate |
+|---|---:|---:|---:|---|---:|---:|
+| MN1 wider | -0.426 % | -1.554 % | +0.042 % | diode current | -0.098 | -0.105 |
+| RS longer | -1.328 % | -1.324 % | -1.221 % | diode current | +0.919 | +0.917 |
+| MSK wider | +0.000 % | +1.323 % | -0.511 % | MSK | -0.386 | -0.391 |
+
+Both tables come from `taskset -c 6-7 .venv/bin/python -m furb.studies.reference_spread --hand-block` on
+commit a0502d0. The samples come from `taskset -c 6-7 signoff sim signoff/uwb_lna.toml trim --schematic
+--corner tt --samples 30` on commits 1273a54 and a0502d0, which print the same figures. The trim_spread_mc row
+takes sigma/mean of trim.i_code4_ua over 30 fixed-seed samples at tt. The mean, sigma and extremes below are
+read from the 30 samples' post.log files of the same run.
+
+| figure | hand | 30 samples |
+|---|---:|---:|
+| MB1's current at code 4 (uA) | 37.15 (.op) | 36.927 (nominal run), 36.695 (mean) |
+| sigma (uA) | | 0.400 |
+| sigma/mean | 0.0116 | 0.0109 |
+| least, greatest (uA) | | 35.852, 37.528 |
+
+The two agree within the scatter of a sigma from 30 samples (about 13 %). The samples' mean sits 0.6 % under
+the 36.93 uA of the same run's nominal tt 27 degC point, the direction in which the resistors' offset under
+Open points moves it. The nominal run itself reads 0.6 % under the .op, because the bench reads code 4 less
+than 30 ns after its word is latched, while MB1's current still rises (36.82 to 36.93 uA over the 13 ns before
+the reading). We have not measured how far this settling moves sigma/mean. It is nearly the same error in
+every sample, so we expect it to be small.
+
+The block's code-4 current spreads about as much as the study's 14-unit leg (0.0101 by hand, 0.0105 over 30
+samples), against the 0.05 of the row. The greatest share is ref_p, which the 18 units copy at A = 1.33 and MSK
+does not cancel, followed by MSK and the fixed leg. A longer mirror unit would narrow the first and the third,
+and an MSK of larger area at the same W/L the second.
+
 ## Open points
 
-- The study has not been put into the block. The lead integrates it into blocks/uwb_lna, and the signoff rows
-  (power, trim span and monotonicity at nine points, trim_spread_mc) are to be rerun there.
+- The block carries the study's reference since commit 1273a54. Its trim_spread_mc figure is compared under In
+  the block. The power row and the trim rows at nine points were not rerun for this note.
 - In the kit's mismatch sections every resistor draws its local variation as gauss(1, 1, ...) standard
   deviations, so its mean sits one sigma above nominal. For RS that is a shift of a few tenths of a percent, and
   signoff's mismatch runs carry the same offset.
