@@ -196,7 +196,10 @@ within 5 %. A reference left in its leakage state (1 pA a leg) fails there, and 
 that sizing.py has not evaluated. This restart check passes at all nine points and in all 30 samples. The
 configuration passes params.json to the script with `--params`.
 
-The spread of the code-4 current fell from 0.158 to 0.0098, because MN1 and MN2 are now 4/2 and 20/1 um, and
+By hand, from the Pelgrom terms of the kit's mismatch data, the code-4 current spreads 0.0116 (`python -m
+furb.studies.reference_spread --hand-block` on commit 7850ff8, FURB's bias reference study, section "In the
+block"), against 0.0098 over the 30 samples. Its greatest share is ref_p (0.0080), which the 18 units into T1
+copy. The spread of the code-4 current fell from 0.158 to 0.0098, because MN1 and MN2 are now 4/2 and 20/1 um, and
 besides the mirror legs only MSK (2.5/2 um) lies in the path of the trim current. MB1, MC1 and R1R sit inside
 the loop that sets GB1, so their mismatch moves GB1 and M1's copy of the current, not the trim current itself.
 After each latch from code 1 to 5 MB1's current comes within 1 % of its final value in 4.5 to 7.5 ns, and then
@@ -229,16 +232,16 @@ hold mb1_end_ratio between 0.95 and 1.05 at ss -40 degC. Both benches together t
 on two cores, so the rows stand with the signed-off ones.
 
 `signoff sim signoff/uwb_lna.toml startup_1us startup_100us --schematic --corner C --at temp=T` on commit
-627ed46 gives:
+166b2f9 gives:
 
 | Point | Ramp | mb1_end_ratio | supply_end_ratio | settle_us | VDD at settle_us |
 |-------|-----:|--------------:|-----------------:|----------:|-----------------:|
-| ss, -40 degC | 1 us | 1 | 1.00046 | 0.802 | 0.96 V |
-| ss, -40 degC | 100 us | 0.999995 | 1.00003 | 79.22 | 0.95 V |
-| tt, 27 degC | 1 us | 1 | 1.00113 | 0.780 | 0.94 V |
-| tt, 27 degC | 100 us | 0.999999 | 1.00006 | 86.27 | 1.04 V |
-| ff, 125 degC | 1 us | 1 | 1.00204 | 0.784 | 0.94 V |
-| ff, 125 degC | 100 us | 0.999999 | 1.00006 | 80.39 | 0.96 V |
+| ss, -40 degC | 1 us | 1 | 1.0005 | 0.802 | 0.96 V |
+| ss, -40 degC | 100 us | 0.99999 | 1 | 79.22 | 0.95 V |
+| tt, 27 degC | 1 us | 1 | 1.0011 | 0.780 | 0.94 V |
+| tt, 27 degC | 100 us | 1 | 1.0001 | 86.22 | 1.03 V |
+| ff, 125 degC | 1 us | 1 | 1.002 | 0.784 | 0.94 V |
+| ff, 125 degC | 100 us | 1 | 1.0001 | 80.38 | 0.96 V |
 
 On the 100 us ramp MB1's current follows the supply, so settle_us marks the supply at which the current comes
 within 5 % of its final value rather than the moment the reference starts.

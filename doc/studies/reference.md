@@ -252,7 +252,7 @@ The block carries candidate d since commit 1273a54, but its trim current is made
 the top of the replica stack MC1, R1R and MB1. MSK (2.5/2 um) has its gate on RSN, as MN1 has, and draws a
 shift current out of GB1 through RSH. MB1 therefore carries T1's current less MSK's, and the trim_spread_mc row
 reads MB1's drain current. The study's own decks keep their 15/0.13 um diode, and the block's MB1 is
-9.2/0.13 um.
+10/0.13 um, with RSR in its source.
 
 The operating point comes from an ngspice .op of the block's schematic, built from sizing.py's SIZES, at
 tt 27 degC with PD = 0 and code 4. Its branch currents equal those that params.json records for tt 27 degC.
@@ -265,7 +265,7 @@ tt 27 degC with PD = 0 and code 4. Its branch currents equal those that params.j
 | fixed leg, trim leg, MSK, MB1 (uA) | 38.34, 10.94, 12.13, 37.15 |
 | RSH's drop (V) | 0.379 |
 | A, B | 1.326, 0.391 |
-| A - B gm/I(MSK) V(RSN) | -0.105 |
+| A - B gm/I(MSK) V(RSN) | -0.104 |
 
 The estimate follows each draw of the kit to MB1's current:
 
@@ -297,9 +297,9 @@ The estimate follows each draw of the kit to MB1's current:
 | 18 units into T1 against ref_p | fixed leg, 14 units | 0.0050 |
 | 18 units into T1 against ref_p | trim leg, 4 units | 0.0025 |
 | MSK against MN1 | MSK | 0.0055 |
-| inside the loop | MB1 | 0.0010 |
+| inside the loop | MB1 | 0.0009 |
 | inside the loop | MC1 | 0.0001 |
-| inside the loop | R1R | 4.7e-07 |
+| inside the loop | R1R | 4.4e-07 |
 | inside the loop | RSH | 0.0001 |
 | inside the loop | MT2, the trim switch | 7.5e-06 |
 | | MB1's current at code 4, every share | 0.0116 |
@@ -315,28 +315,33 @@ read again. The ratio is MB1's relative change over that of the diode current, o
 
 | nudge | diode current | MSK | MB1 | MB1 over | ratio | estimate |
 |---|---:|---:|---:|---|---:|---:|
-| MN1 wider | -0.426 % | -1.554 % | +0.042 % | diode current | -0.098 | -0.105 |
-| RS longer | -1.328 % | -1.324 % | -1.221 % | diode current | +0.919 | +0.917 |
-| MSK wider | +0.000 % | +1.323 % | -0.511 % | MSK | -0.386 | -0.391 |
+| MN1 wider | -0.426 % | -1.554 % | +0.042 % | diode current | -0.098 | -0.104 |
+| RS longer | -1.328 % | -1.326 % | -1.219 % | diode current | +0.918 | +0.917 |
+| MSK wider | +0.000 % | +1.321 % | -0.384 % | MSK | -0.291 | -0.391 |
 
-Both tables come from `taskset -c 6-7 .venv/bin/python -m furb.studies.reference_spread --hand-block` on
-commit a0502d0. The samples come from `taskset -c 6-7 signoff sim signoff/uwb_lna.toml trim --schematic
---corner tt --samples 30` on commits 1273a54 and a0502d0, which print the same figures. The trim_spread_mc row
-takes sigma/mean of trim.i_code4_ua over 30 fixed-seed samples at tt. The mean, sigma and extremes below are
-read from the 30 samples' post.log files of the same run.
+On commit a0502d0, before RSR was added under MB1 and MB1 widened from 9.2 to 10 um, the MSK nudge gave -0.386
+against the same -0.391, and the other two rows agreed as they do now. We have not traced why MSK's factor
+moved. Taken at the nudged -0.291, MSK's share would be 0.0041 and the total 0.0110.
+
+Both tables come from `taskset -c 0-3 .venv/bin/python -m furb.studies.reference_spread --hand-block` on
+commit 7850ff8, whose block equals that of b62b382. The samples come from `signoff run signoff/uwb_lna.toml -j 4`
+on commit b62b382. The trim_spread_mc row takes sigma/mean of trim.i_code4_ua over 30 fixed-seed samples at tt.
+The mean, sigma and extremes below are read from the 30 samples' post.log files of the same run.
 
 | figure | hand | 30 samples |
 |---|---:|---:|
-| MB1's current at code 4 (uA) | 37.15 (.op) | 36.927 (nominal run), 36.695 (mean) |
-| sigma (uA) | | 0.400 |
-| sigma/mean | 0.0116 | 0.0109 |
-| least, greatest (uA) | | 35.852, 37.528 |
+| MB1's current at code 4 (uA) | 37.15 (.op) | 36.913 (nominal run), 36.674 (mean) |
+| sigma (uA) | | 0.359 |
+| sigma/mean | 0.0116 | 0.0098 |
+| least, greatest (uA) | | 36.102, 37.512 |
 
-The two agree within the scatter of a sigma from 30 samples (about 13 %). The samples' mean sits 0.6 % under
-the 36.93 uA of the same run's nominal tt 27 degC point, the direction in which the resistors' offset under
-Open points moves it. The nominal run itself reads 0.6 % under the .op, because the bench reads code 4 less
-than 30 ns after its word is latched, while MB1's current still rises (36.82 to 36.93 uA over the 13 ns before
-the reading). We have not measured how far this settling moves sigma/mean. It is nearly the same error in
+The hand figure lies 18 % over the samples', near the edge of the scatter of a sigma from 30 samples (about
+13 % for one standard deviation), and 12 % over with MSK's nudged factor. On commit a0502d0 (MB1 of 9.2 um,
+no RSR) the same command and `signoff sim signoff/uwb_lna.toml trim --schematic --corner tt --samples 30` gave
+0.0116 by hand against 0.0109. The samples' mean sits 0.6 % under the 36.91 uA of the same run's nominal
+tt 27 degC point, the direction in which the resistors' offset under Open points moves it. The nominal run
+itself reads 0.6 % under the .op, because the bench reads code 4 less than 30 ns after its word is latched,
+while MB1's current still rises (on a0502d0, 36.82 to 36.93 uA over the 13 ns before the reading). We have not measured how far this settling moves sigma/mean. It is nearly the same error in
 every sample, so we expect it to be small.
 
 The block's code-4 current spreads about as much as the study's 14-unit leg (0.0101 by hand, 0.0105 over 30
