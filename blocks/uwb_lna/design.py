@@ -223,9 +223,9 @@ def build(sizes, name="uwb_lna", source="build()"):
 
     # THRESHOLD REFERENCE WITH START-UP
     # MN1's gate-source voltage stands across RS, and MN2, a follower on MN1's drain, feeds RS from MP's diode
-    # leg. MN1 runs at the current where its Vgs hardly moves with temperature, so the current follows rppd
-    # (doc/studies/reference.md). MSU1 lifts SU while RSN is low, MSU3 then draws current from VBP, and MSU2
-    # pulls SU back down once RSN has risen.
+    # leg. MN1 runs at the current where its Vgs hardly moves with temperature, so the current follows rppd.
+    # MSU1 lifts SU while RSN is low, MSU3 then draws current from VBP, and MSU2 pulls SU back down once RSN has
+    # risen.
     units = dict(zip(LEGS, sizes["legs"]))
     ratios = [units[leg] for leg in LEGS]
     block.place("MP", cell("mp", "mirror and sizes.legs", mirror, **sizes["mirror"], ratios=ratios, kind="pmos"))

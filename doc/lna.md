@@ -31,9 +31,29 @@ A threshold reference sets every current. MN1 (4/2 um) holds its gate-source vol
 common-centroid p-side mirror MP. MN1 runs at the current where its Vgs hardly moves with temperature, so the
 current follows rppd's small TC1, and its MOS corner works against the resistor's (ff lowers Vgs where res_bcs
 lowers RS). A start-up branch (a long PMOS pull-up on node SU, whose NMOS MSU3 draws current from VBP until
-RSN rises and MSU2 pulls SU down) brings it out of the all-off state. The choice among six candidates is
-written up in FURB's bias reference study (doc/studies/reference.md). The mirror's legs, in units of one
-eighth of a reference branch (2/1 um in four fingers), are:
+RSN rises and MSU2 pulls SU down) brings it out of the all-off state.
+
+We chose it among six candidates, each a transistor-level deck of kit devices whose current feeds a 14-unit leg
+into a diode of the former MB1's size (Bias reference study, section "Currents over the nine points", from
+`python -m furb.studies.reference_spread` on commit 55dc489, held on main as 0f37355). The spread is largest over least at the nine
+points. Each corner alone is given as the spread of tt 27 degC and its two extremes, the MOS corner with typical
+resistors and the resistor corner with typical MOS at 27 degC, and the temperature at tt:
+
+| Candidate | Spread | MOS alone | Resistor alone | Temperature alone |
+|-----------|-------:|----------:|---------------:|------------------:|
+| a, the former constant-gm reference with rppd | 1.929 | 1.158 | 1.284 | 1.289 |
+| b, the same with rsil | 2.350 | 1.157 | 1.428 | 1.424 |
+| c, a Vgs/R part and a beta-multiplier part summed | 1.144 | 1.092 | 1.245 | 1.030 |
+| d, MN1's Vgs over rppd at its flat-temperature current | 1.061 | 1.240 | 1.307 | 1.003 |
+| e, the same loop with rhigh, MN1 under that current | 1.593 | 1.371 | 1.887 | 1.161 |
+| f, the same loop with rsil, MN1 over that current | 2.138 | 1.167 | 1.261 | 1.456 |
+
+In d each corner alone moves the current more than a voltage over one resistor would, but paired as the kit
+pairs them (ss with res_wcs, ff with res_bcs) they nearly cancel: the MOS corner gives 1.107 and 0.893 at ss and
+ff and the resistor corner 0.881 and 1.151 at wcs and bcs. The beta multiplier with rsil (b) follows rsil's
+TC1 of +3100 ppm/K because its devices are far from weak inversion, and its resistor corner counts twice.
+
+The mirror's legs, in units of one eighth of a reference branch (2/1 um in four fingers), are:
 
 | Leg | Units | Feeds |
 |-----|------:|-------|
