@@ -1,12 +1,10 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from furb.measure.ngspice import MeasureError
-from furb.measure.trim import least_current
+from furb.measure.trim import point_floor, post_inputs
 
 WAVEFORM = "startup.txt"
 COLUMNS = ["time", "mb1", "mb1_steady", "supply", "supply_steady"]
@@ -74,20 +72,13 @@ def measure(folder, least):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="start-up figures from the start-up bench's waveform")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--params", help="the block's params.json, with the points its sizing records")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("startup: no run folder (SIGNOFF_DIR or --dir)", file=sys.stderr)
+    # the floor is the trim bench's for a conducting reference, a tenth of the code-0 current of the point
+    inputs = post_inputs("startup", "start-up figures from the start-up bench's waveform", argv)
+    if inputs is None:
         return 2
-    if not args.params:
-        print("startup: no params file (--params)", file=sys.stderr)
-        return 2
+    folder, params = inputs
     try:
-        # the trim bench's floor for a conducting reference, a tenth of the code-0 current of the point
-        least = least_current(args.params, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
-        figures, settled = measure(args.dir, least)
+        figures, settled = measure(folder, point_floor(params))
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

@@ -175,20 +175,33 @@ def measure(folder, least):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="trim DAC figures from the trim bench's waveform")
+def post_inputs(name, description, argv):
+    """The run folder and params.json of a post script, or None once the refusal is printed."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--params", help="the block's params.json, with the points its sizing records")
     args = parser.parse_args(argv)
     if not args.dir:
-        print("trim: no run folder (SIGNOFF_DIR or --dir)", file=sys.stderr)
-        return 2
+        print(f"{name}: no run folder (SIGNOFF_DIR or --dir)", file=sys.stderr)
+        return None
     if not args.params:
-        print("trim: no params file (--params)", file=sys.stderr)
+        print(f"{name}: no params file (--params)", file=sys.stderr)
+        return None
+    return args.dir, args.params
+
+
+def point_floor(params):
+    """least_current at the point that signoff names in the environment."""
+    return least_current(params, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
+
+
+def main(argv=None):
+    inputs = post_inputs("trim", "trim DAC figures from the trim bench's waveform", argv)
+    if inputs is None:
         return 2
+    folder, params = inputs
     try:
-        least = least_current(args.params, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
-        figures = measure(args.dir, least)
+        figures = measure(folder, point_floor(params))
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
