@@ -134,3 +134,46 @@ def test_makefile_lists_every_lna_deck():
     makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
     listed = re.search(r"^LNA_BENCHES := \$\(addprefix build/benches/uwb_lna/,([^)]*)\)", makefile, re.MULTILINE)
     assert listed and set(listed.group(1).replace("\\", " ").split()) == set(benches.DECKS)
+
+
+# POWER-DOWN AND TRIM WIRING
+@pytest.fixture(scope="module")
+def block():
+    return design.build(sizing.SIZES)
+
+
+def _switches(block, node):
+    """(instance, kind, gate net, source net) of every MOS whose drain is on node."""
+    found = []
+    for name, item in block.instances.items():
+        if item.cell.port_names == ["D", "G", "S", "B"] and block.net_of(name, "D") == node:
+            found.append((name, item.cell.parameters["kind"], block.net_of(name, "G"), block.net_of(name, "S")))
+    return found
+
+
+def test_power_down_lifts_the_mirror_gate_to_vdd(block):
+    # grounding VBP would turn every PMOS leg fully on
+    pulls = [(kind, source) for _, kind, gate, source in _switches(block, "VBP") if gate in ("PD", "PDB")]
+    assert pulls == [("pmos", "VDD")]
+    assert ("pmos", "PD", "VDD") in [(kind, gate, source) for _, kind, gate, source in _switches(block, "PDB")]
+
+
+@pytest.mark.parametrize("node", ["VBN", "SU", "G1", "VR3", "GB4", "G2"])
+def test_power_down_grounds_the_nmos_bias_gates_and_g2(block, node):
+    assert ("nmos", "PD", "VSS") in [(kind, gate, source) for _, kind, gate, source in _switches(block, node)]
+
+
+def test_power_down_opens_rb2_feed_and_rs_foot(block):
+    assert block.net_of("RB2", "B") == "G2F"
+    assert [(kind, gate, source) for _, kind, gate, source in _switches(block, "G2F")] == [("pmos", "PD", "VDD")]
+    foot = block.net_of("RS", "B")
+    assert [(kind, gate, source) for _, kind, gate, source in _switches(block, foot)] == [("nmos", "PDB", "VSS")]
+
+
+@pytest.mark.parametrize("bit", range(3))
+def test_trim_legs_switch_on_the_pmos_side(block, bit):
+    # an NMOS switch between a leg and M1's replica loses the MSB at ss -40 degC
+    switch = [item for item in _switches(block, "T1") if item[0] == f"MT{bit}"]
+    assert switch == [(f"MT{bit}", "pmos", f"TRIM{bit}B", f"LEG{bit}")]
+    inverter = {(kind, gate) for _, kind, gate, _ in _switches(block, f"TRIM{bit}B")}
+    assert inverter == {("pmos", f"TRIM{bit}"), ("nmos", f"TRIM{bit}")}
