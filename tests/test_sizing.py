@@ -51,6 +51,11 @@ def test_spread_is_largest_over_least_in_either_order(first, second):
     assert sizing.spread({"a": first, "b": second, "c": 1.1}) == pytest.approx(1.2)
 
 
+@pytest.mark.parametrize("supply, missed", [(1.2499, False), (1.2501, True)])
+def test_spread_edge(supply, missed):
+    assert bool(sizing.spread_misses(supply)) is missed
+
+
 @pytest.mark.parametrize("totals", [{}, {"a": 1.0, "b": None}, {"a": 1.0, "b": 0.0}, {"a": 1.0, "b": "1.1"}])
 def test_spread_refuses_a_missing_or_garbled_current(totals):
     with pytest.raises(ValueError):

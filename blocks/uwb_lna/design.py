@@ -226,9 +226,8 @@ def build(sizes, name="uwb_lna", source="build()"):
     # leg. MN1 runs at the current where its Vgs hardly moves with temperature, so the current follows rppd.
     # MSU1 lifts SU while RSN is low, MSU3 then draws current from VBP, and MSU2 pulls SU back down once RSN has
     # risen.
-    units = dict(zip(LEGS, sizes["legs"]))
-    ratios = [units[leg] for leg in LEGS]
-    block.place("MP", cell("mp", "mirror and sizes.legs", mirror, **sizes["mirror"], ratios=ratios, kind="pmos"))
+    block.place("MP", cell("mp", "mirror and sizes.legs", mirror, **sizes["mirror"], ratios=sizes["legs"],
+                           kind="pmos"))
     block.place("MN1", mos("mn1", "n"))
     block.place("MN2", mos("mn2", "n"))
     block.place("RS", res("rs"))

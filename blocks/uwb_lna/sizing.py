@@ -145,6 +145,11 @@ def misses(name, point):
     return found
 
 
+def spread_misses(supply):
+    """The spread of the supply current, if it is over SPREAD_MOST."""
+    return [f"supply current spread {supply:.3f} over {SPREAD_MOST}"] if supply > SPREAD_MOST else []
+
+
 def main():
     parser = argparse.ArgumentParser(description="evaluate the LNA's sizes at nine points and write params.json")
     parser.add_argument("--out", default=str(PARAMS))
@@ -180,8 +185,7 @@ def main():
     print(f"supply current spread over the nine points: {supply:.3f} (largest {max(totals.values()):.3f} mA at "
           f"{max(totals, key=totals.get)}, least {min(totals.values()):.3f} mA at {min(totals, key=totals.get)}; "
           f"at most {SPREAD_MOST})")
-    if supply > SPREAD_MOST:
-        found.append(f"supply current spread {supply:.3f} over {SPREAD_MOST}")
+    found += spread_misses(supply)
     for line in found:
         print(f"cannot close: {line}")
     record = {"generated": "by blocks/uwb_lna/sizing.py from its SIZES and ngspice runs of the kit's models; "
