@@ -270,10 +270,10 @@ def test_block_estimate_fails_when_rsn_sits_just_under_mn1_overdrive():
         study.block_estimate(block_op(v_rsn=overdrive - 1e-3), block_draws())
 
 
-@pytest.mark.parametrize("key, field, before, after", [("mn1", "w", 4.0, 4.04), ("msk", "w", 2.5, 2.53),
-                                                       ("rs", 2, 20.0, 20.2)])
-def test_nudge_is_the_least_grid_step_past_one_percent(key, field, before, after):
-    sizes = {key: {field: before} if field == "w" else ["rppd", 1.0, before, 4]}
+@pytest.mark.parametrize("key, field, before, after, fingers", [("mn1", "w", 4.0, 4.08, 8), ("msk", "w", 2.5, 2.55, 5),
+                                                                ("msk", "w", 2.5, 2.53, 1), ("rs", 2, 20.0, 20.2, None)])
+def test_nudge_is_the_least_grid_step_past_one_percent(key, field, before, after, fingers):
+    sizes = {key: {field: before, "nf": fingers} if field == "w" else ["rppd", 1.0, before, 4]}
     assert study.nudged(sizes, key, field)[key][field] == after
     assert sizes[key][field] == before
 

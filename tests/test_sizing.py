@@ -1,15 +1,26 @@
+import math
+
 import pytest
 
 from blocks.uwb_lna import sizing
 
 
-def _point(total=1.0, headroom=0.2, gm=14.0):
-    return {"budget": {"total_ma": total}, "headroom_v": {"m1": headroom, "m2": 0.3}, "gm1_gmb1_ms": gm}
+def _point(total=1.0, headroom=0.2, gm=14.0, top=1.4):
+    return {"budget": {"total_ma": total, "power_code7_mw": top}, "headroom_v": {"m1": headroom, "m2": 0.3},
+            "gm1_gmb1_ms": gm}
 
 
 @pytest.mark.parametrize("total, missed", [(1.2499, False), (1.2501, True)])
 def test_budget_edge(total, missed):
     assert bool(sizing.misses("tt_27", _point(total=total))) is missed
+
+
+@pytest.mark.parametrize("top, missed", [(1.4999, False), (1.5001, True)])
+def test_code7_power_edge(top, missed):
+    found = sizing.misses("ff_125", _point(top=top))
+    assert bool(found) is missed
+    if missed:
+        assert "at code 7 over 1.5 mW" in found[0]
 
 
 @pytest.mark.parametrize("headroom, missed", [(0.0501, False), (0.0499, True)])
@@ -70,3 +81,103 @@ def test_branches_sum_each_branch():
     del devices["msk"]
     with pytest.raises(KeyError):
         sizing.branches(devices)
+
+
+# COPIES
+def test_drawn_ratio_counts_fingers():
+    sizes = {"m": {"w": 40.0, "l": 0.5, "nf": 16}, "r": {"w": 2.5, "l": 0.5, "nf": 1}}
+    assert sizing.drawn_ratio(sizes, "m", "r") == 16
+
+
+@pytest.mark.parametrize("copy", [{"w": 2.0, "l": 0.5, "nf": 1}, {"w": 2.5, "l": 0.13, "nf": 1}])
+def test_drawn_ratio_refuses_unlike_fingers(copy):
+    sizes = {"m": {"w": 40.0, "l": 0.5, "nf": 16}, "r": copy}
+    with pytest.raises(ValueError, match="no count of fingers"):
+        sizing.drawn_ratio(sizes, "m", "r")
+
+
+def test_committed_copies_are_finger_copies():
+    drawn = [sizing.drawn_ratio(sizing.SIZES, device, copy) for device, copy in sizing.COPIES]
+    assert drawn == [20, 20, 16, 16, 0.625]
+
+
+@pytest.mark.parametrize("value, missed", [(1.0999, False), (1.1001, True), (0.9001, False), (0.8999, True)])
+def test_ratio_edge(value, missed):
+    found = sizing.ratio_misses("tt_27", {"m4/mr4": 16 * value}, {"m4/mr4": 16})
+    assert bool(found) is missed
+    if missed:
+        assert "m4/mr4" in found[0] and "off the drawn 16" in found[0]
+
+
+def test_ratios_read_each_copy():
+    devices = {key: {"ids": 1e-6} for pair in sizing.COPIES for key in pair}
+    devices["m4"] = {"ids": 16.5e-6}
+    assert sizing.ratios(devices)["m4/mr4"] == pytest.approx(16.5)
+    devices["mr4"] = {"ids": 0.0}
+    with pytest.raises(ValueError, match="no current"):
+        sizing.ratios(devices)
+    del devices["mr4"]
+    with pytest.raises(KeyError):
+        sizing.ratios(devices)
+
+
+def test_committed_ratios_hold_at_every_point():
+    import json
+    record = json.loads(sizing.PARAMS.read_text())
+    drawn = {f"{device}/{copy}": sizing.drawn_ratio(record["sizes"], device, copy) for device, copy in sizing.COPIES}
+    for name, point in record["points"].items():
+        assert set(point["ratios"]) == set(drawn)
+        assert not sizing.ratio_misses(name, point["ratios"], drawn)
+
+
+# MISMATCH SAMPLES
+def _sample(total, least, device="mp6"):
+    return {"total_ma": total, "headroom_v": {"m1": 0.3, device: least}}
+
+
+@pytest.mark.parametrize("first, second", [(0.070, 0.090), (0.090, 0.070)])
+def test_sample_summary_takes_the_least_in_either_order(first, second):
+    summary = sizing.sample_summary({1: _sample(1.0, first), 2: _sample(1.2, second, "m4"), 3: _sample(1.1, 0.2)})
+    seed = 1 if first < second else 2
+    assert summary["seed"] == seed and summary["least_headroom_mv"] == pytest.approx(70)
+    assert summary["device"] == ("mp6" if seed == 1 else "m4")
+    assert summary["total_ma"]["max"] == pytest.approx(1.2) and summary["total_ma"]["sigma"] == pytest.approx(0.1)
+
+
+def test_sample_summary_refuses_a_single_sample():
+    with pytest.raises(ValueError, match="too few"):
+        sizing.sample_summary({1: _sample(1.0, 0.1)})
+
+
+@pytest.mark.parametrize("least, missed", [(0.0501, False), (0.0499, True)])
+def test_sample_headroom_edge(least, missed):
+    found = sizing.sample_misses("ss_-40", {1: _sample(1.0, 0.2), 7: _sample(1.0, least)})
+    assert bool(found) is missed
+    if missed:
+        assert found == ["ss_-40 seed 7: mp6 Vds - Vdsat 50 mV under 50 mV"]
+
+
+@pytest.mark.parametrize("sigma, missed", [(0.0999, False), (0.1001, True)])
+def test_power_plus_three_sigma_edge(sigma, missed):
+    assert bool(sizing.mismatch_power_misses(1.2, sigma)) is missed
+
+
+def test_hand_supply_sigma_by_hand():
+    """One point worked by hand from the kit's Pelgrom terms: M1's copy of MB1 and M4's of MR4."""
+    from furb import kit as kits
+
+    terms = kits.load().mismatch("nmos")
+    sizes = {"m1": {"w": 200.0, "l": 0.13, "nf": 40}, "mb1": {"w": 10.0, "l": 0.13, "nf": 2},
+             "m4": {"w": 40.0, "l": 0.5, "nf": 16}, "mr4": {"w": 2.5, "l": 0.5, "nf": 1}}
+    devices = {"m1": {"ids": 0.8e-3, "gm": 0.8e-3 * 16}, "m3": {"ids": 0.1e-3},
+               "m4": {"ids": 0.1e-3, "gm": 0.1e-3 * 10}}
+
+    def finger(area, length, width, gm_over_id):
+        return (gm_over_id * terms["delvto"]) ** 2 / area + terms["factuo"] ** 2 / area + \
+            (terms["dw"] * 1e6 / width) ** 2 + (terms["dl"] * 1e6 / length) ** 2
+
+    one = finger(5 * 0.13, 0.13, 5, 16)
+    stack = 0.8 * math.sqrt(one / 2 + one / 40 + 0.01 ** 2)
+    two = finger(2.5 * 0.5, 0.5, 2.5, 10)
+    follower = 0.1 * math.sqrt(two / 1 + two / 16)
+    assert sizing.hand_supply_sigma(devices, sizes, 0.01) == pytest.approx(math.hypot(stack, follower), rel=1e-6)

@@ -18,8 +18,8 @@ PARAMS = HERE / "params.json"
 PORTS = ["RFIN", "RFOUT", "VDD", "VSS", "PD", "TRIM2", "TRIM1", "TRIM0"]
 
 # legs of the p-side bias mirror, in unit currents: the reference's two branches, the fixed leg and the three
-# trim legs into the top of M1's replica stack, then the follower's replica and M4's bias diode
-LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower", "sink"]
+# trim legs into the top of M1's replica stack, then the follower's replica stack
+LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower"]
 RESISTORS = {"rppd": rppd_array, "rsil": rsil_array}
 COILS = ("ls", "l1", "ld", "lo")
 CAPS = ("cx", "c1", "c2", "cg1")
@@ -116,7 +116,7 @@ SIZES_FORM = Record({
     **{key: Row(("kind", "w", "l", "units"), (KIND, NUMBER, NUMBER, INTEGER)) for key in RESISTOR_KEYS},
 }, expected="an object of the block's sizes, as sizing.py writes them")
 PARAMS_FORM = Record({"generated": TEXT, "sizes": SIZES_FORM, "points": OBJECT, "supply_spread": NUMBER,
-                      "cannot_close": TEXTS})
+                      "samples": OBJECT, "cannot_close": TEXTS})
 
 
 class _Repeated(Exception):
@@ -275,12 +275,12 @@ def build(sizes, name="uwb_lna", source="build()"):
         block.connect(f"TRIM{bit}", f"MTP{bit}.G", f"MTN{bit}.G")
 
     # FOLLOWER REPLICA AND M4 BIAS
+    # One leg runs down two diodes, MR3 over MR4, copies of a finger of M3 and of M4, so that one current
+    # defines both VR3 and M4's gate GB4, and RFOUT settles where GB4 sits.
     block.place("MR3", mos("mr3", "n"))
     block.place("MR4", mos("mr4", "n"))
-    block.place("MB4", mos("mr4", "n"))
     join("VR3", "MP.D6", "MR3.D", "MR3.G", "RB3.B")
-    join("SR", "MR3.S", "MR4.D")
-    join("GB4", "MP.D7", "MB4.D", "MB4.G", "MR4.G", "M4.G")
+    join("GB4", "MR3.S", "MR4.D", "MR4.G", "M4.G")
 
     # POWER-DOWN
     # NMOS switches take every NMOS bias gate and M2's gate to VSS; a PMOS switch lifts the mirror's gate VBP to
@@ -303,7 +303,7 @@ def build(sizes, name="uwb_lna", source="build()"):
 
     # SUPPLIES
     supply = [f"{key}.VSS" for key in ("PAD", "LS", "L1", "LD", "LO")]
-    grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "MRS.S", "MN1.S", "MSU2.S", "MSU3.S", "RSR.B", "MSK.S", "MR4.S", "MB4.S",
+    grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "MRS.S", "MN1.S", "MSU2.S", "MSU3.S", "RSR.B", "MSK.S", "MR4.S",
                 "M4.S", "M6.S", "MPDN.S", *(f"MTN{bit}.S" for bit in range(3))]
     grounded += [f"{key}.S" for key in ("MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPD6")]
     mos_cells = {key: item.cell for key, item in block.instances.items()

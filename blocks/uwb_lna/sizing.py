@@ -1,7 +1,10 @@
 import argparse
 import json
+import math
+import statistics
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -12,22 +15,23 @@ from furb.measure import ngspice  # noqa: E402
 
 # SIZES
 # Lengths in um. Coils are (w, s, d, turns); capacitors (w, l, cols, rows) of cap_cmim; resistors (kind, w, l,
-# units in series). M1's replica stack (MB1, MC1, R1R, RSR) runs at 1/20 of M1, M2, R1 and Ls's Rdc, and the
-# follower's at 1/32 of M3 and M4. MN1 sits at its flat-temperature current, and MSK at 5/8 of its width.
+# units in series). Every copy has its device's finger width and length, and its ratio is a count of fingers.
+# M1's replica stack (MB1, MC1, R1R, RSR) runs at 1/20 of M1, M2, R1 and Ls's Rdc, and the follower's (MR3 over
+# MR4) at 1/16 of M3 and M4. MN1 sits at its flat-temperature current, and MSK copies 5 of its 8 fingers.
 SIZES = {
     "pad": 60.0,
     "ls": [4.0, 3.0, 97.5, 4], "l1": [2.0, 2.1, 91.6, 5], "ld": [2.3, 2.1, 113.2, 4], "lo": [4.4, 2.1, 87.3, 4],
     "m1": {"w": 200.0, "l": 0.13, "nf": 40, "ring": 1.0},
-    "m2": {"w": 50.0, "l": 0.13, "nf": 10},
+    "m2": {"w": 50.0, "l": 0.13, "nf": 20},
     "m3": {"w": 80.0, "l": 0.13, "nf": 16},
-    "m4": {"w": 9.6, "l": 0.5, "nf": 2},
+    "m4": {"w": 40.0, "l": 0.5, "nf": 16},
     "m6": {"w": 0.3, "l": 0.13, "nf": 1},
-    "mb1": {"w": 10.0, "l": 0.13, "nf": 4},
+    "mb1": {"w": 10.0, "l": 0.13, "nf": 2},
     "mc1": {"w": 2.5, "l": 0.13, "nf": 1},
-    "msk": {"w": 2.5, "l": 2.0, "nf": 1},
-    "mr3": {"w": 2.5, "l": 0.13, "nf": 1},
-    "mr4": {"w": 0.3, "l": 0.5, "nf": 1},
-    "mn1": {"w": 4.0, "l": 2.0, "nf": 1},
+    "msk": {"w": 2.5, "l": 2.0, "nf": 5},
+    "mr3": {"w": 5.0, "l": 0.13, "nf": 1},
+    "mr4": {"w": 2.5, "l": 0.5, "nf": 1},
+    "mn1": {"w": 4.0, "l": 2.0, "nf": 8},
     "mn2": {"w": 20.0, "l": 1.0, "nf": 4},
     "msu2": {"w": 4.0, "l": 0.5, "nf": 1},
     "msu3": {"w": 0.3, "l": 4.0, "nf": 1},
@@ -37,11 +41,11 @@ SIZES = {
     "rs_switch": {"w": 10.0, "l": 0.13, "nf": 2},
     "startup_pull": {"w": 0.3, "l": 10.0, "nf": 1},
     "mirror": {"w": 2.0, "l": 1.0, "nf": 4, "rows": 2, "ring": 0.5},
-    "legs": [8, 8, 14, 1, 2, 4, 1, 1],
+    "legs": [8, 8, 15, 1, 2, 4, 2],
     "cx": [18.0, 18.0, 5, 4], "c1": [18.0, 18.0, 5, 2], "c2": [15.0, 15.0, 2, 2], "cg1": [18.0, 18.0, 2, 2],
     "r1": ["rsil", 2.0, 16.0, 1], "r1r": ["rsil", 2.0, 16.0, 20],
     "rsr": ["rsil", 2.0, 14.2, 3], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
-    "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 20.0, 4], "rsh": ["rppd", 1.0, 20.0, 6],
+    "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 20.0, 4], "rsh": ["rppd", 1.0, 20.0, 5],
 }
 
 # POINTS AND LIMITS
@@ -53,28 +57,39 @@ BUDGET_MA = 1.25
 HEADROOM_V = 0.05
 GM1_LEAST_MS = 13.8
 SPREAD_MOST = 1.25
+POWER_MOST_MW = 1.5
+RATIO_OFF_MOST = 0.10
+TOP_CODE = 7
+
+# MISMATCH SAMPLES
+SAMPLES = 30                  # seeds 1 to 30
+SAMPLE_POINTS = (("ss", -40), ("tt", 27), ("ff", 125))
+POWER_SAMPLE_POINT = "ss_-40"
 
 # devices whose operating point is read, as (key, instance path, model)
 NMOS = {key: (f"x{key}.xm1", "nsg13_lv_nmos") for key in ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mn1", "mn2", "mr3",
                                                             "mr4")}
-PMOS = {f"mp{index}": (f"xmp.xm{index}", "nsg13_lv_pmos") for index in range(8)}
+PMOS = {f"mp{index}": (f"xmp.xm{index}", "nsg13_lv_pmos") for index in range(7)}
 QUANTITIES = ("ids", "gm", "gmb", "gds", "vds", "vgs", "vdss", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjs",
               "cjd", "sid")
 # saturation is asked of the RF devices, of MB1 and of every mirror leg that is on at code 4 (the fixed leg, the
-# 4-unit trim leg, the follower's and M4's), not of the reference's own branches, of M6 (a diode) or of MC1, which
+# 4-unit trim leg and the follower's), not of the reference's own branches, of M6 (a diode) or of MC1, which
 # only sets MB1's drain and may run into triode at ff 125 degC
-HEADROOM = ("m1", "m2", "m3", "m4", "mb1", "mr3", "mp2", "mp5", "mp6", "mp7")
+HEADROOM = ("m1", "m2", "m3", "m4", "mb1", "mr3", "mp2", "mp5", "mp6")
 # every branch that sizing.py prints, in uA, as (name, device, what it carries)
 BRANCHES = (("ref", ("mp0", "mp1"), "the reference's two branches"), ("fixed", ("mp2",), "the fixed leg into T1"),
             ("trim", ("mp3", "mp4", "mp5"), "the trim legs into T1"), ("shift", ("msk",), "MSK, from GB1"),
             ("mb1", ("mb1",), "M1's replica"), ("follower_leg", ("mp6",), "the follower's replica"),
-            ("m4_leg", ("mp7",), "M4's bias diode"), ("m1", ("m1",), "M1 and M2"), ("m3", ("m3",), "the follower"))
+            ("m1", ("m1",), "M1 and M2"), ("m3", ("m3",), "the follower"))
+# each device and its copy in the bias, whose current ratio must stay near the drawn count of fingers
+COPIES = (("m1", "mb1"), ("m2", "mc1"), ("m3", "mr3"), ("m4", "mr4"), ("msk", "mn1"))
 
 
-def operating_point(spice, corner, temp, code=4):
-    """Every device's operating point and the supply current, PD = 0, from ngspice on the block's schematic."""
+def operating_point(spice, corner, temp, code=4, seed=None):
+    """Every device's operating point and the supply current, PD = 0, from ngspice on the block's schematic; with a
+    seed, the kit's mismatch sections draw every device's own deviation."""
     bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = ["uwb_lna operating point", f".temp {temp}", f".include {ROOT / 'models' / 'inductors.lib'}",
+    lines = ["uwb_lna operating point", f".temp {temp}", *([f".option seed={seed}"] if seed is not None else []), f".include {ROOT / 'models' / 'inductors.lib'}",
              f".include {spice}", f"Vdd vdd 0 {VDD}", "Vpd pd 0 0",
              *(f"Vt{bit} t{bit} 0 {VDD * bits[bit]}" for bit in range(3)),
              "Rsource rfin 0 50", "Cload rfout 0 150f", "XDUT rfin rfout vdd 0 pd t2 t1 t0 uwb_lna",
@@ -84,8 +99,10 @@ def operating_point(spice, corner, temp, code=4):
             lines += [f"let {key}_{quantity} = @n.xdut.{path}.{model}[{quantity}]",
                       f'echo "{key}_{quantity} = $&{key}_{quantity}"']
     lines += [".endc", ".end"]
-    mos, res, cap = CORNERS[corner]
-    found = ngspice.figures(ngspice.run(lines, {"mos": mos, "res": res, "cap": cap}))
+    sections = dict(zip(("mos", "res", "cap"), CORNERS[corner]))
+    if seed is not None:
+        sections = {group: f"{section}_mismatch" for group, section in sections.items()}
+    found = ngspice.figures(ngspice.run(lines, sections))
     devices = {key: {quantity: ngspice.require(found, f"{key}_{quantity}") for quantity in QUANTITIES}
                for key in {**NMOS, **PMOS}}
     return ngspice.require(found, "idd"), devices
@@ -118,18 +135,51 @@ def spread(totals):
     return max(values) / min(values)
 
 
-def evaluate(spice, corner, temp):
+def drawn_ratio(sizes, device, copy):
+    """Fingers of device over fingers of its copy; a copy with other fingers than its device's is refused."""
+    first, second = sizes[device], sizes[copy]
+    fingers = [size["w"] / size["nf"] for size in (first, second)]
+    if not math.isclose(*fingers, rel_tol=1e-9) or not math.isclose(first["l"], second["l"], rel_tol=1e-9):
+        raise ValueError(f"{copy} has fingers of {fingers[1]:g}/{second['l']:g} um where {device} has "
+                         f"{fingers[0]:g}/{first['l']:g} um, so its ratio is no count of fingers")
+    return first["nf"] / second["nf"]
+
+
+def ratios(devices):
+    """Current of each device over that of its copy."""
+    found = {}
+    for device, copy in COPIES:
+        below = abs(devices[copy]["ids"])
+        if not below > 0:
+            raise ValueError(f"{copy} carries no current, so {device}/{copy} has no ratio")
+        found[f"{device}/{copy}"] = abs(devices[device]["ids"]) / below
+    return found
+
+
+def ratio_misses(name, measured, drawn):
+    """Every ratio more than RATIO_OFF_MOST away from the drawn one."""
+    found = []
+    for key, value in measured.items():
+        off = value / drawn[key] - 1
+        if abs(off) > RATIO_OFF_MOST:
+            found.append(f"{name}: {key} {value:.2f} is {off * 100:+.1f} % off the drawn {drawn[key]:g}")
+    return found
+
+
+def evaluate(spice, corner, temp, sizes=SIZES):
     from furb.models import lna_hand
     idd, devices = operating_point(spice, corner, temp)
     # the trim DAC at code 0 carries the fixed leg alone; the trim post script takes its floor from this
     _, code0 = operating_point(spice, corner, temp, code=0)
-    point = {"budget": budget(idd, devices), "headroom_v": headroom(devices), "branches_ua": branches(devices),
+    top, _ = operating_point(spice, corner, temp, code=TOP_CODE)
+    point = {"budget": {**budget(idd, devices), "power_code7_mw": top * VDD * 1e3},
+             "headroom_v": headroom(devices), "branches_ua": branches(devices), "ratios": ratios(devices),
              "gm1_gmb1_ms": (devices["m1"]["gm"] + devices["m1"]["gmb"]) * 1e3,
              # MB1's Vds less M1's: the replica stack holds it near zero (M1 copies MB1 only when they agree)
              "replica_vds_mv": (devices["mb1"]["vds"] - devices["m1"]["vds"]) * 1e3,
              "trim_code0_ua": code0["mb1"]["ids"] * 1e6}
-    point.update(lna_hand.figures(devices, SIZES, temp))
-    return point
+    point.update(lna_hand.figures(devices, sizes, temp))
+    return point, devices
 
 
 def misses(name, point):
@@ -137,6 +187,8 @@ def misses(name, point):
     found = []
     if point["budget"]["total_ma"] > BUDGET_MA:
         found.append(f"{name}: total {point['budget']['total_ma']:.3f} mA over {BUDGET_MA} mA")
+    if point["budget"]["power_code7_mw"] > POWER_MOST_MW:
+        found.append(f"{name}: {point['budget']['power_code7_mw']:.3f} mW at code {TOP_CODE} over {POWER_MOST_MW} mW")
     for key, value in point["headroom_v"].items():
         if value < HEADROOM_V:
             found.append(f"{name}: {key} Vds - Vdsat {value * 1e3:.0f} mV under {HEADROOM_V * 1e3:.0f} mV")
@@ -150,26 +202,105 @@ def spread_misses(supply):
     return [f"supply current spread {supply:.3f} over {SPREAD_MOST}"] if supply > SPREAD_MOST else []
 
 
+# MISMATCH
+def sample(spice, corner, temp, seed):
+    """Supply current in mA and every saturated device's Vds - Vdsat in V, for one seed of the mismatch draw."""
+    idd, devices = operating_point(spice, corner, temp, seed=seed)
+    return {"total_ma": idd * 1e3, "headroom_v": headroom(devices)}
+
+
+def sample_summary(samples):
+    """The least Vds - Vdsat over the samples, with its device and seed, and the supply current's statistics."""
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} sample(s), too few for a sigma")
+    seed, least = min(((seed, min(found["headroom_v"].items(), key=lambda item: item[1]))
+                       for seed, found in samples.items()), key=lambda item: item[1][1])
+    totals = [found["total_ma"] for found in samples.values()]
+    return {"least_headroom_mv": least[1] * 1e3, "device": least[0], "seed": seed,
+            "total_ma": {"mean": statistics.fmean(totals), "sigma": statistics.stdev(totals), "max": max(totals)}}
+
+
+def sample_misses(name, samples):
+    """Every sample in which a saturated device has less than HEADROOM_V."""
+    found = []
+    for seed, result in samples.items():
+        for key, value in result["headroom_v"].items():
+            if value < HEADROOM_V:
+                found.append(f"{name} seed {seed}: {key} Vds - Vdsat {value * 1e3:.0f} mV under {HEADROOM_V * 1e3:.0f} mV")
+    return found
+
+
+def hand_supply_sigma(devices, sizes, trim_sigma, kit_name="ihp-sg13g2"):
+    """Pelgrom sigma in mA of the supply current: M1 copies MB1 (and so the trim current), M4 copies MR4.
+
+    The stack carries I(M1) with the copy's sigma and the trim current's, the follower I(M3) with MR4 to M4's copy.
+    The reference, the legs and the rest of the bias are left out, because they carry a tenth of the current."""
+    from furb import kit as kits
+    from furb.models.mismatch import ratio_sigma
+
+    mismatch = kits.load(kit_name).mismatch("nmos")
+
+    def copy_sigma(device, copy):
+        size = sizes[device]
+        gm_over_id = devices[device]["gm"] / devices[device]["ids"]
+        return ratio_sigma(mismatch, size["w"] / size["nf"], size["l"], sizes[copy]["nf"], size["nf"], gm_over_id)
+
+    stack = devices["m1"]["ids"] * math.hypot(copy_sigma("m1", "mb1"), trim_sigma)
+    follower = devices["m3"]["ids"] * copy_sigma("m4", "mr4")
+    return math.hypot(stack, follower) * 1e3
+
+
+def mismatch_power_misses(highest_mw, sigma_mw):
+    """The highest point's power plus three sigma, if it is over POWER_MOST_MW."""
+    total = highest_mw + 3 * sigma_mw
+    return [f"highest point {highest_mw:.3f} mW plus three sigma {3 * sigma_mw:.3f} mW is {total:.3f} mW, over "
+            f"{POWER_MOST_MW} mW"] if total > POWER_MOST_MW else []
+
+
+def sample_point(spice, corner, temp, jobs):
+    """The mismatch samples of one point, seeds 1 to SAMPLES, run jobs at a time."""
+    seeds = range(1, SAMPLES + 1)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = pool.map(lambda seed: sample(spice, corner, temp, seed), seeds)
+        return dict(zip(seeds, found))
+
+
+def trim_sigma():
+    """Pelgrom sigma/mean of the code-4 trim current, from the reference study's estimate of the block."""
+    from furb.studies import reference_spread
+
+    estimate = reference_spread.block_estimate(reference_spread.block_operating_point(),
+                                               reference_spread.block_draws())
+    return estimate["total"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="evaluate the LNA's sizes at nine points and write params.json")
     parser.add_argument("--out", default=str(PARAMS))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time for the mismatch samples")
     args = parser.parse_args()
-    points = {}
+    points, operating = {}, {}
+    drawn = {f"{device}/{copy}": drawn_ratio(SIZES, device, copy) for device, copy in COPIES}
     with tempfile.TemporaryDirectory() as folder:
         spice = Path(folder) / "uwb_lna.spice"
         spice.write_text(build(SIZES, source="blocks/uwb_lna/sizing.py SIZES").spice())
         for corner in CORNERS:
             for temp in TEMPS:
-                points[f"{corner}_{temp}"] = evaluate(spice, corner, temp)
-    print("| point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV |"
+                name = f"{corner}_{temp}"
+                points[name], operating[name] = evaluate(spice, corner, temp)
+        samples = {f"{corner}_{temp}": sample_point(spice, corner, temp, args.jobs) for corner, temp in SAMPLE_POINTS}
+
+    # NOMINAL POINTS
+    print("| point | stack mA | follower mA | bias mA | total mA | code 7 mW | gm1+gmb1 mS | least Vds-Vdsat mV |"
           " S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |")
-    print("|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|")
+    print("|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|")
     found = []
     for name, point in points.items():
         money = point["budget"]
         least = min(point["headroom_v"], key=point["headroom_v"].get)
         print(f"| {name} | {money['stack_ma']:.3f} | {money['follower_ma']:.3f} | {money['bias_ma']:.3f} | "
-              f"{money['total_ma']:.3f} | {point['gm1_gmb1_ms']:.2f} | {least} {point['headroom_v'][least] * 1e3:.0f} | "
+              f"{money['total_ma']:.3f} | {money['power_code7_mw']:.3f} | {point['gm1_gmb1_ms']:.2f} | "
+              f"{least} {point['headroom_v'][least] * 1e3:.0f} | "
               f"{point['s11_db'][0]:.1f}/{point['s11_db'][1]:.1f} | {point['gain_db'][0]:.1f}/{point['gain_db'][1]:.1f} | "
               f"{point['m6_share']:.3f} |")
         found += misses(name, point)
@@ -180,17 +311,47 @@ def main():
         print(f"| {name} | " + " | ".join(f"{value:.2f}" for value in point["branches_ua"].values()) +
               f" | {point['replica_vds_mv']:.0f} |")
     print("Branches: " + "; ".join(f"{name}, {about}" for name, _, about in BRANCHES) + ".")
+
+    # COPIES
+    print()
+    print("| point | " + " | ".join(drawn) + " |")
+    print("|---|" + "---:|" * len(drawn))
+    print("| drawn | " + " | ".join(f"{value:g}" for value in drawn.values()) + " |")
+    for name, point in points.items():
+        print(f"| {name} | " + " | ".join(f"{value:.2f}" for value in point["ratios"].values()) + " |")
+        found += ratio_misses(name, point["ratios"], drawn)
+
     totals = {name: point["budget"]["total_ma"] for name, point in points.items()}
     supply = spread(totals)
     print(f"supply current spread over the nine points: {supply:.3f} (largest {max(totals.values()):.3f} mA at "
           f"{max(totals, key=totals.get)}, least {min(totals.values()):.3f} mA at {min(totals, key=totals.get)}; "
           f"at most {SPREAD_MOST})")
     found += spread_misses(supply)
+
+    # MISMATCH
+    summaries = {name: sample_summary(results) for name, results in samples.items()}
+    print()
+    print(f"| point, {SAMPLES} seeds | least Vds-Vdsat mV | device | seed | supply mean mA | sigma mA | max mA |")
+    print("|---|---:|---|---:|---:|---:|---:|")
+    for name, summary in summaries.items():
+        total = summary["total_ma"]
+        print(f"| {name} | {summary['least_headroom_mv']:.0f} | {summary['device']} | {summary['seed']} | "
+              f"{total['mean']:.4f} | {total['sigma']:.4f} | {total['max']:.4f} |")
+        found += sample_misses(name, samples[name])
+    highest = max(totals, key=totals.get)
+    trim = trim_sigma()
+    hand = {name: hand_supply_sigma(operating[name], SIZES, trim) for name in (highest, POWER_SAMPLE_POINT)}
+    print(f"hand sigma of the supply current (trim current {trim:.4f} of its mean at tt 27 degC): "
+          f"{hand[POWER_SAMPLE_POINT] * 1e3:.1f} uA at {POWER_SAMPLE_POINT} against "
+          f"{summaries[POWER_SAMPLE_POINT]['total_ma']['sigma'] * 1e3:.1f} uA over the samples; "
+          f"{hand[highest] * 1e3:.1f} uA at the highest point, {highest}")
+    found += mismatch_power_misses(totals[highest] * VDD, hand[highest] * VDD)
+
     for line in found:
         print(f"cannot close: {line}")
     record = {"generated": "by blocks/uwb_lna/sizing.py from its SIZES and ngspice runs of the kit's models; "
                            "do not edit", "sizes": SIZES, "points": points, "supply_spread": supply,
-              "cannot_close": found}
+              "samples": summaries, "cannot_close": found}
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
 
 

@@ -671,9 +671,12 @@ def block_estimate(op, draws):
 
 # NUDGES
 def nudged(sizes, key, field):
-    """sizes with one entry raised to the least 10 nm step at or above NUDGE times its value."""
+    """sizes with one entry raised to the least step at or above NUDGE times its value: 10 nm, or 10 nm a finger
+    for a transistor's width."""
     changed = copy.deepcopy(sizes)
-    changed[key][field] = math.ceil(round(changed[key][field] * NUDGE * 100, 6)) / 100
+    entry = changed[key]
+    step = 0.01 * entry["nf"] if field == "w" and isinstance(entry, dict) else 0.01
+    entry[field] = round(math.ceil(round(entry[field] * NUDGE / step, 6)) * step, 6)
     return changed
 
 

@@ -58,10 +58,10 @@ CASES = [
     Case("width_string", replaced(("sizes", "m2", "w"), "50"), "sizes.m2.w", "a number"),
     Case("turns_float", replaced(("sizes", "ld", 3), 4.0), "sizes.ld[3]", "an integer"),
     # further garbling of the same kinds
-    Case("top_key_unknown", replaced(("note",), "hand edit"), "note", "generated, sizes, points, supply_spread, cannot_close"),
+    Case("top_key_unknown", replaced(("note",), "hand edit"), "note", "generated, sizes, points, supply_spread, samples, cannot_close"),
     Case("sizes_key_unknown", replaced(("sizes", "m5"), {"w": 1.0, "l": 0.13, "nf": 1}), "sizes.m5", "pad, ls, l1"),
     Case("mirror_key_unknown", replaced(("sizes", "mirror", "kind"), "nmos"), "sizes.mirror.kind", "rows"),
-    Case("legs_short", replaced(("sizes", "legs"), [8, 8, 10, 1, 2, 4, 1]), "sizes.legs", "a list of 8"),
+    Case("legs_short", replaced(("sizes", "legs"), [8, 8, 10, 1, 2, 4]), "sizes.legs", "a list of 7"),
     Case("leg_zero", replaced(("sizes", "legs", 3), 0), "sizes.legs[3]", "a positive integer"),
     Case("coil_short", replaced(("sizes", "lo"), [4.4, 2.1, 87.3]), "sizes.lo", "[w, s, d, turns]"),
     Case("cap_rows_float", replaced(("sizes", "cx", 3), 4.5), "sizes.cx[3]", "an integer"),
