@@ -139,3 +139,10 @@ def test_hand_against_schematic_simulation():
         holds, deviation = hand.compare(simulated, value, TOLERANCE)
         assert holds, f"{name}: schematic {simulated:g} {unit} is {deviation * 100:+.2f} % off the hand value"
         assert math.isfinite(deviation)
+
+
+def test_printed_deviation_is_a_percentage(monkeypatch, capsys):
+    monkeypatch.setattr(hand, "grid_comparisons", lambda: [("cell", "ohm", 100.0, 101.0)])
+    monkeypatch.setattr("sys.argv", ["hand"])
+    hand.main()
+    assert capsys.readouterr().out.splitlines()[-1] == "| cell | 100.0 ohm | 101.0 ohm | +1.00 % |"

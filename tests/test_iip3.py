@@ -161,6 +161,18 @@ def test_damaged_file(cubic, tmp_path, damage):
     assert "iip3_dbm" not in done.stdout
 
 
+@pytest.mark.parametrize("rows, reads", [(3, True), (2, False)])
+def test_file_of_three_samples_is_the_least(tmp_path, rows, reads):
+    path = tmp_path / "short.txt"
+    _write(path, np.arange(rows) * iip3.STEP, np.ones(rows))
+    if reads:
+        times, _ = iip3.read_wrdata(path)
+        assert len(times) == 3
+    else:
+        with pytest.raises(MeasureError, match="holds 2 samples"):
+            iip3.read_wrdata(path)
+
+
 def test_no_folder():
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, "-m", "furb.measure.iip3"], cwd=ROOT, env=environment,

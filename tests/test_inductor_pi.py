@@ -163,6 +163,15 @@ def test_network_refuses_a_coil_it_cannot_fit():
         _simulate(coil, 27)
 
 
+def test_network_refuses_a_zero_main_inductance():
+    # the library's ln(lmain) fails at zero, so the Python network must refuse it there too
+    values = model.elements(*MANY_TURNS)
+    values["lskin"] = values["lsheet"]
+    values["lmain"] = 0.0
+    with pytest.raises(ValueError, match="does not fit"):
+        model.impedance(values, 6e9)
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: for one thin turn (rho = 0.03) the current-sheet L is "
                                        "13% above Wheeler's")
 def test_current_sheet_agrees_with_wheeler_for_one_thin_turn():

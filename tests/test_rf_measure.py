@@ -104,7 +104,8 @@ def test_either_order_gives_the_same_extreme():
     assert found["rising_max"] == pytest.approx(HIGH / 1e9, rel=DIGITS)
 
 
-@pytest.mark.parametrize("offset, expected", [(-50e3, 3.9), (50e3, 3.9), (200e3, 4.0)])
+# 75 kHz lies inside a tolerance of step / 1000 (100 kHz) and outside step / 2000; 101 kHz just past the tolerance
+@pytest.mark.parametrize("offset, expected", [(-50e3, 3.9), (50e3, 3.9), (75e3, 3.9), (101e3, 4.0), (200e3, 4.0)])
 def test_edge_tolerance_is_a_thousandth_of_the_step(offset, expected):
     control = ["let ghz = real(frequency) / 1e9"] + rf.band_extreme("ghz", "least", LOW + offset, HIGH, "min")
     found = _run(["Vin in 0 dc 0 ac 1", "Rin in 0 1k"], "ac", control, ["least"])

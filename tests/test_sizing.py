@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import pytest
 
 from blocks.uwb_lna import sizing
@@ -70,3 +73,10 @@ def test_branches_sum_each_branch():
     del devices["msk"]
     with pytest.raises(KeyError):
         sizing.branches(devices)
+
+
+def test_params_json_holds_the_points_sizing_evaluates():
+    # the names main() gives the points, corner then temperature
+    params = json.loads((Path(sizing.__file__).parent / "params.json").read_text())
+    expected = {f"{corner}_{temp}" for corner in sizing.CORNERS for temp in sizing.TEMPS}
+    assert set(params["points"]) == expected

@@ -76,6 +76,10 @@ def test_steady_copy_under_the_floor_fails(where):
         startup.steady_conducts(steady, LEAST)
 
 
+def test_steady_copy_exactly_at_the_floor_conducts():
+    startup.steady_conducts(np.full_like(TIMES, LEAST), LEAST)
+
+
 def test_steady_copy_in_leakage_fails(tmp_path):
     # both copies off: the ratios alone would read 1
     leak = np.full_like(TIMES, 1e-12)
