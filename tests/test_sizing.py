@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -122,7 +124,6 @@ def test_ratios_read_each_copy():
 
 
 def test_committed_ratios_hold_at_every_point():
-    import json
     record = json.loads(sizing.PARAMS.read_text())
     drawn = {f"{device}/{copy}": sizing.drawn_ratio(record["sizes"], device, copy) for device, copy in sizing.COPIES}
     for name, point in record["points"].items():
@@ -181,3 +182,10 @@ def test_hand_supply_sigma_by_hand():
     two = finger(2.5 * 0.5, 0.5, 2.5, 10)
     follower = 0.1 * math.sqrt(two / 1 + two / 16)
     assert sizing.hand_supply_sigma(devices, sizes, 0.01) == pytest.approx(math.hypot(stack, follower), rel=1e-6)
+
+
+def test_params_json_holds_the_points_sizing_evaluates():
+    # the names main() gives the points, corner then temperature
+    params = json.loads((Path(sizing.__file__).parent / "params.json").read_text())
+    expected = {f"{corner}_{temp}" for corner in sizing.CORNERS for temp in sizing.TEMPS}
+    assert set(params["points"]) == expected
