@@ -67,7 +67,7 @@ $(BENCHES) &: $(SOURCES) build/setup.stamp
 # THE LNA
 LNA_VIEWS := build/spice/uwb_lna.spice build/sym/uwb_lna.sym
 LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp noise.sp iip3.sp trim.sp pd.sp \
-  startup_1us.sp startup_100us.sp)
+  pd_release.sp startup_1us.sp startup_100us.sp)
 
 lna-views: $(LNA_VIEWS) $(LNA_BENCHES)
 

@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,3 +24,17 @@ def xschem_home(tmp_path):
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     return {**os.environ, "HOME": str(home)}
+
+
+@pytest.fixture(scope="session")
+def register_library(tmp_path_factory):
+    """The control register built by Verilator through ngspice, as make cosim builds it."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("cosim")
+    source = ROOT / "blocks" / "uwb_lna" / "control.v"
+    run = subprocess.run(["ngspice", "vlnggen", str(source)], cwd=folder, capture_output=True, text=True,
+                         timeout=300)
+    if run.returncode or not (folder / "control.so").is_file():
+        pytest.fail(f"vlnggen did not build the register: {run.stdout[-500:]}{run.stderr[-500:]}")
+    return folder / "control.so"

@@ -23,21 +23,11 @@ def test_register_in_icarus(tmp_path):
     assert "PASS control register" in run.stdout
 
 
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    """The register built by Verilator through ngspice, as make cosim builds it."""
-    folder = tmp_path_factory.mktemp("cosim")
-    run = subprocess.run(["ngspice", "vlnggen", str(REGISTER)], cwd=folder, capture_output=True, text=True)
-    if run.returncode or not (folder / "control.so").is_file():
-        pytest.fail(f"vlnggen did not build the register: {run.stdout[-500:]}{run.stderr[-500:]}")
-    return folder / "control.so"
-
-
-def _outputs_after(library, words):
+def _outputs_after(register_library, words):
     """PD and TRIM2..0 in volts after loading each word, through the benches' own d_cosim lines."""
     starts = [10e-9 + 30e-9 * index for index in range(len(words))]
     lines = ["register through d_cosim"]
-    lines += [line.replace(benches.LIBRARY, str(library))
+    lines += [line.replace(benches.LIBRARY, str(register_library))
               for line in benches.register(trim.stimulus(words, starts))]
     lines += [f"Rload{name} {name} 0 1meg" for name in benches.REGISTER_OUTPUTS]
     stop = starts[-1] + 29e-9
@@ -56,7 +46,9 @@ def _outputs_after(library, words):
     return states
 
 
-def test_bench_wiring_of_the_register(library):
+def test_bench_wiring_of_the_register(register_library):
     # reset, then words whose bits land in PD, TRIM2, TRIM1 and TRIM0 one at a time
-    assert _outputs_after(library, [0b1000, 0b0100, 0b0010, 0b0001, 0b0110]) == \
-        [0b1100, 0b1000, 0b0100, 0b0010, 0b0001, 0b0110]
+    states = _outputs_after(register_library, [0b1000, 0b0100, 0b0010, 0b0001, 0b0110])
+    assert states == [0b1100, 0b1000, 0b0100, 0b0010, 0b0001, 0b0110]
+    # the word that the pd benches hold at their operating point
+    assert states[0] == benches.RESET_WORD

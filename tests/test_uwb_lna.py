@@ -65,7 +65,7 @@ def test_trim_legs_and_fixed_leg_give_the_span():
 
 
 @pytest.mark.parametrize("deck, figures", [
-    ("dc.sp", ["power_mw", "idd_ma", "i_stack_ma", "i_cd_ma", "i_bias_ma", "iref_ua"]),
+    ("dc.sp", ["power_mw", "idd_ma", "i_stack_ma", "i_cd_ma", "i_bias_ma", "iref_ua", "power_code7_mw"]),
     ("sp.sp", ["s11_max_db", "mu_min", "vout_dc_v"]),
     ("ac.sp", ["gain_min_db", "gain_10g6_db"]),
 ])
@@ -80,6 +80,21 @@ def test_benches_print_their_figures(deck, figures):
 def test_sp_bench_blocks_dc_at_port_2():
     text = benches.sp_deck()
     assert "Cblock rfout port2 10n" in text and "Vport2 port2 0" in text and "Cload rfout 0 150f" in text
+
+
+def test_dc_bench_reads_code_7_after_the_code_4_figures():
+    control = _control(benches.dc_deck())
+    code4 = [f'echo "{name} = $&{name}"' for name in ("power_mw", "idd_ma", "i_stack_ma", "i_cd_ma", "i_bias_ma",
+                                                     "iref_ua")]
+    assert control.count("op") == 2
+    second = control.index("op", control.index("op") + 1)
+    assert all(control.index(line) < second for line in code4)
+    # TRIM2 is already at the supply, so code 7 raises TRIM1 and TRIM0 to it
+    assert control[second - 3:second] == ["let supply_v = v(vdd)", "alter vtrim1 dc = $&supply_v",
+                                          "alter vtrim0 dc = $&supply_v"]
+    assert "Vtrim2 trim2 0 {vdd}" in benches.dc_deck().splitlines()
+    assert control[second + 1:] == ["let power_code7_mw = -i(vdd) * v(vdd) * 1e3",
+                                    'echo "power_code7_mw = $&power_code7_mw"']
 
 
 # START-UP BENCHES

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from furb.benches import write_decks  # noqa: E402
-from furb.measure import iip3, startup, trim  # noqa: E402
+from furb.measure import iip3, release, startup, trim  # noqa: E402
 from furb.measure.noise import noise_figure, output_noise, source  # noqa: E402
 from furb.measure.rf import band_extreme, mu, sweep  # noqa: E402
 
@@ -43,6 +43,10 @@ def dc_deck():
                "let i_bias_ma = idd_ma - i_stack_ma - i_cd_ma", f"let iref_ua = {REFERENCE} * 1e6"]
     control += [f'echo "{name} = $&{name}"' for name in
                 ("power_mw", "idd_ma", "i_stack_ma", "i_cd_ma", "i_bias_ma", "iref_ua")]
+
+    # code 7, every trim bit at the supply
+    control += ["let supply_v = v(vdd)", "alter vtrim1 dc = $&supply_v", "alter vtrim0 dc = $&supply_v", "op",
+                "let power_code7_mw = -i(vdd) * v(vdd) * 1e3", 'echo "power_code7_mw = $&power_code7_mw"']
     return _deck(lines, control)
 
 
@@ -101,8 +105,9 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:g}" for time, value in points) + ")"
 
 
-def register(stimulus):
-    """The control register through d_cosim, its inputs driven by PWL sources, its outputs on PD and TRIM."""
+def register(stimulus, outputs=REGISTER_OUTPUTS):
+    """The control register through d_cosim, its inputs driven by PWL sources, its outputs on the nodes outputs
+    (PD and TRIM2..0 in that order)."""
     lines = [f"V{name} {name} 0 {_pwl(stimulus[name])}" for name in REGISTER_INPUTS]
     digital_in = [f"d{name}" for name in REGISTER_INPUTS]
     digital_out = [f"d{name}" for name in REGISTER_OUTPUTS]
@@ -110,10 +115,27 @@ def register(stimulus):
               ".model tobits adc_bridge(in_low=0.3 in_high=0.9)",
               f"Aregister [{' '.join(digital_in)}] [{' '.join(digital_out)}] control",
               f'.model control d_cosim simulation="{LIBRARY}"',
-              f"Alevels [{' '.join(digital_out)}] [{' '.join(REGISTER_OUTPUTS)}] tolevels",
+              f"Alevels [{' '.join(digital_out)}] [{' '.join(outputs)}] tolevels",
               # an output the register has not driven yet reads 0, as it will at the first step
               ".model tolevels dac_bridge(out_low=0 out_high=1.2 out_undef=0)"]
     return lines
+
+
+# The register's outputs read 0 at the operating point, since no reset has happened there. The benches that start
+# in the reset state hold the outputs whose reset value is 1 (PD and TRIM2) high until the reset has set them, so
+# their transients start from the block settled in that state, which a transient from PD = 0 reaches only after
+# tens of microseconds.
+RESET_WORD = 0b1100
+HOLD = 10e-9
+
+
+def held_register(stimulus):
+    """register() with its outputs held at the reset word from the operating point until HOLD."""
+    held = [name for index, name in enumerate(REGISTER_OUTPUTS) if RESET_WORD >> (3 - index) & 1]
+    outputs = [f"{name}_register" if name in held else name for name in REGISTER_OUTPUTS]
+    lines = [f"Vhold hold 0 pwl(0 {{vdd}} {HOLD:g} {{vdd}} {HOLD + trim.EDGE:g} 0)"]
+    lines += [f"B{name} {name} 0 v = max(v({name}_register), v(hold))" for name in held]
+    return lines + register(stimulus, outputs)
 
 
 def _block():
@@ -132,19 +154,55 @@ def trim_deck():
     return _deck(lines, control)
 
 
-# The supply current is read once the reset has put PD = 1 and the bypass capacitors have settled through
-# subthreshold currents, which takes microseconds.
-PD_READ = 4.9e-6
-PD_STEP = 0.5e-9
+# The supply current is read under the register, PD_READ into the run, and must agree with the operating point's
+# within PD_DRIFT, or else the run quits with status 1. A difference under PD_FLOOR_UA passes, because at the cold
+# points the current is tens of femtoamperes, where 1 % lies under ngspice's current tolerance.
+PD_READ = 200e-9
+PD_STEPS = 400                # to the read, at the largest time step
+PD_DRIFT = 0.01
+PD_FLOOR_UA = 1e-3
 
 
 def pd_deck():
-    lines = ["FURB uwb_lna pd: supply current after reset, which loads PD = 1 through the register"]
+    lines = ["FURB uwb_lna pd: supply current with PD = 1, held from the operating point, then from the register's "
+             "reset"]
     # the reset alone, no word shifted in
-    lines += _block() + register(trim.stimulus(words=[]))
-    control = [f"tran {PD_STEP:g} {PD_READ + 10e-9:.6g} 0 {PD_STEP:g}",
+    lines += _block() + held_register(trim.stimulus(words=[]))
+    step = PD_READ / PD_STEPS
+    control = ["op", "let held_ua = -i(vdd) * 1e6", 'set held_ua = "$&held_ua"',
+               f"tran {step:g} {PD_READ + 10 * step:g} 0 {step:g}",
                f"meas tran supply find i(vdd) at={PD_READ:g}", "let idd_ua = -supply * 1e6",
-               'echo "idd_ua = $&idd_ua"']
+               f"let allowed = {PD_DRIFT:g} * abs($held_ua)",
+               f"if allowed < {PD_FLOOR_UA:g}", f"let allowed = {PD_FLOOR_UA:g}", "end",
+               "let moved = abs(idd_ua - ($held_ua))",
+               "if moved <= allowed",
+               'echo "idd_ua = $&idd_ua"',
+               "else",
+               'echo "pd: under the register the supply draws $&idd_ua uA, against $held_ua uA with PD held"',
+               "quit 1",
+               "end"]
+    return _deck(lines, control)
+
+
+# The block starts settled in the reset state (PD = 1) and the register loads PD = 0 at code 4. The steady copy
+# runs at PD = 0 and code 4 from its operating point, so it gives RFOUT's final value.
+def pd_release_deck():
+    step = release.RUN / release.STEPS
+    lines = ["FURB uwb_lna pd_release: RFOUT after the register loads PD = 0 at trim code 4, beside a copy held at "
+             "PD = 0", GENERATED, "",
+             "* RELEASED COPY",
+             "Vdd vdd 0 {vdd}", "XDUT rfin rfout vdd 0 pd trim2 trim1 trim0 uwb_lna", f"Cload rfout 0 {LOAD}",
+             "Rsource rfin 0 50"]
+    lines += held_register(trim.stimulus(words=[release.WORD], starts=[release.LOAD]))
+    lines += ["", "* STEADY COPY",
+              "Vsteady steady 0 {vdd}",
+              "XSTEADY rfin_steady rfout_steady steady 0 0 steady 0 0 uwb_lna", f"Cload_steady rfout_steady 0 {LOAD}",
+              "Rsource_steady rfin_steady 0 50"]
+    control = ["save rfout rfout_steady",
+               f"tran {step:g} {release.stop_time():.6g} 0 {step:g}",
+               "let rfout = v(rfout)", "let rfout_steady = v(rfout_steady)",
+               "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {release.WAVEFORM} {' '.join(release.COLUMNS[1:])}"]
     return _deck(lines, control)
 
 
@@ -181,7 +239,8 @@ def startup_deck(ramp):
 
 
 DECKS = {"dc.sp": dc_deck, "sp.sp": sp_deck, "ac.sp": ac_deck, "noise.sp": noise_deck, "iip3.sp": iip3_deck,
-         "trim.sp": trim_deck, "pd.sp": pd_deck, "startup_1us.sp": partial(startup_deck, 1e-6),
+         "trim.sp": trim_deck, "pd.sp": pd_deck, "pd_release.sp": pd_release_deck,
+         "startup_1us.sp": partial(startup_deck, 1e-6),
          "startup_100us.sp": partial(startup_deck, 100e-6)}
 
 

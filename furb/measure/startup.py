@@ -12,25 +12,30 @@ COLUMNS = ["time", "mb1", "mb1_steady", "supply", "supply_steady"]
 BAND = 0.05
 
 
-def read_waveform(path):
-    """The start-up bench's wrdata file, one array per column of COLUMNS."""
+def read_columns(path, columns, what):
+    """A wrdata file written with wr_singlescale and wr_vecnames, one array per name of columns, time first."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"no start-up waveform at {path}")
+        raise MeasureError(f"no {what} at {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != COLUMNS:
-        raise MeasureError(f"start-up waveform {path} does not begin with the columns {' '.join(COLUMNS)}")
+    if not lines or lines[0].split() != columns:
+        raise MeasureError(f"{what} {path} does not begin with the columns {' '.join(columns)}")
     if len(lines) < 3:
-        raise MeasureError(f"start-up waveform {path} holds fewer than two rows")
+        raise MeasureError(f"{what} {path} holds fewer than two rows")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
-        raise MeasureError(f"unparsed start-up waveform {path}: {error}") from None
-    if data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"start-up waveform {path} holds no usable rows of {len(COLUMNS)} numbers")
+        raise MeasureError(f"unparsed {what} {path}: {error}") from None
+    if data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{what} {path} holds no usable rows of {len(columns)} numbers")
     if not np.all(np.diff(data[:, 0]) > 0):
-        raise MeasureError(f"start-up waveform {path} does not run forward in time")
-    return dict(zip(COLUMNS, data.T))
+        raise MeasureError(f"{what} {path} does not run forward in time")
+    return dict(zip(columns, data.T))
+
+
+def read_waveform(path):
+    """The start-up bench's wrdata file, one array per column of COLUMNS."""
+    return read_columns(path, COLUMNS, "start-up waveform")
 
 
 def steady_conducts(steady, least):

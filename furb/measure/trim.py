@@ -46,6 +46,11 @@ def read_times():
     return [start - READ_BEFORE for start in starts[1:]] + [stop_time() - READ_BEFORE]
 
 
+def latch_time(start):
+    """When LATCH rises for a word whose load begins at start: four clocks and a quarter later."""
+    return start + 4 * CLOCK + CLOCK / 4
+
+
 def _bits(word):
     return [(word >> (3 - index)) & 1 for index in range(4)]
 
@@ -65,7 +70,7 @@ def stimulus(words=None, starts=None, vdd=1.2):
             data += [(change, level * vdd), (change + EDGE, bit * vdd)]
             level = bit
             clock += [(rise, 0.0), (rise + EDGE, vdd), (rise + CLOCK / 2, vdd), (rise + CLOCK / 2 + EDGE, 0.0)]
-        pulse = start + 4 * CLOCK + CLOCK / 4
+        pulse = latch_time(start)
         latch += [(pulse, 0.0), (pulse + EDGE, vdd), (pulse + CLOCK / 2, vdd), (pulse + CLOCK / 2 + EDGE, 0.0)]
     low, high = RESET
     reset = [(0.0, vdd), (low, vdd), (low + EDGE, 0.0), (high, 0.0), (high + EDGE, vdd)]
