@@ -92,8 +92,8 @@ With PD high:
 
 `blocks/uwb_lna/control.v` holds PD and TRIM2..0. Four bits shift in on SCLK from SDI, PD first and TRIM0 last,
 and LATCH copies them to the outputs. A low RST_N gives PD = 1 and TRIM = 100. The register is a bench model,
-not part of the block: `make cosim` builds it with Verilator through `ngspice vlnggen`, and the trim and pd
-benches load it through d_cosim, with adc and dac bridges at 0 and 1.2 V.
+not part of the block: `make cosim` builds it with Verilator through `ngspice vlnggen`, and the trim, pd and
+pd_release benches load it through d_cosim, with adc and dac bridges at 0 and 1.2 V.
 
 | Bit | Shifted | Output |
 |-----|---------|--------|
@@ -101,6 +101,12 @@ benches load it through d_cosim, with adc and dac bridges at 0 and 1.2 V.
 | 2 | second | TRIM2 |
 | 1 | third | TRIM1 |
 | 0 | last | TRIM0 |
+
+The register's outputs read 0 at an operating point, because no reset has happened there. The pd and
+pd_release benches start in the reset state, so they hold PD and TRIM2 high from the operating point until
+10 ns, after the reset (1 to 4 ns) has set them, and the register drives them alone from then on. Their
+transients therefore start from the block settled with PD = 1. A transient from PD = 0 at ff 125 degC still
+reads 0.667 uA after 20 us against 0.648 uA settled, while node X discharges (a scratch deck, not committed).
 
 The trim bench resets the register, loads PD = 0 at code 0, waits 300 ns for the reference to start, then
 loads codes 1 to 7 at 50 ns a code, with a 0.5 ns step. Its post script (`furb/measure/trim.py`) reads the
@@ -207,7 +213,7 @@ The same signoff run gives, on the schematic:
 | trim_monotonic_mc | 1 in every sample | 1 in all 30 samples |
 | trim_dnl_mc | at most 0.5 LSB | at most 0.120 LSB |
 | trim_spread_mc | sigma/mean at most 0.05 | 0.0098 |
-| pd_stretch | at most 1 uA | -0.012 to 0.445 uA (ff, 125 degC) |
+| pd_stretch | at most 1 uA | 0.445 uA at ff 125 degC, read before the block had settled (see below) |
 
 The trim bench's post script gives figures only for a reference that conducts. The code-0 current, at the
 operating point and after PD = 0 in the transient, must be at least a tenth of the code-0 current that
@@ -226,9 +232,32 @@ After each latch from code 1 to 5 MB1's current comes within 1 % of its final va
 creeps by the last 0.6 to 1.0 % over the 50 ns of a code, with no ringing (the trim bench's waveform at tt
 27 degC in the same run).
 
-Of the 0.445 uA under PD at ff 125 degC, M1 and M2 still carry about 0.26 uA and the follower 0.18 uA with their
-gates at VSS (an ngspice operating point of the schematic with PD held high, a scratch deck, not committed).
-Only a switch in the signal path would cut them, so they stay.
+The pd bench of b62b382 read the supply current 4.9 us after a reset from PD = 0, while node X (about 9.7 pF)
+was still discharging, and so gave 0.445 uA at ff 125 degC against 0.648 uA settled. The bench now holds the
+reset state at its operating point (section "Control register") and prints as `idd_ua` the supply current
+200 ns into the transient, with PD and TRIM from the register alone. The run quits with status 1, and so gives
+no figure, when that current differs from the operating point's by more than 1 % and by more than 1 nA. A
+register that left PD low would fail there. `signoff sim signoff/uwb_lna.toml pd --schematic --corner C --at temp=T` on commit 1a54eca gives:
+
+| Corner | -40 degC | 27 degC | 125 degC |
+|--------|---------:|--------:|---------:|
+| tt | 0.34 nA | 3.5 nA | 0.186 uA |
+| ss | 0.094 nA | 0.45 nA | 0.043 uA |
+| ff | 1.4 nA | 18.1 nA | 0.648 uA |
+
+Signoff takes a figure under a thousandth of the row's limit for one printed without its unit's prefix, so the
+pd_stretch row reads "not measured" at ss -40, ss 27 and tt -40 degC until the pd bench lists `idd_ua` as
+printed. `tests/test_pd_benches.py` runs the bench at ff 125 degC beside an operating point with PD held at
+1.2 V and code 4 and holds the two within 2 %.
+
+Of the 0.648 uA at ff 125 degC, M1 and M2 still carry 0.26 uA and the follower 0.18 uA with their gates at
+VSS, and the rest of the block 0.21 uA (an ngspice operating point of the schematic with PD held high, a
+scratch deck, not committed). Only a switch in the signal path would cut the first two, so they stay.
+
+The dc bench also prints `power_code7_mw`, the supply power at code 7 (TRIM2..0 at VDD), from a second
+operating point after the code-4 figures. At ss -40 degC, the highest point of the power row, it reads
+1.637 mW against 1.406 mW at code 4 (`signoff sim signoff/uwb_lna.toml dc --schematic --corner ss --at
+temp=-40` on commit 1a54eca), so code 7 lies over the 1.5 mW of the power row, which is held at code 4.
 
 ## Start-up
 
@@ -277,6 +306,41 @@ second working copy, with the branch removed and a 10 Mohm resistor from VBN to 
 that leakage, stays off at ss -40 degC on both ramps (mb1_end_ratio 1.7e-9 and 1.8e-9, and the post script fails
 both runs). The same resistor with the branch in place starts at 0.803 and 79.29 us. At tt 27 and ff 125 degC the
 copy without the branch starts even with the resistor.
+
+## Release from power-down
+
+The pd_release bench starts from the reset state held at its operating point, as the pd bench does, and the
+register loads PD = 0 at code 4 from 20 ns, latched at 37 ns. A second copy of the block runs at PD = 0 and
+code 4 from its own operating point, so its RFOUT gives the final value. The run ends 10 us after the latch,
+with a largest time step of 5 ns (2000 steps), and a run at 1 ns gave the same settling time to four digits at
+ss -40 degC. The post script (`furb/measure/release.py`) prints:
+
+| Figure | Meaning |
+|--------|---------|
+| rfout_final_v | the steady copy's RFOUT |
+| rfout_end_mv | the released copy's RFOUT at the end, less the steady copy's |
+| settle_us | time from the latch after which RFOUT stays within 5 mV of the steady copy's |
+
+The band is given in volts because RFOUT's level is what the next stage sees, and 5 mV is about 1 % of that
+level today (0.37 to 0.44 V), while a band in volts stays where it is when the bias redesign moves the level.
+The script fails a run whose steady copy moves by more than 0.5 mV, whose RFOUT already lies within the band
+at the latch (a block that was never powered down), or whose RFOUT ends outside the band. In the last case it
+prints the two levels first.
+
+`signoff sim CONFIG pd_release --schematic --corner C --at temp=T` on commit 1a54eca, with CONFIG a copy of
+the configuration that adds the bench (not committed), gives:
+
+| Corner | -40 degC | 27 degC | 125 degC |
+|--------|---------:|--------:|---------:|
+| tt | 4.19 us | 4.51 us | 4.66 us |
+| ss | 4.46 us | 4.91 us | 5.44 us |
+| ff | 3.61 us | 3.75 us | 3.50 us |
+
+RFOUT ends within 0.13 mV of the steady copy at every point, and at ss -40 degC it rises without overshoot. In
+a scratch deck at ss -40 degC (PD stepped to 0 V, not committed), G3 follows the follower's bias node VR3
+within 8 mV from 1 us after the release while both climb to 0.967 V with a time constant of about 1 us, and the
+supply current is within 1 % of its final value after 0.9 us. The slow part is therefore VR3, on the follower's
+leg of 2.6 to 2.9 uA.
 
 ## Noise and linearity
 
