@@ -4,7 +4,7 @@ Design review table
 This is FURB's review table. It holds the findings of the design review of the FURB plan, one row per
 finding, with the failing case, its severity, the fix now in the plan and the test or run that covers it. The
 ids follow the review, with O for ordinary operation, L for limits, errors and mode changes, B for budgets, and
-C for the second round, held on the revised LNA.
+C for the second round, held on the revised LNA, and D for the third round, held on the bias of gain attempt 2.
 
 The project holds the primitives (MOS cells, mirrors and pairs, resistor and MIM arrays, guard rings, the RF
 pad and the spiral inductors with their pi model) and the LNA's sized schematic with its benches. Where the part that covers a finding is not built yet, the
@@ -282,3 +282,60 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        drawn gaps of every grid coil run 92 to 97 % of the modelled length, and ngspice finds the
        self-resonance within 1 % of Python. The least extracted self-resonance of the grid is 21.09 GHz
        (Ls, tt 125 degC), in ``signoff run signoff/primitives.toml`` on commit 63f03bc.
+   * - D1
+     - The follower's bias node VR3 sat on the difference of two currents (one leg into the MR3 diode, MR4
+       drawing a copy of MB4's current) at 0.57 to 0.72 Mohm. Over 30 mismatch samples RFOUT spanned 0.15 to
+       0.55 V at ss -40 degC, M4 fell under 50 mV of Vds - Vdsat in 7 to 12 samples a point, and RFOUT needed
+       2.9 to 3.8 us to settle after PD was released.
+     - high
+     - MR4 is a diode that sets M4's gate, so one leg into MR3 over MR4 defines VR3 and GB4, and MB4 is gone.
+       ``sizing.py`` runs its headroom check over 30 mismatch samples at ss -40, tt 27 and ff 125 degC as well
+       as at the nine points, and the pd_release bench gives RFOUT's settling after PD release.
+     - Covered. ``make sizing`` on commit eb83fdf finds at least 70 mV of Vds - Vdsat in every sample (the
+       follower's leg at ss -40 degC), and tests hold the check at 49.9 and 50.1 mV and pick the least sample
+       in either order. Our own row pd_release_settle (at most 1 us) reads 0.31 to 0.46 us at the nine points
+       in ``signoff run signoff/uwb_lna.toml`` on commit 918fb95, against 3.5 to 5.4 us with the former bias.
+   * - D2
+     - Mirrors between unlike fingers. MB4 and MR4 were 0.3 um wide where M4's fingers were 4.8 um, so M4
+       copied them 30.2 to 50.1 times for a drawn 32, and the follower's current spread 1.59 over the nine points.
+     - high
+     - Every copy has its device's finger width and length and sets its ratio by finger count (MB1 to M1, MC1
+       to M2, MR3 to M3, MR4 to M4, MSK to MN1). ``sizing.py`` prints each ratio at the nine points against the
+       drawn one and reports one more than 10 % off, and refuses a copy with other fingers.
+     - Covered. The ratios lie within -7 to +5 % of the drawn ones (``make sizing`` on commit eb83fdf). Tests
+       feed ratios just under and just past 10 % on both sides, and a copy of another finger width or length.
+   * - D3
+     - Mismatch alone took the power over 1.5 mW. At ss -40 degC 30 samples read 1.199 to 1.554 mW, because M1
+       copied a 10/0.13 um replica and the nominal sat at 1.406 mW.
+     - high
+     - The nominal is set so that the highest point plus three sigma of the supply current, by hand from the
+       kit's Pelgrom terms, stays under 1.5 mW, and MB1's area is checked against what that needs. ``sizing.py``
+       prints the hand sigma beside its own 30 samples and reports a miss. A power row of our own runs 30
+       samples at ss -40 degC.
+     - Covered. The hand sigma is 57.8 uA at ss -40 degC against 54.6 uA over ``make sizing``'s samples
+       (commit eb83fdf), and MB1 (1.3 um2) has twice the area the highest point needs. Our own row power_mc
+       reads at most 1.448 mW over signoff's 30 samples (commit 918fb95). A test holds the hand sigma to a
+       calculation worked from the kit's terms.
+   * - D4
+     - Trim codes 6 and 7 took the power over 1.5 mW (code 7 1.545 to 1.637 mW at the nine points).
+     - high
+     - The fixed leg is 15 units and the copies are drawn at their ratios, so code 7 stays under 1.5 mW at the
+       highest point with the span at 40 % or more. ``sizing.py`` reports a point whose code 7 draws more.
+     - Covered. Our own row power_code7 reads 1.468 to 1.477 mW, and trim_span 46.8 % or more, at the nine
+       points in ``signoff run signoff/uwb_lna.toml`` on commit 918fb95.
+   * - D5
+     - The pd bench read 0.445 uA at ff 125 degC while node X still discharged, against 0.648 uA at an
+       operating point with PD held.
+     - medium
+     - The pd bench holds the reset state from its operating point and reads the supply current under the
+       register, and quits without a figure when it differs from the operating point's by more than 1 %.
+     - Covered. A test runs the bench at ff 125 degC beside an operating point with PD held high and holds
+       them within 2 %, and our own row pd_register turns the bench's own check into a row.
+   * - D6
+     - The coil model's capacitance to the substrate counted the plate only, where TopMetal2's fringe is 4 to
+       12 times the plate term, so a narrow 5-turn coil resonated 35 % higher in the model than in an
+       independent fit.
+     - high
+     - Cox with its fringe, and the turn gaps' combination, held against klayout-pex's 2.5D extraction of the
+       coil at two widths and two turn counts, and the LNA rerun.
+     - Open. The coil issue that follows these repairs builds it.

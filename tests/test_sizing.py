@@ -189,3 +189,10 @@ def test_params_json_holds_the_points_sizing_evaluates():
     params = json.loads((Path(sizing.__file__).parent / "params.json").read_text())
     expected = {f"{corner}_{temp}" for corner in sizing.CORNERS for temp in sizing.TEMPS}
     assert set(params["points"]) == expected
+
+
+def test_committed_sizes_close_at_every_point_and_sample():
+    params = json.loads((Path(sizing.__file__).parent / "params.json").read_text())
+    assert params["cannot_close"] == []
+    assert set(params["samples"]) == {f"{corner}_{temp}" for corner, temp in sizing.SAMPLE_POINTS}
+    assert all(sample["least_headroom_mv"] >= sizing.HEADROOM_V * 1e3 for sample in params["samples"].values())

@@ -353,7 +353,9 @@ def main():
                            "do not edit", "sizes": SIZES, "points": points, "supply_spread": supply,
               "samples": summaries, "cannot_close": found}
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
+    # the record is kept either way, so that a miss can be read
+    return 1 if found else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

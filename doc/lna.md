@@ -22,7 +22,7 @@ layout exists yet, so signoff holds the schematic to the locked rows.
   a PMOS switch holds at VDD while PD is low, so X sits at VDD less Vgs2. Ld from VDD is its load, resonating
   near the top of the band.
 - C2 couples M2's drain to M3 (80 um, common drain), whose source drives RFOUT through the output coil Lo.
-  M4 sinks the follower's current at RFOUT and M6, a diode, sits beside it.
+  M4 (40/0.5 um in 16 fingers) sinks the follower's current at RFOUT and M6, a diode, sits beside it.
 
 ## Bias, trim and power-down
 
@@ -58,24 +58,41 @@ The mirror's legs, in units of one eighth of a reference branch (2/1 um in four 
 | Leg | Units | Feeds |
 |-----|------:|-------|
 | ref_n, ref_p | 8, 8 | the reference |
-| fixed | 14 | T1, the top of M1's replica stack |
+| fixed | 15 | T1, the top of M1's replica stack |
 | trim0, trim1, trim2 | 1, 2, 4 | T1, each through a PMOS switch |
-| follower | 1 | MR3 over MR4, the replica of M3 over M4 |
-| sink | 1 | MB4, the diode that biases M4 and MR4 |
+| follower | 2 | MR3 over MR4, the replica of M3 over M4 |
+
+Every copy in the bias has its device's finger width and length, and its ratio is a count of fingers:
+
+| Device | Copy | Finger (W/L um) | Fingers | Drawn ratio |
+|--------|------|-----------------|--------:|------------:|
+| M1 | MB1 | 5/0.13 | 40 and 2 | 20 |
+| M2 | MC1 | 2.5/0.13 | 20 and 1 | 20 |
+| M3 | MR3 | 5/0.13 | 16 and 1 | 16 |
+| M4 | MR4 | 2.5/0.5 | 16 and 1 | 16 |
+| MSK | MN1 | 0.5/2 | 5 and 8 | 0.625 |
 
 M1 copies its replica only where their Vds agree: at L = 0.13 um its current rises by about 1.2 % for every
 10 mV of Vds. So the replica is a stack at 1/20 of the signal path, in which MB1 copies M1, R1R (20 units of
 R1) copies R1, MC1 copies M2 with its gate on M2's feed G2F, and RSR (rsil, 149 ohm) copies Ls's Rdc under
-M1's source. MB1's drain then sits within -17 to 23 mV of M1's at the nine points (`make sizing`), where a
-diode MB1 of the same size sits -109 to 178 mV off. The legs feed the stack's top T1. RSH (six rppd of 1 by
-20 um) drops T1 to MB1's gate GB1 by the current of MSK (2.5/2 um, gate on RSN), a copy of MN1's at 5/8 of its
-width, so the loop settles where MB1 carries the legs' current less MSK's. The drop is about 0.37 V, which keeps
-T1 low enough for the legs (0.96 V at ss -40 degC) and high enough over MC1's source (0.72 V at ff 125 degC).
+M1's source. MB1's drain then sits within -49 to 6 mV of M1's at the nine points (`make sizing`), where a
+diode MB1 of the same size sat -109 to 178 mV off. The legs feed the stack's top T1. RSH (five rppd of 1 by
+20 um) drops T1 to MB1's gate GB1 by the current of MSK (gate on RSN), a copy of 5 of MN1's 8 fingers, so
+the loop settles where MB1 carries the legs' current less MSK's. The drop is about 0.33 V, which keeps T1 low
+enough for the legs (0.94 V at ss -40 degC). At ff 125 degC T1 sits only 0.08 V over MC1's source, so MC1 runs
+in triode there and MB1's drain falls 49 mV under M1's, which M1 follows with 2 % more than the drawn ratio.
 
-At code 4 MB1 carries 18 units less MSK's 4.3, about 36 to 39 uA, so (I7 - I0)/I4 of M1's current is 7 units
-over 13.7, about 50 %. The trim switches (4/0.13 um PMOS) sit between each leg and T1, with their gates on an
-inverter of each TRIM bit, so an on switch conducts with its source near 1 V whatever GB1 does. RG1 and CG1
-filter M1's gate. RB3 takes M3's gate from the follower's replica.
+At code 4 MB1 carries 19 units less MSK's 4.7, about 41 uA, so (I7 - I0)/I4 of M1's current is 7 units over
+14.3, 47 to 48 % on the schematic, and code 7 draws 1.21 times the stack current of code 4. The trim switches (4/0.13 um PMOS)
+sit between each leg and T1, with their gates on an inverter of each TRIM bit, so an on switch conducts with
+its source near 1 V whatever GB1 does. RG1 and CG1 filter M1's gate.
+
+The follower's leg runs down two diodes in series, MR3 over MR4, so one current defines both of their nodes.
+RB3 takes M3's gate from VR3, MR3's drain, and M4's gate sits on GB4, MR4's drain. M3 and M4 then carry 16
+times the leg's current at MR3's and MR4's current density, and RFOUT settles near GB4 (0.435 V against
+0.426 V at ss -40 degC, 0.275 V against 0.239 V at ff 125 degC). VR3 is the sum of the two gate-source
+voltages, and at ss -40 degC it leaves the follower's leg the least room of any device (0.963 V, 83 mV of Vds -
+Vdsat). M4 is 40 um wide so that its Vgs keeps that room above 50 mV in every mismatch sample.
 
 With PD high:
 
@@ -119,67 +136,94 @@ of the schematic: the current of each branch, every saturated device's Vds - Vds
 model of `furb/models/lna_hand.py` for S11, each stage's gain and M6's share of the output conductance. It
 prints the current of every branch and the spread of the supply current over the nine points, and reports a
 point that cannot close (a total over 1.25 mA, a saturated device under 50 mV of Vds - Vdsat, gm1 + gmb1 under
-13.8 mS at ss 125 degC, or a spread over 1.25). It writes `blocks/uwb_lna/params.json`, which design.py reads.
-The tables below come from `make sizing` on commit b62b382, and no point is reported that cannot close.
+13.8 mS at ss 125 degC, or a spread over 1.25). It writes `blocks/uwb_lna/params.json`, which design.py reads,
+and then exits with status 1 if any point cannot close, and a test fails on a committed params.json that lists one.
+It also prints the power at code 7 and reports one over 1.5 mW, prints the current ratio of every device and
+its copy and reports one more than 10 % off the drawn count of fingers, and runs 30 mismatch samples (seeds 1 to
+30, the kit's mismatch sections) at ss -40, tt 27 and ff 125 degC, reporting any sample in which a saturated
+device has less than 50 mV of Vds - Vdsat. Beside the samples' sigma of the supply current it prints a hand
+estimate from the Pelgrom terms of the kit's mismatch data. The tables below come from `make sizing` on commit
+eb83fdf, and no point is reported that cannot close.
 
-| point | stack mA | follower mA | bias mA | total mA | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_-40 | 0.933 | 0.116 | 0.100 | 1.148 | 18.01 | mp5 158 | -11.0/-10.4 | 6.0/3.3 |
-| tt_27 | 0.916 | 0.108 | 0.100 | 1.124 | 16.55 | mp5 157 | -10.7/-10.3 | 3.8/1.5 |
-| tt_125 | 0.899 | 0.100 | 0.101 | 1.100 | 14.39 | m4 166 | -10.4/-9.8 | 0.0/-1.6 |
-| ss_-40 | 0.936 | 0.138 | 0.097 | 1.172 | 18.86 | mp6 82 | -11.4/-10.4 | 7.6/4.7 |
-| ss_27 | 0.916 | 0.125 | 0.097 | 1.138 | 17.14 | mp5 76 | -11.0/-10.3 | 5.3/2.6 |
-| ss_125 | 0.892 | 0.112 | 0.098 | 1.102 | 14.64 | mp5 78 | -10.5/-9.7 | 1.1/-0.8 |
-| ff_-40 | 0.941 | 0.095 | 0.103 | 1.140 | 18.07 | m4 222 | -11.0/-10.5 | 5.3/2.7 |
-| ff_27 | 0.928 | 0.092 | 0.104 | 1.123 | 16.72 | m4 194 | -10.8/-10.5 | 3.2/1.0 |
-| ff_125 | 0.923 | 0.088 | 0.104 | 1.116 | 14.72 | m4 136 | -10.5/-10.0 | -0.2/-1.7 |
+| point | stack mA | follower mA | bias mA | total mA | code 7 mW | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_-40 | 0.845 | 0.093 | 0.108 | 1.046 | 1.472 | 16.77 | mp5 179 | -10.6/-10.1 | 3.2/1.0 |
+| tt_27 | 0.844 | 0.094 | 0.108 | 1.045 | 1.469 | 15.60 | mp5 187 | -10.4/-10.1 | 1.4/-0.5 |
+| tt_125 | 0.847 | 0.094 | 0.107 | 1.048 | 1.469 | 13.77 | m4 142 | -10.1/-9.6 | -1.8/-3.1 |
+| ss_-40 | 0.845 | 0.091 | 0.107 | 1.044 | 1.469 | 17.54 | mp6 83 | -11.0/-10.1 | 4.0/1.9 |
+| ss_27 | 0.846 | 0.093 | 0.107 | 1.045 | 1.470 | 16.18 | mp5 97 | -10.7/-10.1 | 2.2/0.3 |
+| ss_125 | 0.848 | 0.094 | 0.107 | 1.048 | 1.473 | 14.11 | mp5 108 | -10.3/-9.5 | -1.2/-2.5 |
+| ff_-40 | 0.845 | 0.094 | 0.109 | 1.048 | 1.474 | 16.74 | m4 240 | -10.6/-10.2 | 3.3/0.8 |
+| ff_27 | 0.844 | 0.095 | 0.108 | 1.046 | 1.468 | 15.62 | m4 186 | -10.4/-10.2 | 1.6/-0.6 |
+| ff_125 | 0.861 | 0.094 | 0.107 | 1.062 | 1.477 | 13.98 | m4 100 | -10.2/-9.8 | -1.5/-3.0 |
 
-| point | reference uA | fixed leg uA | trim legs uA | MSK uA | MB1 uA | M1 uA | M3 uA | MB1 - M1 Vds mV |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_-40 | 44.15 | 38.08 | 10.86 | 11.80 | 37.14 | 932.8 | 115.6 | 11 |
-| tt_27 | 44.25 | 38.34 | 10.94 | 12.13 | 37.15 | 916.5 | 107.5 | 11 |
-| tt_125 | 44.33 | 38.63 | 11.03 | 12.44 | 37.21 | 899.4 | 99.8 | 7 |
-| ss_-40 | 43.11 | 36.85 | 10.51 | 11.23 | 36.13 | 936.4 | 138.4 | 20 |
-| ss_27 | 43.25 | 37.15 | 10.59 | 11.62 | 36.11 | 915.8 | 125.3 | 22 |
-| ss_125 | 43.31 | 37.45 | 10.68 | 12.00 | 36.13 | 892.2 | 112.2 | 23 |
-| ff_-40 | 45.46 | 39.52 | 11.28 | 12.42 | 38.38 | 940.9 | 95.4 | 2 |
-| ff_27 | 45.59 | 39.77 | 11.35 | 12.71 | 38.41 | 927.8 | 91.6 | -1 |
-| ff_125 | 45.80 | 40.14 | 11.52 | 12.98 | 38.65 | 923.3 | 88.5 | -17 |
+| point | reference uA | fixed leg uA | trim legs uA | MSK uA | MB1 uA | follower leg uA | M1 uA | M3 uA | MB1 - M1 Vds mV |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_-40 | 46.43 | 43.16 | 11.49 | 13.41 | 41.24 | 5.75 | 844.6 | 93.2 | -2 |
+| tt_27 | 46.17 | 43.09 | 11.48 | 13.44 | 41.13 | 5.77 | 843.7 | 93.9 | -3 |
+| tt_125 | 45.76 | 42.92 | 11.44 | 13.40 | 40.96 | 5.76 | 846.8 | 94.3 | -11 |
+| ss_-40 | 46.14 | 42.70 | 11.36 | 13.08 | 40.98 | 5.66 | 845.4 | 91.2 | 5 |
+| ss_27 | 46.05 | 42.80 | 11.39 | 13.21 | 40.99 | 5.73 | 845.7 | 92.6 | 6 |
+| ss_125 | 45.84 | 42.82 | 11.40 | 13.29 | 40.93 | 5.76 | 848.0 | 93.8 | 5 |
+| ff_-40 | 46.45 | 43.47 | 11.58 | 13.59 | 41.46 | 5.80 | 845.2 | 94.4 | -10 |
+| ff_27 | 46.05 | 43.23 | 11.52 | 13.54 | 41.20 | 5.79 | 843.8 | 94.6 | -17 |
+| ff_125 | 45.48 | 42.86 | 11.48 | 13.38 | 40.94 | 5.75 | 860.6 | 94.1 | -49 |
 
-The follower's leg and M4's diode carry 2.6 to 2.9 uA each. The supply current spreads 1.065 over the nine
-points, from 1.100 mA at tt 125 degC to 1.172 mA at ss -40 degC, so the highest point leaves 6 % of the power
-row for the layout. The hand S11 includes the pad's 26 fF, which the schematic lacks, since the pad cell holds
-no device; its capacitance enters with extraction.
+| point | M1/MB1 | M2/MC1 | M3/MR3 | M4/MR4 | MSK/MN1 |
+|---|---:|---:|---:|---:|---:|
+| drawn | 20 | 20 | 16 | 16 | 0.625 |
+| tt_-40 | 20.48 | 20.48 | 16.20 | 16.19 | 0.58 |
+| tt_27 | 20.51 | 20.51 | 16.27 | 16.26 | 0.59 |
+| tt_125 | 20.67 | 20.67 | 16.38 | 16.38 | 0.59 |
+| ss_-40 | 20.63 | 20.63 | 16.12 | 16.12 | 0.58 |
+| ss_27 | 20.63 | 20.63 | 16.18 | 16.17 | 0.58 |
+| ss_125 | 20.72 | 20.72 | 16.28 | 16.27 | 0.59 |
+| ff_-40 | 20.39 | 20.39 | 16.27 | 16.27 | 0.59 |
+| ff_27 | 20.48 | 20.48 | 16.35 | 16.34 | 0.59 |
+| ff_125 | 21.02 | 21.02 | 16.46 | 16.48 | 0.59 |
+
+| point, 30 seeds | least Vds - Vdsat mV | device | seed | supply mean mA | sigma mA | max mA |
+|---|---:|---|---:|---:|---:|---:|
+| ss_-40 | 70 | mp6 | 10 | 1.0498 | 0.0546 | 1.2069 |
+| tt_27 | 169 | mp5 | 8 | 1.0501 | 0.0495 | 1.1918 |
+| ff_125 | 90 | m4 | 20 | 1.0654 | 0.0432 | 1.1889 |
+
+The supply current spreads 1.017 over the nine points, from 1.044 mA at ss -40 degC to 1.062 mA at ff 125
+degC. MSK copies MN1 6 to 7 % under its drawn ratio, because its drain (GB1) sits 0.33 to 0.37 V under MN1's.
+The hand S11 includes the pad's 26 fF, which the schematic lacks, since the pad cell holds no device; its
+capacitance enters with extraction.
 
 design.py reads params.json through one loader, `load_params`, and `build()` checks the sizes it is given in the
 same way. Every key that `build()` reads must be present in its form (coils `[w, s, d, turns]`, capacitors
 `[w, l, cols, rows]`, resistors `[kind, w, l, units]` with kind `rppd` or `rsil`, MOS objects of `w`, `l`, `nf`
-and an optional `ring`, eight positive leg counts), integers where the primitive takes a count, and any other
-key is refused, at the top level, in `sizes` and in each device. `points` is only required to be an object,
-and `supply_spread` a number. A
+and an optional `ring`, seven positive leg counts), integers where the primitive takes a count, and any other
+key is refused, at the top level, in `sizes` and in each device. `points` and `samples` are only required to be
+objects, and `supply_spread` a number. A
 refusal is a `ParamsError` that names the file, the key path (such as `sizes.rb2[0]`) and the expected form, and
 the command then exits with status 2. The grid and kit limits of each number are left to the primitives, whose
 refusals are passed on with the key they came from.
 
 ## Results on the schematic
 
-The nine points are tabled under "Gain, attempt 2 of 3". The worst of each row, from `signoff run
-signoff/uwb_lna.toml -j 4` on commit b62b382 (trim code 4, PD = 0):
+The nine points are tabled under "Bias repairs after gain attempt 2". The worst of each row, from `signoff run
+signoff/uwb_lna.toml -j 6` on commit 918fb95 (trim code 4, PD = 0 unless the row says otherwise):
 
 | Row | Limit | Worst | Where |
 |---|---:|---:|---|
-| power | at most 1.5 mW | 1.406 mW | ss, -40 degC |
-| s11 | at most -8 dB | -9.95 dB | ff, -40 degC |
-| gain | at least 6 dB | -1.77 dB | ff, 125 degC |
-| nf | at most 5.5 dB | 10.79 dB | tt, 125 degC |
+| power | at most 1.5 mW | 1.274 mW | ff, 125 degC |
+| s11 | at most -8 dB | -9.63 dB | ff, -40 degC |
+| gain | at least 6 dB | -2.97 dB | tt, 125 degC |
+| nf | at most 5.5 dB | 11.47 dB | tt, 125 degC |
 | iip3 | at least -10 dBm | no value | every point |
-| mu | at least 1 | 1.0078 | tt, 125 degC |
-| gain_floor (ours) | at least -5 dB | -1.77 dB | ff, 125 degC |
-| gain_10g6_floor (ours) | at least -5 dB | -1.77 dB | ff, 125 degC |
+| mu | at least 1 | 1.009 | ss, 125 degC |
+| power_mc (ours, 30 samples) | at most 1.5 mW | 1.448 mW | ss, -40 degC |
+| power_code7 (ours) | at most 1.5 mW | 1.477 mW | ff, 125 degC |
+| gain_floor (ours) | at least -5 dB | -2.97 dB | tt, 125 degC |
+| gain_10g6_floor (ours) | at least -5 dB | -2.97 dB | tt, 125 degC |
 
-Power, S11 and mu hold at all nine points, power by 94 uW and S11 by 1.95 dB. The gain misses everywhere. Over
-the 30 mismatch samples at tt it spreads from 0.02 to 2.43 dB (gain_mc), against -4.73 to 0.46 dB with the
-former reference. In every band the least gain lies at 10.6 GHz, so gain_min_db and gain_10g6_db agree.
+Power, S11 and mu hold at all nine points, power by 226 uW and S11 by 1.63 dB. The gain misses everywhere. Over
+the 30 mismatch samples at tt it spreads from -1.37 to 1.32 dB (gain_mc). In every band the least gain lies at
+10.6 GHz, so gain_min_db and gain_10g6_db agree.
 
 ### The coils' turn-to-turn capacitance
 
@@ -208,12 +252,14 @@ The same signoff run gives, on the schematic:
 
 | Row | Limit | Schematic |
 |-----|------:|----------:|
-| trim_span | at least 40 % | 49.0 % (ss, -40 degC) to 50.7 % (ff, 27 degC) |
+| trim_span | at least 40 % | 46.8 % (ss, -40 degC) to 48.0 % (ff, 27 degC) |
 | trim_monotonic (ours, nine points) | 1 at every point | 1 at every point |
 | trim_monotonic_mc | 1 in every sample | 1 in all 30 samples |
-| trim_dnl_mc | at most 0.5 LSB | at most 0.120 LSB |
-| trim_spread_mc | sigma/mean at most 0.05 | 0.0098 |
-| pd_stretch | at most 1 uA | 0.445 uA at ff 125 degC, read before the block had settled (see below) |
+| trim_dnl_mc | at most 0.5 LSB | at most 0.116 LSB |
+| trim_spread_mc | sigma/mean at most 0.05 | 0.0122 |
+| pd_stretch | at most 1 uA | 0.094 nA (ss, -40 degC) to 0.837 uA (ff, 125 degC) |
+| pd_register (ours) | the register's reading within 1 % of the held operating point | met at every point |
+| pd_release_settle (ours) | at most 1 us | 0.31 us (ff, -40 degC) to 0.46 us (ss, 125 degC) |
 
 The trim bench's post script gives figures only for a reference that conducts. The code-0 current, at the
 operating point and after PD = 0 in the transient, must be at least a tenth of the code-0 current that
@@ -222,9 +268,10 @@ within 5 %. A reference left in its leakage state (1 pA a leg) fails there, and 
 that sizing.py has not evaluated. This restart check passes at all nine points and in all 30 samples. The
 configuration passes params.json to the script with `--params`.
 
-By hand, from the Pelgrom terms of the kit's mismatch data, the code-4 current spreads 0.0116 (`python -m
-furb.studies.reference_spread --hand-block` on commit 7850ff8, FURB's bias reference study, section "In the
-block"), against 0.0098 over the 30 samples. Its greatest share is ref_p (0.0080), which the 18 units into T1
+By hand, from the Pelgrom terms of the kit's mismatch data, the code-4 current spreads 0.0113 (the study's
+estimate as `make sizing` prints it on commit eb83fdf; FURB's bias reference study, section "In the block",
+describes it), against 0.0122 over the 30 samples. On commit 7850ff8, before the bias repairs, the two read 0.0116
+and 0.0098. Its greatest share is ref_p (0.0080), which the 18 units into T1
 copy. The spread of the code-4 current fell from 0.158 to 0.0098, because MN1 and MN2 are now 4/2 and 20/1 um, and
 besides the mirror legs only MSK (2.5/2 um) lies in the path of the trim current. MB1, MC1 and R1R sit inside
 the loop that sets GB1, so their mismatch moves GB1 and M1's copy of the current, not the trim current itself.
@@ -237,27 +284,29 @@ was still discharging, and so gave 0.445 uA at ff 125 degC against 0.648 uA sett
 reset state at its operating point (section "Control register") and prints as `idd_ua` the supply current
 200 ns into the transient, with PD and TRIM from the register alone. The run quits with status 1, and so gives
 no figure, when that current differs from the operating point's by more than 1 % and by more than 1 nA. A
-register that left PD low would fail there. `signoff sim signoff/uwb_lna.toml pd --schematic --corner C --at temp=T` on commit 1a54eca gives:
+register that left PD low would fail there, and our own row pd_register, which asks only for a figure of
+zero or more, turns that exit into a failed row. The same signoff run on commit 918fb95 gives:
 
 | Corner | -40 degC | 27 degC | 125 degC |
 |--------|---------:|--------:|---------:|
-| tt | 0.34 nA | 3.5 nA | 0.186 uA |
-| ss | 0.094 nA | 0.45 nA | 0.043 uA |
-| ff | 1.4 nA | 18.1 nA | 0.648 uA |
+| tt | 0.36 nA | 4.3 nA | 0.235 uA |
+| ss | 0.094 nA | 0.48 nA | 0.049 uA |
+| ff | 1.5 nA | 23.1 nA | 0.837 uA |
 
+On commit 1a54eca, with the bias of attempt 2, ff 125 degC read 0.648 uA; the wider M4 leaks the difference.
 Signoff takes a figure under a thousandth of the row's limit for one printed without its unit's prefix, so the
-pd_stretch row reads "not measured" at ss -40, ss 27 and tt -40 degC until the pd bench lists `idd_ua` as
-printed. `tests/test_pd_benches.py` runs the bench at ff 125 degC beside an operating point with PD held at
+pd bench lists `idd_ua` as printed in the configuration. `tests/test_pd_benches.py` runs the bench at ff 125 degC beside an operating point with PD held at
 1.2 V and code 4 and holds the two within 2 %.
 
-Of the 0.648 uA at ff 125 degC, M1 and M2 still carry 0.26 uA and the follower 0.18 uA with their gates at
-VSS, and the rest of the block 0.21 uA (an ngspice operating point of the schematic with PD held high, a
-scratch deck, not committed). Only a switch in the signal path would cut the first two, so they stay.
+Of the 0.648 uA at ff 125 degC on commit 1a54eca, M1 and M2 carried 0.26 uA and the follower 0.18 uA with their
+gates at VSS, and the rest of the block 0.21 uA (an ngspice operating point of the schematic with PD held high,
+a scratch deck, not committed). Only a switch in the signal path would cut the first two, so they stay.
 
 The dc bench also prints `power_code7_mw`, the supply power at code 7 (TRIM2..0 at VDD), from a second
-operating point after the code-4 figures. At ss -40 degC, the highest point of the power row, it reads
-1.637 mW against 1.406 mW at code 4 (`signoff sim signoff/uwb_lna.toml dc --schematic --corner ss --at
-temp=-40` on commit 1a54eca), so code 7 lies over the 1.5 mW of the power row, which is held at code 4.
+operating point after the code-4 figures, and our own row power_code7 holds it under 1.5 mW at the nine points.
+With the bias of attempt 2 code 7 read 1.637 mW at ss -40 degC (`signoff sim signoff/uwb_lna.toml dc
+--schematic --corner ss --at temp=-40` on commit 1a54eca). Section "Bias repairs after gain attempt 2" gives
+the figures since.
 
 ## Start-up
 
@@ -321,26 +370,27 @@ ss -40 degC. The post script (`furb/measure/release.py`) prints:
 | rfout_end_mv | the released copy's RFOUT at the end, less the steady copy's |
 | settle_us | time from the latch after which RFOUT stays within 5 mV of the steady copy's |
 
-The band is given in volts because RFOUT's level is what the next stage sees, and 5 mV is about 1 % of that
-level today (0.37 to 0.44 V), while a band in volts stays where it is when the bias redesign moves the level.
+The band is given in volts because RFOUT's level is what the next stage sees, and 5 mV is 1.1 to 1.8 % of that
+level (0.275 to 0.435 V over the nine points), while a band in volts stays where it is when the level moves.
 The script fails a run whose steady copy moves by more than 0.5 mV, whose RFOUT already lies within the band
 at the latch (a block that was never powered down), or whose RFOUT ends outside the band. In the last case it
-prints the two levels first.
+prints the two levels first. Our own row pd_release_settle holds settle_us under 1 us at the nine points.
 
-`signoff sim CONFIG pd_release --schematic --corner C --at temp=T` on commit 1a54eca, with CONFIG a copy of
-the configuration that adds the bench (not committed), gives:
+The signoff run on commit 918fb95 gives settle_us, with the bias of attempt 2 beside it (`signoff sim CONFIG
+pd_release --schematic --corner C --at temp=T` on commit 1a54eca, with CONFIG a copy of the configuration that
+adds the bench, not committed):
 
-| Corner | -40 degC | 27 degC | 125 degC |
-|--------|---------:|--------:|---------:|
-| tt | 4.19 us | 4.51 us | 4.66 us |
-| ss | 4.46 us | 4.91 us | 5.44 us |
-| ff | 3.61 us | 3.75 us | 3.50 us |
+| Corner | -40 degC | 27 degC | 125 degC | attempt 2, -40 / 27 / 125 degC |
+|--------|---------:|--------:|---------:|-------------------------------:|
+| tt | 0.374 us | 0.378 us | 0.385 us | 4.19 / 4.51 / 4.66 us |
+| ss | 0.447 us | 0.453 us | 0.463 us | 4.46 / 4.91 / 5.44 us |
+| ff | 0.307 us | 0.310 us | 0.318 us | 3.61 / 3.75 / 3.50 us |
 
-RFOUT ends within 0.13 mV of the steady copy at every point, and at ss -40 degC it rises without overshoot. In
-a scratch deck at ss -40 degC (PD stepped to 0 V, not committed), G3 follows the follower's bias node VR3
-within 8 mV from 1 us after the release while both climb to 0.967 V with a time constant of about 1 us, and the
-supply current is within 1 % of its final value after 0.9 us. The slow part is therefore VR3, on the follower's
-leg of 2.6 to 2.9 uA.
+RFOUT ends within 0.05 mV of the steady copy at every point. With the bias of attempt 2 a scratch deck at
+ss -40 degC (PD stepped to 0 V, not committed) showed G3 following the follower's bias node VR3 while both
+climbed with a time constant of about 1 us, because VR3 then sat on the difference of two currents at a high
+impedance. With MR3 over the MR4 diode, one leg of 5.7 uA charges VR3 into two diodes, and RFOUT settles ten
+times faster.
 
 ## Noise and linearity
 
@@ -466,3 +516,65 @@ The trim spread row is now met (0.0098). The next attempt changes the signal pat
 M3's drain moves to X so that M2's current feeds the follower, the follower's current rises towards 0.4 mA,
 M4 is driven from N1D, a gate coil goes on M1, and the widths follow from gm/ID tables, with the headroom bound
 of review row C5 in sizing.py.
+
+## Bias repairs after gain attempt 2
+
+The third round of the design review (findings D1 to D5) found the bias of attempt 2 wanting in five places,
+and we repaired them before the signal path's third attempt. Gain is not an attempt here. The repairs cost it
+1.2 dB at the worst point.
+
+- D1. VR3, the follower's bias node, sat on the difference of two currents (one leg into the MR3 diode, and MR4
+  drawing a copy of MB4's current from its source) at 0.57 to 0.72 Mohm, so mismatch moved RFOUT from 0.15 to
+  0.55 V at ss -40 degC and RFOUT took 3.5 to 5.4 us to settle after PD was released. MR4 is now a diode that
+  sets M4's gate, MB4 and its leg are gone, and one leg of two units defines VR3 and GB4. RFOUT now settles in
+  0.31 to 0.46 us (section "Release from power-down"), and its level lies 9 to 36 mV over GB4 at ss -40,
+  tt 27 and ff 125 degC.
+- D2. MB4 and MR4 were 0.3 um wide where M4's fingers were 4.8 um, so M4 copied them 30.2 to 50.1 times for a
+  drawn 32, and MB1 (2.5 um fingers) was copied 25 times by M1 (5 um fingers) for a drawn 20. Every copy now has
+  its device's finger (section "Bias, trim and power-down"), and the ratios lie within -7 to +5 % of the drawn
+  ones at the nine points. `make sizing` reports a ratio more than 10 % off. M3 and M4 now copy at 16, M4 is
+  16 fingers of 2.5/0.5 um and M2 20 fingers of 2.5/0.13 um, and MN1 is drawn in 8 fingers so that MSK can copy
+  5 of them. The copy of MN1 also flattened the reference: the supply current spreads 1.017 over the nine
+  points, against 1.065.
+- D3. With the drawn ratios M1 carries 0.845 to 0.861 mA at code 4, against 0.89 to 0.94 mA, and the highest
+  point (ff 125 degC) draws 1.274 mW. MB1 keeps its area (two fingers of 5/0.13 um, 1.3 um2), because the
+  code-7 bound of D4 leaves more room under the power row than its mismatch takes. By hand, from the kit's
+  Pelgrom terms, M1's copy of MB1 spreads 6.7 % of the stack current at ss -40 degC and 5.2 % at ff 125 degC,
+  the trim current 1.1 %, and M4's copy of MR4 7.2 and 4.7 % of the follower's, so the supply current spreads
+  57.8 uA (one sigma) at ss -40 degC and 46.2 uA at ff 125 degC. At the highest point the power row leaves
+  room for a copy spread of 7.2 %, which one finger of 5/0.13 um (0.65 um2) gives, so MB1 has twice the area
+  it needs. `make sizing`
+  finds 54.6 uA over its 30 samples at ss -40 degC, and our own row power_mc reads 1.260 mW mean, 65.5 uW sigma
+  (54.6 uA) and at most 1.448 mW over signoff's 30 samples there.
+- D4. Code 7 drew 1.545 to 1.637 mW at the nine points. With the fixed leg at 15 units and the drawn ratios,
+  code 7 draws 1.468 to 1.477 mW (our own row power_code7) and the span stays at 46.8 % or more.
+- D5. The pd bench read 0.445 uA at ff 125 degC while node X still discharged. It now reads from the reset
+  state held at its operating point (section "Trim and power-down"), and a test holds it within 2 % of an
+  operating point with PD held high at ff 125 degC.
+
+`make sizing` on commit eb83fdf checks the headroom over 30 mismatch samples at ss -40, tt 27 and ff 125 degC.
+The least Vds - Vdsat is 70 mV (the follower's leg, ss -40 degC), 169 mV and 90 mV (M4). With M4 at 32 um the
+leg kept 54 mV in its worst sample at ss -40 degC, and at 9.6 um (M4's width of attempt 2, now in 16 fingers) it
+had -17 mV at the nominal point, because VR3 holds the Vgs of both diodes (`make sizing` and ngspice operating
+points of working copies between commits 841973d and eb83fdf, not committed). The 40 um costs about 0.2 dB of
+hand gain at 10.6 GHz against 32 um.
+
+`signoff run signoff/uwb_lna.toml -j 6` on commit 918fb95, on the schematic, at code 4 except the code-7 column:
+
+| Corner | Temp (degC) | Power (mW) | Code 7 (mW) | S11 (dB) | Gain (dB) | NF (dB) | IIP3 | mu |
+|---|---:|---:|---:|---:|---:|---:|---|---:|
+| tt | -40 | 1.255 | 1.472 | -9.90 | 1.13 | 7.41 | no value | 1.010 |
+| tt | 27 | 1.254 | 1.469 | -10.01 | -0.36 | 9.02 | no value | 1.010 |
+| tt | 125 | 1.258 | 1.469 | -10.02 | -2.97 | 11.47 | no value | 1.009 |
+| ss | -40 | 1.252 | 1.469 | -10.49 | 2.00 | 7.06 | no value | 1.010 |
+| ss | 27 | 1.254 | 1.470 | -10.57 | 0.41 | 8.66 | no value | 1.010 |
+| ss | 125 | 1.258 | 1.473 | -10.48 | -2.40 | 11.16 | no value | 1.009 |
+| ff | -40 | 1.258 | 1.474 | -9.63 | 0.91 | 7.43 | no value | 1.011 |
+| ff | 27 | 1.256 | 1.468 | -9.77 | -0.53 | 9.03 | no value | 1.010 |
+| ff | 125 | 1.274 | 1.477 | -9.87 | -2.91 | 11.39 | no value | 1.009 |
+
+The worst gain fell from -1.77 dB (ff 125 degC) to -2.97 dB (tt 125 degC) and the worst NF rose from 10.79 to
+11.47 dB, because the stack carries 7 to 10 % less current to keep code 7 under the power row, and M4 is four
+times wider at RFOUT. The gain floors of our own rows stand where they were (-5 dB), 2 dB under the worst gain.
+The faults on them are still caught: M1 at half width by gain_floor at -8.69 dB (ff 125 degC) and Ld with its
+turns cut by gain_10g6_floor at -8.94 dB (tt 125 degC), in the same run.
