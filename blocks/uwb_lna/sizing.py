@@ -89,7 +89,8 @@ def operating_point(spice, corner, temp, code=4, seed=None):
     """Every device's operating point and the supply current, PD = 0, from ngspice on the block's schematic; with a
     seed, the kit's mismatch sections draw every device's own deviation."""
     bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = ["uwb_lna operating point", f".temp {temp}", *([f".option seed={seed}"] if seed is not None else []), f".include {ROOT / 'models' / 'inductors.lib'}",
+    seeded = [f".option seed={seed}"] if seed is not None else []
+    lines = ["uwb_lna operating point", f".temp {temp}", *seeded, f".include {ROOT / 'models' / 'inductors.lib'}",
              f".include {spice}", f"Vdd vdd 0 {VDD}", "Vpd pd 0 0",
              *(f"Vt{bit} t{bit} 0 {VDD * bits[bit]}" for bit in range(3)),
              "Rsource rfin 0 50", "Cload rfout 0 150f", "XDUT rfin rfout vdd 0 pd t2 t1 t0 uwb_lna",
@@ -166,7 +167,7 @@ def ratio_misses(name, measured, drawn):
     return found
 
 
-def evaluate(spice, corner, temp, sizes=SIZES):
+def evaluate(spice, corner, temp):
     from furb.models import lna_hand
     idd, devices = operating_point(spice, corner, temp)
     # the trim DAC at code 0 carries the fixed leg alone; the trim post script takes its floor from this
@@ -178,8 +179,14 @@ def evaluate(spice, corner, temp, sizes=SIZES):
              # MB1's Vds less M1's: the replica stack holds it near zero (M1 copies MB1 only when they agree)
              "replica_vds_mv": (devices["mb1"]["vds"] - devices["m1"]["vds"]) * 1e3,
              "trim_code0_ua": code0["mb1"]["ids"] * 1e6}
-    point.update(lna_hand.figures(devices, sizes, temp))
+    point.update(lna_hand.figures(devices, SIZES, temp))
     return point, devices
+
+
+def headroom_misses(where, values):
+    """Every saturated device with less than HEADROOM_V of Vds - Vdsat."""
+    return [f"{where}: {key} Vds - Vdsat {value * 1e3:.0f} mV under {HEADROOM_V * 1e3:.0f} mV"
+            for key, value in values.items() if value < HEADROOM_V]
 
 
 def misses(name, point):
@@ -189,9 +196,7 @@ def misses(name, point):
         found.append(f"{name}: total {point['budget']['total_ma']:.3f} mA over {BUDGET_MA} mA")
     if point["budget"]["power_code7_mw"] > POWER_MOST_MW:
         found.append(f"{name}: {point['budget']['power_code7_mw']:.3f} mW at code {TOP_CODE} over {POWER_MOST_MW} mW")
-    for key, value in point["headroom_v"].items():
-        if value < HEADROOM_V:
-            found.append(f"{name}: {key} Vds - Vdsat {value * 1e3:.0f} mV under {HEADROOM_V * 1e3:.0f} mV")
+    found += headroom_misses(name, point["headroom_v"])
     if name == "ss_125" and point["gm1_gmb1_ms"] < GM1_LEAST_MS:
         found.append(f"{name}: gm1 + gmb1 {point['gm1_gmb1_ms']:.2f} mS under {GM1_LEAST_MS} mS")
     return found
@@ -222,12 +227,8 @@ def sample_summary(samples):
 
 def sample_misses(name, samples):
     """Every sample in which a saturated device has less than HEADROOM_V."""
-    found = []
-    for seed, result in samples.items():
-        for key, value in result["headroom_v"].items():
-            if value < HEADROOM_V:
-                found.append(f"{name} seed {seed}: {key} Vds - Vdsat {value * 1e3:.0f} mV under {HEADROOM_V * 1e3:.0f} mV")
-    return found
+    return [line for seed, result in samples.items() for line in headroom_misses(f"{name} seed {seed}",
+                                                                                  result["headroom_v"])]
 
 
 def hand_supply_sigma(devices, sizes, trim_sigma, kit_name="ihp-sg13g2"):
