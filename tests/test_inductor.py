@@ -135,7 +135,7 @@ def test_committed_library_is_the_generated_one():
 @pytest.mark.parametrize("name, parameters", COILS, ids=[name for name, _ in COILS])
 def test_drawn_capacitance_is_the_models(built, name, parameters):
     out, _ = built
-    found = coil.measure(out / "gds" / f"{name}.gds")
+    found = coil.measure(out / "gds" / f"{name}.gds", parameters["s"] * 1e-6)
     values = model.elements(parameters["w"] * 1e-6, parameters["s"] * 1e-6, parameters["d"] * 1e-6,
                             parameters["turns"])
     assert found["cox"] == pytest.approx(values["cox"], rel=0.03)
@@ -148,7 +148,7 @@ def test_two_coils_in_one_layout_fail(tmp_path):
     canvas.top.shapes(canvas.index("IND")).insert(db.Box(-500000, -500000, -400000, -400000))
     cell.write_gds(tmp_path / "coil.gds")
     with pytest.raises(coil.CoilError, match="2 IND markers"):
-        coil.measure(tmp_path / "coil.gds")
+        coil.measure(tmp_path / "coil.gds", 2.1e-6)
 
 
 def test_capacitance_goes_beside_the_coil(tmp_path):
@@ -157,13 +157,19 @@ def test_capacitance_goes_beside_the_coil(tmp_path):
     text = coil.add_capacitance(pex.rewrite(EXTRACTED, "coil", ["LA", "LB", "VSS"], {"inductor2"}),
                                 tmp_path / "coil.gds")
     assert "nr_r=2 ox=0" in text
-    assert re.search(r"^Ccoil_a LA VSS 1\.6\d+e-14$", text, re.MULTILINE)
+    # Cox 86.9 fF from the band and the feed pair, half at each end and -Cox/6 across
+    half = re.search(r"^Ccoil_a LA VSS (4\.3\d+e-14)$", text, re.MULTILINE)
+    assert half
     assert re.search(r"^Ccoil_s LA LB 2\.4\d+e-15$", text, re.MULTILINE)
+    spread = re.search(r"^Ccoil_d LA LB (-\S+)$", text, re.MULTILINE)
+    assert spread and float(spread.group(1)) == pytest.approx(-float(half.group(1)) / 3, rel=1e-5)
 
 
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace("X$1", "*X$1"), "holds 0 coils"),
     (lambda text: text.replace("nr_r=2", "nr_r=2 ox=1"), "already has ox"),
+    (lambda text: text.replace(" s=2.1e-06", ""), "gives no s"),
+    (lambda text: text.replace("s=2.1e-06", "s=wide"), "s is no number"),
 ])
 def test_capacitance_refuses_a_netlist_without_one_plain_coil(tmp_path, change, words):
     cell = inductor("coil", 8.0, 2.1, 150.0, 2)

@@ -66,13 +66,15 @@ def test_library_refuses_a_missing_or_garbled_parameter(extra, instance):
 def test_library_leaves_the_capacitance_out_with_ox_0():
     full, bare = _simulate(MANY_TURNS, 27), _simulate(MANY_TURNS, 27, "ox=0")
     assert bare["rdc"] == pytest.approx(full["rdc"], rel=1e-6)
-    assert bare["l"] == pytest.approx(full["l"], rel=0.001)
-    assert bare["q"] == pytest.approx(_bare_q(MANY_TURNS), rel=0.01)
+    # at 100 MHz Cox's 20 fF still moves L by 0.2 % through R squared, so each is held to Python's own
+    assert bare["l"] == pytest.approx(_bare(MANY_TURNS, 1e8).imag / (2 * math.pi * 1e8), rel=0.001)
+    assert full["l"] == pytest.approx(model.figures(*MANY_TURNS, 1e8)[0], rel=0.001)
+    bare_6g = _bare(MANY_TURNS, 6e9)
+    assert bare["q"] == pytest.approx(bare_6g.imag / bare_6g.real, rel=0.01)
 
 
-def _bare_q(coil):
-    z = model.impedance(model.elements(*coil, ox=0), 6e9)
-    return z.imag / z.real
+def _bare(coil, frequency):
+    return model.impedance(model.elements(*coil, ox=0), frequency)
 
 
 # TEMPERATURE
@@ -129,13 +131,76 @@ def test_skin_depth_at_band_centre():
     assert values["skin2"] == pytest.approx(1.180e-6, rel=0.005)
 
 
-def test_oxide_capacitance_of_one_turn():
-    w, s, d, _ = ONE_TURN
-    values = model.elements(*ONE_TURN)
-    # TopMetal2 11.63 um over an oxide of about 4.1; the coil's centre line and the two feeds of 31 um
-    length = 8 * math.tan(math.pi / 8) * (d + w) + 2 * 31 * UM
-    hand = 8.854e-12 * 4.1 / 11.63e-6 * w * length
-    assert values["cox"] == pytest.approx(hand, rel=0.05)
+@pytest.mark.parametrize("coil, hand", [
+    # one 8 um turn: the turn's centre line of 225.3 um, and the feed pair 2.1 um apart as one 18.1 um line
+    # of 31 um; TopMetal2 3 um thick, 11.63 um up, in an eps of 4.18
+    (ONE_TURN, 8.854e-18 * 4.18 * ((1.15 * 8 / 11.63 + 2.80 * (3 / 11.63) ** 0.222) * 225.3
+                                   + (1.15 * 18.1 / 11.63 + 2.80 * (3 / 11.63) ** 0.222) * 31)),
+    # five 2 um turns as one band of 18.44 um with a centre line of 359.3 um, and two TopMetal1 feeds 14.9 um
+    # apart as lone lines of 31 um, 2 um thick, 6.83 um up, in an eps of 4.23
+    (MANY_TURNS, 8.854e-18 * (4.18 * (1.15 * 18.44 / 11.63 + 2.80 * (3 / 11.63) ** 0.222) * 359.3
+                              + 4.23 * 2 * (1.15 * 2 / 6.83 + 2.80 * (2 / 6.83) ** 0.222) * 31)),
+], ids=["one_turn", "five_turns"])
+def test_substrate_capacitance_by_hand(coil, hand):
+    # halving the plate or the fringe moves either coil's Cox by 14 % or more
+    assert model.elements(*coil)["cox"] == pytest.approx(hand, rel=0.05), \
+        f"Cox {model.elements(*coil)['cox'] * 1e15:.2f} fF against the hand value {hand * 1e15:.2f} fF"
+
+
+# A 2D finite-difference solve of strips over a ground plane in one dielectric, per metre over eps
+def _field_solve(strips, height, thickness, step=0.25, half=80.0, top=70.0):
+    import numpy
+    from scipy import sparse
+    from scipy.sparse import linalg
+    nx, ny = int(2 * half / step) + 1, int(top / step) + 1
+    x, y = numpy.meshgrid(-half + step * numpy.arange(nx), step * numpy.arange(ny), indexing="ij")
+    metal = numpy.zeros((nx, ny), bool)
+    for left, right in strips:
+        metal |= (x >= left - 1e-9) & (x <= right + 1e-9) & (y >= height - 1e-9) & (y <= height + thickness + 1e-9)
+    fixed = metal.copy()
+    fixed[:, 0] = True
+    value = numpy.where(metal, 1.0, 0.0)
+    index = -numpy.ones((nx, ny), int)
+    index[~fixed] = numpy.arange((~fixed).sum())
+    rows, columns, entries = [], [], []
+    source = numpy.zeros((~fixed).sum())
+    i, j = numpy.nonzero(~fixed)
+    for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        ni, nj = i + di, j + dj
+        inside = (ni >= 0) & (ni < nx) & (nj >= 0) & (nj < ny)
+        node = index[i[inside], j[inside]]
+        rows.append(node)
+        columns.append(node)
+        entries.append(numpy.ones(inside.sum()))
+        free = ~fixed[ni[inside], nj[inside]]
+        rows.append(node[free])
+        columns.append(index[ni[inside][free], nj[inside][free]])
+        entries.append(-numpy.ones(free.sum()))
+        numpy.add.at(source, node[~free], value[ni[inside][~free], nj[inside][~free]])
+    size = (~fixed).sum()
+    matrix = sparse.csc_matrix((numpy.concatenate(entries), (numpy.concatenate(rows), numpy.concatenate(columns))),
+                               shape=(size, size))
+    value[~fixed] = linalg.spsolve(matrix, source)
+    return float(numpy.sum(numpy.diff(value, axis=0) ** 2) + numpy.sum(numpy.diff(value, axis=1) ** 2))
+
+
+def _strips(turns, w, s):
+    span = turns * w + (turns - 1) * s
+    return [(-span / 2 + k * (w + s), -span / 2 + k * (w + s) + w) for k in range(turns)]
+
+
+@pytest.mark.parametrize("turns, w, s", [(5, 2.0, 2.0), (2, 8.0, 2.0)], ids=["five_narrow", "two_wide"])
+def test_band_form_against_a_field_solve(turns, w, s):
+    # five 2 um strips 2 um apart meet the plane as one 18 um line, where lone lines would count 2.9 times as
+    # much; the sum of lone lines stays above the solve
+    height, thickness = 11.6, 3.0
+    solve = _field_solve(_strips(turns, w, s), height, thickness)
+    span = turns * w + (turns - 1) * s
+    band = 1.15 * span / height + 2.80 * (thickness / height) ** 0.222
+    lone = turns * (1.15 * w / height + 2.80 * (thickness / height) ** 0.222)
+    print(f"\n{turns} strips of {w:g} um, {s:g} um apart: solve {solve:.3f}, band {band:.3f}, lone lines {lone:.3f}")
+    assert band == pytest.approx(solve, rel=0.03)
+    assert lone > solve
 
 
 @pytest.mark.parametrize("w, s, d, turns", [(5, 2.1, 60, 2), (8, 2.1, 150, 2), (4, 2.1, 90, 4)])
@@ -262,9 +327,16 @@ def test_loss_matches_the_drawn_coil_by_hand(built):
     frequency = 6e9
     rdc, rac = _hand_loss(out / "gds" / f"{HAND_COIL}.gds", coil[0], frequency)
     simulated = _simulate_at(coil, frequency)
-    hand_q = 2 * math.pi * frequency * simulated["l"] / rac
+
+    # the series branch alone: the model's shunt at LA taken off the simulated impedance
+    omega = 2 * math.pi * frequency
+    values = model.elements(*coil)
+    into = omega * simulated["l"] / simulated["q"] + 1j * omega * simulated["l"]
+    series = 1 / (1 / into - 1j * omega * (values["cox"] / 3 + values["cs"] + values["ct"]))
+    hand_q = series.imag / rac
     assert simulated["rdc"] == pytest.approx(rdc, rel=HAND_TOLERANCE), \
         f"Rdc of {HAND_COIL} disagrees with the hand value: {simulated['rdc']:.3f} ohm against {rdc:.3f} ohm"
+    simulated["q"] = series.imag / series.real
     assert simulated["q"] == pytest.approx(hand_q, rel=HAND_TOLERANCE), \
         f"Q at 6 GHz of {HAND_COIL} disagrees with the hand value: {simulated['q']:.3f} against {hand_q:.3f}"
 
@@ -312,10 +384,10 @@ def test_spacing_beyond_the_fringe_expression_is_refused(s, refused):
 # TURN TO TURN
 FIT_COIL = (8.22 * UM, 3.74 * UM, 141.975 * UM, 4)
 # an independent lumped fit of the kit's inductor2 PCell from an openEMS simulation of the drawn cell, at
-# 27 degC, with the model's figures before the turn-to-turn term, as filed in the issue "The coil model's
-# turn-to-turn capacitance, held against an independent fit"
+# 27 degC, as filed in the issue "The coil model's turn-to-turn capacitance, held against an independent fit"
 FIT = {"l1": 4.27e-9, "q_peak": 11.4, "f_peak": 3.8e9, "srf": 9.4e9, "l6": 6.85e-9}
-BEFORE = {"l1": 4.59e-9, "q_peak": 11.7, "f_peak": 4.1e9, "srf": 11.2e9, "l6": 6.14e-9}
+# and the model's figures with Cox the plate under the metal, before its fringe (commit 96fa836)
+BEFORE = {"l1": 4.60e-9, "q_peak": 11.35, "f_peak": 3.79e9, "srf": 10.33e9, "l6": 6.66e-9}
 FIT_TOLERANCE = 0.10
 
 
@@ -374,7 +446,7 @@ def test_fit_coil_against_the_independent_fit():
             ("self-resonance (GHz)", "srf", 1e-9), ("L at 6 GHz (nH)", "l6", 1e9)]
     print(f"\nw 8.22 um, s 3.74 um, d 141.975 um, 4 turns, 27 degC; Ct {values['ct'] * 1e15:.2f} fF, "
           f"plain series {1e15 / sum(1 / gap for gap in gaps):.2f} fF")
-    print(f"{'figure':22} {'before':>8} {'model':>8} {'series':>8} {'fit':>8}")
+    print(f"{'figure':22} {'plate':>8} {'model':>8} {'series':>8} {'fit':>8}")
     for label, key, scale in rows:
         print(f"{label:22} {BEFORE[key] * scale:8.2f} {found[key] * scale:8.2f} {series[key] * scale:8.2f} "
               f"{FIT[key] * scale:8.2f}")

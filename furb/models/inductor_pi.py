@@ -19,12 +19,19 @@ TNOM = 27.0
 # skin-effect branch matched here, the centre of the band
 BAND_CENTRE = 6e9
 
+# Sakurai and Tamaru's line over a plane, C = eps (1.15 W/H + 2.80 (T/H)^0.222): the plate and the fringe of
+# each of the two edges
+SAKURAI = {"plate": 1.15, "edge": 1.40, "power": 0.222}
+
 # Hilberg's closed form of K(k')/K(k) holds for k up to 1/sqrt(2), which is s up to (2 + 2 sqrt(2)) w
 WIDE_SPACING = 2 + 2 * math.sqrt(2)
 
 # PCell geometry in m: the extra step between turns and the feed from the pin to the outer turn
 PCELL_STEP = 0.01e-6
 FEED = 31e-6
+# the gap between the feeds: s up to two turns, past the crossing and its vias from three
+WIDE_FEED = 2 + math.sqrt(2)
+WIDE_FEED_S = 3 + 2 * 0.4143
 VIA_PITCH = 1.96e-6
 VIA_MARGIN = 0.06e-6
 
@@ -40,7 +47,11 @@ def stack(kit):
         fields = kit.conductor(metal)
         values[f"rsh_{key}"] = fields["RPSQ"]
         values[f"t_{key}"] = fields["THICKNESS"] * 1e-6
+        height = conductors[metal][0] * 1e-6
         values[f"cox_{key}"] = EPS0 / (kit.dielectric_depth(0.0, conductors[metal][0]) * 1e-6)
+        values[f"plate_{key}"] = SAKURAI["plate"] * values[f"cox_{key}"]
+        values[f"edge_{key}"] = (SAKURAI["edge"] * values[f"cox_{key}"] * height
+                                 * (values[f"t_{key}"] / height) ** SAKURAI["power"])
     via = kit.stack["VIA"].get("TopVia2")
     if via is None or "RPV" not in via:
         raise kits.KitError("TopVia2 and its RPV missing from the kit's stack")
@@ -98,7 +109,8 @@ EXPRESSIONS = [
     ("rho", "(dout - din) / (dout + din)"),
     ("lsheet", "{mu0} * nr_r * nr_r * davg * {c1} / 2 * (ln({c2} / rho) + {c3} * rho + {c4} * rho * rho)"),
     ("feed", "{feed} + nr_r * w + (nr_r - 1) * s"),
-    ("len2", "8 * {tan8} * (nr_r * (d + w) + nr_r * (nr_r - 1) * pitch) + (1 - multi) * 2 * {feed}"),
+    ("lturns", "8 * {tan8} * (nr_r * (d + w) + nr_r * (nr_r - 1) * pitch)"),
+    ("len2", "lturns + (1 - multi) * 2 * {feed}"),
     ("len1", "multi * (2 * feed + (nr_r - 1) * 3 * (w + s))"),
     ("nvia", "floor((w + {via_margin}) / {via_pitch})"),
     ("rdc2", "{rsh_tm2} * len2 / w"),
@@ -112,7 +124,15 @@ EXPRESSIONS = [
     ("rskin", "2 * (rac - rdc)"),
     ("lskin", "rskin / (2 * {pi} * {f0})"),
     ("lmain", "lsheet - lskin"),
-    ("cox", "ox * ({cox_tm2} * w * len2 + {cox_tm1} * w * len1)"),
+    ("band", "nr_r * w + (nr_r - 1) * (s + {step})"),
+    ("lband", "8 * {tan8} * (d + band)"),
+    ("coxturns", "min(({plate_tm2} * band + 2 * {edge_tm2}) * lband, ({plate_tm2} * w + 2 * {edge_tm2}) * lturns)"),
+    ("apart", "min(max(nr_r - 2, 0), 1)"),
+    ("feedgap", "(1 - apart) * s + apart * ({wide_feed} * w + {wide_feed_s} * s)"),
+    ("platefeed", "multi * {plate_tm1} + (1 - multi) * {plate_tm2}"),
+    ("edgefeed", "multi * {edge_tm1} + (1 - multi) * {edge_tm2}"),
+    ("coxfeed", "{feed} * min(platefeed * (2 * w + feedgap) + 2 * edgefeed, 2 * (platefeed * w + 2 * edgefeed))"),
+    ("cox", "ox * (coxturns + coxfeed)"),
     ("cs", "ox * multi * 3 * (nr_r - 1) * w * w * {cs_area}"),
     ("kgap", "s / (s + 2 * w)"),
     ("fringe", "ln(2 * (1 + sqrt(sqrt(1 - kgap * kgap))) / (1 - sqrt(sqrt(1 - kgap * kgap)))) / {pi}"),
@@ -125,6 +145,16 @@ EXPRESSIONS = [
 
 HEATED = ("rdc2", "rdc1", "rvias", "rdc")  # rise by METAL_TC1
 SKIN = ("skin2", "skin1")  # rise by its square root
+
+# TO THE SUBSTRATE
+# TopMetal2 lies 11.6 um over the substrate, several times the 2 to 4 um gaps between turns, so the substrate
+# sees the winding as one band from its inner to its outer edge. Cox is the plate of that band and the fringe
+# of its two edges, from Sakurai and Tamaru's line over a plane (Simple Formulas for Two- and Three-Dimensional
+# Capacitances, the formula for a single line over a ground plane), H the metal's height and eps that of the
+# stack below it. Filling the gaps with metal raises the capacitance, and so does parting the turns, so the band
+# and the sum of the turns as lone lines both lie above it, and the model takes the lesser. The feeds outside
+# the band are a pair of lines at their metal's height, taken the same way as one line or two. The underpasses
+# lie in the band's shadow and add nothing.
 
 # TURN TO TURN
 # Adjacent TopMetal2 turns face each other across s along the gap's centre line, 8 tan(pi/8) times its
@@ -139,7 +169,10 @@ SKIN = ("skin2", "skin1")  # rise by its square root
 # spirals of a stacked inductor (Stacked Inductors and Transformers in CMOS Technology, the section on
 # stacked inductors), applied to the gaps of one planar spiral.
 
-# The pi network: L and the skin branch in series, Cox half at each end, Cs and Ct across. A coil whose skin branch
+# The pi network: L and the skin branch in series, Cox half at each end, Cs and Ct across. Cox lies along the
+# winding, and with LB grounded the voltage falls evenly from LA, so it stores the energy of Cox/3 at LA. A
+# -Cox/6 across the coil gives that while the common mode keeps all of Cox (the low-frequency pi of a uniform
+# line), and the capacitance matrix stays positive. A coil whose skin branch
 # outgrows its L gets a logarithm of a negative number, which ngspice refuses. The resistors carry the
 # temperature by tc1 and tc2, because ngspice makes a resistor whose value names temper a behavioural element
 # without thermal noise. The coefficients count from ngspice's tnom, so a deck must leave tnom at 27 degC.
@@ -153,6 +186,7 @@ NETWORK = [
     "Cla la sub {{cox / 2}}",
     "Clb lb sub {{cox / 2}}",
     "Cs la lb {{cs}}",
+    "Cspread la lb {{-cox / 6}}",
     "Ct la lb {{ct}}",
 ]
 
@@ -187,7 +221,8 @@ def skin_coefficients(kit):
 def constants(kit):
     values = {**CURRENT_SHEET, **stack(kit)}
     values.update(mu0=MU0, eps0=EPS0, pi=math.pi, tan8=math.tan(math.pi / 8), step=PCELL_STEP, feed=FEED,
-                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, f0=BAND_CENTRE, wide=WIDE_SPACING)
+                  via_pitch=VIA_PITCH, via_margin=VIA_MARGIN, f0=BAND_CENTRE, wide=WIDE_SPACING,
+                  wide_feed=WIDE_FEED, wide_feed_s=WIDE_FEED_S)
     return values
 
 
@@ -254,7 +289,7 @@ def impedance(values, frequency):
     omega = 2 * math.pi * frequency
     skin = 1 / (1 / values["rskin"] + 1 / (1j * omega * values["lskin"]))
     series = 1j * omega * values["lmain"] + values["rdc"] + skin
-    shunt = 1j * omega * (values["cox"] / 2 + values["cs"] + values["ct"])
+    shunt = 1j * omega * (values["cox"] / 3 + values["cs"] + values["ct"])
     return 1 / (1 / series + shunt)
 
 

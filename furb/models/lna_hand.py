@@ -81,11 +81,13 @@ def passives(sizes, temp=inductor_pi.TNOM):
 
 
 class Coil:
-    """The pi model as a two-port: one series admittance and the same shunt at both ends."""
+    """The pi model as a two-port: one series admittance and the same shunt at both ends, with Cs, Ct and the
+    -Cox/6 that spreads Cox along the winding across the coil."""
 
     def __init__(self, values, omega):
         skin = 1 / (1 / values["rskin"] + 1 / (1j * omega * values["lskin"]))
-        self.series = 1 / (1j * omega * values["lmain"] + values["rdc"] + skin) + 1j * omega * values["cs"]
+        across = values["cs"] + values["ct"] - values["cox"] / 6
+        self.series = 1 / (1j * omega * values["lmain"] + values["rdc"] + skin) + 1j * omega * across
         self.shunt = 1j * omega * values["cox"] / 2
 
     def into(self, far):

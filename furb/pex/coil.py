@@ -10,11 +10,12 @@ class CoilError(RuntimeError):
     pass
 
 
-def measure(gds, kit=None):
-    """Oxide and underpass capacitance in F of the one coil under IND in a layout, from its drawn metal.
+def measure(gds, s, kit=None):
+    """Capacitance in F to the substrate and across the underpasses of the one coil under IND in a layout.
 
-    The coil metal's area over the substrate and the TopMetal1 crossings under TopMetal2 that hold no via,
-    each with the kit stack's capacitance per area, as the pi model counts them.
+    The turns on TopMetal2, their gaps (s, in m) closed, give the band whose plate and edges the pi model counts,
+    and the turns alone give the sum of lone lines; the lesser stands, as in the model. The TopMetal1 outside the
+    band is the feeds. The TopMetal1 crossings under TopMetal2 that hold no via give Cs.
     """
     kit = kit or kits.load()
     layout = db.Layout()
@@ -31,19 +32,44 @@ def measure(gds, kit=None):
     marker = region("IND")
     if marker.count() != 1:
         raise CoilError(f"{gds} holds {marker.count()} IND markers; one coil a cell is measured")
+    if not 0 < s < 1e-3:
+        raise CoilError(f"the coil's spacing {s!r} m is no length")
+
     def area(shapes):
         return shapes.area() * layout.dbu ** 2 * 1e-12
 
+    def perimeter(shapes):
+        return shapes.edges().length() * layout.dbu * 1e-6
+
     tm2, tm1 = region("TopMetal2") & marker, region("TopMetal1") & marker
-    crossings = (tm1 & tm2).merged().not_interacting(region("TopVia2"))
+    if tm2.is_empty():
+        raise CoilError(f"{gds} holds no TopMetal2 under IND")
     values = model.stack(kit)
-    return {"cox": values["cox_tm2"] * area(tm2) + values["cox_tm1"] * area(tm1),
-            "cs": values["cs_area"] * area(crossings)}
+
+    # the band: the turns and the underpasses beside them, gaps closed with 50 nm to spare for the PCell's
+    # extra step between turns
+    half = int(round((s * 1e6 / 2 + 0.05) / layout.dbu))
+    winding = tm2 + (tm1 & tm2.sized(2 * half))
+    band = _outline(winding.sized(half).sized(-half).merged())
+    turns = min(values["plate_tm2"] * area(band) + values["edge_tm2"] * perimeter(band),
+                values["plate_tm2"] * area(tm2) + values["edge_tm2"] * perimeter(tm2))
+
+    # the feeds beyond it as a pair, apart or joined across their gap, without the edges that meet the band
+    def feed_form(feeds):
+        edges = feeds.edges().outside_part(band.sized(1))
+        return values["plate_tm1"] * area(feeds) + values["edge_tm1"] * edges.length() * layout.dbu * 1e-6
+
+    feeds = tm1 - band
+    feed = min(feed_form(feeds), feed_form(feeds.sized(half).sized(-half).merged()))
+
+    crossings = (tm1 & tm2).merged().not_interacting(region("TopVia2"))
+    return {"cox": turns + feed, "cs": values["cs_area"] * area(crossings)}
 
 
 def add_capacitance(text, gds, kit=None):
     """The extracted netlist with the coil's Cox and Cs beside its device, and ox=0 on the device so that the
-    model does not count them again; klayout-pex leaves the metal under IND out (NoRCX).
+    model does not count them again; klayout-pex leaves the metal under IND out (NoRCX). Cox goes half to each
+    end with -Cox/6 across, as in the model.
 
     The capacitance between the coil's own turns stays in the model under ox=0, because the extraction sees
     the coil as one net and can't give it.
@@ -56,10 +82,11 @@ def add_capacitance(text, gds, kit=None):
             if any(word.lower().startswith("ox=") for word in words):
                 raise CoilError(f"the coil device already has ox: {line}")
             first, second, ground = words[1:4]
-            found = measure(gds, kit)
+            found = measure(gds, _spacing(words), kit)
             lines += [f"{line} ox=0",
                       f"Ccoil_a {first} {ground} {found['cox'] / 2:.6g}",
                       f"Ccoil_b {second} {ground} {found['cox'] / 2:.6g}"]
+            lines.append(f"Ccoil_d {first} {second} {-found['cox'] / 6:.6g}")
             if found["cs"] > 0:
                 lines.append(f"Ccoil_s {first} {second} {found['cs']:.6g}")
             continue
@@ -67,3 +94,28 @@ def add_capacitance(text, gds, kit=None):
     if coils != 1:
         raise CoilError(f"the extracted netlist holds {coils} coils; one coil a cell is measured")
     return "\n".join(lines) + "\n"
+
+
+def _outline(region):
+    """Each polygon with its largest hole only: the coil's centre stays open, and the gaps where an underpass
+    takes the turn's place are filled."""
+    filled = db.Region()
+    for polygon in region.each():
+        holes = [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
+        outline = db.Polygon(list(polygon.each_point_hull()))
+        if holes:
+            outline.insert_hole(max(holes, key=lambda points: db.SimplePolygon(points).area()))
+        filled.insert(outline)
+    return filled.merged()
+
+
+def _spacing(words):
+    """The s= of a coil's device line, in m."""
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == "s":
+            try:
+                return float(value)
+            except ValueError:
+                raise CoilError(f"the coil's s is no number: {word}") from None
+    raise CoilError(f"the coil device gives no s: {' '.join(words)}")
