@@ -81,13 +81,12 @@ INDUCTORS = [
     ("inductor2", 8.0, 2.1, 60.0, 1),
     ("inductor2", 5.0, 2.1, 60.0, 2),
     ("inductor2", 8.0, 2.1, 150.0, 2),
-    ("inductor2", 4.0, 2.1, 90.0, 4),
-    ("inductor2", 2.0, 2.1, 90.0, 5),
-    # the coils of the uwb_lna block: Ls, L1, Ld and the output coil
-    ("inductor2", 4.0, 3.0, 97.5, 4),
-    ("inductor2", 2.0, 2.1, 91.6, 5),
-    ("inductor2", 2.3, 2.1, 113.2, 4),
-    ("inductor2", 4.4, 2.1, 87.3, 4),
+    ("inductor2", 4.0, 2.1, 72.0, 4),
+    ("inductor2", 2.0, 2.1, 60.0, 5),
+    # the coils of the uwb_lna block: Ls, L1 and Ld (one coil), and the output coil
+    ("inductor2", 2.4, 2.1, 64.0, 5),
+    ("inductor2", 2.0, 2.1, 54.0, 6),
+    ("inductor2", 3.0, 2.1, 59.0, 5),
 ]
 
 

@@ -245,8 +245,9 @@ def build(sizes, name="uwb_lna", source="build()"):
 
     # M1 BIAS: A REPLICA STACK WHOSE MB1 SEES M1'S VDS
     # MB1, R1R and MC1 copy M1, R1 and M2 at their current densities, and MC1's gate sits on M2's feed, so MB1's
-    # drain follows N1D. RSR in MB1's source stands for Ls's Rdc under M1's source. A diode MB1 would sit 0.1 V
-    # under N1D at ff 125 degC and 0.18 V over it at ss -40 degC, and M1 would copy it 15 % apart.
+    # drain follows N1D. RSR in MB1's source stands for what M1's source sees at DC, Ls's Rdc beside the 50 ohm
+    # source. A diode MB1 would sit 0.1 V under N1D at ff 125 degC and 0.18 V over it at ss -40 degC, and M1
+    # would copy it 15 % apart.
     # RSH, carrying MSK's copy of MN1's current, holds MB1's gate GB1 under the stack's top T1.
     block.place("MB1", mos("mb1", "n"))
     block.place("MC1", mos("mc1", "n"))

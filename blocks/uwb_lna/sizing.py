@@ -16,11 +16,11 @@ from furb.measure import ngspice  # noqa: E402
 # SIZES
 # Lengths in um. Coils are (w, s, d, turns); capacitors (w, l, cols, rows) of cap_cmim; resistors (kind, w, l,
 # units in series). Every copy has its device's finger width and length, and its ratio is a count of fingers.
-# M1's replica stack (MB1, MC1, R1R, RSR) runs at 1/20 of M1, M2, R1 and Ls's Rdc, and the follower's (MR3 over
-# MR4) at 1/16 of M3 and M4. MN1 sits at its flat-temperature current, and MSK copies 5 of its 8 fingers.
+# M1's replica stack (MB1, MC1, R1R, RSR) runs at 1/20 of M1, M2, R1 and Ls's Rdc beside the 50 ohm source,
+# and the follower's (MR3 over MR4) at 1/16 of M3 and M4. MN1 sits at its flat-temperature current, and MSK copies 5 of its 8 fingers.
 SIZES = {
     "pad": 60.0,
-    "ls": [4.0, 3.0, 97.5, 4], "l1": [2.0, 2.1, 91.6, 5], "ld": [2.3, 2.1, 113.2, 4], "lo": [4.4, 2.1, 87.3, 4],
+    "ls": [2.4, 2.1, 64.0, 5], "l1": [2.0, 2.1, 54.0, 6], "ld": [2.0, 2.1, 54.0, 6], "lo": [3.0, 2.1, 59.0, 5],
     "m1": {"w": 200.0, "l": 0.13, "nf": 40, "ring": 1.0},
     "m2": {"w": 50.0, "l": 0.13, "nf": 20},
     "m3": {"w": 80.0, "l": 0.13, "nf": 16},
@@ -44,7 +44,7 @@ SIZES = {
     "legs": [8, 8, 15, 1, 2, 4, 2],
     "cx": [18.0, 18.0, 5, 4], "c1": [18.0, 18.0, 5, 2], "c2": [15.0, 15.0, 2, 2], "cg1": [18.0, 18.0, 2, 2],
     "r1": ["rsil", 2.0, 16.0, 1], "r1r": ["rsil", 2.0, 16.0, 20],
-    "rsr": ["rsil", 2.0, 14.2, 3], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
+    "rsr": ["rsil", 2.0, 8.5, 8], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
     "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 20.0, 4], "rsh": ["rppd", 1.0, 20.0, 5],
 }
 
