@@ -336,6 +336,12 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        12 times the plate term, so a narrow 5-turn coil resonated 35 % higher in the model than in an
        independent fit.
      - high
-     - Cox with its fringe, and the turn gaps' combination, held against klayout-pex's 2.5D extraction of the
-       coil at two widths and two turn counts, and the LNA rerun.
-     - Open. The coil issue that follows these repairs builds it.
+     - Cox is the winding's band with the fringe of its edges (Sakurai and Tamaru's line over a plane) and the
+       feed pair, spread along the winding by -Cox/6 across the coil. The LNA's coils are redrawn for the
+       ind_srf row and the block rerun.
+     - Covered, with listed misses. ``tests/test_coil_pex.py`` holds Cox and Cs against klayout-pex's 2.5D
+       extraction of four drawn coils (w 2 and 8 um, 2 and 5 turns): Cox holds within 15 % on two turns and
+       reads 0.755 and 0.820 of kpex on five, and Cs 0.10 to 0.26, all listed.
+       ``test_band_form_against_a_field_solve`` backs the band against a 2D solve of the cross-section, and
+       ``test_fit_coil_against_the_independent_fit`` places the 4-turn coil at 9.23 GHz and 4.61 nH against
+       the fit's 9.4 GHz and 4.27 nH.

@@ -3,6 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
+from blocks.uwb_lna.sizing import SIZES
 from furb import grid
 from furb.models import inductor_pi as model
 from furb.pex import coil
@@ -82,8 +83,12 @@ def test_least_diameter_passes():
 
 def test_grid_spans_the_lna_coils():
     values = [model.elements(p["w"] * 1e-6, p["s"] * 1e-6, p["d"] * 1e-6, p["turns"])["lsheet"] for _, p in COILS]
-    assert min(values) < 0.6e-9 and max(values) > 4.5e-9
+    block = [model.elements(w * 1e-6, s * 1e-6, d * 1e-6, turns)["lsheet"]
+             for w, s, d, turns in (SIZES[key] for key in ("ls", "l1", "ld", "lo"))]
+    assert min(values) < 0.6e-9 and max(values) >= max(block)
     assert any(p["w"] > 5 for _, p in COILS)
+    grid = {(p["w"], p["s"], p["d"], p["turns"]) for _, p in COILS}
+    assert all(tuple(SIZES[key]) in grid for key in ("ls", "l1", "ld", "lo"))
 
 
 # EXTRACTED NETLIST

@@ -6,7 +6,7 @@ import pytest
 from blocks.uwb_lna.design import build
 from blocks.uwb_lna.sizing import ROOT, SIZES, operating_point
 from furb.measure import ngspice
-from furb.models import lna_hand
+from furb.models import inductor_pi, lna_hand
 
 FREQUENCIES = (3.9e9, 6e9, 10.6e9)
 TEMP = 27
@@ -122,9 +122,14 @@ def test_output_noise_printed(devices, simulated, f):
 def test_gm1_is_the_gate_slope(devices, schematic):
     """M1 alone at its own Vgs and Vds, with the gate stepped by 1 mV either side."""
     m1 = devices["m1"]
-    lines = ["uwb_lna m1 gate step", f".temp {TEMP}", f".include {schematic}", "XM d g 0 0 uwb_lna_m1",
-             f"Vd d 0 {m1['vds']:.6g}", f"Vg g 0 {m1['vgs']:.6g}", ".control", "set num_threads=1",
-             f"dc Vg {m1['vgs'] - GATE_STEP:.6g} {m1['vgs'] + GATE_STEP:.6g} {GATE_STEP:g}",
+    # the source sits on Ls's Rdc beside the 50 ohm source, over a bulk at ground
+    w, s, d, turns = SIZES["ls"]
+    rdc = inductor_pi.elements(w * 1e-6, s * 1e-6, d * 1e-6, turns, TEMP)["rdc"]
+    source = m1["ids"] * rdc * 50 / (rdc + 50)
+    lines = ["uwb_lna m1 gate step", f".temp {TEMP}", f".include {schematic}", "XM d g s 0 uwb_lna_m1",
+             f"Vs s 0 {source:.6g}", f"Vd d 0 {source + m1['vds']:.6g}", f"Vg g 0 {source + m1['vgs']:.6g}",
+             ".control", "set num_threads=1",
+             f"dc Vg {source + m1['vgs'] - GATE_STEP:.6g} {source + m1['vgs'] + GATE_STEP:.6g} {GATE_STEP:g}",
              f"let slope = (i(vd)[0] - i(vd)[2]) / {2 * GATE_STEP:g}", 'echo "slope = $&slope"', ".endc", ".end"]
     slope = ngspice.require(ngspice.figures(ngspice.run(lines, {"mos": "mos_tt"})), "slope")
     print(f"gm1 operating point {m1['gm'] * 1e3:.3f} mS, gate slope {slope * 1e3:.3f} mS")

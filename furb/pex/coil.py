@@ -10,6 +10,22 @@ class CoilError(RuntimeError):
     pass
 
 
+def one_cell(gds, error):
+    """A layout read from gds and its one top cell; error is raised on any other count."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{gds} has {len(tops)} top cells, where a coil has one")
+    return layout, tops[0]
+
+
+def merged(layout, top, kit, name):
+    """The merged shapes of one kit layer under top, empty where the layout lacks the layer."""
+    index = layout.find_layer(*kit.layer(name))
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+
 def measure(gds, s, kit=None):
     """Capacitance in F to the substrate and across the underpasses of the one coil under IND in a layout.
 
@@ -18,16 +34,10 @@ def measure(gds, s, kit=None):
     band is the feeds. The TopMetal1 crossings under TopMetal2 that hold no via give Cs.
     """
     kit = kit or kits.load()
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cells()
-    if len(top) != 1:
-        raise CoilError(f"{gds} has {len(top)} top cells")
-    top = top[0]
+    layout, top = one_cell(gds, CoilError)
 
     def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+        return merged(layout, top, kit, name)
 
     marker = region("IND")
     if marker.count() != 1:

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from furb import kit as kits
+from furb.pex.coil import merged, one_cell
 from furb.pex.run import KPEX
 
 KPEX_TIMEOUT = 600  # s, against a hang only
@@ -45,16 +46,10 @@ def bare(gds, out, vias=True, kit=None):
     kit = kit or kits.load()
     if not Path(gds).is_file():
         raise WindingError(f"missing input {gds}")
-    source = db.Layout()
-    source.read(str(gds))
-    tops = source.top_cells()
-    if len(tops) != 1:
-        raise WindingError(f"{gds} has {len(tops)} top cells, where a coil has one")
-    top = tops[0]
+    source, top = one_cell(gds, WindingError)
 
     def region(name):
-        index = source.find_layer(*kit.layer(name))
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+        return merged(source, top, kit, name)
 
     metals = {name: region(name) for name in PREFIXES}
     if metals["TopMetal2"].is_empty():
@@ -138,12 +133,8 @@ def extract(gds, out, kpex=KPEX):
     gds, out = Path(gds), Path(out)
     if not gds.is_file():
         raise WindingError(f"missing input {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise WindingError(f"{gds} has {len(tops)} top cells, where a coil has one")
-    cell = tops[0].name
+    layout, top = one_cell(gds, WindingError)
+    cell = top.name
 
     # a temporary folder of the run's own, as two klayout runs can clash in a shared one
     scratch = out / "tmp"

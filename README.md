@@ -83,6 +83,7 @@ scikit-rf tests on commit 609241f):
 | ngspice through `furb.measure.ngspice` | 0.81 s | 120 s |
 | the inductor PCell in klayout | 5.44 s | 300 s |
 | the tests' own ngspice, xschem and post-script runs | 0.51 s | 60 s |
+| klayout-pex on a bare coil (`furb/pex/winding.py`) | 7.5 s on an idle machine, not yet under the load | 600 s |
 
 The sizing runs of `blocks/uwb_lna/sizing.py` took at most 0.33 s each on the same two cores without the load.
 A run that reaches its time-out fails.

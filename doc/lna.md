@@ -205,25 +205,27 @@ refusals are passed on with the key they came from.
 
 ## Results on the schematic
 
-The nine points are tabled under "Bias repairs after gain attempt 2". The worst of each row, from `signoff run
-signoff/uwb_lna.toml -j 6` on commit 918fb95 (trim code 4, PD = 0 unless the row says otherwise):
+The worst of each row, from `signoff run signoff/uwb_lna.toml -j 3` on commit e8b955e, with the coils
+redrawn under the coil model's fringe (section "The coils under the fringe"), at trim code 4 and PD = 0 unless
+the row says otherwise:
 
 | Row | Limit | Worst | Where |
 |---|---:|---:|---|
-| power | at most 1.5 mW | 1.274 mW | ff, 125 degC |
-| s11 | at most -8 dB | -9.63 dB | ff, -40 degC |
-| gain | at least 6 dB | -2.97 dB | tt, 125 degC |
-| nf | at most 5.5 dB | 11.47 dB | tt, 125 degC |
-| iip3 | at least -10 dBm | no value | every point |
-| mu | at least 1 | 1.009 | ss, 125 degC |
-| power_mc (ours, 30 samples) | at most 1.5 mW | 1.448 mW | ss, -40 degC |
-| power_code7 (ours) | at most 1.5 mW | 1.477 mW | ff, 125 degC |
-| gain_floor (ours) | at least -5 dB | -2.97 dB | tt, 125 degC |
-| gain_10g6_floor (ours) | at least -5 dB | -2.97 dB | tt, 125 degC |
+| power | at most 1.5 mW | 1.247 mW | ss, 125 degC |
+| s11 | at most -8 dB | -11.51 dB | tt, 125 degC |
+| gain | at least 6 dB | -4.64 dB | ff, 125 degC |
+| nf | at most 5.5 dB | 13.88 dB | ff, 125 degC |
+| iip3 | at least -10 dBm | -19.02 dBm at ss 125 degC, no value at the six points under 125 degC | |
+| mu | at least 1 | 1.018 | ss, 125 degC |
+| power_mc (ours, 30 samples) | at most 1.5 mW | 1.395 mW | ss, -40 degC |
+| power_code7 (ours) | at most 1.5 mW | 1.459 mW | ss, 125 degC |
+| gain_floor (ours) | at least -5 dB | -4.64 dB | ff, 125 degC |
+| gain_10g6_floor (ours) | at least -5 dB | -4.36 dB | ff, 125 degC |
 
-Power, S11 and mu hold at all nine points, power by 226 uW and S11 by 1.63 dB. The gain misses everywhere. Over
-the 30 mismatch samples at tt it spreads from -1.37 to 1.32 dB (gain_mc). In every band the least gain lies at
-10.6 GHz, so gain_min_db and gain_10g6_db agree.
+Power, S11 and mu hold at all nine points. The gain misses everywhere, and over 30 mismatch samples at tt it
+spreads from -2.62 to -0.35 dB (gain_mc). The least gain now lies at 3.9 GHz at 27 and 125 degC, where L1 and
+Ld lost a fifth of their L, and at 10.6 GHz at -40 degC. The iip3 bench finds an IM3 slope within 3 +/- 0.3
+dB/dB at the three 125 degC points only, where the gain is lowest.
 
 ### The coils' turn-to-turn capacitance
 
@@ -245,6 +247,57 @@ the nf row reads 7.67 to 12.49 dB, against 8.16 to 13.13 dB before, and the powe
 the bottom of the band (ss -40 degC, ngspice on the sp deck of 63f03bc): d = 103, 108 and 113 um give -8.44,
 -8.61 and -8.76 dB, but resonate at 20.16, 19.29 and 18.48 GHz in Python, too near or under the ind_srf row.
 Ls stays at the L it had.
+
+### The coils under the fringe
+
+The coil model counts the fringe of the winding's edges to the substrate since commit 8a29aff (FURB
+primitives, section "Pi model"). Under it the former coils resonate at 15.7 to 17.8 GHz in Python, under the
+20 GHz of the ind_srf row, and `signoff run signoff/uwb_lna.toml -j 6` on 8a29aff with the former coils read a
+worst gain of -4.18 dB (tt 125 degC) and NF up to 11.46 dB. Under the fringe no coil of 3.9 nH or more
+reaches 20.5 GHz at the PCell's least d, so L1 (4.83 nH) and Ld (4.07 nH) cannot keep their L. The coils were
+chosen by a sweep of w, s, d and turns in Python for the highest Q at 6 GHz above about 20.5 GHz:
+
+| Coil | Former | Redrawn | L at 1 GHz | Q at 6 GHz | Self-resonance, extracted, least |
+|---|---|---|---:|---:|---:|
+| Ls | 4 turns of 4 um, s 3 um, d 97.5 um | 5 turns of 2.4 um, s 2.1 um, d 64 um | 3.193 nH | 3.16 | 20.9 GHz |
+| L1, Ld | 5 turns of 2 um, d 91.6 um; 4 turns of 2.3 um, d 113.2 um | 6 turns of 2 um, s 2.1 um, d 54 um | 3.816 nH | 2.92 | 20.2 GHz |
+| Lo | 4 turns of 4.4 um, d 87.3 um | 5 turns of 3 um, s 2.1 um, d 59 um | 2.904 nH | 3.38 | 21.2 GHz |
+
+Ls's Rdc rose from 7.45 to 18.6 ohm. M1's source sees it beside the 50 ohm source at DC, so RSR now copies
+20 times that parallel value (8 units of rsil 2 x 8.5 um, 274 ohm). At 20 times Rdc alone (372 ohm) M1 copied
+MB1 20.7 to 22.0 times and code 7 drew up to 1.551 mW (`make sizing` on working copies of 8a29aff). `make
+sizing` now reads the ratio at 19.8 to 20.5 and code 7 at 1.429 to 1.459 mW.
+
+Attempts on the gain floor, each with `signoff sim signoff/uwb_lna.toml ac --schematic` on a working copy:
+
+- L1 and Ld at 3.66 nH (6 turns of 2 um at d = 52 um, 21.2 GHz in Python): -5.31 dB at ff 125 degC at 3.9
+  GHz, under our row gain_floor (full run on a working copy of 8a29aff).
+- A 60.5 ohm resistor between VDD and Ld to lift the bottom of the band: -6.35 dB at ff 125 degC, now at 10.6
+  GHz, because the resistor damps the drain node's peaking there. Dropped.
+- R1 at 102.5 ohm in place of 60.5 ohm, by `make sizing`'s hand figures only: +0.6 dB at 3.9 GHz and -0.4 dB at
+  10.6 GHz at tt 125 degC. Not taken.
+- L1 and Ld at 3.82 nH (d = 54 um, 20.5 GHz in Python, 20.18 GHz extracted at 125 degC): -4.64 dB at ff 125
+  degC, kept.
+
+The nine points before and after the redraw, both with the fringe (former coils on 8a29aff, redrawn coils on
+e8b955e; `signoff run signoff/uwb_lna.toml`, code 4 except the code-7 column):
+
+| Corner | Temp (degC) | Power (mW) | Code 7 (mW) | S11 (dB) | Gain (dB) | Gain at 10.6 GHz (dB) | NF (dB) | mu |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | -40 | 1.255 / 1.233 | 1.472 / 1.442 | -10.04 / -11.93 | -0.13 / -0.26 | -0.13 / 0.32 | 7.62 / 9.75 | 1.013 / 1.018 |
+| tt | 27 | 1.254 / 1.232 | 1.469 / 1.440 | -10.18 / -12.32 | -1.60 / -1.77 | -1.60 / -1.43 | 9.13 / 11.36 | 1.012 / 1.019 |
+| tt | 125 | 1.258 / 1.240 | 1.469 / 1.446 | -10.20 / -11.50 | -4.18 / -4.50 | -4.18 / -4.33 | 11.46 / 13.79 | 1.011 / 1.018 |
+| ss | -40 | 1.252 / 1.235 | 1.469 / 1.445 | -10.66 / -12.48 | 0.75 / 0.84 | 0.75 / 1.22 | 7.32 / 9.21 | 1.012 / 1.018 |
+| ss | 27 | 1.254 / 1.238 | 1.470 / 1.448 | -10.77 / -12.54 | -0.83 / -0.70 | -0.83 / -0.63 | 8.89 / 10.81 | 1.012 / 1.018 |
+| ss | 125 | 1.258 / 1.247 | 1.473 / 1.458 | -10.68 / -11.66 | -3.63 / -3.72 | -3.63 / -3.72 | 11.33 / 13.28 | 1.011 / 1.018 |
+| ff | -40 | 1.258 / 1.230 | 1.474 / 1.436 | -9.76 / -11.67 | -0.32 / -0.49 | -0.32 / 0.06 | 7.63 / 9.89 | 1.013 / 1.019 |
+| ff | 27 | 1.256 / 1.226 | 1.468 / 1.429 | -9.92 / -12.23 | -1.76 / -2.02 | -1.76 / -1.65 | 9.09 / 11.52 | 1.012 / 1.019 |
+| ff | 125 | 1.274 / 1.245 | 1.477 / 1.441 | -10.05 / -11.58 | -4.12 / -4.64 | -4.12 / -4.36 | 11.28 / 13.88 | 1.012 / 1.019 |
+
+S11 gains 1.6 to 2.3 dB, because Ls's loss damps the input match. The same damping lets M1 at half width keep
+S11 at -8.24 dB, so the fault m1_half_width_s11 is no longer caught by s11 and stands in signoff/pending,
+while our row gain_floor still catches it at -11.54 dB. NF rises by 1.9 to 2.6 dB with the coils' Q falling
+from 4 to 6 down to about 3. Power falls by 11 to 32 uW because the stack drops more on its coils.
 
 ## Trim and power-down
 

@@ -430,9 +430,20 @@ expressions as `.param` lines, the very text that Python evaluates.
   0.7 % more by 125 degC, and Rdc + Rskin/2 stays within 0.06 % of the model's Rac for every grid coil. The
   inductance of the branch keeps its 27 degC value, because an inductor whose value depends on the
   temperature is a behavioural element too, which failed at the register's edges in the trim bench.
-- Cox is the coil metal's area over the substrate, with the series permittivity of the oxide below each
-  metal in the itf stack, half at each end to the substrate terminal. Cs is the 3 (n - 1) crossings of w x w
-  between TopMetal1 and TopMetal2 that hold no via, between LA and LB.
+- Cox is the capacitance to the substrate. TopMetal2 lies 11.6 um up, several times the 2 to 4 um gaps
+  between turns, so the substrate sees the winding as one band from d to the outer diameter. Cox is that
+  band as a line over a plane, eps (1.15 W/H + 2.80 (T/H)^0.222) along its centre line, from Sakurai and
+  Tamaru (Simple Formulas for Two- and Three-Dimensional Capacitances, the formula for a single line over a
+  ground plane), with H the metal's height, T its thickness and eps the series permittivity of the stack
+  below it. The fringe term is 4 to 12 times the plate of a lone 2 to 8 um line. Both the band and the turns
+  taken as lone lines lie above the true value, so the model takes the lesser (the band for every grid
+  coil). The two feeds, 31 um each, are a pair of lines at their metal's height, taken the same way as one
+  line or two. The PCell puts them s apart up to two turns and 3.41 w + 3.83 s apart from three. The
+  underpasses lie in the band's shadow and add nothing. Cs is the 3 (n - 1) crossings of w x w between
+  TopMetal1 and TopMetal2 that hold no via, between LA and LB.
+- Cox lies along the winding. With LB grounded the voltage falls evenly from LA, so Cox stores the energy of
+  Cox/3 at LA. The network puts Cox/2 at each end and -Cox/6 across the coil, the low-frequency pi of a
+  uniform line. The common mode then keeps all of Cox, and the capacitance matrix stays positive.
 - Ct is the capacitance between adjacent turns, also between LA and LB. Gap k (k = 0 to n - 2) runs along
   8 tan(pi/8) (d + 2w + s + 2k pitch), the centre line between two turns. Per metre it holds the sidewall
   plate, eps t/s with TopMetal2's 3 um and the oxide beside it, and the fringe of two coplanar strips,
@@ -461,22 +472,49 @@ alike.
 
 An independent lumped fit of the kit's inductor2 PCell, made from an openEMS simulation of the drawn cell,
 was filed with the figures below for w = 8.22 um, s = 3.74 um, d = 141.975 um and four turns at 27 degC.
-`pytest -s tests/test_inductor_pi.py -k independent_fit` prints the model's figures beside them (commit
-f8d9eca). The model before Ct is the column the fit was filed against, and "series" is the model with the
-plain series combination in place of the energy form.
+`pytest -s tests/test_inductor_pi.py -k independent_fit` prints the model's figures beside them. "Plate" is
+the model with Cox as the plate under the metal (commit 96fa836), and "series" is the model with the plain
+series combination of the gaps in place of the energy form.
 
-| Figure | Before Ct | Model | Series | Fit |
-|--------|----------:|------:|-------:|----:|
-| L at 1 GHz | 4.59 nH | 4.60 nH | 4.60 nH | 4.27 nH |
-| Peak Q | 11.7 at 4.1 GHz | 11.35 at 3.79 GHz | 11.13 at 3.61 GHz | 11.4 at 3.8 GHz |
-| Self-resonance, LB and substrate grounded | 11.2 GHz | 10.33 GHz | 9.73 GHz | 9.4 GHz |
-| L at 6 GHz | 6.14 nH | 6.66 nH | 7.12 nH | 6.85 nH |
+| Figure | Plate | Model | Series | Fit |
+|--------|------:|------:|-------:|----:|
+| L at 1 GHz | 4.60 nH | 4.61 nH | 4.61 nH | 4.27 nH |
+| Peak Q | 11.35 at 3.79 GHz | 10.93 at 3.47 GHz | 10.75 at 3.37 GHz | 11.4 at 3.8 GHz |
+| Self-resonance, LB and substrate grounded | 10.33 GHz | 9.23 GHz | 8.79 GHz | 9.4 GHz |
+| L at 6 GHz | 6.66 nH | 7.64 nH | 8.24 nH | 6.85 nH |
 
-Ct is 9.06 fF here (the plain series form 15.92 fF). The test holds the self-resonance and L at 1 GHz within
-10 % of the fit's, and the model stands at +9.9 % and +7.6 %. The energy form comes nearer the fit in peak Q,
-its frequency and L at 6 GHz, the series form in the self-resonance. Cox is an area term and leaves out the
-fringe of the coil's edges to the substrate, which would lower the self-resonance further. The fit covers
-one geometry, and no constant of the model was set from it.
+Cox is 155.0 fF here against 76.1 fF as a plate, and Ct 9.06 fF (the plain series form 15.92 fF). The test
+holds the self-resonance and L at 1 GHz within 10 % of the fit's, and the model stands at -1.8 % and +8.0 %.
+With the fringe the energy form comes nearer the fit in the self-resonance as well, where the series form
+came nearer before. L at 6 GHz now reads 11.5 % over the fit. The fit covers one geometry, and no constant of
+the model was set from it.
+
+### Against klayout-pex
+
+`tests/test_coil_pex.py` draws four coils at s = 2.1 um, w = 2 and 8 um by 2 and 5 turns (d = 90 um, and
+124 um for five 8 um turns, the PCell's least d there), and keeps only their TopMetal2, TopMetal1 and TopVia2
+(`furb/pex/winding.py`). klayout-pex 0.11.1 in 2.5D CC mode then gives the capacitance to the substrate of the
+coil as one net, and, with the vias left out, the coupling between the TopMetal1 and TopMetal2 pieces. The
+test prints both beside the model's Cox and Cs and holds each within 15 % (`pytest -s tests/test_coil_pex.py`
+on commit 0219eb3 with the model of 8a29aff, in fF):
+
+| Coil | kpex to substrate | Cox | Ratio | kpex TopMetal1 to TopMetal2 | Cs |
+|------|------------------:|----:|------:|----------------------------:|---:|
+| w 2 um, 2 turns | 37.84 | 35.20 | 0.930 | 1.633 | 0.156 |
+| w 2 um, 5 turns | 76.21 | 57.51 | 0.755 | 5.576 | 0.622 |
+| w 8 um, 2 turns | 62.55 | 57.20 | 0.915 | 11.484 | 2.489 |
+| w 8 um, 5 turns | 186.61 | 153.11 | 0.820 | 38.715 | 9.957 |
+
+Cox holds on two turns and misses on five, which stay in the test as listed misses. klayout-pex's tech gives
+TopMetal2 3.233 aF/um2 of area and 34.37 aF/um of fringe per edge to the substrate, near the model's 3.66 and
+38.3, and a hand value of one 100 x 8 um line matches it. It shields each turn's fringe only in part across a
+2.1 um gap, so it reads more where there are many turns. A 2D finite-difference solve of the cross-section
+(five 2 um strips 2 um apart, 11.6 um over the plane, in `test_band_form_against_a_field_solve`) agrees with
+the band within 3 %, where the turns as lone lines count 2.9 times as much, so we keep the band. Cs misses on
+every coil by 4 to 10 times. It is the crossings' plate only, where kpex adds the edge fringe of each
+crossing (51 and 33 aF/um) and the couplings of the feeds and underpasses to every turn they pass under. Part
+of that coupling lies between pieces that a via joins in the drawn coil, so the figure is an upper bound of
+what lies across the coil. Cs stays as it is and the misses stay listed.
 
 ### Extraction
 
@@ -484,8 +522,9 @@ Magic can't extract the coil, so each inductor is signed off on its own netlist 
 signoff/primitives.toml), made by `make pex`. klayout-pex 0.11.1 (2.5D, RC mode) runs in its own Python 3.12
 environment, `.venv-kpex`, which `make setup` creates. The PCell covers the coil with NoRCX, so klayout-pex
 extracts the wiring around it and leaves the coil out. `furb/pex/coil.py` then measures the coil's metal
-under IND in the GDS and writes its Cox and Cs beside the device, which gets `ox=0` so that the model does not
-count them again. Ct stays in the model under `ox=0`, since the extraction sees the coil as one net and cannot
+under IND in the GDS and writes its Cox (half at each end, -Cox/6 across) and Cs beside the device, which gets
+`ox=0` so that the model does not count them again. It closes the gaps of the drawn turns and underpasses at
+s to find the band, and takes the feeds outside it as a pair, as the model does. Ct stays in the model under `ox=0`, since the extraction sees the coil as one net and cannot
 give the capacitance between its own turns. signoff asks an extracted netlist to hold at least half of the capacitance that Magic finds
 on the coil metal, and this netlist holds it. klayout-pex takes about 6 s a coil. Its own netlist check is
 off (`--check n`), because it refuses a schematic whose only device has no model in its catalog. signoff's
@@ -501,14 +540,17 @@ pex check compares the netlist with the schematic instead.
 - The lengths behind Rdc agree with the drawn TopMetal2 and TopMetal1 areas over w within 5 % for every grid
   coil, and the TopVia2 count is exact. The Cox and Cs measured from the GDS agree with the closed form
   within 3 %.
+- Cox of one 8 um turn and of five 2 um turns agrees within 5 % with a hand value worked from the stack's
+  heights and permittivities (28.3 and 57.5 fF). Halving the plate or the fringe moves either by 14 % or more.
 - The coil's output noise in .noise at 1 MHz, where it is its Rdc, equals sqrt(4kT Rdc) within 2 % at -40,
   27 and 125 degC for five turns of 2 um.
 - Rdc and Q at 6 GHz of ind2_w5u_s2u1_d60u_n2 in ngspice agree within 3 % with a hand value from its GDS
   and the kit's stack. Each metal's length is its drawn area over w, at the stack's sheet resistance, and
   each TopVia2 array counts its cuts in parallel at the stack's resistance per cut. Rac adds each metal's
   skin factor (t/delta)/(1 - exp(-t/delta)), with delta = sqrt(rho/(pi f mu0)) and rho = sheet resistance x
-  thickness, and the hand Q is omega L/Rac with the library's L at 6 GHz. The hand values are 2.526 ohm and
-  3.58, against 2.538 ohm and 3.52. A factor of 2 on one term moves Rdc or R at 6 GHz by at least 7.6 %
+  thickness. The simulated impedance at 6 GHz, with the model's shunt at LA (Cox/3 + Cs + Ct) taken off,
+  gives the series branch, and the hand Q is its reactance over Rac. The hand values are 2.526 ohm and 3.56,
+  against 2.538 ohm and 3.53 (the whole network reads 3.49). A factor of 2 on one term moves Rdc or R at 6 GHz by at least 7.6 %
   (rdc1 halved), so each of rdc2, rdc1, rvias and rskin halved or doubled fails.
 - Ct of the fit's coil agrees within 2 % with a hand value from the stack's figures, with K(k')/K(k) taken
   through the arithmetic-geometric mean in place of Hilberg's form (9.06 fF; the plain series form, 1.76
@@ -523,49 +565,47 @@ pex check compares the netlist with the schematic instead.
 
 ### Grid and results
 
-The grid spans 0.5 to 5 nH, and its last four coils are those of the uwb_lna block (Ls, L1, Ld and the output
-coil). ind2_w8u_s2u1_d150u_n2 is the wide coil of design review L4:
-its 8 um TopMetal2 sides lie 2.1 um apart under IND. The row `ind_srf` holds the least self-resonance of an
-extracted coil, with LB and the substrate grounded, above 20 GHz at every corner and temperature. The figures
-below come from `signoff run signoff/primitives.toml` on commit 63f03bc (ind bench, klayout-pex netlists, tt,
-27 degC). Each coil's datasheet in doc/datasheets gives all nine points.
+The grid spans 0.1 to 3.8 nH, and its last three coils are those of the uwb_lna block (Ls, L1 and Ld as one
+coil, and the output coil). ind2_w8u_s2u1_d150u_n2 is the wide coil of design review L4: its 8 um TopMetal2
+sides lie 2.1 um apart under IND. The row `ind_srf` holds the least self-resonance of an extracted coil, with
+LB and the substrate grounded, above 20 GHz at every corner and temperature. The figures below come from
+`signoff run signoff/primitives.toml` on commit e8b955e (ind bench, klayout-pex netlists, tt). Each
+coil's datasheet in doc/datasheets gives all nine points.
 
-| Cell | L at 1 GHz | L at 6 GHz | Q at 6 GHz | Q at 6 GHz, 125 degC | Self-resonance |
-|------|-----------:|-----------:|-----------:|---------------------:|---------------:|
-| ind2_w8u_s2u1_d60u_n1 | 0.135 nH | 0.117 nH | 4.06 | 3.65 | 243.9 GHz |
-| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.452 nH | 3.50 | 2.97 | 70.5 GHz |
-| ind2_w8u_s2u1_d150u_n2 | 1.381 nH | 1.396 nH | 9.01 | 7.87 | 23.9 GHz |
-| ind2_w4u_s2u1_d90u_n4 | 2.960 nH | 2.989 nH | 6.37 | 5.46 | 21.9 GHz |
-| ind2_w2u_s2u1_d90u_n5 | 4.733 nH | 4.586 nH | 3.60 | 3.02 | 22.7 GHz |
-| ind2_w4u_s3u_d97u5_n4 | 3.194 nH | 3.242 nH | 6.34 | 5.45 | 21.1 GHz |
-| ind2_w2u_s2u1_d91u6_n5 | 4.830 nH | 4.695 nH | 3.63 | 3.05 | 22.3 GHz |
-| ind2_w2u3_s2u1_d113u2_n4 | 4.066 nH | 3.976 nH | 3.79 | 3.18 | 22.1 GHz |
-| ind2_w4u4_s2u1_d87u3_n4 | 2.839 nH | 2.887 nH | 6.65 | 5.68 | 21.5 GHz |
+| Cell | L at 1 GHz | L at 6 GHz | Q at 6 GHz | Q at 6 GHz, 125 degC | Self-resonance, 27 degC | Least |
+|------|-----------:|-----------:|-----------:|---------------------:|------------------------:|------:|
+| ind2_w8u_s2u1_d60u_n1 | 0.135 nH | 0.118 nH | 4.05 | 3.65 | 159.2 GHz | 159.2 GHz |
+| ind2_w5u_s2u1_d60u_n2 | 0.505 nH | 0.454 nH | 3.49 | 2.95 | 57.9 GHz | 57.8 GHz |
+| ind2_w8u_s2u1_d150u_n2 | 1.382 nH | 1.430 nH | 8.79 | 7.68 | 20.6 GHz | 20.6 GHz |
+| ind2_w4u_s2u1_d72u_n4 | 2.311 nH | 2.321 nH | 5.60 | 4.79 | 21.7 GHz | 21.6 GHz |
+| ind2_w2u_s2u1_d60u_n5 | 3.000 nH | 2.831 nH | 2.75 | 2.28 | 23.6 GHz | 23.4 GHz |
+| ind2_w2u4_s2u1_d64u_n5 (Ls) | 3.193 nH | 3.131 nH | 3.16 | 2.60 | 21.1 GHz | 20.9 GHz |
+| ind2_w2u_s2u1_d54u_n6 (L1, Ld) | 3.816 nH | 3.727 nH | 2.92 | 2.41 | 20.3 GHz | 20.2 GHz |
+| ind2_w3u_s2u1_d59u_n5 (output coil) | 2.904 nH | 2.886 nH | 3.38 | 2.75 | 21.2 GHz | 21.1 GHz |
 
-Half of the 22.2 ohm Rdc of the 2 um coil lies in its ten TopVia2 arrays of a single cut each, which is why
-its Q stays under 4. The least self-resonance, 21.09 GHz at tt 125 degC, belongs to Ls,
-ind2_w4u_s3u_d97u5_n4.
+The least self-resonance, 20.18 GHz at 125 degC, belongs to L1 and Ld. Under the band's fringe no coil of
+3.7 nH or more reaches 21 GHz in Python at the PCell's least d, so the grid stops there.
 
-The turn-to-turn capacitance moved every coil of two turns or more down, by 22 to 30 % for the coils of the
-former grid (tt, 27 degC, extracted; before on the commit that adds the trim and pd benches):
+Cox with its fringe took every coil down. The table gives the extracted self-resonance at tt 27 degC before
+(commit 63f03bc, plate Cox) and after, and for the coils that left the grid the model's own figure
+(`inductor_pi.resonance` at 27 degC on commit 8a29aff), which is under the ind_srf row for all six:
 
-| Cell | Before | With Ct |
-|------|-------:|--------:|
-| ind2_w8u_s2u1_d60u_n1 | 243.9 GHz | 243.9 GHz |
-| ind2_w5u_s2u1_d60u_n2 | 98.4 GHz | 70.5 GHz |
-| ind2_w8u_s2u1_d150u_n2 | 31.9 GHz | 23.9 GHz |
-| ind2_w4u_s2u1_d90u_n4 | 27.2 GHz | 21.9 GHz |
-| ind2_w2u_s2u1_d90u_n5 | 30.2 GHz | 22.7 GHz |
-| ind2_w2u_s2u1_d91u6_n5 (L1) | 29.7 GHz | 22.3 GHz |
-| ind2_w2u3_s2u1_d113u2_n4 (Ld) | 31.2 GHz | 22.1 GHz |
-| ind2_w3u6_s2u1_d149u1_n3 (former Ls) | 28.0 GHz | 19.60 GHz in Python |
-| ind2_w5u_s2u1_d140u_n3 (former output coil) | 24.6 GHz | 18.61 GHz in Python, 18.48 GHz extracted at tt 125 degC |
+| Cell | Plate Cox | With the fringe |
+|------|----------:|----------------:|
+| ind2_w8u_s2u1_d60u_n1 | 243.9 GHz | 159.2 GHz |
+| ind2_w5u_s2u1_d60u_n2 | 70.5 GHz | 57.9 GHz |
+| ind2_w8u_s2u1_d150u_n2 | 23.9 GHz | 20.6 GHz |
+| ind2_w4u_s2u1_d90u_n4 (left the grid) | 21.9 GHz | 17.8 GHz in Python |
+| ind2_w2u_s2u1_d90u_n5 (left the grid) | 22.7 GHz | 15.9 GHz in Python |
+| ind2_w4u_s3u_d97u5_n4 (former Ls) | 21.1 GHz | 16.6 GHz in Python |
+| ind2_w2u_s2u1_d91u6_n5 (former L1) | 22.3 GHz | 15.7 GHz in Python |
+| ind2_w2u3_s2u1_d113u2_n4 (former Ld) | 22.1 GHz | 15.9 GHz in Python |
+| ind2_w4u4_s2u1_d87u3_n4 (former output coil) | 21.5 GHz | 17.8 GHz in Python |
 
-The former Ls and output coil fell under the ind_srf row, so the LNA's Ls is now ind2_w4u_s3u_d97u5_n4 and
-its output coil ind2_w4u4_s2u1_d87u3_n4, each at its former L at 1 GHz (the uwb_lna block, section "The
-coils' turn-to-turn capacitance"). The former coils' extracted figure comes from `signoff run
-signoff/primitives.toml` on f8d9eca, which gave the ind bench's least only, and the Python figures from
-`inductor_pi.self_resonance` on that commit.
+The LNA's coils were redrawn to the least Python self-resonance of about 20.5 to 21.4 GHz (the uwb_lna
+block, section "The coils under the fringe"). Ls and the output coil keep their L at 1 GHz within 2 %, and L1
+and Ld fall from 4.83 and 4.07 nH to 3.82 nH. Their Q at 6 GHz falls from about 6 to 3.2 and 3.4 for Ls and
+the output coil, because narrow turns on a small d are what keeps the band's area down.
 
 ## Upper bounds
 
