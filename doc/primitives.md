@@ -435,9 +435,9 @@ expressions as `.param` lines, the very text that Python evaluates.
   band as a line over a plane, eps (1.15 W/H + 2.80 (T/H)^0.222) along its centre line, from Sakurai and
   Tamaru (Simple Formulas for Two- and Three-Dimensional Capacitances, the formula for a single line over a
   ground plane), with H the metal's height, T its thickness and eps the series permittivity of the stack
-  below it. The fringe term is 4 to 12 times the plate of a lone 2 to 8 um line. Both the band and the turns
-  taken as lone lines lie above the true value, so the model takes the lesser (the band for every grid
-  coil). The two feeds, 31 um each, are a pair of lines at their metal's height, taken the same way as one
+  below it. The fringe term is 2.6 to 10.5 times the plate term of a lone 8 to 2 um line. Both the band and
+  the turns taken as lone lines lie above the true value, so the model takes the lesser (the band for every
+  grid coil). The two feeds, 31 um each, are a pair of lines at their metal's height, taken the same way as one
   line or two. The PCell puts them s apart up to two turns and 3.41 w + 3.83 s apart from three. The
   underpasses lie in the band's shadow and add nothing. Cs is the 3 (n - 1) crossings of w x w between
   TopMetal1 and TopMetal2 that hold no via, between LA and LB.
@@ -524,7 +524,8 @@ environment, `.venv-kpex`, which `make setup` creates. The PCell covers the coil
 extracts the wiring around it and leaves the coil out. `furb/pex/coil.py` then measures the coil's metal
 under IND in the GDS and writes its Cox (half at each end, -Cox/6 across) and Cs beside the device, which gets
 `ox=0` so that the model does not count them again. It closes the gaps of the drawn turns and underpasses at
-s to find the band, and takes the feeds outside it as a pair, as the model does. Ct stays in the model under `ox=0`, since the extraction sees the coil as one net and cannot
+s to find the band, and takes the feeds outside it as a pair, as the model does. Ct stays in the model under
+`ox=0`, since the extraction sees the coil as one net and cannot
 give the capacitance between its own turns. signoff asks an extracted netlist to hold at least half of the capacitance that Magic finds
 on the coil metal, and this netlist holds it. klayout-pex takes about 6 s a coil. Its own netlist check is
 off (`--check n`), because it refuses a schematic whose only device has no model in its catalog. signoff's
@@ -550,7 +551,8 @@ pex check compares the netlist with the schematic instead.
   skin factor (t/delta)/(1 - exp(-t/delta)), with delta = sqrt(rho/(pi f mu0)) and rho = sheet resistance x
   thickness. The simulated impedance at 6 GHz, with the model's shunt at LA (Cox/3 + Cs + Ct) taken off,
   gives the series branch, and the hand Q is its reactance over Rac. The hand values are 2.526 ohm and 3.56,
-  against 2.538 ohm and 3.53 (the whole network reads 3.49). A factor of 2 on one term moves Rdc or R at 6 GHz by at least 7.6 %
+  against 2.538 ohm and 3.53 (the whole network reads 3.49). A factor of 2 on one term moves Rdc or R at
+  6 GHz by at least 7.6 %
   (rdc1 halved), so each of rdc2, rdc1, rvias and rskin halved or doubled fails.
 - Ct of the fit's coil agrees within 2 % with a hand value from the stack's figures, with K(k')/K(k) taken
   through the arithmetic-geometric mean in place of Hilberg's form (9.06 fF; the plain series form, 1.76
