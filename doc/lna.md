@@ -261,7 +261,7 @@ chosen by a sweep of w, s, d and turns in Python for the highest Q at 6 GHz abov
 |---|---|---|---:|---:|---:|
 | Ls | 4 turns of 4 um, s 3 um, d 97.5 um | 5 turns of 2.4 um, s 2.1 um, d 64 um | 3.193 nH | 3.16 | 20.9 GHz |
 | L1, Ld | 5 turns of 2 um, d 91.6 um; 4 turns of 2.3 um, d 113.2 um | 6 turns of 2 um, s 2.1 um, d 54 um | 3.816 nH | 2.92 | 20.2 GHz |
-| Lo | 4 turns of 4.4 um, d 87.3 um | 5 turns of 3 um, s 2.1 um, d 59 um | 2.904 nH | 3.38 | 21.2 GHz |
+| Lo | 4 turns of 4.4 um, d 87.3 um | 5 turns of 3 um, s 2.1 um, d 59 um | 2.904 nH | 3.38 | 21.1 GHz |
 
 Ls's Rdc rose from 7.45 to 18.6 ohm. M1's source sees it beside the 50 ohm source at DC, so RSR now copies
 20 times that parallel value (8 units of rsil 2 x 8.5 um, 274 ohm). At 20 times Rdc alone (372 ohm) M1 copied
@@ -294,10 +294,10 @@ e8b955e; `signoff run signoff/uwb_lna.toml`, code 4 except the code-7 column):
 | ff | 27 | 1.256 / 1.226 | 1.468 / 1.429 | -9.92 / -12.23 | -1.76 / -2.02 | -1.76 / -1.65 | 9.09 / 11.52 | 1.012 / 1.019 |
 | ff | 125 | 1.274 / 1.245 | 1.477 / 1.441 | -10.05 / -11.58 | -4.12 / -4.64 | -4.12 / -4.36 | 11.28 / 13.88 | 1.012 / 1.019 |
 
-S11 gains 1.6 to 2.3 dB, because Ls's loss damps the input match. The same damping lets M1 at half width keep
+S11 gains 1.0 to 2.3 dB, because Ls's loss damps the input match. The same damping lets M1 at half width keep
 S11 at -8.24 dB, so the fault m1_half_width_s11 is no longer caught by s11 and stands in signoff/pending,
 while our row gain_floor still catches it at -11.54 dB. NF rises by 1.9 to 2.6 dB with the coils' Q falling
-from 4 to 6 down to about 3. Power falls by 11 to 32 uW because the stack drops more on its coils.
+from 4 to 6 down to about 3. Power falls by 11 to 30 uW because the stack drops more on its coils.
 
 ## Trim and power-down
 
