@@ -332,7 +332,7 @@ def test_loss_matches_the_drawn_coil_by_hand(built):
     omega = 2 * math.pi * frequency
     values = model.elements(*coil)
     into = omega * simulated["l"] / simulated["q"] + 1j * omega * simulated["l"]
-    series = 1 / (1 / into - 1j * omega * (values["cox"] / 3 + values["cs"] + values["ct"]))
+    series = 1 / (1 / into - 1j * omega * (model.grounded(values) + model.across(values)))
     hand_q = series.imag / rac
     assert simulated["rdc"] == pytest.approx(rdc, rel=HAND_TOLERANCE), \
         f"Rdc of {HAND_COIL} disagrees with the hand value: {simulated['rdc']:.3f} ohm against {rdc:.3f} ohm"

@@ -281,6 +281,16 @@ def wheeler(w, s, d, nr_r, kit=None):
     return WHEELER["k1"] * MU0 * nr_r ** 2 * values["davg"] / (1 + WHEELER["k2"] * values["rho"])
 
 
+def grounded(values):
+    """The capacitance from each end to the substrate, as NETWORK places it (F)."""
+    return values["cox"] / 2
+
+
+def across(values):
+    """The capacitance between LA and LB, as NETWORK places it (F)."""
+    return values["cs"] + values["ct"] - values["cox"] / 6
+
+
 def impedance(values, frequency):
     """Impedance into LA with LB and the substrate grounded."""
     if values["lmain"] <= 0:
@@ -289,7 +299,7 @@ def impedance(values, frequency):
     omega = 2 * math.pi * frequency
     skin = 1 / (1 / values["rskin"] + 1 / (1j * omega * values["lskin"]))
     series = 1j * omega * values["lmain"] + values["rdc"] + skin
-    shunt = 1j * omega * (values["cox"] / 3 + values["cs"] + values["ct"])
+    shunt = 1j * omega * (grounded(values) + across(values))
     return 1 / (1 / series + shunt)
 
 

@@ -86,9 +86,9 @@ class Coil:
 
     def __init__(self, values, omega):
         skin = 1 / (1 / values["rskin"] + 1 / (1j * omega * values["lskin"]))
-        across = values["cs"] + values["ct"] - values["cox"] / 6
-        self.series = 1 / (1j * omega * values["lmain"] + values["rdc"] + skin) + 1j * omega * across
-        self.shunt = 1j * omega * values["cox"] / 2
+        self.series = (1 / (1j * omega * values["lmain"] + values["rdc"] + skin)
+                       + 1j * omega * inductor_pi.across(values))
+        self.shunt = 1j * omega * inductor_pi.grounded(values)
 
     def into(self, far):
         """Admittance into one end while the other end sees far to ground."""
