@@ -77,7 +77,7 @@ $(LNA_VIEWS) &: blocks/uwb_lna/design.py blocks/uwb_lna/params.json $(SOURCES) b
 $(LNA_BENCHES) &: blocks/uwb_lna/benches.py $(SOURCES) build/setup.stamp
 	$(PY) blocks/uwb_lna/benches.py --out build/benches/uwb_lna
 
-# the control register for the benches' d_cosim, built by Verilator through ngspice
+# control.v built by Verilator through ngspice, for d_cosim beside the benches' flip-flops
 cosim: build/cosim/control.so
 
 build/cosim/control.so: blocks/uwb_lna/control.v
@@ -118,7 +118,7 @@ update-views: views models
 	cp $(LNA_BENCHES) benches/uwb_lna/
 
 # SIGNOFF
-signoff: gds views models pex cosim
+signoff: gds views models pex
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \

@@ -27,10 +27,10 @@ def _block_files():
 
 
 # PD BENCH AGAINST AN OPERATING POINT
-def test_pd_bench_reads_the_settled_current(register_library):
+def test_pd_bench_reads_the_settled_current():
     """At ff 125 degC, where the power-down current is largest, the bench's figure agrees with an operating point
     at PD = 1 and code 4."""
-    deck = benches.pd_deck().replace(benches.LIBRARY, str(register_library)).splitlines()
+    deck = benches.pd_deck().splitlines()
     found = ngspice.figures(ngspice.run(deck[:1] + _block_files() + deck[1:], FF_CORNERS))
     bench = ngspice.require(found, "idd_ua")
 

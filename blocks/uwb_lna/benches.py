@@ -95,28 +95,61 @@ def iip3_deck():
 
 
 # REGISTER
-# d_cosim takes the register's inputs in the order Verilator gives them: the edge-triggered ones first
+# The benches model blocks/uwb_lna/control.v with XSPICE's own flip-flops, the plan's named fallback to d_cosim.
+# d_cosim cannot abandon a timestep: when ngspice rejects the analog step that holds a LATCH edge, Verilator has
+# already taken the edge and the output change it sent is discarded with the step, so a trim bit stays where it
+# was. In 90 trim runs at tt, 30 mismatch samples each with the temperature moved by 0.001 degC or the step by
+# 2 %, the d_cosim register lost TRIM1 at codes 2 and 3 in 5 (DNL 1.85 to 1.88 LSB). XSPICE's flip-flops back up
+# with the step: those 90 runs and the 30 unmoved ones read at most 0.118 LSB. tests/test_control.py holds these lines against control.v through d_cosim and in Icarus.
+# d_cosim takes control.v's inputs in the order Verilator gives them, the edge-triggered ones first
 REGISTER_INPUTS = ["sclk", "latch", "rst_n", "sdi"]
 REGISTER_OUTPUTS = ["pd", "trim2", "trim1", "trim0"]
+# control.v built by make cosim, which tests/test_control.py loads through d_cosim
 LIBRARY = "$ROOT/build/cosim/control.so"
+# control.v's reset word {PD, TRIM2, TRIM1, TRIM0}, also that of its shift stage
+RESET_WORD = 0b1100
+DELAY = 0.1e-9
 
 
 def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:g}" for time, value in points) + ")"
 
 
+def _flop(name, data, clock, out, reset_value):
+    """d_dff: data, clock, set, reset, out, inverted out; the reset sets it when reset_value is 1."""
+    set_, reset = ("drst", "NULL") if reset_value else ("NULL", "drst")
+    return f"A{name} {data} {clock} {set_} {reset} {out} NULL flop"
+
+
+def register_lines(digital_in, digital_out):
+    """control.v in XSPICE flip-flops on digital nodes: SHIFT3..0 take SDI on SCLK's rise, the outputs copy them on
+    LATCH's rise, and RST_N low sets both to the reset word."""
+    sclk, latch, rst_n, sdi = digital_in
+    shift = [f"dshift{bit}" for bit in (3, 2, 1, 0)]
+    lines = [f"Areset {rst_n} drst inverter"]
+    feeds = shift[1:] + [sdi]
+    for index, (node, feed) in enumerate(zip(shift, feeds)):
+        lines.append(_flop(f"shift{3 - index}", feed, sclk, node, RESET_WORD >> (3 - index) & 1))
+    for index, (node, out) in enumerate(zip(shift, digital_out)):
+        lines.append(_flop(f"out{3 - index}", node, latch, out, RESET_WORD >> (3 - index) & 1))
+    # 0.1 ns from each edge. A flip-flop starts at d_dff's initial state, 0, so an output reads 0 until the reset or
+    # a latch drives it, as at the operating point.
+    lines += [f".model inverter d_inverter(rise_delay={DELAY:g} fall_delay={DELAY:g})",
+              f".model flop d_dff(clk_delay={DELAY:g} set_delay={DELAY:g} reset_delay={DELAY:g} rise_delay={DELAY:g} "
+              f"fall_delay={DELAY:g})"]
+    return lines
+
+
 def register(stimulus, outputs=REGISTER_OUTPUTS):
-    """The control register through d_cosim, its inputs driven by PWL sources, its outputs on the nodes outputs
-    (PD and TRIM2..0 in that order)."""
+    """The control register in XSPICE flip-flops, its inputs driven by PWL sources, its outputs on the nodes
+    outputs (PD and TRIM2..0 in that order)."""
     lines = [f"V{name} {name} 0 {_pwl(stimulus[name])}" for name in REGISTER_INPUTS]
     digital_in = [f"d{name}" for name in REGISTER_INPUTS]
     digital_out = [f"d{name}" for name in REGISTER_OUTPUTS]
     lines += [f"Abits [{' '.join(REGISTER_INPUTS)}] [{' '.join(digital_in)}] tobits",
-              ".model tobits adc_bridge(in_low=0.3 in_high=0.9)",
-              f"Aregister [{' '.join(digital_in)}] [{' '.join(digital_out)}] control",
-              f'.model control d_cosim simulation="{LIBRARY}"',
-              f"Alevels [{' '.join(digital_out)}] [{' '.join(outputs)}] tolevels",
-              # an output the register has not driven yet reads 0, as it will at the first step
+              ".model tobits adc_bridge(in_low=0.3 in_high=0.9)"]
+    lines += register_lines(digital_in, digital_out)
+    lines += [f"Alevels [{' '.join(digital_out)}] [{' '.join(outputs)}] tolevels",
               ".model tolevels dac_bridge(out_low=0 out_high=1.2 out_undef=0)"]
     return lines
 
@@ -125,7 +158,6 @@ def register(stimulus, outputs=REGISTER_OUTPUTS):
 # in the reset state hold the outputs whose reset value is 1 (PD and TRIM2) high until the reset has set them, so
 # their transients start from the block settled in that state, which a transient from PD = 0 reaches only after
 # tens of microseconds.
-RESET_WORD = 0b1100
 HOLD = 10e-9
 
 

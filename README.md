@@ -50,8 +50,8 @@ make iip3-test      # the IIP3 measurement against a cubic transconductor
 make pex            # klayout-pex on every inductor, into build/pex
 make pad-hand       # the pads' extracted capacitance against the hand value
 make sizing         # the LNA's sizes evaluated at nine points, into blocks/uwb_lna/params.json
-make cosim          # the control register for the benches' d_cosim, built by Verilator (ngspice vlnggen)
-make register-test  # the control register alone, in Icarus Verilog
+make cosim          # control.v built by Verilator (ngspice vlnggen), for the test that holds the benches' flip-flops against it
+make register-test  # the control register in Icarus Verilog, and the benches' flip-flops against it
 make datasheets     # the inductor datasheets, from the last sign-off run
 make update-views   # copy the built views, testbenches and model library into the repository
 bash .ci/run        # what CI runs

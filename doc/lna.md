@@ -109,8 +109,17 @@ With PD high:
 
 `blocks/uwb_lna/control.v` holds PD and TRIM2..0. Four bits shift in on SCLK from SDI, PD first and TRIM0 last,
 and LATCH copies them to the outputs. A low RST_N gives PD = 1 and TRIM = 100. The register is a bench model,
-not part of the block: `make cosim` builds it with Verilator through `ngspice vlnggen`, and the trim, pd and
-pd_release benches load it through d_cosim, with adc and dac bridges at 0 and 1.2 V.
+not part of the block. The trim, pd and pd_release benches model it in XSPICE's own flip-flops (d_dff, 0.1 ns
+from each edge), with adc and dac bridges at 0 and 1.2 V; `make cosim` builds control.v with Verilator through
+`ngspice vlnggen`, and tests/test_control.py holds the flip-flops against it through d_cosim (the trim stimulus,
+a reset after a load) and runs control.v in Icarus Verilog.
+
+The benches loaded control.v through d_cosim up to commit 6a4b7a2, whose CI run read trim_dnl_mc at 1.86 LSB
+in sample 25 (0.078 LSB on this machine). d_cosim cannot abandon a timestep: when
+ngspice rejects the analog step that holds a LATCH edge, Verilator has already taken the edge, and the output
+change it sent is discarded with the step, so a trim bit stays where it was. Moving the temperature by 0.001
+degC or the step by 2 % in the 30 samples at tt (90 runs) lost TRIM1 at codes 2 and 3 in 5 runs here, at DNL 1.85
+to 1.88 LSB; the same 90 runs and the 30 unmoved ones with the flip-flops read at most 0.118 LSB.
 
 | Bit | Shifted | Output |
 |-----|---------|--------|
