@@ -47,7 +47,8 @@ def test_inductor3_has_a_centre_tap():
     ({"turns": 5.0}, "turns must be an integer"),
     ({"w": "2u"}, "w must be a number"),
     ({"w": 2.001}, "off the"),
-    ({"kind": "inductor4"}, "neither inductor2 nor inductor3"),
+    ({"kind": "inductor4"}, "is none of inductor2, inductor3"),
+    ({"kind": ["inductor2"]}, r"kind = \['inductor2'\] is none of inductor2, inductor3"),
     ({"ring": 1.0}, "unknown parameter ring"),
 ])
 def test_bad_geometry_fails_before_the_pcell(change, words):

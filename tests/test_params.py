@@ -37,10 +37,13 @@ def test_smallest_allowed_values_build(primitive):
     ((0.3, 0.13, True), {}, "nf must be an integer"),
     ((True, 0.13, 1), {}, "w must be a number"),
     ((-0.3, 0.13, 1), {}, "above zero"),
-    ((0.3, 0.13, 1), {"fingers": 2}, "unknown parameter fingers"),
+    ((0.3, 0.13, 1), {"fingers": 2}, "unknown parameter fingers; [np]mos takes name, w, l, nf, ring, kit"),
+    # a finger far under the least width is blamed on its width, not on the 10 nm multiple it also misses
+    ((0.1, 0.13, 4), {}, "w/nf = 0.025 um is under 0.3 um"),
+    ((0.3, 0.13, 1), {"kit": ["ihp-sg13g2"]}, "unknown kit"),
 ])
 def test_bad_parameters(primitive, args, kwargs, words):
-    with pytest.raises(ValueError, match=words):
+    with pytest.raises((ValueError, kits.KitError), match=words):
         primitive("bad", *args, **kwargs)
 
 

@@ -77,7 +77,8 @@ def test_missing_ring_gds_fails(tmp_path):
     ({"inner_h": 0.66}, "under 0.67 um"),
     ({"inner_w": 1.09, "kind": "nwell"}, "under 1.1 um"),
     ({"ring": 0.295}, "under 0.3 um"),
-    ({"kind": "n+"}, "neither 'p+' nor 'nwell'"),
+    ({"kind": "n+"}, "is none of p+, nwell"),
+    ({"kind": ["p+"]}, "kind = ['p+'] is none of p+, nwell"),
     ({"inner_w": 20.0025}, "off the 0.005 um grid"),
     ({"width": 1.0}, "unknown parameter width"),
 ])
@@ -127,7 +128,8 @@ def test_smallest_guard_rings_build():
 @pytest.mark.parametrize("kwargs, words", [
     ({"size": 29.995}, "under Pad_aR"),
     ({"size": 60.005}, "size = 60.005 um is no multiple of 10 nm"),
-    ({"shield": "Metal3"}, "neither Metal1 nor Metal2"),
+    ({"shield": "Metal3"}, "is none of Metal1, Metal2"),
+    ({"shield": ("Metal1",)}, r"shield = \('Metal1',\) is none of Metal1, Metal2"),
     ({"size": "60"}, "size must be a number"),
     ({"opening": 50.0}, "unknown parameter opening"),
 ])

@@ -8,7 +8,7 @@ MAX_UNITS = 64  # stated bound, sixteen times the grid's largest array (2 x 2)
 
 def cmim_array(name, w, l, cols, rows, joined=True, kit="ihp-sg13g2", **unknown):
     """cols x rows cap_cmim units of w x l on one Metal5 bottom plate; top plates joined on TopMetal1 or not."""
-    check_unknown(unknown)
+    check_unknown(unknown, cmim_array)
     check_name(name)
     kit = load_kit(kit)
     grid = kit.grid

@@ -1,6 +1,6 @@
 from furb import kit as kits
 from furb.draw import Box, nm, snap_down
-from furb.primitives.params import RING_MOST, check_count, check_length
+from furb.primitives.params import RING_MOST, check_choice, check_count, check_length
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -62,8 +62,7 @@ def finger_minimum(kit, kind):
 
 def check_device(kit, kind, w, l, nf, ring):
     """Checks a device of nf fingers of w/nf; returns w, l, nf, ring and the finger width in um."""
-    if kind not in MODELS:
-        raise ValueError(f"kind {kind!r} is neither nmos nor pmos")
+    check_choice("kind", kind, MODELS)
     grid = kit.grid
     most_fingers = int(kit.rule(f"{kind}_maxNG"))
     w = check_length("w", w, grid, most_fingers * kit.rule(f"{kind}_maxW"), f"{kind}_maxNG x {kind}_maxW")
@@ -71,14 +70,15 @@ def check_device(kit, kind, w, l, nf, ring):
     ring = check_length("ring", ring, grid, RING_MOST)
     nf = check_count("nf", nf, 1, most_fingers)
     finger = w / nf
-    if nm(w) % nf or (nm(w) // nf) % (2 * nm(grid)):
-        raise ValueError(f"w/nf = {finger:g} um is no multiple of 10 nm, which the kit's contact rows need")
+    # the bounds go before the 10 nm multiple, so a finger far too narrow is blamed on its width
     smallest = finger_minimum(kit, kind)
     if finger < smallest - 1e-9:
         raise ValueError(f"w/nf = {finger:g} um is under {smallest:g} um "
                          f"({kind}_minW and Cnt_a + 2 Cnt_c)")
     if finger > kit.rule(f"{kind}_maxW") + 1e-9:
         raise ValueError(f"w/nf = {finger:g} um is over {kind}_maxW = {kit.rule(f'{kind}_maxW'):g} um")
+    if nm(w) % nf or (nm(w) // nf) % (2 * nm(grid)):
+        raise ValueError(f"w/nf = {finger:g} um is no multiple of 10 nm, which the kit's contact rows need")
     if l < kit.rule(f"{kind}_minL") - 1e-9:
         raise ValueError(f"l = {l:g} um is under {kind}_minL = {kit.rule(f'{kind}_minL'):g} um")
     tie = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
@@ -88,6 +88,9 @@ def check_device(kit, kind, w, l, nf, ring):
 
 
 def load_kit(name):
+    # the kits are cached by name, so a list would end in a bare "unhashable type"
+    if not isinstance(name, str):
+        raise kits.KitError(f"unknown kit {name!r}: FURB knows {', '.join(kits.KNOWN_KITS)}")
     return kits.load(name)
 
 

@@ -1,17 +1,16 @@
 from furb.cell import Cell
 from furb.draw import Box, nm
 from furb.primitives.fingers import Rules, draw_ring, load_kit
-from furb.primitives.params import RING_MOST, check_length, check_name, check_outline, check_unknown, die_side
+from furb.primitives.params import RING_MOST, check_choice, check_length, check_name, check_outline, check_unknown, die_side
 
 KINDS = {"p+": ("nmos", "VSS"), "nwell": ("pmos", "VDD")}
 
 
 def guard_ring(name, inner_w, inner_h, ring, kind="p+", kit="ihp-sg13g2", **unknown):
     """A closed p+ substrate ring (VSS) or n-well ring (VDD) of width ring around an inner box from the origin."""
-    check_unknown(unknown)
+    check_unknown(unknown, guard_ring)
     check_name(name)
-    if kind not in KINDS:
-        raise ValueError(f"kind = {kind!r} is neither 'p+' nor 'nwell'")
+    check_choice("kind", kind, KINDS)
     kit = load_kit(kit)
     grid = kit.grid
     side = die_side(kit)

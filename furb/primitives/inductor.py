@@ -9,7 +9,7 @@ import klayout.db as db
 from furb.cell import Cell, Device
 from furb.draw import Box, nm
 from furb.primitives.fingers import Rules, draw_ring, load_kit
-from furb.primitives.params import check_count, check_length, check_name, check_outline, check_unknown
+from furb.primitives.params import check_choice, check_count, check_length, check_name, check_outline, check_unknown
 
 KINDS = {"inductor2": ["LA", "LB"], "inductor3": ["LA", "LB", "LC"]}
 SCRIPT = Path(__file__).resolve().parents[1] / "klayout" / "inductor_pcell.py"
@@ -27,10 +27,9 @@ MAX_TURNS = 16  # stated bound, over three times the grid's most (5)
 
 def inductor(name, w, s, d, turns, kind="inductor2", kit="ihp-sg13g2", **unknown):
     """A spiral of the kit's SG13_dev PCell; the schematic device keeps the substrate (VSS) as third terminal."""
-    check_unknown(unknown)
+    check_unknown(unknown, inductor)
     check_name(name)
-    if kind not in KINDS:
-        raise ValueError(f"kind = {kind!r} is neither inductor2 nor inductor3")
+    check_choice("kind", kind, KINDS)
     kit = load_kit(kit)
     most = MODEL_RANGE - kit.grid
     w = check_length("w", w, kit.grid, most, "the pi model's largest")

@@ -12,7 +12,7 @@ MAX_UNITS = 64
 
 def mirror(name, w, l, nf, ratios, rows=1, ring=0.5, kind="nmos", kit="ihp-sg13g2", **unknown):
     """Common-centroid mirror: device k has ratios[k] units of w, l and nf fingers, all on one gate."""
-    check_unknown(unknown)
+    check_unknown(unknown, mirror)
     check_name(name)
     kit = load_kit(kit)
     w, l, nf, ring, finger = check_device(kit, kind, w, l, nf, ring)

@@ -7,15 +7,16 @@ BOTTOM_STRAP_FINGERS = 8
 
 
 def nmos(name, w, l, nf, ring=0.5, kit="ihp-sg13g2", **unknown):
-    return _mos("nmos", name, w, l, nf, ring, kit, unknown)
+    check_unknown(unknown, nmos)
+    return _mos("nmos", name, w, l, nf, ring, kit)
 
 
 def pmos(name, w, l, nf, ring=0.5, kit="ihp-sg13g2", **unknown):
-    return _mos("pmos", name, w, l, nf, ring, kit, unknown)
+    check_unknown(unknown, pmos)
+    return _mos("pmos", name, w, l, nf, ring, kit)
 
 
-def _mos(kind, name, w, l, nf, ring, kit_name, unknown):
-    check_unknown(unknown)
+def _mos(kind, name, w, l, nf, ring, kit_name):
     check_name(name)
     kit = load_kit(kit_name)
     w, l, nf, ring, finger = check_device(kit, kind, w, l, nf, ring)

@@ -3,7 +3,7 @@ import math
 from furb.cell import Cell
 from furb.draw import Box, nm, snap_down
 from furb.primitives.fingers import load_kit
-from furb.primitives.params import check_length, check_name, check_outline, check_unknown, die_side
+from furb.primitives.params import check_choice, check_length, check_name, check_outline, check_unknown, die_side
 
 SHIELDS = ("Metal1", "Metal2")
 
@@ -15,10 +15,9 @@ SLOT = 1.5
 
 def rf_pad(name, size, shield="Metal1", kit="ihp-sg13g2", **unknown):
     """A square TopMetal2 pad with its passivation opening and exit, over a slotted shield (VSS)."""
-    check_unknown(unknown)
+    check_unknown(unknown, rf_pad)
     check_name(name)
-    if shield not in SHIELDS:
-        raise ValueError(f"shield = {shield!r} is neither Metal1 nor Metal2")
+    check_choice("shield", shield, SHIELDS)
     kit = load_kit(kit)
     size = check_length("size", size, kit.grid, die_side(kit), "the die side")
     least = kit.rule("Pad_aR")

@@ -8,7 +8,7 @@ DUMMY_FINGERS = 2
 
 def pair(name, w, l, nf, ring=0.5, kind="nmos", kit="ihp-sg13g2", **unknown):
     """Matched pair: A and B of w, l and nf fingers each, mirror images about the vertical axis."""
-    check_unknown(unknown)
+    check_unknown(unknown, pair)
     check_name(name)
     kit = load_kit(kit)
     w, l, nf, ring, finger = check_device(kit, kind, w, l, nf, ring)

@@ -1,3 +1,4 @@
+import inspect
 import math
 import re
 
@@ -8,9 +9,23 @@ from furb.draw import nm
 RING_MOST = 10.0
 
 
-def check_unknown(unknown):
+def parameters(function):
+    """The keywords a primitive takes, in its own order."""
+    return [name for name, each in inspect.signature(function).parameters.items()
+            if each.kind is not inspect.Parameter.VAR_KEYWORD]
+
+
+def check_unknown(unknown, function):
     if unknown:
-        raise ValueError(f"unknown parameter {', '.join(sorted(unknown))}")
+        raise ValueError(f"unknown parameter {', '.join(sorted(unknown))}; {function.__name__} takes "
+                         f"{', '.join(parameters(function))}")
+
+
+def check_choice(label, value, choices):
+    """A string out of choices; a list, a number or any other type is refused by name."""
+    if not isinstance(value, str) or value not in choices:
+        raise ValueError(f"{label} = {value!r} is none of {', '.join(choices)}")
+    return value
 
 
 def check_name(name):

@@ -1,7 +1,7 @@
 from furb.cell import Cell, Device
 from furb.draw import Box, nm
 from furb.primitives.fingers import Rules, draw_ring, load_kit, ring_outline
-from furb.primitives.params import check_count, check_length, check_name, check_outline, check_unknown
+from furb.primitives.params import check_choice, check_count, check_length, check_name, check_outline, check_unknown
 
 CONNECTIONS = ("series", "parallel", "separate")
 MAX_UNITS = 64  # stated bound, sixteen times the grid's largest array (4 units)
@@ -9,12 +9,14 @@ MAX_UNITS = 64  # stated bound, sixteen times the grid's largest array (4 units)
 
 def rppd_array(name, w, l, units, connect, dummies=False, kit="ihp-sg13g2", **unknown):
     """units rppd resistors of w x l in a row, joined as connect says, in a substrate ring (SUB)."""
-    return _array("rppd", name, w, l, units, connect, dummies, kit, unknown)
+    check_unknown(unknown, rppd_array)
+    return _array("rppd", name, w, l, units, connect, dummies, kit)
 
 
 def rsil_array(name, w, l, units, connect, dummies=False, kit="ihp-sg13g2", **unknown):
     """units rsil resistors of w x l in a row, joined as connect says, in a substrate ring (SUB)."""
-    return _array("rsil", name, w, l, units, connect, dummies, kit, unknown)
+    check_unknown(unknown, rsil_array)
+    return _array("rsil", name, w, l, units, connect, dummies, kit)
 
 
 class Recipe:
@@ -48,16 +50,14 @@ class Recipe:
         return self.cont_to_body + self.cont + self.cont_in_poly
 
 
-def _array(kind, name, w, l, units, connect, dummies, kit_name, unknown):
-    check_unknown(unknown)
+def _array(kind, name, w, l, units, connect, dummies, kit_name):
     check_name(name)
     kit = load_kit(kit_name)
     grid = kit.grid
     w = check_length("w", w, grid, kit.rule(f"{kind}_maxW"), f"{kind}_maxW")
     l = check_length("l", l, grid, kit.rule(f"{kind}_maxL"), f"{kind}_maxL")
     units = check_count("units", units, 1, MAX_UNITS)
-    if connect not in CONNECTIONS:
-        raise ValueError(f"connect = {connect!r} is none of {', '.join(CONNECTIONS)}")
+    check_choice("connect", connect, CONNECTIONS)
     if not isinstance(dummies, bool):
         raise ValueError(f"dummies must be True or False, not {dummies!r}")
     for label, value, key in (("w", w, "minW"), ("l", l, "minL")):
