@@ -82,6 +82,10 @@ XM1 D G S B sg13_lv_nmos w=4u l=0.13u ng=8
 
 No instance carries `m=`. The xschem symbol has the same pins in the same order (D, G, S, B).
 
+The symbol is of xschem type primitive, so the netlister writes only the instance line of its format attribute
+and never a `.subckt` of its own. A testbench that places the symbol must include the cell's netlist from
+`views/spice` along with the kit's models.
+
 ### Parameter limits
 
 An input outside these limits raises ValueError naming the parameter or the rule. The values are those of
