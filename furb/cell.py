@@ -1,6 +1,10 @@
 from dataclasses import dataclass, field
 
 from furb.draw import Box, Canvas
+from furb.kit import KitError
+
+# the kit's LVS deck reads labels from the text purpose alone
+LABELS = ("pin", "text")
 
 
 @dataclass
@@ -27,9 +31,13 @@ class Cell:
         self.ports = []
         self.devices = []
 
-    def add_port(self, name, layer, box, purposes=("pin",)):
+    def add_port(self, name, layer, box, purposes=LABELS):
         if any(port.name == name for port in self.ports):
             raise ValueError(f"port {name} given twice in {self.name}")
+        for purpose in purposes:
+            if f"{layer}.{purpose}" not in self.kit.layers:
+                raise KitError(f"port {name} of {self.name} is on {layer}, which has no {purpose} purpose "
+                               "in the kit's layer map")
         self.canvas.pin(layer, box, name, purposes)
         self.ports.append(Port(name, layer, box))
 
@@ -42,6 +50,10 @@ class Cell:
 
     def spice(self):
         from furb.views.spice import subcircuit
+        return subcircuit(self)
+
+    def lvs_spice(self):
+        from furb.views.lvs import subcircuit
         return subcircuit(self)
 
     def symbol(self):

@@ -15,7 +15,6 @@ KINDS = {"inductor2": ["LA", "LB"], "inductor3": ["LA", "LB", "LC"]}
 SCRIPT = Path(__file__).resolve().parents[1] / "klayout" / "inductor_pcell.py"
 PCELL_TIMEOUT = 300  # s, against a hang only (README, Time-outs)
 METALS = ("TopMetal2", "TopMetal1")
-LABELS = ("pin", "text")  # the kit's LVS deck, which signoff runs on coils, reads text labels
 
 # the tie keeps this far from the coil's outline, in nm
 CLEARANCE = 5000
@@ -47,8 +46,8 @@ def inductor(name, w, s, d, turns, kind="inductor2", kit="ihp-sg13g2", **unknown
         _copy(gds, cell.canvas)
 
     for port, (metal, box) in _pins(cell.canvas, KINDS[kind]).items():
-        cell.add_port(port, metal, box, LABELS)
-    cell.add_port("VSS", *_substrate_pin(cell), LABELS)
+        cell.add_port(port, metal, box)
+    cell.add_port("VSS", *_substrate_pin(cell))
     params = {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d:g}u", "nr_r": turns}
     cell.add_device(Device("L1", kind, KINDS[kind] + ["VSS"], params))
     return check_outline(cell)
