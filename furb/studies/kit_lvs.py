@@ -13,7 +13,7 @@ from furb.kit import KitError, load
 
 DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
 WORKERS = 2
-TIMEOUT = 300  # s, against a hang only; the slowest cell took 5.3 s with two runs at a time
+TIMEOUT = 300  # s, against a hang only; the slowest cell took under 6 s with two runs at a time
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
 

@@ -60,7 +60,7 @@ layers (Activ, GatPoly, Cont, pSD, NWell).
 
 ### Ports
 
-Each port is a pin shape with a label in the top cell.
+Each port is a pin shape in the top cell, with its label on the metal's pin and text purposes.
 
 | Port | Layer  | Shape                               |
 |------|--------|-------------------------------------|
@@ -400,9 +400,9 @@ the coil gives the substrate terminal a contact and a label.
 | LC | TopMetal2 | centre tap, inductor3 only |
 | VSS | Metal1 | p+ tie ring, the substrate terminal |
 
-The labels go on the text purpose as well as the pin purpose, because signoff runs the kit's KLayout LVS deck
-on coils and that deck reads text labels. The schematic device is `XL1 LA LB VSS inductor2 w=... s=... d=...
-nr_r=...`, with the substrate as third terminal as the kit's deck extracts it.
+As on every port, the labels go on the text purpose as well as the pin purpose. signoff runs the kit's KLayout
+LVS deck on coils, and that deck reads text labels only. The schematic device is `XL1 LA LB VSS inductor2
+w=... s=... d=... nr_r=...`, with the substrate as third terminal as the kit's deck extracts it.
 
 ### Pi model
 
@@ -608,6 +608,105 @@ The LNA's coils were redrawn to the least Python self-resonance of about 20.5 to
 block, section "The coils under the fringe"). Ls and the output coil keep their L at 1 GHz within 2 %, and L1
 and Ld fall from 4.83 and 4.07 nH to 3.82 nH. Their Q at 6 GHz falls from about 6 to 3.2 and 3.4 for Ls and
 the output coil, because narrow turns on a small d are what keeps the band's area down.
+
+## Netlists for the kit's LVS deck
+
+`Cell.lvs_spice()` (`furb/views/lvs.py`) writes the cell's device list a second time, in the form that the
+kit's KLayout LVS deck reads. The subcircuit keeps the cell's name and port order. The deck reads only M, R, C,
+Q, L and D lines as devices, so each device takes the prefix, device name and parameters that the `lvs_format`
+of the kit's xschem symbol gives, in place of the X call of the simulation view. The mapping is kept as a
+table in the module.
+
+| FURB model | Line | Kit device | Parameters | Symbol (sg13g2_pr) |
+|------------|------|------------|------------|--------------------|
+| sg13_lv_nmos, sg13_lv_pmos | M | same name | w, l, ng, m | sg13_lv_nmos.sym, sg13_lv_pmos.sym |
+| rppd, rsil | R | same name, as `$[rppd]` | value, `$SUB=`, w, l, b, m | rppd.sym, rsil.sym |
+| cap_cmim | C | cap_cmim | w, l, m | cap_cmim.sym |
+| inductor2 | L | inductor | w, s, d, nr_r, m | inductor.sym |
+| inductor3 | L | inductor3 | w, s, d, nr_r, m | inductor3.sym |
+
+Lengths keep FURB's values in um (`w=2u`), and m is always 1. A poly resistor's value is the resistance that
+the symbol's own `expr_eng` expression gives, read from the kit at run time. The deck replaces it with 0 when
+it reads the line, so only w, l and b are compared. The substrate goes into `$SUB=`. The coil is `inductor`
+because that is the class the deck extracts. inductor3 puts its pins in the symbol's order (LA, LC, LB, B),
+and no grid cell holds one, so that row has not been run through the deck. A device of a model outside the
+table raises ValueError.
+
+```
+.subckt rppd_w1u_l2u_n1_ser A B SUB
+RR0 A B 586.9 $SUB=SUB $[rppd] w=1u l=2u b=0 m=1
+.ends rppd_w1u_l2u_n1_ser
+```
+
+The deck takes net names from the text purpose of each metal only (8/25, 10/25 and so on), so every port's
+label is placed on the text purpose as well as on the pin purpose. A port on a layer that the kit's layer map
+gives no text purpose raises KitError. The extra labels left signoff's drc and lvs as they were: with
+`signoff run signoff/primitives.toml --only drc` and `--only lvs` on the parent commit af8820e and on 4ab484a,
+drc passed 44 of 44 cells and lvs 38 of 44, with the same six rings and pads open in signoff/pending.
+
+The view serves users who run the kit's deck themselves. signoff keeps judging the simulation view, and CI
+does not run the deck. The study `furb/studies/kit_lvs.py` builds each grid cell, writes its netlist and runs
+the kit's `run_lvs.py` on the pair in a folder of its own, two cells at a time. It reads the verdict from the
+deck's log and the reasons from the cross-reference of its database, and a run that leaves neither fails.
+`.venv/bin/python -m furb.studies.kit_lvs --out build/kit_lvs` on commit 4ab484a gave this table.
+
+| Cell | Devices | Kit LVS | Reason |
+|---|---:|---|---|
+| nmos_w0u3_l130n_nf1_r0u5 | 1 | match |  |
+| nmos_w2u_l130n_nf4_r0u5 | 1 | match |  |
+| nmos_w4u_l130n_nf8_r0u5 | 1 | match |  |
+| nmos_w40u_l130n_nf16_r1u | 1 | match |  |
+| nmos_w5u_l1u_nf2_r0u5 | 1 | match |  |
+| nmos_w10u_l2u_nf4_r1u | 1 | match |  |
+| nmos_w0u6_l130n_nf2_r1u | 1 | match |  |
+| pmos_w0u3_l130n_nf1_r0u5 | 1 | match |  |
+| pmos_w2u_l130n_nf4_r0u5 | 1 | match |  |
+| pmos_w8u_l130n_nf8_r0u5 | 1 | match |  |
+| pmos_w32u_l130n_nf16_r1u | 1 | match |  |
+| pmos_w5u_l1u_nf2_r0u5 | 1 | match |  |
+| pmos_w10u_l2u_nf4_r1u | 1 | match |  |
+| pmos_w0u6_l130n_nf2_r1u | 1 | match |  |
+| mirror_nmos_w4u_l4u_nf4_1x1_row1_r0u5 | 3 | match |  |
+| mirror_nmos_w4u_l4u_nf2_1x4_row1_r0u5 | 3 | match |  |
+| mirror_nmos_w4u_l4u_nf2_1x2x4_row1_r0u5 | 4 | match |  |
+| mirror_nmos_w8u_l4u_nf4_1x2x4_row2_r1u | 4 | match |  |
+| mirror_pmos_w4u_l4u_nf4_1x1_row1_r0u5 | 3 | match |  |
+| pair_nmos_w8u_l130n_nf4_r0u5 | 3 | match |  |
+| pair_pmos_w4u_l1u_nf2_r1u | 3 | match |  |
+| rppd_w1u_l2u_n1_ser | 1 | match |  |
+| rppd_w1u_l10u_n4_ser_dum | 6 | mismatch | no layout device for RD0 (rppd, every terminal on SUB); nets unmatched: SUB |
+| rppd_w1u_l4u_n3_par_dum | 5 | mismatch | no layout device for RD0 (rppd, every terminal on SUB); nets unmatched: SUB |
+| rppd_w1u_l2u_n2_sep | 2 | match |  |
+| rsil_w2u_l100u_n1_ser | 1 | match |  |
+| rsil_w2u_l100u_n3_ser_dum | 5 | mismatch | no layout device for RD0 (rsil, every terminal on SUB); nets unmatched: SUB |
+| cmim_w10u_l10u_1x1_join | 1 | match |  |
+| cmim_w18u_l18u_2x2_join | 4 | match |  |
+| cmim_w7u_l7u_2x1_apart | 2 | match |  |
+| guard_p_20ux20u_r1u | 0 | mismatch | neither netlist holds a circuit |
+| guard_p_100ux60u_r2u | 0 | mismatch | neither netlist holds a circuit |
+| guard_nwell_20ux20u_r1u | 0 | mismatch | neither netlist holds a circuit |
+| guard_nwell_50ux30u_r2u | 0 | mismatch | neither netlist holds a circuit |
+| rf_pad_s60u_m1 | 0 | mismatch | neither netlist holds a circuit |
+| rf_pad_s80u_m2 | 0 | mismatch | neither netlist holds a circuit |
+| ind2_w8u_s2u1_d60u_n1 | 1 | match |  |
+| ind2_w5u_s2u1_d60u_n2 | 1 | match |  |
+| ind2_w8u_s2u1_d150u_n2 | 1 | match |  |
+| ind2_w4u_s2u1_d72u_n4 | 1 | match |  |
+| ind2_w2u_s2u1_d60u_n5 | 1 | match |  |
+| ind2_w2u4_s2u1_d64u_n5 | 1 | match |  |
+| ind2_w2u_s2u1_d54u_n6 | 1 | match |  |
+| ind2_w3u_s2u1_d59u_n5 | 1 | match |  |
+
+35 of the 44 cells match. The nine misses are of two kinds.
+
+- The arrays with dummies (`_dum`) hold two dummy resistors with every terminal on SUB. The deck's extraction
+  leaves such a resistor out of the layout netlist, while its reader keeps both in the schematic and joins them
+  in parallel into one RD0 of m = 2. The dummies stay in the view, because they are in the cell's device list
+  and in the simulation view.
+- The rings and pads hold no device, and neither of the deck's netlists then holds a circuit, so its strict
+  port check fails. With `--ignore_top_ports_mismatch` the deck reports a match on guard_p_20ux20u_r1u and
+  rf_pad_s60u_m1, run by hand on the same commit. These cells stand in signoff/pending for signoff's lvs as
+  well (section "What lvs compares for the ring and the pad").
 
 ## Upper bounds
 
