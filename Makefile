@@ -41,8 +41,9 @@ build/cells.mk: furb/grid.py build/setup.stamp
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SYMBOLS := $(CELLS:%=build/sym/%.sym)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.cdl)
 
-build/gds/%.gds build/spice/%.spice build/sym/%.sym: $(SOURCES) build/setup.stamp
+build/gds/%.gds build/spice/%.spice build/sym/%.sym build/lvs/%.cdl: $(SOURCES) build/setup.stamp
 	$(PY) -m furb.build $* --out build
 
 gds: $(GDS)
@@ -55,7 +56,7 @@ rules: $(RULES)
 build/rules/%.txt: build/gds/%.gds rules/furb_rules.py build/setup.stamp
 	$(PY) rules/furb_rules.py build/gds/$*.gds --out $@
 
-views: $(SPICE) $(SYMBOLS) benches lna-views
+views: $(SPICE) $(SYMBOLS) $(LVS_NETLISTS) benches lna-views
 
 BENCHES := $(addprefix build/benches/,mos.sp mirror.sp res.sp cap.sp pad.sp ind.sp)
 
@@ -108,10 +109,11 @@ build/pex/%.spice: build/gds/%.gds build/spice/%.spice build/kpex.stamp
 
 # committed copies of the views, which signoff's rebuilt check compares
 update-views: views models
-	mkdir -p views/spice views/sym
-	rm -f views/spice/*.spice views/sym/*.sym
+	mkdir -p views/spice views/sym views/lvs
+	rm -f views/spice/*.spice views/sym/*.sym views/lvs/*.cdl
 	cp $(SPICE) $(word 1,$(LNA_VIEWS)) views/spice/
 	cp $(SYMBOLS) $(word 2,$(LNA_VIEWS)) views/sym/
+	cp $(LVS_NETLISTS) views/lvs/
 	cp $(BENCHES) benches/primitives/
 	cp build/models/inductors.lib models/
 	mkdir -p benches/uwb_lna

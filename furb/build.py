@@ -33,11 +33,11 @@ def paths(name, out):
     """Where build() writes each view of cell name."""
     out = Path(out)
     return {"gds": out / "gds" / f"{name}.gds", "spice": out / "spice" / f"{name}.spice",
-            "sym": out / "sym" / f"{name}.sym"}
+            "sym": out / "sym" / f"{name}.sym", "lvs": out / "lvs" / f"{name}.cdl"}
 
 
 def build(name, out, cell=None):
-    """Writes the GDS, SPICE and symbol of a grid cell, or of cell when given, under out."""
+    """Writes the GDS, SPICE, symbol and kit-form LVS netlist of a grid cell, or of cell when given, under out."""
     cell = cell or make_cell(name)
     files = paths(name, out)
     for path in files.values():
@@ -45,6 +45,7 @@ def build(name, out, cell=None):
     cell.write_gds(files["gds"])
     files["spice"].write_text(cell.spice())
     files["sym"].write_text(cell.symbol())
+    files["lvs"].write_text(cell.lvs_spice())
     return cell
 
 
@@ -136,7 +137,7 @@ def run(argv):
                     description="Build a primitive from its kind and parameters, or cells of the grid by name.")
     parser.add_argument("words", nargs="+", help="KIND NAME=VALUE ..., or grid cell names")
     parser.add_argument("--name", help="cell name; by default the grid's name for the parameters")
-    parser.add_argument("--out", default="build", help="folder for gds/, spice/ and sym/ (default build)")
+    parser.add_argument("--out", default="build", help="folder for gds/, spice/, sym/ and lvs/ (default build)")
     args = parser.parse_args(argv)
 
     first, rest = args.words[0], args.words[1:]

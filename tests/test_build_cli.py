@@ -47,6 +47,7 @@ def test_command_builds_a_primitive_in_no_grid(tmp_path):
     assert f".subckt {name} D G S B" in spice
     assert "XM1 D G S B sg13_lv_nmos w=2u l=0.13u ng=4" in spice
     assert f"{name}" in (tmp_path / "sym" / f"{name}.sym").read_text()
+    assert "MM1 D G S B sg13_lv_nmos w=2u l=0.13u ng=4 m=1" in (tmp_path / "lvs" / f"{name}.cdl").read_text()
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / f"{name}.gds"))
     assert layout.top_cell().name == name

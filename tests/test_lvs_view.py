@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -66,6 +67,9 @@ def test_form_of_each_kind(built, name):
     body = lines[2:-1]
     assert len(body) == len(cell.devices)
     for line, device in zip(body, cell.devices):
+        if len(set(device.nets)) == 1 and EXPECTED[device.model][0] == "R":
+            assert line == f"* R{device.name}: {device.model} with every terminal on {device.nets[0]}, left out"
+            continue
         prefix, kit_device, _ = EXPECTED[device.model]
         first, rest, params = parse(line)
         assert first == prefix + device.name
@@ -78,6 +82,21 @@ def test_form_of_each_kind(built, name):
         assert list(params) == list(device.params) + ["m"] and params["m"] == "1"
         for key, value in device.params.items():
             assert si(params[key]) == pytest.approx(si(str(value)), rel=1e-12), (key, line)
+
+
+def test_dummy_resistors_left_out(built):
+    # the kit's deck drops a resistor with every terminal on one net from the layout, so the view does too
+    _, cells = built
+    cell = cells["rppd_w1u_l10u_n4_ser_dum"]
+    dummies = [device for device in cell.devices if len(set(device.nets)) == 1]
+    assert len(dummies) == 2
+    lines = cell.lvs_spice().splitlines()
+    assert sum(line.startswith("R") for line in lines) == len(cell.devices) - 2
+    for device in dummies:
+        assert f"* R{device.name}: rppd with every terminal on SUB, left out" in lines
+    # a resistor whose ends differ is written even with its body on one of them
+    odd = _cell("rppd", ["A", "SUB", "SUB"], {"w": "1u", "l": "2u", "b": 0})
+    assert any(line.startswith("RX1 A SUB ") for line in odd.lvs_spice().splitlines())
 
 
 def test_mos_line_in_full(built):
@@ -166,3 +185,12 @@ def test_every_grid_port_layer_has_a_text_purpose(built):
     assert layers == {"Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1", "TopMetal2"}
     for layer in layers:
         load().layer(layer, "text")
+
+
+def test_committed_netlists_are_current(built):
+    folder, cells = built
+    committed = Path(__file__).resolve().parents[1] / "views" / "lvs"
+    assert sorted(path.stem for path in committed.glob("*.cdl")) == sorted(cells)
+    for name in cells:
+        assert (committed / f"{name}.cdl").read_text() == (folder / "lvs" / f"{name}.cdl").read_text(), \
+            f"views/lvs/{name}.cdl is stale: make update-views"

@@ -1,7 +1,11 @@
+import importlib
+
 import pytest
 
 from furb.measure import ngspice
-from furb.primitives import inductor as coils
+
+# the module, since furb.primitives.inductor names the primitive itself
+coils = importlib.import_module("furb.primitives.inductor")
 
 
 def test_ngspice_past_its_time_out_fails():

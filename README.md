@@ -11,14 +11,87 @@ own pi model are built so far. They are described in the note "FURB primitives" 
 has a datasheet in `doc/datasheets`. The LNA exists as a sized schematic written from its block description
 (note "The uwb_lna block"); its layout comes later.
 
+## Tools
+
+| Tool | Used for |
+|------|----------|
+| Python 3.11 with venv | the package, its tests and the testbench post scripts, in `.venv` |
+| Python 3.12 | klayout-pex, in `.venv-kpex` |
+| KLayout 0.30 | the kit's PCells (inductors), DRC and extraction |
+| ngspice 45 with `vlnggen` | every testbench, and the build of `control.v` for d_cosim |
+| Verilator | `control.v`, compiled through `ngspice vlnggen` |
+| Icarus Verilog | the control register's own testbench |
+| xschem 3.4.7 | the test that netlists a schematic of a FURB symbol |
+| Magic, Netgen | signoff's checks |
+| signoff | the sign-off (see below) |
+
+`.ci/run` installs with apt what a fresh Debian machine lacks of make, git and python3-venv, and Debian's
+xschem, ngspice, KLayout, Verilator and Icarus Verilog where the machine has none of its own. Magic, Netgen and
+signoff come with the machine, and `.ci/run` stops with `missing tool: NAME` when one is absent.
+
+PDK_ROOT must name the folder that holds `ihp-sg13g2` (here `/opt/pdk`) in every shell that runs make, the
+tests or a primitive, so set it in the shell's profile. Every rule value and layer number is read from the kit,
+and a run without PDK_ROOT ends with "PDK_ROOT is not set".
+
+```
+export PDK_ROOT=/opt/pdk
+make setup          # .venv with the package and its test extra, .venv-kpex with klayout-pex
+```
+
+## Using a primitive
+
+A primitive is built from its kind and parameters, lengths in um. From the command line, the cell takes the
+grid's name for its parameters unless `--name` gives one, and its GDS, SPICE subcircuit, xschem symbol and
+netlist for the kit's LVS deck go under `--out` (`gds/`, `spice/`, `sym/` and `lvs/`):
+
+```
+.venv/bin/python -m furb.build nmos w=2 l=0.13 nf=4 ring=0.6 --out build
+.venv/bin/python -m furb.build mirror w=4 l=4 nf=2 ratios=1,4 --name bias_mirror --out build
+```
+
+A bad value ends in one line naming what was refused and what is accepted, with exit status 2. From Python,
+every primitive is imported from `furb.primitives`:
+
+```python
+from furb.primitives import nmos
+
+cell = nmos("nmos_in", w=2, l=0.13, nf=4, ring=0.6)
+cell.write_gds("nmos_in.gds")
+open("nmos_in.spice", "w").write(cell.spice())
+open("nmos_in.sym", "w").write(cell.symbol())
+```
+
+| Kind | Parameters (defaults) | Ports |
+|------|------------------------|-------|
+| nmos, pmos | w, l, nf, ring (0.5) | D G S B |
+| mirror | w, l, nf, ratios, rows (1), ring (0.5), kind (nmos) | D0 ... Dn-1 G S B |
+| pair | w, l, nf, ring (0.5), kind (nmos) | DA DB GA GB S B |
+| rppd_array, rsil_array | w, l, units, connect (series, parallel, separate), dummies (false) | A B SUB |
+| cmim_array | w, l, cols, rows, joined (true) | TOP BOT |
+| guard_ring | inner_w, inner_h, ring, kind (p+ or nwell) | VSS or VDD |
+| rf_pad | size, shield (Metal1 or Metal2) | PAD VSS |
+| inductor | w, s, d, turns, kind (inductor2) | LA LB VSS |
+
+w of a MOS kind is the total width over nf fingers. The notes "FURB primitives" and "FURB layout rules" in
+`doc/` give each primitive's layout and limits. The symbols are of xschem's type primitive: a schematic that
+places one netlists to an instance line of the cell's subcircuit, so the testbench must include the cell's SPICE
+(`.include build/spice/NAME.spice`).
+
+The SPICE subcircuit calls the kit's devices as subcircuits (X lines), the form ngspice simulates. The `.cdl`
+netlist holds the same devices in the form of the kit's own KLayout LVS deck (M, R, C and L lines with the
+device names of the kit's xschem symbols), and every port is labelled on the text purpose of its metal as well
+as on the pin purpose, so a cell can be checked with the kit's flow. Note "FURB primitives", section "Netlists
+for the kit's LVS deck", gives the mapping and the deck's result on every grid cell. FURB's sign-off stays
+signoff's, which reads the SPICE view.
+
 ## Repository
 
 - `furb/` contains the package: the kit reader, drawing helpers, the cell class, the primitives, the grid of
   cells that make builds, and the writers of views and testbenches.
 - `blocks/uwb_lna/` holds the LNA's description (`design.py`), its sizing (`sizing.py`, which writes
   `params.json`) and the writer of its testbenches.
-- `views/` holds the committed SPICE subcircuits (`views/spice`) and xschem symbols (`views/sym`) of every grid
-  cell.
+- `views/` holds the committed SPICE subcircuits (`views/spice`), xschem symbols (`views/sym`) and netlists for
+  the kit's LVS deck (`views/lvs`) of every grid cell.
 - `benches/` holds the committed testbenches, generated from the grid (`benches/primitives/*.sp`) and by
   `blocks/uwb_lna/benches.py` (`benches/uwb_lna/*.sp`).
 - `models/` holds `inductors.lib`, the inductors' pi model as SPICE subcircuits, generated by
@@ -35,12 +108,9 @@ Build output goes to `build/`, which is not committed.
 
 ## Build and test
 
-PDK_ROOT must point at the folder that contains the ihp-sg13g2 kit. Every rule value and layer number is read
-from the kit, so nothing in the repository holds a path into it.
-
 ```
-make setup          # .venv with the package and its test extra, .venv-kpex with klayout-pex
-make                # every layout, netlist, symbol, testbench, model and extraction, then signoff
+make                # every layout, netlist, symbol, testbench, model and extraction, then both sign-offs
+make gds views      # the layouts, netlists, symbols and testbenches alone, without the sign-offs
 make test           # pytest in .venv
 make rules          # FURB's own layout rules on every built layout, into build/rules
 make geometry       # the common-centroid and symmetry proofs alone
@@ -63,8 +133,19 @@ the PATH (set KPEX_PYTHON to choose another).
 `make` builds every cell of the grid from source into `build/gds`, runs FURB's own layout rules on it (note
 "FURB layout rules" in doc/), writes `build/spice`, `build/sym`, `build/benches`, the model library and the
 inductors' extracted netlists, and then runs `signoff run` on `signoff/primitives.toml` and on
-`signoff/uwb_lna.toml`.
-Each report is kept as `build/<config>.signoff.txt`.
+`signoff/uwb_lna.toml`. Both sign-offs run on every `make`, even with nothing changed, so use `make gds views`
+while working on a cell. Each report is kept as `build/<config>.signoff.txt`, and its last line is the
+verdict. `make` exits 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, so read that line rather than the exit
+status.
+
+These times were taken on two cores (`taskset -c 6,7`) with an empty HOME on a fresh clone of commit d964440:
+
+| Command | Time |
+|---------|-----:|
+| `make setup` | 30 s |
+| `make`, the first time | 544 s |
+| `make` again, nothing changed | 402 s |
+| `make test` | MAKETEST s |
 
 The rebuilt check of signoff compares the committed views and testbenches with the ones just built, and a test
 compares `models/inductors.lib` with the one the model writes (signoff would read a `.lib` as Liberty). After a
