@@ -678,11 +678,11 @@ deck's log and the reasons from the cross-reference of its database, and a run t
 | pair_nmos_w8u_l130n_nf4_r0u5 | 3 | match |  |
 | pair_pmos_w4u_l1u_nf2_r1u | 3 | match |  |
 | rppd_w1u_l2u_n1_ser | 1 | match |  |
-| rppd_w1u_l10u_n4_ser_dum | 6 | mismatch | no layout device for RD0 (rppd, every terminal on SUB); nets unmatched: SUB |
-| rppd_w1u_l4u_n3_par_dum | 5 | mismatch | no layout device for RD0 (rppd, every terminal on SUB); nets unmatched: SUB |
+| rppd_w1u_l10u_n4_ser_dum | 6 | match, since 21e6060 | on 4ab484a: no layout device for RD0 (rppd, every terminal on SUB) |
+| rppd_w1u_l4u_n3_par_dum | 5 | match, since 21e6060 | on 4ab484a: no layout device for RD0 (rppd, every terminal on SUB) |
 | rppd_w1u_l2u_n2_sep | 2 | match |  |
 | rsil_w2u_l100u_n1_ser | 1 | match |  |
-| rsil_w2u_l100u_n3_ser_dum | 5 | mismatch | no layout device for RD0 (rsil, every terminal on SUB); nets unmatched: SUB |
+| rsil_w2u_l100u_n3_ser_dum | 5 | match, since 21e6060 | on 4ab484a: no layout device for RD0 (rsil, every terminal on SUB) |
 | cmim_w10u_l10u_1x1_join | 1 | match |  |
 | cmim_w18u_l18u_2x2_join | 4 | match |  |
 | cmim_w7u_l7u_2x1_apart | 2 | match |  |
@@ -701,16 +701,18 @@ deck's log and the reasons from the cross-reference of its database, and a run t
 | ind2_w2u_s2u1_d54u_n6 | 1 | match |  |
 | ind2_w3u_s2u1_d59u_n5 | 1 | match |  |
 
-35 of the 44 cells match. The nine misses are of two kinds.
+On 4ab484a 35 of the 44 cells matched, and the nine misses were of two kinds.
 
 - The arrays with dummies (`_dum`) hold two dummy resistors with every terminal on SUB. The deck's extraction
-  leaves such a resistor out of the layout netlist, while its reader keeps both in the schematic and joins them
-  in parallel into one RD0 of m = 2. The dummies stay in the view, because they are in the cell's device list
-  and in the simulation view.
+  leaves such a resistor out of the layout netlist, while its reader kept both in the schematic and joined them
+  in parallel into one RD0 of m = 2. Since 21e6060 the view leaves a resistor with every terminal on one net
+  out, with a comment line in its place, as the deck does on the layout. The simulation view keeps the
+  dummies. `.venv/bin/python -m furb.studies.kit_lvs rppd_w1u_l10u_n4_ser_dum rppd_w1u_l4u_n3_par_dum
+  rsil_w2u_l100u_n3_ser_dum rppd_w1u_l2u_n1_ser` on 21e6060 matched all four, so 38 of the 44 match.
 - The rings and pads hold no device, and neither of the deck's netlists then holds a circuit, so its strict
   port check fails. With `--ignore_top_ports_mismatch` the deck reports a match on guard_p_20ux20u_r1u and
-  rf_pad_s60u_m1, run by hand on the same commit. These cells stand in signoff/pending for signoff's lvs as
-  well (section "What lvs compares for the ring and the pad").
+  rf_pad_s60u_m1, in a run of the deck outside the study on 4ab484a. These cells stand in signoff/pending for
+  signoff's lvs as well (section "What lvs compares for the ring and the pad").
 
 ## Upper bounds
 
