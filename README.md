@@ -1,9 +1,9 @@
 # FURB
 
 FURB is a Python library of layout primitives for RF front ends in IHP SG13G2 (PDK ihp-sg13g2). Each primitive
-is a function that takes a cell name and its parameters and returns a GDS cell, a SPICE subcircuit and an xschem
-symbol. A 1.2 V ultra-wideband LNA (common gate, common source, common drain) will be built from these
-primitives and signed off over corners, mismatch and RC extraction.
+is a function that takes a cell name and its parameters and returns a cell with its layout, a SPICE subcircuit,
+an xschem symbol and a netlist for the kit's LVS deck. A 1.2 V ultra-wideband LNA (common gate, common source,
+common drain) will be built from these primitives and signed off over corners, mismatch and RC extraction.
 
 The multi-finger MOS transistors, the common-centroid bias mirror, the matched pair, the rppd and rsil
 resistor arrays, the MIM capacitor arrays, the guard rings, the RF pad and the spiral inductors with FURB's
@@ -59,6 +59,7 @@ cell = nmos("nmos_in", w=2, l=0.13, nf=4, ring=0.6)
 cell.write_gds("nmos_in.gds")
 open("nmos_in.spice", "w").write(cell.spice())
 open("nmos_in.sym", "w").write(cell.symbol())
+open("nmos_in.cdl", "w").write(cell.lvs_spice())
 ```
 
 | Kind | Parameters (defaults) | Ports |
