@@ -14,7 +14,7 @@ USAGE = """python -m furb.build KIND NAME=VALUE ... [--name CELL] [--out DIR]
 
 EPILOG = """kinds: {kinds}
 values: 2 is an integer, 0.13 a number, 1,2,4 a list, true or false a flag, anything else a word
-example: python -m furb.build nmos w=2 l=0.13 nf=4 ring=0.6 --out build""".format(kinds=", ".join(PRIMITIVES))
+example: python -m furb.build nmos w=2 l=0.13 nf=4 ring=0.6 --out cells""".format(kinds=", ".join(PRIMITIVES))
 
 
 class BuildError(Exception):
@@ -137,7 +137,8 @@ def run(argv):
                     description="Build a primitive from its kind and parameters, or cells of the grid by name.")
     parser.add_argument("words", nargs="+", help="KIND NAME=VALUE ..., or grid cell names")
     parser.add_argument("--name", help="cell name; by default the grid's name for the parameters")
-    parser.add_argument("--out", default="build", help="folder for gds/, spice/, sym/ and lvs/ (default build)")
+    # not build/, where signoff's rebuilt check holds every view against the committed ones
+    parser.add_argument("--out", default="cells", help="folder for gds/, spice/, sym/ and lvs/ (default cells)")
     args = parser.parse_args(argv)
 
     first, rest = args.words[0], args.words[1:]

@@ -58,6 +58,14 @@ def test_name_option(tmp_path):
     assert ".subckt bias_p D G S B" in (tmp_path / "spice" / "bias_p.spice").read_text()
 
 
+def test_default_folder_is_not_build(tmp_path, monkeypatch):
+    # signoff's rebuilt check holds every view under build/ against the committed ones
+    monkeypatch.chdir(tmp_path)
+    assert build.main(["nmos", "w=1", "l=0.5", "nf=2"]) == 0
+    assert (tmp_path / "cells" / "spice" / "nmos_w1u_l500n_nf2_r0u5.spice").is_file()
+    assert not (tmp_path / "build").exists()
+
+
 def test_grid_cell_by_name(tmp_path):
     name = grid.names()[0]
     assert build.main([name, "--out", str(tmp_path)]) == 0

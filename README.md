@@ -42,12 +42,15 @@ make setup          # .venv with the package and its test extra, .venv-kpex with
 
 A primitive is built from its kind and parameters, lengths in um. From the command line, the cell takes the
 grid's name for its parameters unless `--name` gives one, and its GDS, SPICE subcircuit, xschem symbol and
-netlist for the kit's LVS deck go under `--out` (`gds/`, `spice/`, `sym/` and `lvs/`):
+netlist for the kit's LVS deck go under `--out` (`gds/`, `spice/`, `sym/` and `lvs/`, by default in `cells/`):
 
 ```
-.venv/bin/python -m furb.build nmos w=2 l=0.13 nf=4 ring=0.6 --out build
-.venv/bin/python -m furb.build mirror w=4 l=4 nf=2 ratios=1,4 --name bias_mirror --out build
+.venv/bin/python -m furb.build nmos w=2 l=0.13 nf=4 ring=0.6 --out cells
+.venv/bin/python -m furb.build mirror w=4 l=4 nf=2 ratios=1,4 --name bias_mirror --out cells
 ```
+
+Keep your own cells out of `build/`: signoff's rebuilt check holds every view found there against the committed
+ones, and an extra cell fails it.
 
 A bad value ends in one line naming what was refused and what is accepted, with exit status 2. From Python,
 every primitive is imported from `furb.primitives`:
@@ -76,7 +79,7 @@ open("nmos_in.cdl", "w").write(cell.lvs_spice())
 w of a MOS kind is the total width over nf fingers. The notes "FURB primitives" and "FURB layout rules" in
 `doc/` give each primitive's layout and limits. The symbols are of xschem's type primitive: a schematic that
 places one netlists to an instance line of the cell's subcircuit, so the testbench must include the cell's SPICE
-(`.include build/spice/NAME.spice`).
+(`.include cells/spice/NAME.spice` for a cell built as above, `views/spice/NAME.spice` for a grid cell).
 
 The SPICE subcircuit calls the kit's devices as subcircuits (X lines), the form ngspice simulates. The `.cdl`
 netlist holds the same devices in the form of the kit's own KLayout LVS deck (M, R, C and L lines with the
