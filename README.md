@@ -142,14 +142,16 @@ while working on a cell. Each report is kept as `build/<config>.signoff.txt`, an
 verdict. `make` exits 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, so read that line rather than the exit
 status.
 
-These times were taken on two cores (`taskset -c 6,7`) with an empty HOME on a fresh clone of commit d964440:
+These times were taken on two cores (`taskset -c 4,5`) with an empty HOME on a fresh clone of commit 072dee8,
+running the commands of this README in the order below:
 
 | Command | Time |
 |---------|-----:|
-| `make setup` | 30 s |
-| `make`, the first time | 544 s |
-| `make` again, nothing changed | 402 s |
-| `make test` | MAKETEST s |
+| `make setup` | 39 s |
+| `make gds views` | 45 s |
+| `make`, after `make gds views` | 506 s |
+| `make` again, nothing changed | 414 s |
+| `make test` | 294 s |
 
 The rebuilt check of signoff compares the committed views and testbenches with the ones just built, and a test
 compares `models/inductors.lib` with the one the model writes (signoff would read a `.lib` as Liberty). After a
