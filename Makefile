@@ -10,10 +10,10 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds rules views lna-views sizing cosim register-test benches models pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
+.PHONY: all setup gds rules views lna-views sizing cosim register-test benches models gmid pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
-all: setup gds rules views models pex cosim signoff pad-hand
+all: setup gds rules views models gmid pex cosim signoff pad-hand
 
 # SETUP
 setup: build/setup.stamp build/kpex.stamp
@@ -99,6 +99,14 @@ models: build/models/inductors.lib
 
 build/models/inductors.lib: furb/models/inductor_pi.py build/setup.stamp
 	$(PY) -m furb.models.inductor_pi --out $@
+
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the nine points, one ngspice run (one thread) a device and a point
+gmid: build/gmid/tables.stamp
+
+build/gmid/tables.stamp: furb/models/gmid.py furb/measure/ngspice.py build/setup.stamp
+	rm -rf build/gmid
+	$(PY) -m furb.models.gmid --out build/gmid --jobs 2
+	touch $@
 
 PEX := $(INDUCTORS:%=build/pex/%.spice)
 

@@ -124,6 +124,7 @@ make iip3-test      # the IIP3 measurement against a cubic transconductor
 make pex            # klayout-pex on every inductor, into build/pex
 make pad-hand       # the pads' extracted capacitance against the hand value
 make sizing         # the LNA's sizes evaluated at nine points, into blocks/uwb_lna/params.json
+make gmid           # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the nine points, into build/gmid
 make cosim          # control.v built by Verilator (ngspice vlnggen), for the test that holds the benches' flip-flops against it
 make register-test  # the control register in Icarus Verilog, and the benches' flip-flops against it
 make datasheets     # the inductor datasheets, from the last sign-off run
