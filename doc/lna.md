@@ -212,6 +212,42 @@ refusal is a `ParamsError` that names the file, the key path (such as `sizes.rb2
 the command then exits with status 2. The grid and kit limits of each number are left to the primitives, whose
 refusals are passed on with the key they came from.
 
+## gm/ID tables
+
+`furb/models/gmid.py` writes gm/ID tables of sg13_lv_nmos and sg13_lv_pmos for the next sizing, and `make gmid`
+builds all 324 of them into `build/gmid` in 4.2 s on two cores (18 ngspice runs through `furb.measure.ngspice`,
+one a device and a point, two at a time, one thread each). A table is a DC sweep of one finger (ng = 1), VGS from
+0 to 1.2 V in 5 mV steps at VDS = 0.6 V and VSB = 0, at one of the nine points of sizing.py (the kit's mos_tt,
+mos_ss or mos_ff section at -40, 27 or 125 degC) and one of the lengths of SIZES (0.13, 0.5, 1, 2, 4 and 10 um).
+The pmos is source-referred (VSG, VSD). The columns are VGS, then id, gm, gmb, gds and the gate capacitance per um
+of width, gm/ID, fT and PSP's vth, and the header names the device, point, length, finger and VDS. PSP's cgg holds
+only the intrinsic part, so the gate capacitance is cgg plus the overlaps cgsol and cgdol, which matches the gate
+current of a 1 MHz AC run within 0.5 %; with cgg alone fT at 0.13 um would read about three times too high.
+
+The tables are kept per finger width: 10 um (the reference) and 5 and 2.5 um, the fingers of M1 to M4. At one
+finger width the figures scale with the count of fingers (three 10 um fingers carry three times one within
+0.2 %), but the kit's nmos carries less per um in a narrower finger. At 0.13 um and VGS 0.5 V a 5 um finger
+carries 0.81 of a 10 um finger's current per um, and at gm/ID 12 /V its density is 0.94 of the 10 um finger's
+(0.89 for 2.5 um) at 12 mV more VGS (22 mV). Widths read from the 10 um table would leave M1 to M4 4 to 11 % short.
+The pmos stays within 1 %.
+
+The lookups (`width_for_gm`, `width_for_current`, `small_signal`, `density`) interpolate on the part of a table
+from gm/ID's peak to VGS = 1.2 V, over which gm/ID falls, and refuse a gm/ID or a current density outside it, an
+unknown length, finger or point, and a missing or garbled table. Sized from the tt 27 degC table for 5 mS at
+gm/ID 12 /V and biased at the looked-up VGS, a separate ngspice op gives 5.000 mS and 416.7 uA (nmos, 30.4 um)
+and 5.000 mS and 416.7 uA (pmos, 65.3 um), against 5 mS and 416.7 uA. The largest gm/ID at 27 degC lies between
+25.10 /V (pmos, 0.13 um) and 32.05 /V (nmos, 2 um), so n runs from 1.54 to 1.21 under q/kT = 38.66 /V.
+
+M1's length (0.13 um) in M1's finger (5 um), from `python -m furb.models.gmid --show sg13_lv_nmos 0.13 5` after
+`make gmid` on commit 38abbb1. M1 now carries 0.845 mA in 200 um, 4.2 uA/um.
+
+| uA/um | tt 27: VGS (V) | gm/ID (/V) | fT (GHz) | ff 125: VGS (V) | gm/ID (/V) | fT (GHz) |
+|------:|------:|------:|-----:|------:|------:|-----:|
+| 1 | 0.385 | 23.56 | 2.8 | 0.246 | 19.06 | 2.3 |
+| 4.2 | 0.456 | 16.71 | 7.7 | 0.330 | 14.62 | 6.9 |
+| 10 | 0.515 | 12.94 | 13.5 | 0.397 | 11.41 | 12.1 |
+| 30 | 0.616 | 9.16 | 26.9 | 0.512 | 8.09 | 23.9 |
+
 ## Results on the schematic
 
 The worst of each row, from `signoff run signoff/uwb_lna.toml -j 3` on commit e8b955e, with the coils
