@@ -248,6 +248,43 @@ M1's length (0.13 um) in M1's finger (5 um), from `python -m furb.models.gmid --
 | 10 | 0.515 | 12.94 | 13.5 | 0.397 | 11.41 | 12.1 |
 | 30 | 0.616 | 9.16 | 26.9 | 0.512 | 8.09 | 23.9 |
 
+## Reach of the gain, NF and IIP3 rows
+
+Three hand bounds (`furb/models/reach.py`) say how far the topology can go on its present currents, taken from
+the block's operating point at each of the nine points.
+
+- NF. A matched common-gate input alone adds F - 1 = (T / T0) (gamma / alpha) / ((gm1 + gmb1) Rs), and the
+  5.5 dB row allows F - 1 = 2.55 in all. gamma / alpha is M1's white drain noise over 4 k T (gm1 + gmb1), read
+  from the model's own sid at the operating point. At tt 27 degC it is 0.702 from sid and 0.709 from a noise
+  analysis of M1 alone at the same bias (tests/test_reach.py).
+- IIP3. The follower cuts off at the envelope's peaks once the output current that 150 fF draws reaches I3, so
+  the intercept per tone is at most 10 log10((3 I3 / (omega C Av))^2 / 0.1) dBm, with omega at 6 GHz and Av the
+  block's voltage gain at 6 GHz from the hand model.
+- Gain. A follower of transconductance gm3 passes |gm3 / (gm3 + j omega C)| into 150 fF alone, without the output
+  coil, at 10.6 GHz, which shows how far the follower's 0.09 mA sits under the 10 mS that the load presents.
+
+`.venv/bin/python -m furb.studies.reach` on commit 02fd77a (attempt 2's sizes):
+
+| Point | gm1 + gmb1 (mS) | gamma/alpha | M1's F - 1 | NF floor (dB) | I3 (mA) | Gain 6 GHz (dB) | IIP3 bound (dBm) | M3 into 150 fF, 10.6 GHz (dB) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt -40 | 16.50 | 0.715 | 0.697 | 2.30 | 0.093 | 8.00 | -24.1 | -12.21 |
+| tt 27 | 15.34 | 0.702 | 0.947 | 2.89 | 0.094 | 5.40 | -21.5 | -13.11 |
+| tt 125 | 13.58 | 0.680 | 1.376 | 3.76 | 0.094 | 1.40 | -17.4 | -14.65 |
+| ss -40 | 17.32 | 0.704 | 0.653 | 2.18 | 0.091 | 8.93 | -25.2 | -11.93 |
+| ss 27 | 15.99 | 0.700 | 0.907 | 2.80 | 0.093 | 6.23 | -22.4 | -12.75 |
+| ss 125 | 14.00 | 0.688 | 1.350 | 3.71 | 0.094 | 2.03 | -18.1 | -14.25 |
+| ff -40 | 16.40 | 0.718 | 0.704 | 2.32 | 0.094 | 8.04 | -24.0 | -12.21 |
+| ff 27 | 15.28 | 0.699 | 0.946 | 2.89 | 0.095 | 5.42 | -21.4 | -13.18 |
+| ff 125 | 13.68 | 0.674 | 1.354 | 3.72 | 0.094 | 1.54 | -17.6 | -14.80 |
+
+M1 alone takes 0.65 to 1.38 of the 2.55 that the NF row allows, more than half of it at 125 degC, so the stages
+behind M1 and the coils' loss must share the rest; the schematic's 9.21 to 13.88 dB shows they take far more
+now. The IIP3 bound lies at -17 to -25 dBm, under the -10 dBm row at every point, and it falls as the gain at
+6 GHz rises, so with this follower current a higher gain costs intercept dB for dB. The 125 degC points, where
+the bench gives -19.02 to -18.22 dBm, sit 1 to 1.5 dB under their bound. Raising I3 to the 0.4 mA of the
+candidate in the next attempt's search lifts the bound by 12.6 dB. The search over the new signal path and the
+least power at which each row is met are not run yet.
+
 ## Results on the schematic
 
 The worst of each row, from `signoff run signoff/uwb_lna.toml -j 3` on commit e8b955e, with the coils
