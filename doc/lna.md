@@ -280,9 +280,10 @@ the block's operating point at each of the nine points.
 M1 alone takes 0.65 to 1.38 of the 2.55 that the NF row allows, more than half of it at 125 degC, so the stages
 behind M1 and the coils' loss must share the rest; the schematic's 9.21 to 13.88 dB shows they take far more
 now. The IIP3 bound lies at -17 to -25 dBm, under the -10 dBm row at every point, and it falls as the gain at
-6 GHz rises, so with this follower current a higher gain costs intercept dB for dB. The 125 degC points, where
-the bench gives -19.02 to -18.22 dBm, sit 1 to 1.5 dB under their bound. Raising I3 to the 0.4 mA of the
-candidate in the next attempt's search lifts the bound by 12.6 dB. The search over the new signal path and the
+6 GHz rises, so with this follower current a higher gain costs intercept dB for dB. At the 125 degC points the bench
+reads ff -18.23, ss -19.02 and tt -18.22 dBm (`bash .ci/run` on a clean clone of commit 072dee8), 0.6 to 0.9 dB under their bounds.
+At the same gain, the 0.4 mA of I3 of the best candidate of the ideal-bias search for attempt 3 would lift the
+bound by 12.6 dB. The search over the new signal path and the
 least power at which each row is met are not run yet.
 
 ## Results on the schematic
