@@ -16,23 +16,31 @@ class MeasureError(RuntimeError):
     pass
 
 
-def run(lines, corners, kit_name="ihp-sg13g2", timeout=TIMEOUT):
-    """ngspice in batch on a deck of lines after a title, with the kit's corner libraries; returns stdout."""
+def run(lines, corners, kit_name="ihp-sg13g2", timeout=TIMEOUT, folder=None):
+    """ngspice in batch on a deck of lines after a title, with the kit's corner libraries; returns stdout.
+
+    With folder, ngspice runs there and the files a deck writes by relative name are kept."""
     kit = kits.load(kit_name)
     header = [f".lib {kit.root}/libs.tech/ngspice/models/{CORNERS[group]} {section}"
               for group, section in corners.items()]
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(
-            "".join(f"osdi '{kit.root}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI))
-        (folder / "run.sp").write_text("\n".join([lines[0]] + header + list(lines[1:])) + "\n")
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                  timeout=timeout)
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"ngspice ran past {timeout} s") from None
+    if folder is not None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return _run(lines, header, kit, timeout, Path(folder))
+    with tempfile.TemporaryDirectory() as scratch:
+        return _run(lines, header, kit, timeout, Path(scratch))
+
+
+def _run(lines, header, kit, timeout, folder):
+    (folder / ".spiceinit").write_text(
+        "".join(f"osdi '{kit.root}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI))
+    (folder / "run.sp").write_text("\n".join([lines[0]] + header + list(lines[1:])) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {timeout} s") from None
     # a control block can carry on past an error and still exit 0
     failed = re.search(r"^\s*Error\b.*$", done.stdout + done.stderr, re.MULTILINE | re.IGNORECASE)
     if done.returncode or failed:
