@@ -118,7 +118,7 @@ def check_changes(base, text, width):
 
 
 def describe(width):
-    return "M6 removed" if width is REMOVED else f"M6 {width:g} um in {fingers(width)} fingers"
+    return "M6 removed" if width is REMOVED else f"M6 {width:g} um, nf {fingers(width)}"
 
 
 # BENCHES
