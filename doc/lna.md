@@ -640,3 +640,116 @@ The worst gain fell from -1.77 dB (ff 125 degC) to -2.97 dB (tt 125 degC) and th
 times wider at RFOUT. The gain floors of our own rows stand where they were (-5 dB), 2 dB under the worst gain.
 The faults on them are still caught: M1 at half width by gain_floor at -8.69 dB (ff 125 degC) and Ld with its
 turns cut by gain_10g6_floor at -8.94 dB (tt 125 degC), in the same run.
+
+## Noise shares at the worst point
+
+`python -m furb.studies.noise_shares` runs the noise bench's netlist at one point, ff 125 degC unless `--corner`
+and `--temp` name another, with the 50 ohm source made noisy at 290 K. It reads every element's output noise
+at RFOUT from ngspice's noise1 plot and groups it by block instance, with the instances of the bias, start-up,
+trim and power-down lumped as bias. ngspice 45 names an element's vector onoise_ and the element's flattened
+name:
+
+| Element | Vector |
+|---------|--------|
+| PSP device of the kit | `onoise_n.xdut.xm1.xm1.nsg13_lv_nmos` |
+| rppd or rsil unit | `onoise_n.xdut.xr1.xr0.nr1` |
+| resistors of the coil model | `onoise_r.xdut.xls.xl1.rdc`, `onoise_r.xdut.xls.xl1.rskin` |
+| MIM capacitor's series resistor | `onoise_r.xdut.xcx.xc0.r1` |
+| the source resistor | `onoise_rsource` |
+
+Each element also has one vector per noise source (`_idid`, `_igig` and `_flicker`, the last written twice
+for every PSP device, and names with spaces for the rppd and rsil units), so the plot is written as an ASCII
+raw file and read by its tab-separated names. The source carries its 290 K by dtemp. In a scratch deck at
+125 degC, not committed, a resistor given temp=16.85 had the thermal noise of 317 K.
+
+The table comes from `taskset -c 6,7 .venv/bin/python -m furb.studies.noise_shares` on commit c0bcd0b, in
+percent of the total output noise. CX, C1 and C2 each give under 0.005 % and are left out.
+
+| Instance | 3.9 GHz | 6 GHz | 10.6 GHz |
+|----------|--------:|------:|---------:|
+| LS | 1.39 | 2.21 | 0.66 |
+| M1 | 9.16 | 19.93 | 12.21 |
+| R1 | 7.62 | 10.71 | 2.03 |
+| L1 | 5.04 | 9.37 | 3.47 |
+| RB2 | 0.17 | 0.54 | 0.46 |
+| M2 | 10.74 | 16.79 | 33.43 |
+| LD | 7.01 | 6.53 | 6.03 |
+| RB3 | 0.09 | 0.21 | 0.66 |
+| M3 | 29.90 | 11.71 | 17.49 |
+| LO | 6.30 | 4.29 | 10.67 |
+| M4 | 17.63 | 6.04 | 5.23 |
+| M6 | 0.06 | 0.02 | 0.02 |
+| bias | 0.79 | 0.23 | 0.17 |
+| source | 4.09 | 11.42 | 7.46 |
+| sum | 100.00 | 100.00 | 100.00 |
+| NF from the shares (dB) | 13.878 | 9.423 | 11.273 |
+| NF of the noise bench (dB) | 13.878 | 9.423 | 11.273 |
+
+The shares are taken against ngspice's own total (onoise_spectrum), and the study fails when they sum more than
+0.5 % off 100 %, as they do when an element's vector is missed. As a second calculation the study forms the NF
+as 10 log10 of the summed output noise over the source's share, and holds it within 0.1 dB of the NF that the
+noise bench's own control lines give at the same sweep point with a noiseless source. The two agree to 0.001 dB,
+and 13.88 dB at 3.9 GHz is the nf row's worst in the signoff run on e8b955e.
+
+- At 3.9 GHz the output stage gives almost half the noise, M3 30 % and M4 18 %, most of it their channel
+  noise (idid, 20.7 and 16.3 %). M3's induced gate noise (igig) adds 9.0 %.
+- At 10.6 GHz M2 leads with 33 %, and at 6 GHz M1 and M2 give 20 and 17 %.
+- The four coils give 19.7, 22.4 and 20.8 % at the three frequencies, and R1 up to 10.7 %.
+- M6 gives under 0.1 % and the bias under 0.8 %, MR4 the most of it (0.35 % at 3.9 GHz).
+
+The run takes 15 s on two cores, most of it the build of the block from params.json. tests/test_noise_shares.py
+holds the study against a divider of two unequal resistors in both orders, where the upper one's share is
+R_lower / (R_upper + R_lower), against 4 k T0 R for the source line at 125 degC, and fails a missing vector, a
+garbled or truncated raw file and a frequency off the sweep.
+
+## M6's width
+
+M6 is a diode on RFOUT, and RFOUT sits 0.27 to 0.36 V over VSS, under its threshold. As drawn (0.3/0.13 um)
+it carries 0.05 uA at tt 27 degC and 0.22 uA at ff 125 degC, 0.2 % of M3's current. `python -m
+furb.studies.m6_sweep` rebuilds the block through design.build from params.json's sizes with M6 alone changed,
+from 0.3 to 20 um at l = 0.13 um in the fewest fingers of at most 2.5 um (M2's and M4's finger), and once with
+M6 left out of the netlist. Each rebuilt netlist is diffed against the one as drawn and refused unless M6's
+device line (or, for the removal, M6's cell and instance) is all that changed. At tt 27 and ff 125 degC it runs
+an operating point for RFOUT, the currents and the least Vds - Vdsat of the devices that sizing.py holds
+saturated, then the dc, ac, noise and iip3 benches as written, and the iip3 post script's measurement.
+
+The table comes from `taskset -c 6,7 .venv/bin/python -m furb.studies.m6_sweep` on commit c0bcd0b. Each cell
+gives tt 27 / ff 125 degC. Vds - Vdsat is M4's at ff 125 degC, the least there, while at tt 27 degC the least
+stays with MP5 at 182 mV at every width, so sizing.py would report no point.
+
+| M6 (um, fingers) | RFOUT (V) | M6 (uA) | M3 (uA) | M4 Vds-Vdsat (mV) | Code 7 (mW) | Least gain (dB) | Gain at 10.6 GHz (dB) | NF (dB) | out_noise (uVrms) | IIP3 (dBm) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.3, 1 | 0.362 / 0.274 | 0.05 / 0.22 | 93.78 / 94.02 | 99 | 1.440 / 1.441 | -1.77 / -4.64 | -1.43 / -4.36 | 11.36 / 13.88 | 143.4 / 135.1 | - / -18.23 |
+| 0.6, 1 | 0.362 / 0.273 | 0.11 / 0.40 | 93.84 / 94.19 | 99 | 1.440 / 1.441 | -1.78 / -4.64 | -1.44 / -4.37 | 11.36 / 13.88 | 143.3 / 135.0 | - / -18.23 |
+| 1.2, 1 | 0.362 / 0.273 | 0.27 / 0.86 | 93.99 / 94.64 | 99 | 1.440 / 1.442 | -1.79 / -4.64 | -1.46 / -4.38 | 11.36 / 13.87 | 143.0 / 134.8 | - / -18.21 |
+| 2.5, 1 | 0.362 / 0.273 | 0.72 / 2.09 | 94.44 / 95.83 | 98 | 1.440 / 1.443 | -1.80 / -4.62 | -1.50 / -4.41 | 11.36 / 13.87 | 142.5 / 134.6 | - / -18.16 |
+| 5, 2 | 0.362 / 0.272 | 1.44 / 4.10 | 95.13 / 97.77 | 97 | 1.441 / 1.445 | -1.81 / -4.58 | -1.54 / -4.44 | 11.35 / 13.86 | 142.1 / 134.6 | - / -18.08 |
+| 10, 4 | 0.361 / 0.270 | 2.83 / 7.91 | 96.48 / 101.44 | 95 | 1.443 / 1.450 | -1.85 / -4.51 | -1.64 / -4.51 | 11.35 / 13.83 | 140.8 / 134.2 | - / -17.95 |
+| 15, 6 | 0.361 / 0.268 | 4.18 / 11.48 | 97.79 / 104.90 | 94 | 1.444 / 1.454 | -1.89 / -4.59 | -1.74 / -4.59 | 11.34 / 13.81 | 139.6 / 133.7 | - / -17.84 |
+| 20, 8 | 0.360 / 0.267 | 5.50 / 14.85 | 99.07 / 108.15 | 92 | 1.446 / 1.458 | -1.93 / -4.67 | -1.84 / -4.67 | 11.34 / 13.80 | 138.3 / 133.1 | - / -17.75 |
+| removed | 0.362 / 0.274 | - | 93.73 / 93.81 | 99 | 1.439 / 1.441 | -1.76 / -4.64 | -1.42 / -4.35 | 11.36 / 13.88 | 143.6 / 135.2 | - / -18.24 |
+
+At tt 27 degC the iip3 post script gives no value at any width, because the IM3 slope reads 2.415 to 2.435
+dB/dB, outside 3 +/- 0.3. At 0.3 um the code-7 power, both gains and the NF are those of the signoff run on
+e8b955e at both points.
+
+A wider M6 takes its current through M3, so the follower draws up to 14 uA more at ff 125 degC, RFOUT falls by
+up to 7 mV and M4's Vds - Vdsat by up to 7 mV, and code 7 rises to 1.458 mW at 20 um, under the power row. The
+figures favour about 10 um, and only weakly. At ff 125 degC, the worse of the two points, the least gain rises
+from -4.64 to -4.51 dB, where it now lies at 10.6 GHz, and wider widths lower it again. NF falls by 0.05 dB and
+IIP3 rises by 0.28 dB there. Against that, at tt 27 degC the least gain falls by 0.08 dB and the gain at 10.6
+GHz by 0.21 dB, and the follower draws 7.4 uA more at ff 125 degC. Every move is under 0.3 dB, so M6's width is
+no lever for the gain row, and the sizes stay as they are.
+
+No figure moves by a clear margin (more than 1 dB or 10 %) when M6 is removed. At either point the gains, NF
+and IIP3 move by at most 0.01 dB, out_noise by 0.1 %, M3's current by 0.2 % and RFOUT by under 1 mV. A planted
+removal of M6 at 0.3 um therefore passes every figure of the benches, and only a comparison of netlists catches
+it, as the study's own diff does. Were M6 15 um or wider, the dc bench's follower current (i_cd_ma, M3's
+current) would fall by 10.6 % (15 um) and 13.3 % (20 um) at ff 125 degC on removal, but only by 4.2 and 5.4 %
+at tt 27 degC.
+
+The sweep took 143 and 161 s in two runs on two cores, with nine builds of the block at about 13 s each and
+eighteen iip3 transients at about 10 s each. tests/test_m6_sweep.py holds the rebuilt netlists against the one
+as drawn by their diff (M6 at 5 um in 2 fingers, and M6 removed), refuses a netlist with another device changed
+or with M6 left as drawn, refuses a width off the kit's 5 nm grid, a finger off 10 nm and a finger under 0.3 um,
+and holds the operating point's figures against sizing.py's own at ff 125 degC.
