@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from blocks.uwb_lna import benches, design, sizing
 from furb.measure import iip3, ngspice
 from furb.measure.ngspice import MeasureError
 
@@ -19,6 +20,9 @@ LOAD_OHM = 1e3
 # amplitude and the available power is A^2 / (2 Rs) for an input amplitude A. The cubic intercept
 # A^2 = 4 a1 / (3 a3) therefore gives IIP3 = 10 log10(A^2 / (2 Rs) / 1 mW) with no further correction.
 CUBIC = -0.5  # A/V^3
+# a second output beside RFOUT, read as a node, four times as cubic so that its intercept lies 6 dB lower
+SECOND_CUBIC = -2.0  # A/V^3
+CASE_NODES = {"rfout": "v(rfout)", "second": "v(second)"}
 FIFTH = -4000.0  # A/V^5, its IM3 products 30 dB over the floor at the lower level
 TOLERANCE_DB = 0.2
 LOWER = iip3.LEVELS[0]
@@ -30,8 +34,12 @@ MARGIN_DB = 30.0
 
 
 # ngspice's ^ in a B-source raises the magnitude of a negative base, so the odd powers are written as products
-def _circuit(current):
-    return [
+def _cubic(cubic):
+    return f"{LINEAR:g} * v(rfin) + {cubic:g} * v(rfin) * v(rfin) * v(rfin)"
+
+
+def _circuit(current, second=None):
+    lines = [
         "Vtone1 tone1 0 sin(0 0 5.95g 0 0 0)",
         "Vtone2 tone2 tone1 sin(0 0 6.05g 0 0 0)",
         f"Rsource tone2 rfin {SOURCE_OHM:g}",
@@ -39,11 +47,19 @@ def _circuit(current):
         f"Bdut 0 rfout i = {current}",
         f"Rload rfout 0 {LOAD_OHM:g}",
     ]
+    if second:
+        lines += [f"Bsecond 0 second i = {second}", f"Rsecond second 0 {LOAD_OHM:g}"]
+    return lines
 
 
-def _simulate(folder, title, circuit):
+def _hand_iip3(cubic):
+    amplitude_squared = 4 * LINEAR / (3 * abs(cubic))
+    return 10 * math.log10(amplitude_squared / (2 * SOURCE_OHM) / 1e-3)
+
+
+def _simulate(folder, title, circuit, nodes=None):
     """Run the deck in folder, as signoff does, so that wrdata writes there."""
-    lines = [title, *circuit, ".control", "set num_threads=1", *iip3.control(), ".endc", ".end"]
+    lines = [title, *circuit, ".control", "set num_threads=1", *iip3.control(nodes=nodes), ".endc", ".end"]
     (folder / "iip3.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "iip3.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     failed = re.search(r"^\s*Error\b.*$", done.stdout + done.stderr, re.MULTILINE | re.IGNORECASE)
@@ -51,9 +67,11 @@ def _simulate(folder, title, circuit):
     return folder
 
 
-def _post(folder):
+def _post(folder, nodes=()):
+    """The post script on folder, reading the given nodes; None leaves it its own default."""
     environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-m", "furb.measure.iip3"], cwd=ROOT, env=environment,
+    arguments = [] if nodes is None else ["--nodes", *nodes]
+    return subprocess.run([sys.executable, "-m", "furb.measure.iip3", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -64,7 +82,7 @@ def _write(path, times, values):
 @pytest.fixture(scope="module")
 def cubic(tmp_path_factory):
     return _simulate(tmp_path_factory.mktemp("cubic"), "FURB iip3 check: cubic VCCS",
-                     _circuit(f"{LINEAR:g} * v(rfin) + {CUBIC:g} * v(rfin) * v(rfin) * v(rfin)"))
+                     _circuit(_cubic(CUBIC), _cubic(SECOND_CUBIC)), CASE_NODES)
 
 
 # SOURCE
@@ -80,6 +98,24 @@ def test_control_window():
     assert lines[-1] == "wrdata iip3_m30dbm.txt v(rfout)"
 
 
+def test_control_nodes():
+    lines = iip3.control([-30], nodes=CASE_NODES)
+    assert lines[-4:] == ["linearize v(rfout) v(second)", "wrdata iip3_m30dbm.txt v(rfout)",
+                          "wrdata iip3_m30dbm_rfout.txt v(rfout)", "wrdata iip3_m30dbm_second.txt v(second)"]
+
+
+def test_bench_writes_every_node():
+    """Each node the post script reads by default is written by the bench, from a net of the block."""
+    deck = benches.DECKS["iip3.sp"]()
+    nets = {word.lower() for line in design.build(sizing.SIZES).spice().split(".subckt uwb_lna ")[1]
+            .split(".ends")[0].splitlines()[1:] for word in line.split()[1:-1]}
+    for node, vector in iip3.NODES.items():
+        for level in iip3.LEVELS:
+            assert f"wrdata {iip3.data_name(level, node)} {vector}\n" in deck
+        net = re.fullmatch(r"v\((?:xdut\.)?(\w+)\)", vector).group(1)
+        assert net in nets, f"{node}: the block has no net {net}"
+
+
 # CUBIC
 def test_wrdata_format(cubic):
     first = (cubic / iip3.data_name(LOWER)).read_text().splitlines()[0]
@@ -93,12 +129,21 @@ def test_cubic_iip3(cubic):
     assert done.returncode == 0, done.stderr
     found = ngspice.figures(done.stdout)
     assert ngspice.require(found, "floor_margin_db") >= MARGIN_DB
-    amplitude_squared = 4 * LINEAR / (3 * abs(CUBIC))
-    expected = 10 * math.log10(amplitude_squared / (2 * SOURCE_OHM) / 1e-3)
+    expected = _hand_iip3(CUBIC)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm"):
         assert ngspice.require(found, name) == pytest.approx(expected, abs=TOLERANCE_DB), name
     for name in ("slope_db_db", "slope_low_db_db", "slope_high_db_db"):
         assert ngspice.require(found, name) == pytest.approx(3, abs=0.3), name
+
+
+def test_cubic_node_iip3(cubic):
+    done = _post(cubic, CASE_NODES)
+    assert done.returncode == 0, done.stderr
+    found = ngspice.figures(done.stdout)
+    assert _hand_iip3(SECOND_CUBIC) == pytest.approx(_hand_iip3(CUBIC) - 6.02, abs=0.01)
+    for node, cubic_term in (("rfout", CUBIC), ("second", SECOND_CUBIC)):
+        assert ngspice.require(found, f"iip3_{node}_dbm") == pytest.approx(_hand_iip3(cubic_term), abs=TOLERANCE_DB)
+    assert ngspice.require(found, "iip3_dbm") == pytest.approx(_hand_iip3(CUBIC), abs=TOLERANCE_DB)
 
 
 def test_fifth_order_slope(tmp_path):
@@ -161,6 +206,40 @@ def test_damaged_file(cubic, tmp_path, damage):
     assert "iip3_dbm" not in done.stdout
 
 
+@pytest.mark.parametrize("damage", ["missing", "empty", "text", "short"])
+def test_damaged_node_file(cubic, tmp_path, damage):
+    for name in [iip3.data_name(level, node) for level in iip3.LEVELS for node in (None, *CASE_NODES)]:
+        (tmp_path / name).write_text((cubic / name).read_text())
+    target = tmp_path / iip3.data_name(LOWER, "second")
+    lines = target.read_text().splitlines()
+    if damage == "missing":
+        target.unlink()
+    elif damage == "empty":
+        target.write_text("")
+    elif damage == "text":
+        lines[50] = f"{lines[50].split()[0]} v(second)"
+        target.write_text("\n".join(lines) + "\n")
+    else:
+        target.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError):
+        iip3.assess(tmp_path, node="second")
+    done = _post(tmp_path, CASE_NODES)
+    assert done.returncode == 1
+    assert done.stderr.startswith("iip3: node second:")
+    found = ngspice.figures(done.stdout)
+    assert "iip3_second_dbm" not in found and "iip3_rfout_dbm" in found
+    assert ngspice.require(found, "iip3_dbm") == pytest.approx(_hand_iip3(CUBIC), abs=TOLERANCE_DB)
+
+
+def test_default_nodes_are_the_benchs(cubic):
+    done = _post(cubic, None)
+    assert done.returncode == 1
+    assert "iip3_dbm" in ngspice.figures(done.stdout)
+    for node in iip3.NODES:
+        if node not in CASE_NODES:
+            assert f"iip3: node {node}: cannot read {cubic / iip3.data_name(LOWER, node)}" in done.stderr
+
+
 @pytest.mark.parametrize("rows, reads", [(3, True), (2, False)])
 def test_file_of_three_samples_is_the_least(tmp_path, rows, reads):
     path = tmp_path / "short.txt"
@@ -203,14 +282,15 @@ def _record(level, intercepts, slopes=(3.0, 3.0), extra=()):
     return times, values
 
 
-def _synthetic(folder, intercepts, slopes=(3.0, 3.0), floor=None):
-    """Both levels' records; floor is (level, bin, dB under the weaker IM3 product) for one cosine on a floor bin."""
+def _synthetic(folder, intercepts, slopes=(3.0, 3.0), floor=None, node=None):
+    """Both levels' records of the output or of a node; floor is (level, bin, dB under the weaker IM3 product) for
+    one cosine on a floor bin."""
     for level in iip3.LEVELS:
         extra = []
         if floor and floor[0] == level:
             weaker = min(_products_db(level, intercepts, slopes))
             extra.append((floor[1] / iip3.WINDOW, weaker - floor[2]))
-        _write(folder / iip3.data_name(level), *_record(level, intercepts, slopes, extra))
+        _write(folder / iip3.data_name(level, node), *_record(level, intercepts, slopes, extra))
     return folder
 
 
@@ -318,3 +398,54 @@ def test_good_folder_exits_zero(tmp_path):
     done = _post(_synthetic(tmp_path, (-3.0, 1.5)))
     assert done.returncode == 0, done.stderr
     assert ngspice.require(ngspice.figures(done.stdout), "iip3_dbm") == pytest.approx(-3.0, abs=1e-3)
+
+
+# NODES
+@pytest.mark.parametrize("intercepts", [(-7.0, 2.0), (2.0, -7.0)])
+def test_unequal_node_intercepts(tmp_path, intercepts):
+    _synthetic(tmp_path, (-3.0, 1.5))
+    for node, value in zip(("n1d", "n2d"), intercepts):
+        _synthetic(tmp_path, (value, value + 1.0), node=node)
+    done = _post(tmp_path, ["n1d", "n2d"])
+    assert done.returncode == 0, done.stderr
+    found = ngspice.figures(done.stdout)
+    assert ngspice.require(found, "iip3_n1d_dbm") == pytest.approx(intercepts[0], abs=1e-3)
+    assert ngspice.require(found, "iip3_n2d_dbm") == pytest.approx(intercepts[1], abs=1e-3)
+    assert ngspice.require(found, "iip3_dbm") == pytest.approx(-3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope, gives", [(3.29, True), (3.31, False), (2.71, True), (2.69, False)])
+def test_node_slope_either_side_of_the_tolerance(tmp_path, slope, gives):
+    _synthetic(tmp_path, (-3.0, 1.5))
+    _synthetic(tmp_path, (4.0, 4.0), (3.0, slope), node="n1d")
+    done = _post(tmp_path, ["n1d"])
+    assert done.returncode == 0, done.stderr
+    found = ngspice.figures(done.stdout)
+    assert ngspice.require(found, "iip3_dbm") == pytest.approx(-3.0, abs=1e-3)
+    if gives:
+        assert ngspice.require(found, "iip3_n1d_dbm") == pytest.approx(4.0, abs=1e-3)
+    else:
+        assert "iip3_n1d_dbm" not in found
+        refused = [line for line in done.stdout.splitlines() if line.startswith("node n1d:")]
+        assert refused == [f"node n1d: no intercept, IM3 slope 3.000 (low) and {slope:.3f} (high) dB/dB, not 3 +/- 0.3"]
+
+
+def test_node_floor_past_the_margin(tmp_path):
+    _synthetic(tmp_path, (-3.0, 1.5))
+    _synthetic(tmp_path, (4.0, 4.0), floor=(LOWER, 110, MARGIN_DB - 0.05), node="n2d")
+    done = _post(tmp_path, ["n2d"])
+    assert done.returncode == 0, done.stderr
+    assert "iip3_n2d_dbm" not in ngspice.figures(done.stdout)
+    assert "node n2d: no intercept, at -40 dBm the FFT floor" in done.stdout
+
+
+def test_block_refusal_keeps_the_nodes(tmp_path):
+    """The block's own slope test still fails the run, and the nodes are printed before its reason."""
+    _synthetic(tmp_path, (0.0, 0.0), (2.0, 2.0))
+    _synthetic(tmp_path, (4.0, 4.0), node="n1d")
+    done = _post(tmp_path, ["n1d"])
+    assert done.returncode == 1
+    assert done.stderr.startswith("iip3: IM3 slope 2.000 (low) and 2.000 (high)")
+    found = ngspice.figures(done.stdout)
+    assert "iip3_dbm" not in found
+    assert ngspice.require(found, "iip3_n1d_dbm") == pytest.approx(4.0, abs=1e-3)

@@ -91,7 +91,7 @@ def iip3_deck():
     # the amplitudes are set per level by the control lines; these are placeholders
     lines += ["Vtone1 source tone 0 sin(0 0.02 5.95e9)", "Vtone2 tone 0 0 sin(0 0.02 6.05e9)",
               "Rsource source rfin 50"]
-    return _deck(lines, iip3.control())
+    return _deck(lines, iip3.control(nodes=iip3.NODES))
 
 
 # REGISTER

@@ -12,7 +12,9 @@ TONES = (5.95e9, 6.05e9)  # Hz
 LEVELS = (-40.0, -35.0)  # dBm available per tone, 15 and 10 dB under an intercept of -25 dBm
 WINDOW = 20e-9  # s, whole periods of the tone spacing
 STEP = 5e-12  # s, 32 points a period at the upper IM3 product
-SETTLE = 10e-9  # s
+# The floor at N2D keeps falling for about 100 ns after the tones start, at 125 degC by 9 to 12 dB from 50 to
+# 100 ns and by little more to 200 ns. The output's own floor clears the margin from 10 ns.
+SETTLE = 100e-9  # s
 SOURCE_OHM = 50.0
 SLOPE, SLOPE_TOLERANCE = 3.0, 0.3  # IM3 slope, dB/dB
 ON_BIN = 1e-6  # periods in the window
@@ -23,6 +25,8 @@ UNIFORM = 1e-3  # relative to the step
 # 30 dB under each IM3 bin it moves that bin by 0.28 dB at most, so the slope by 0.11 dB/dB over the two levels.
 FLOOR_SPAN = 10  # tone spacings
 MARGIN = 30.0  # dB
+# nodes of the block read beside its output, by the suffix of their file names
+NODES = {"n1d": "v(xdut.n1d)", "n2d": "v(xdut.n2d)", "rfout": "v(rfout)"}
 
 
 # SOURCE AND FILES
@@ -31,19 +35,22 @@ def amplitude(level_dbm, ohm=SOURCE_OHM):
     return 2 * math.sqrt(2 * ohm * 1e-3 * 10 ** (level_dbm / 10))
 
 
-def data_name(level_dbm):
-    """File the testbench writes the window of one level to, in the folder ngspice runs in."""
+def data_name(level_dbm, node=None):
+    """File the testbench writes the window of one level to, in the folder ngspice runs in, that of the output
+    or of a named node."""
     text = f"{abs(level_dbm):g}".replace(".", "p")
-    return f"iip3_{'m' if level_dbm < 0 else ''}{text}dbm.txt"
+    return f"iip3_{'m' if level_dbm < 0 else ''}{text}dbm{f'_{node}' if node else ''}.txt"
 
 
 def control(levels=LEVELS, sources=("vtone1", "vtone2"), output="v(rfout)", settle=SETTLE, step=STEP,
-            window=WINDOW, tones=TONES):
+            window=WINDOW, tones=TONES, nodes=None):
     """ngspice control lines that run one transient for each level and write its window of output to
-    data_name(level) in the folder ngspice runs in.
+    data_name(level) in the folder ngspice runs in, and that of each vector of nodes (name to vector) to
+    data_name(level, name).
 
     The sources must be top-level sine voltage sources in series with the 50 ohm source resistance.
     Their whole sine is replaced, so the amplitude the deck gives them does not matter."""
+    nodes = nodes or {}
     if len(sources) != len(tones):
         raise ValueError(f"{len(tones)} tones need as many sources, not {len(sources)}")
     samples = window / step
@@ -57,9 +64,10 @@ def control(levels=LEVELS, sources=("vtone1", "vtone2"), output="v(rfout)", sett
         # linearize interpolates between the points ngspice computed, so the internal step is held to the grid step
         lines += [
             f"tran {step:.9g} {settle + window:.12g} {settle:.12g} {step:.9g}",
-            f"linearize {output}",
+            f"linearize {' '.join(dict.fromkeys([output, *nodes.values()]))}",
             f"wrdata {data_name(level)} {output}",
         ]
+        lines += [f"wrdata {data_name(level, node)} {vector}" for node, vector in nodes.items()]
     return lines
 
 
@@ -165,27 +173,28 @@ def slope(levels, product_dbs):
     return (product_dbs[-1] - product_dbs[0]) / (levels[-1] - levels[0])
 
 
-def measure(folder, levels=LEVELS, window=WINDOW, tones=TONES):
-    """Figures of the wrdata files in folder. The intercept is taken at the lowest level and the slope
-    from the lowest level to the highest."""
+def assess(folder, levels=LEVELS, window=WINDOW, tones=TONES, node=None):
+    """Figures of the wrdata files in folder, of the output or of a named node, and the reasons, in the order
+    of the tests, that leave them no intercept. A file that cannot be read raises MeasureError. The intercept
+    is taken at the lowest level and the slope from the lowest level to the highest."""
     levels = sorted(levels)
     if len(levels) < 2 or levels[0] == levels[-1]:
         raise MeasureError("the IM3 slope needs two distinct levels")
     folder = Path(folder)
     results, floors = [], []
     for level in levels:
-        record = read_wrdata(folder / data_name(level))
+        record = read_wrdata(folder / data_name(level, node))
         results.append(products(*record, window, tones))
         floors.append(floor(*record, window, tones))
 
     # floor against the weaker IM3 bin at each level
-    margins = []
+    margins, reasons = [], []
     for level, result, level_floor in zip(levels, results, floors):
         weaker = min(product for _, product in result)
         margins.append(weaker - level_floor)
         if weaker - level_floor < MARGIN:
-            raise MeasureError(f"at {level:g} dBm the FFT floor ({level_floor:.1f} dB) lies {weaker - level_floor:.1f} dB "
-                               f"under an IM3 bin, not the {MARGIN:g} dB needed, so no intercept is given")
+            reasons.append(f"at {level:g} dBm the FFT floor ({level_floor:.1f} dB) lies {weaker - level_floor:.1f} dB "
+                           f"under an IM3 bin, not the {MARGIN:g} dB needed")
 
     figures = {"floor_margin_db": min(margins)}
     for side, index in (("low", 0), ("high", 1)):
@@ -195,10 +204,18 @@ def measure(folder, levels=LEVELS, window=WINDOW, tones=TONES):
     slopes = (figures["slope_low_db_db"], figures["slope_high_db_db"])
     worst = max(slopes, key=lambda value: abs(value - SLOPE))
     if abs(worst - SLOPE) > SLOPE_TOLERANCE:
-        raise MeasureError(f"IM3 slope {slopes[0]:.3f} (low) and {slopes[1]:.3f} (high) dB/dB, "
-                           f"not {SLOPE:g} +/- {SLOPE_TOLERANCE:g}, so no intercept is given")
-    figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+        reasons.append(f"IM3 slope {slopes[0]:.3f} (low) and {slopes[1]:.3f} (high) dB/dB, "
+                       f"not {SLOPE:g} +/- {SLOPE_TOLERANCE:g}")
     figures["slope_db_db"] = worst
+    return figures, reasons
+
+
+def measure(folder, levels=LEVELS, window=WINDOW, tones=TONES, node=None):
+    """Figures of the wrdata files in folder, which must pass every test of assess() to give an intercept."""
+    figures, reasons = assess(folder, levels, window, tones, node)
+    if reasons:
+        raise MeasureError(f"{reasons[0]}, so no intercept is given")
+    figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
     return figures
 
 
@@ -207,20 +224,43 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m furb.measure.iip3",
                                      description="Two-tone IIP3 and IM3 slope of the iip3 testbench.")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--nodes", nargs="*", default=list(NODES), metavar="NAME",
+                        help=f"nodes whose files the testbench wrote as well (default: {' '.join(NODES)})")
     arguments = parser.parse_args(argv)
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("iip3: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
+
+    # signoff quotes the last line of a post that fails, so the nodes come first and the refusals last. A node that
+    # fails a test gets one line in place of its figure and leaves the exit status alone, but a node file that
+    # cannot be read fails the run.
+    errors = []
+    for node in arguments.nodes:
+        try:
+            figures, reasons = assess(folder, node=node)
+        except MeasureError as error:
+            errors.append(f"iip3: node {node}: {error}")
+            continue
+        if reasons:
+            print(f"node {node}: no intercept, {'; '.join(reasons)}")
+        else:
+            print(f"iip3_{node}_dbm = {min(figures['iip3_low_dbm'], figures['iip3_high_dbm']):.6g}")
+    sys.stdout.flush()
+
+    # the block's own figures
     try:
         figures = measure(folder)
     except MeasureError as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        return 1
-    for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "slope_db_db", "slope_low_db_db", "slope_high_db_db",
-                 "floor_margin_db"):
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+        errors.insert(0, f"iip3: {error}")
+    else:
+        for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "slope_db_db", "slope_low_db_db",
+                     "slope_high_db_db", "floor_margin_db"):
+            print(f"{name} = {figures[name]:.6g}")
+        sys.stdout.flush()
+    for line in errors:
+        print(line, file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
