@@ -463,7 +463,8 @@ furb.measure.skrf_check` rebuilds the two-port from ngspice's .sp noise paramete
 commit 681953a its NF agrees with the bench's within 0.136 dB over the band at tt, 27 degC (limit 0.3 dB).
 
 The iip3 bench drives two tones at 5.95 and 6.05 GHz, at -40 and -35 dBm available each, and
-`furb/measure/iip3.py` reads the fundamentals and the IM3 products from exact bins of a 20 ns window. It gives
+`furb/measure/iip3.py` reads the fundamentals and the IM3 products from exact bins of a 20 ns window that
+starts 100 ns after the tones. It gives
 an intercept only where the IM3 slope between the two levels lies within 3 +/- 0.3 dB/dB and every IM3 bin at
 -40 dBm stands at least 30 dB above the FFT's floor (the largest bin within ten tone spacings of the tones on
 which no odd-order product lands). At 30 dB the floor moves an IM3 bin by at most 0.28 dB.
@@ -510,6 +511,57 @@ intercept of -23.46 dBm, but there the IM3 bins stand only 20.1 dB above the flo
 measurement needs. M1 runs near weak inversion, where its current is an exponential of the input swing, and the gain
 stages behind it run at the small currents the power row leaves. The nf and iip3 rows share the gain row's
 cause.
+
+### Settling and the intercept at each node
+
+The bench also writes the windows of N1D, N2D and RFOUT (v(xdut.n1d), v(xdut.n2d) and v(rfout)), and the post
+script reads each of them as it reads the block's output. A node's fundamental and IM3 bins are set against the
+available input power with the block's formula, so every node figure is input-referred. The figures are printed
+as iip3_n1d_dbm, iip3_n2d_dbm and iip3_rfout_dbm, which no row of the specification reads. A node that fails the
+slope or floor test gets one line naming the test in place of its figure and leaves the exit status alone. A node
+file that is missing or cannot be read fails the run, after the block's own figures have been printed. The
+block's figure keeps its rules. RFOUT is the net of the block's output, so its figure is the block's wherever the
+block has one.
+
+We chose the settle from the nine points run with 10, 50, 100 and 200 ns before the window. The 100 ns run is
+that of the table below; the others ran on working copies of commit 484de3a with only SETTLE changed and the bench
+rebuilt, by the same command with `--out`. The least floor margin over the nine points was:
+
+| Settle (ns) | Block (dB) | N2D (dB) | N1D at 125 degC (dB) | N1D under 125 degC (dB) |
+|------------:|-----------:|---------:|---------------------:|------------------------:|
+| 10 | 38.4 | 17.3 | 9.1 | 15.3 |
+| 50 | 43.4 | 23.8 | 16.8 | 27.5 |
+| 100 | 48.4 | 34.2 | 17.2 | 30.0 |
+| 200 | 48.8 | 36.6 | 20.7 | 30.3 |
+
+The block's own floor is more than 30 dB under its IM3 bins at every point from 10 ns on, and between 10 and
+200 ns its slopes move by at most 0.004 dB/dB and its intercepts by at most 0.01 dB. The settle does not cause
+the slope refusals. N2D needs 100 ns to clear the margin at 125 degC. At N1D the floor stays near -140 dB from
+100 ns on, while its IM3 bins at 125 degC and -40 dBm lie near -122 dB, so N1D gets no intercept at 125 degC even
+at 200 ns. We take this floor as the simulation's accuracy and not as settling.
+
+The nine points come from `signoff sim signoff/uwb_lna.toml iip3 --schematic --corner tt,ss,ff --at
+temp=-40,27,125 -j 2` on commit 484de3a. The slopes and floor margins are the block's, read from that run's
+records with the functions of `furb/measure/iip3.py` where the post script stopped at the slope test.
+
+| Point | iip3 (dBm) | IM3 slope low / high (dB/dB) | Floor margin at -40 / -35 dBm (dB) | N1D (dBm) | N2D (dBm) | RFOUT (dBm) |
+|-------|-----------:|-----------------------------:|-----------------------------------:|----------:|----------:|------------:|
+| tt -40 | no value (slope) | 1.975 / 1.968 | 66.0 / 71.1 | no value (slope) | no value (slope) | no value (slope) |
+| tt 27 | no value (slope) | 2.432 / 2.431 | 59.1 / 66.4 | no value (slope) | no value (slope) | no value (slope) |
+| tt 125 | -18.22 | 2.786 / 2.784 | 48.4 / 61.0 | no value (floor) | -5.13 | -18.22 |
+| ss -40 | no value (slope) | 1.851 / 1.842 | 69.2 / 72.0 | no value (slope) | no value (slope) | no value (slope) |
+| ss 27 | no value (slope) | 2.354 / 2.350 | 61.8 / 68.9 | no value (slope) | no value (slope) | no value (slope) |
+| ss 125 | -19.02 | 2.752 / 2.751 | 51.9 / 62.7 | no value (floor) | -6.01 | -19.02 |
+| ff -40 | no value (slope) | 1.954 / 1.945 | 64.8 / 71.4 | no value (slope) | no value (slope) | no value (slope) |
+| ff 27 | no value (slope) | 2.423 / 2.422 | 61.1 / 67.6 | no value (slope) | no value (slope) | no value (slope) |
+| ff 125 | -18.23 | 2.782 / 2.782 | 48.7 / 60.3 | no value (floor) | -5.35 | -18.23 |
+
+The slope is still out at the six points under 125 degC, and the levels and the slope tolerance stay as they
+are. The node slopes at those points are 2.108 to 2.195 dB/dB at N2D and 2.125 to 2.396 at N1D at -40 degC, and
+2.530 to 2.566 at N2D and 2.573 to 2.715 at N1D at 27 degC, so the compression has already begun at the CG stage's
+drain and each later stage adds to it. At 125 degC the N1D slopes lie within 2.939 to 3.024 dB/dB, and the first
+two stages alone give -5.1 to -6.0 dBm at N2D against the block's -18.2 to -19.0 dBm, so there the stage after N2D
+sets the block's intercept.
 
 ## Listed misses
 
