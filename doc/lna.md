@@ -538,10 +538,9 @@ commit 681953a its NF agrees with the bench's within 0.136 dB over the band at t
 
 The iip3 bench drives two tones at 5.95 and 6.05 GHz, at -40 and -35 dBm available each, and
 `furb/measure/iip3.py` reads the fundamentals and the IM3 products from exact bins of a 20 ns window that
-starts 100 ns after the tones. It gives
-an intercept only where the IM3 slope between the two levels lies within 3 +/- 0.3 dB/dB and every IM3 bin at
--40 dBm stands at least 30 dB above the FFT's floor (the largest bin within ten tone spacings of the tones on
-which no odd-order product lands). At 30 dB the floor moves an IM3 bin by at most 0.28 dB.
+starts 100 ns after the tones. It gives an intercept only where the IM3 slope between the two levels lies within
+3 +/- 0.3 dB/dB and every IM3 bin at both levels stands at least 30 dB above the FFT's floor (the largest bin
+within ten tone spacings of the tones on which no odd-order product lands). At 30 dB the floor moves an IM3 bin by at most 0.28 dB.
 
 The rows below come from `signoff run signoff/uwb_lna.toml -j 4` on commit b62b382 (nf and iip3 at the nine
 points, out_noise at 27 degC):
