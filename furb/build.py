@@ -1,5 +1,4 @@
 import argparse
-import importlib
 import inspect
 import sys
 from pathlib import Path
@@ -24,9 +23,7 @@ class BuildError(Exception):
 # CELLS
 def make_cell(name):
     _, primitive, values = grid.find(name)
-    module_name, function_name = primitive.split(".")
-    module = importlib.import_module(f"furb.primitives.{module_name}")
-    return getattr(module, function_name)(name, **values)
+    return PRIMITIVES[primitive.split(".")[1]](name, **values)
 
 
 def paths(name, out):

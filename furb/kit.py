@@ -206,8 +206,15 @@ class Kit:
         return self.stack["CONDUCTOR"][name]
 
 
-@lru_cache(maxsize=None)
 def load(name="ihp-sg13g2", pdk_root=None):
+    # the kits are cached by name, so a list would end in a bare "unhashable type"
+    if not isinstance(name, str):
+        raise KitError(f"unknown kit {name!r}: FURB knows {', '.join(KNOWN_KITS)}")
+    return _load(name, pdk_root)
+
+
+@lru_cache(maxsize=None)
+def _load(name, pdk_root):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set")
@@ -217,3 +224,7 @@ def load(name="ihp-sg13g2", pdk_root=None):
     if not root.is_dir():
         raise KitError(f"kit {name} missing: no folder {root}")
     return Kit(name, root)
+
+
+# the cache behind load, which tests empty after they move PDK_ROOT
+load.cache_clear = _load.cache_clear

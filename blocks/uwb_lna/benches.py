@@ -100,7 +100,8 @@ def iip3_deck():
 # already taken the edge and the output change it sent is discarded with the step, so a trim bit stays where it
 # was. In 90 trim runs at tt, 30 mismatch samples each with the temperature moved by 0.001 degC or the step by
 # 2 %, the d_cosim register lost TRIM1 at codes 2 and 3 in 5 (DNL 1.85 to 1.88 LSB). XSPICE's flip-flops back up
-# with the step: those 90 runs and the 30 unmoved ones read at most 0.118 LSB. tests/test_control.py holds these lines against control.v through d_cosim and in Icarus.
+# with the step: those 90 runs and the 30 unmoved ones read at most 0.118 LSB. tests/test_control.py holds these
+# lines against control.v through d_cosim and in Icarus.
 # d_cosim takes control.v's inputs in the order Verilator gives them, the edge-triggered ones first
 REGISTER_INPUTS = ["sclk", "latch", "rst_n", "sdi"]
 REGISTER_OUTPUTS = ["pd", "trim2", "trim1", "trim0"]

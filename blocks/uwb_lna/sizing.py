@@ -85,6 +85,13 @@ BRANCHES = (("ref", ("mp0", "mp1"), "the reference's two branches"), ("fixed", (
 COPIES = (("m1", "mb1"), ("m2", "mc1"), ("m3", "mr3"), ("m4", "mr4"), ("msk", "mn1"))
 
 
+def bench_head(spice, temp):
+    """What signoff puts ahead of a bench of the block: the supply's parameter, the temperature, the coil models and
+    the block's netlist."""
+    return [f".param vdd={VDD}", f".temp {temp:g}", f".include {ROOT / 'models' / 'inductors.lib'}",
+            f".include {spice}"]
+
+
 def operating_point(spice, corner, temp, code=4, seed=None):
     """Every device's operating point and the supply current, PD = 0, from ngspice on the block's schematic; with a
     seed, the kit's mismatch sections draw every device's own deviation."""

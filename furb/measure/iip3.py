@@ -210,12 +210,17 @@ def assess(folder, levels=LEVELS, window=WINDOW, tones=TONES, node=None):
     return figures, reasons
 
 
+def lower_intercept(figures):
+    """The lower of the two tones' intercepts."""
+    return min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+
+
 def measure(folder, levels=LEVELS, window=WINDOW, tones=TONES, node=None):
     """Figures of the wrdata files in folder, which must pass every test of assess() to give an intercept."""
     figures, reasons = assess(folder, levels, window, tones, node)
     if reasons:
         raise MeasureError(f"{reasons[0]}, so no intercept is given")
-    figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+    figures["iip3_dbm"] = lower_intercept(figures)
     return figures
 
 
@@ -245,7 +250,7 @@ def main(argv=None):
         if reasons:
             print(f"node {node}: no intercept, {'; '.join(reasons)}")
         else:
-            print(f"iip3_{node}_dbm = {min(figures['iip3_low_dbm'], figures['iip3_high_dbm']):.6g}")
+            print(f"iip3_{node}_dbm = {lower_intercept(figures):.6g}")
     sys.stdout.flush()
 
     # the block's own figures

@@ -88,9 +88,6 @@ def check_device(kit, kind, w, l, nf, ring):
 
 
 def load_kit(name):
-    # the kits are cached by name, so a list would end in a bare "unhashable type"
-    if not isinstance(name, str):
-        raise kits.KitError(f"unknown kit {name!r}: FURB knows {', '.join(kits.KNOWN_KITS)}")
     return kits.load(name)
 
 

@@ -122,14 +122,9 @@ def describe(width):
 
 
 # BENCHES
-def _head(spice, temp):
-    return [f".param vdd={sizing.VDD}", f".temp {temp}", f".include {ROOT / 'models' / 'inductors.lib'}",
-            f".include {spice}"]
-
-
 def _bench(deck, spice, temp):
     lines = deck.splitlines()
-    return lines[:1] + _head(spice, temp) + lines[1:]
+    return lines[:1] + sizing.bench_head(spice, temp) + lines[1:]
 
 
 def _sections(corner):
@@ -139,7 +134,7 @@ def _sections(corner):
 def levels(spice, corner, temp, with_m6=True):
     """RFOUT's DC level, M3's and M6's current and the least Vds - Vdsat of sizing.py's saturated devices."""
     keys = [key for key in LEVEL_DEVICES if with_m6 or key != "m6"]
-    lines = ["uwb_lna levels"] + _head(spice, temp)
+    lines = ["uwb_lna levels"] + sizing.bench_head(spice, temp)
     lines += [f"Vdd vdd 0 {sizing.VDD}", "Vpd pd 0 0", f"Vt2 t2 0 {sizing.VDD}", "Vt1 t1 0 0", "Vt0 t0 0 0",
               "Rsource rfin 0 50", f"Cload rfout 0 {benches.LOAD}", "XDUT rfin rfout vdd 0 pd t2 t1 t0 uwb_lna",
               ".control", "set num_threads=1", "op", "let rfout_v = v(rfout)", 'echo "rfout_v = $&rfout_v"']

@@ -180,11 +180,6 @@ def _bench():
     return lines[0], lines[1:lines.index(".control")], lines[lines.index(".control"):]
 
 
-def _head(spice, temp):
-    return [f".param vdd={sizing.VDD}", f".temp {temp:g}", f".include {ROOT / 'models' / 'inductors.lib'}",
-            f".include {spice}"]
-
-
 def shares_deck(spice, temp, low=FREQUENCIES[0], high=FREQUENCIES[-1]):
     """The noise bench with its source resistor noisy at T0, and a noise sweep that writes every element's output
     noise to RAW."""
@@ -199,7 +194,7 @@ def shares_deck(spice, temp, low=FREQUENCIES[0], high=FREQUENCIES[-1]):
     control = [".control", "set num_threads=1", "op", "let shares_node = v(rfout)",
                f"noise v(rfout) vsource lin {points} {low:g} {high:g} 1", "setplot noise1",
                "set filetype=ascii", f"write {RAW}", ".endc", ".end"]
-    return [f"{title}, every element's share"] + _head(spice, temp) + netlist + control
+    return [f"{title}, every element's share"] + sizing.bench_head(spice, temp) + netlist + control
 
 
 def bench_deck(spice, temp, wanted=FREQUENCIES):
@@ -212,7 +207,7 @@ def bench_deck(spice, temp, wanted=FREQUENCIES):
         picks += [f"let nf_at_{count} = nf_max_db_each[{index}]", f'echo "nf_at_{count} = $&nf_at_{count}"',
                   f"let hz_at_{count} = real(frequency[{index}])", f'echo "hz_at_{count} = $&hz_at_{count}"']
     end = control.index(".endc")
-    return [title] + _head(spice, temp) + netlist + control[:end] + ["setplot noise1"] + picks + control[end:]
+    return [title] + sizing.bench_head(spice, temp) + netlist + control[:end] + ["setplot noise1"] + picks + control[end:]
 
 
 def bench_noise_figure(spice, corner, temp, wanted=FREQUENCIES, folder=None):
