@@ -21,9 +21,9 @@ PORTS = ["RFIN", "RFOUT", "VDD", "VSS", "PD", "TRIM2", "TRIM1", "TRIM0"]
 # trim legs into the top of M1's replica stack, then the follower's replica stack
 LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower"]
 RESISTORS = {"rppd": rppd_array, "rsil": rsil_array}
-COILS = ("ls", "l1", "ld", "lo")
-CAPS = ("cx", "c1", "c2", "cg1")
-RESISTOR_KEYS = ("r1", "r1r", "rsr", "rb2", "rb3", "rg1", "rs", "rsh")
+COILS = ("ls", "lg", "l1", "ld", "lo")
+CAPS = ("cx", "c1", "c2", "c4", "cg1")
+RESISTOR_KEYS = ("r1", "r1r", "rsr", "rb2", "rb3", "rb4", "rg1", "rs", "rsh")
 MOS = ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mr3", "mr4", "mn1", "mn2", "msu2", "msu3", "switch",
        "pswitch", "trim_switch", "rs_switch", "startup_pull")
 
@@ -188,9 +188,13 @@ def build(sizes, name="uwb_lna", source="build()"):
         block.connect(net, *terminals)
 
     # RF INPUT AND COMMON GATE
+    # M1's gate reaches its bypassed bias node G1 through the gate coil LG, which with M1's Cgs lifts the input
+    # stage's transconductance towards the upper band edge, so that a small R1 holds S11 with less noise
     block.place("PAD", cell("pad", "pad", rf_pad, sizes["pad"]))
     block.place("LS", coil("ls"))
     block.place("M1", mos("m1", "n"))
+    block.place("LG", coil("lg"))
+    join("GM1", "M1.G", "LG.LA")
     block.place("R1", res("r1"))
     block.place("L1", coil("l1"))
     block.place("CX", cap("cx"))
@@ -209,17 +213,24 @@ def build(sizes, name="uwb_lna", source="build()"):
     block.connect("N1D", "C1.TOP")
     block.connect("X", "M2.S")
 
-    # COMMON DRAIN, OUTPUT COIL, M4 AND M6
+    # COMMON DRAIN FROM X, OUTPUT COIL, DRIVEN M4 AND M6
+    # M3's drain sits at X, so M2's current feeds M1 and M3 alike. M4's gate is AC-coupled from N1D, in phase with
+    # M3's gate seen through the inverting M2: M4 pulls RFOUT down while M3 pushes it up.
     block.place("C2", cap("c2"))
     block.place("RB3", res("rb3"))
     block.place("M3", mos("m3", "n"))
     block.place("LO", coil("lo"))
     block.place("M4", mos("m4", "n"))
     block.place("M6", mos("m6", "n"))
+    block.place("C4", cap("c4"))
+    block.place("RB4", res("rb4"))
     block.connect("N2D", "C2.TOP")
+    block.connect("X", "M3.D")
     join("G3", "C2.BOT", "RB3.A", "M3.G")
     join("SO", "M3.S", "LO.LA")
     join("RFOUT", "LO.LB", "M4.D", "M6.D", "M6.G")
+    block.connect("N1D", "C4.TOP")
+    join("G4", "C4.BOT", "RB4.A", "M4.G")
 
     # THRESHOLD REFERENCE WITH START-UP
     # MN1's gate-source voltage stands across RS, and MN2, a follower on MN1's drain, feeds RS from MP's diode
@@ -263,7 +274,7 @@ def build(sizes, name="uwb_lna", source="build()"):
     join("S1R", "MB1.S", "RSR.A")
     join("GB1", "RSH.B", "MB1.G", "MSK.D", "RG1.A")
     block.connect("RSN", "MSK.G")
-    join("G1", "RG1.B", "CG1.TOP", "M1.G")
+    join("G1", "RG1.B", "CG1.TOP", "LG.LB")
 
     # TRIM: PMOS SWITCHES FROM THE 1, 2 AND 4 UNIT LEGS TO T1, EACH DRIVEN BY AN INVERTER OF ITS BIT
     for bit in range(3):
@@ -276,12 +287,12 @@ def build(sizes, name="uwb_lna", source="build()"):
         block.connect(f"TRIM{bit}", f"MTP{bit}.G", f"MTN{bit}.G")
 
     # FOLLOWER REPLICA AND M4 BIAS
-    # One leg runs down two diodes, MR3 over MR4, copies of a finger of M3 and of M4, so that one current
-    # defines both VR3 and M4's gate GB4, and RFOUT settles where GB4 sits.
+    # One leg runs down two diodes, MR3 over MR4, copies of fingers of M3 and of M4, so that one current
+    # defines both VR3 and GB4, which RB4 carries to M4's gate, and RFOUT settles where GB4 sits.
     block.place("MR3", mos("mr3", "n"))
     block.place("MR4", mos("mr4", "n"))
     join("VR3", "MP.D6", "MR3.D", "MR3.G", "RB3.B")
-    join("GB4", "MR3.S", "MR4.D", "MR4.G", "M4.G")
+    join("GB4", "MR3.S", "MR4.D", "MR4.G", "RB4.B")
 
     # POWER-DOWN
     # NMOS switches take every NMOS bias gate and M2's gate to VSS; a PMOS switch lifts the mirror's gate VBP to
@@ -303,7 +314,7 @@ def build(sizes, name="uwb_lna", source="build()"):
     block.connect("PD", "MSU1.G", "MPDP.G", "MPDN.G", "MFD.G")
 
     # SUPPLIES
-    supply = [f"{key}.VSS" for key in ("PAD", "LS", "L1", "LD", "LO")]
+    supply = [f"{key}.VSS" for key in ("PAD", "LS", "LG", "L1", "LD", "LO")]
     grounded = ["LS.LB", "CX.BOT", "CG1.BOT", "MRS.S", "MN1.S", "MSU2.S", "MSU3.S", "RSR.B", "MSK.S", "MR4.S",
                 "M4.S", "M6.S", "MPDN.S", *(f"MTN{bit}.S" for bit in range(3))]
     grounded += [f"{key}.S" for key in ("MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPD6")]
@@ -315,7 +326,7 @@ def build(sizes, name="uwb_lna", source="build()"):
     join("VSS", *supply, *grounded, *bodies, *subs)
     # every PMOS sits in a well on VDD
     sources = ["MSU1.S", "MPDP.S", "MPU.S", "MFD.S", *(f"MTP{bit}.S" for bit in range(3))]
-    join("VDD", "LD.LA", "M3.D", "MP.S", "MP.B", *sources, *(f"{key}.B" for key in p_side))
+    join("VDD", "LD.LA", "MP.S", "MP.B", *sources, *(f"{key}.B" for key in p_side))
     return block
 
 

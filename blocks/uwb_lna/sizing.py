@@ -12,25 +12,20 @@ sys.path.insert(0, str(ROOT))
 
 from blocks.uwb_lna.design import PARAMS, build  # noqa: E402
 from furb.measure import ngspice  # noqa: E402
+from furb.models import gmid, inductor_pi  # noqa: E402
 
 # SIZES
 # Lengths in um. Coils are (w, s, d, turns); capacitors (w, l, cols, rows) of cap_cmim; resistors (kind, w, l,
 # units in series). Every copy has its device's finger width and length, and its ratio is a count of fingers.
-# M1's replica stack (MB1, MC1, R1R, RSR) runs at 1/20 of M1, M2, R1 and Ls's Rdc beside the 50 ohm source,
-# and the follower's (MR3 over MR4) at 1/16 of M3 and M4. MN1 sits at its flat-temperature current, and MSK copies 5 of its 8 fingers.
-SIZES = {
+# The signal path's sizes come from derive(): the search (blocks/uwb_lna/search.py) chooses the free parameters
+# and writes them to choice.json, and the gm/ID tables (furb/models/gmid.py, `make gmid`) turn each stage's
+# gm/ID and current into a count of fingers. The bias keeps the sizes below: MN1 sits at its flat-temperature
+# current, and MSK copies 5 of its 8 fingers.
+CHOICE = Path(__file__).resolve().parent / "choice.json"
+BIAS_SIZES = {
     "pad": 60.0,
-    "ls": [2.4, 2.1, 64.0, 5], "l1": [2.0, 2.1, 54.0, 6], "ld": [2.0, 2.1, 54.0, 6], "lo": [3.0, 2.1, 59.0, 5],
-    "m1": {"w": 200.0, "l": 0.13, "nf": 40, "ring": 1.0},
-    "m2": {"w": 50.0, "l": 0.13, "nf": 20},
-    "m3": {"w": 80.0, "l": 0.13, "nf": 16},
-    "m4": {"w": 40.0, "l": 0.5, "nf": 16},
     "m6": {"w": 0.3, "l": 0.13, "nf": 1},
-    "mb1": {"w": 10.0, "l": 0.13, "nf": 2},
-    "mc1": {"w": 2.5, "l": 0.13, "nf": 1},
     "msk": {"w": 2.5, "l": 2.0, "nf": 5},
-    "mr3": {"w": 5.0, "l": 0.13, "nf": 1},
-    "mr4": {"w": 2.5, "l": 0.5, "nf": 1},
     "mn1": {"w": 4.0, "l": 2.0, "nf": 8},
     "mn2": {"w": 20.0, "l": 1.0, "nf": 4},
     "msu2": {"w": 4.0, "l": 0.5, "nf": 1},
@@ -41,12 +36,127 @@ SIZES = {
     "rs_switch": {"w": 10.0, "l": 0.13, "nf": 2},
     "startup_pull": {"w": 0.3, "l": 10.0, "nf": 1},
     "mirror": {"w": 2.0, "l": 1.0, "nf": 4, "rows": 2, "ring": 0.5},
-    "legs": [8, 8, 15, 1, 2, 4, 2],
     "cx": [18.0, 18.0, 5, 4], "c1": [18.0, 18.0, 5, 2], "c2": [15.0, 15.0, 2, 2], "cg1": [18.0, 18.0, 2, 2],
-    "r1": ["rsil", 2.0, 16.0, 1], "r1r": ["rsil", 2.0, 16.0, 20],
-    "rsr": ["rsil", 2.0, 8.5, 8], "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4],
+    "rb2": ["rppd", 1.0, 19.0, 4], "rb3": ["rppd", 1.0, 19.0, 4], "rb4": ["rppd", 1.0, 19.0, 4],
     "rg1": ["rppd", 1.0, 10.0, 4], "rs": ["rppd", 1.0, 20.0, 4], "rsh": ["rppd", 1.0, 20.0, 5],
 }
+# legs of the p-side mirror in units, as design.LEGS names them, but the follower's, which the choice sets
+LEGS = [8, 8, 15, 1, 2, 4]
+# what the bias gives at tt 27 degC and trim code 4 (params.json's branch table; tests/test_sizing.py holds these
+# to it within 5 %): one unit of the mirror, and MB1's current, the fixed and 4-unit legs less MSK's shift
+UNIT_UA = 2.87
+REPLICA_UA = 41.1
+# each signal device's finger (width, length) in um, and its copy in the bias
+FINGERS = {"m1": (5.0, 0.13), "m2": (2.5, 0.13), "m3": (2.5, 0.13), "m4": (2.5, 0.5)}
+REPLICAS = {"m1": "mb1", "m2": "mc1", "m3": "mr3", "m4": "mr4"}
+GMID_POINT = ("tt", 27)
+R1_WIDTH = 2.0
+RSIL_STEP = 0.1
+RSIL_LEAST = 0.5
+SOURCE_OHM = 50.0
+CHOICE_KEYS = {"gm_id": dict, "m1_ratio": int, "follower_ratio": int, "follower_units": int, "r1_ohm": float,
+               "ls": list, "lg": list, "l1": list, "ld": list, "lo": list, "c4": list}
+
+
+class ChoiceError(ValueError):
+    """A choice that derive() cannot read as written."""
+
+
+def load_choice(path=CHOICE):
+    """The search's choice from its record; a missing file or key, or a value of another form, is refused."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ChoiceError(f"{path}: no such file (blocks/uwb_lna/search.py writes it)") from None
+    except json.JSONDecodeError as error:
+        raise ChoiceError(f"{path}: no JSON object, {error.msg} at line {error.lineno}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("choice"), dict):
+        raise ChoiceError(f"{path}: no object 'choice'")
+    return record["choice"]
+
+
+def check_choice(choice):
+    for key, kind in CHOICE_KEYS.items():
+        if key not in choice:
+            raise ChoiceError(f"choice has no {key}")
+        value = choice[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if isinstance(value, bool) or not isinstance(value, kind):
+            raise ChoiceError(f"choice {key} must be {kind.__name__}, not {value!r}")
+        if kind in (int, float) and not value > 0:
+            raise ChoiceError(f"choice {key} must be positive, not {value!r}")
+    for key in choice:
+        if key not in CHOICE_KEYS:
+            raise ChoiceError(f"choice has an unknown key {key} (it takes {', '.join(CHOICE_KEYS)})")
+    for device in FINGERS:
+        value = choice["gm_id"].get(device)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ChoiceError(f"choice gm_id.{device} must be a positive number, not {value!r}")
+
+
+def copy_fingers(current_ua, device, gm_id, folder=None):
+    """Fingers of device's kind that carry current_ua at gm/ID (tt 27 degC table), at least one."""
+    finger, length = FINGERS[device]
+    options = {} if folder is None else {"folder": folder}
+    density = gmid.density("sg13_lv_nmos", length, *GMID_POINT, gm_id, finger=finger, **options) * 1e6
+    return max(1, round(current_ua / (finger * density)))
+
+
+def rsil_length(ohm, w, kit=None):
+    """The length in um of one rsil of width w um whose hand resistance is ohm, on RSIL_STEP, at least RSIL_LEAST."""
+    from furb import kit as kits
+    from furb.models import lna_hand
+
+    kit = kit or kits.load()
+    contacts = lna_hand.rsil_ohm(kit, w, 0.0, 1)
+    per_um = lna_hand.rsil_ohm(kit, w, 1.0, 1) - contacts
+    return max(RSIL_LEAST, round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP)
+
+
+def currents(choice):
+    """The stack's current through M1, the follower's and M2's (I1 + I3), in uA at tt 27 degC and code 4."""
+    stack = choice["m1_ratio"] * REPLICA_UA
+    follower = choice["follower_ratio"] * choice["follower_units"] * UNIT_UA
+    return {"m1": stack, "m3": follower, "m2": stack + follower}
+
+
+def derive(choice, folder=None):
+    """Every size of the block from the search's choice and the gm/ID tables."""
+    check_choice(choice)
+    sizes = json.loads(json.dumps(BIAS_SIZES))
+    gm_id, flow = choice["gm_id"], currents(choice)
+    leg = choice["follower_units"] * UNIT_UA
+    copies = {"m1": copy_fingers(REPLICA_UA, "m1", gm_id["m1"], folder),
+              "m2": copy_fingers(REPLICA_UA, "m2", gm_id["m2"], folder),
+              "m3": copy_fingers(leg, "m3", gm_id["m3"], folder),
+              "m4": copy_fingers(leg, "m4", gm_id["m4"], folder)}
+    counts = {"m1": choice["m1_ratio"] * copies["m1"],
+              "m2": max(1, round(flow["m2"] / REPLICA_UA * copies["m2"])),
+              "m3": choice["follower_ratio"] * copies["m3"],
+              "m4": choice["follower_ratio"] * copies["m4"]}
+    for device, replica in REPLICAS.items():
+        finger, length = FINGERS[device]
+        sizes[device] = {"w": round(finger * counts[device], 3), "l": length, "nf": counts[device]}
+        sizes[replica] = {"w": round(finger * copies[device], 3), "l": length, "nf": copies[device]}
+    sizes["m1"]["ring"] = 1.0
+    # R1's replica R1R carries MB1's current, so it is M1's ratio of R1's units in series; RSR stands for what M1's
+    # source sees at DC, Ls's Rdc beside the 50 ohm source, at M1's ratio
+    r1 = rsil_length(choice["r1_ohm"], R1_WIDTH)
+    sizes["r1"] = ["rsil", R1_WIDTH, r1, 1]
+    sizes["r1r"] = ["rsil", R1_WIDTH, r1, choice["m1_ratio"]]
+    w, s, d, turns = choice["ls"]
+    rdc = inductor_pi.elements(w * 1e-6, s * 1e-6, d * 1e-6, turns)["rdc"]
+    source = rdc * SOURCE_OHM / (rdc + SOURCE_OHM)
+    sizes["rsr"] = ["rsil", R1_WIDTH, rsil_length(source, R1_WIDTH), choice["m1_ratio"]]
+    for key in ("ls", "lg", "l1", "ld", "lo", "c4"):
+        sizes[key] = list(choice[key])
+    sizes["legs"] = [*LEGS, choice["follower_units"]]
+    return sizes
+
+
+SIZES = derive(load_choice())
 
 # POINTS AND LIMITS
 CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ"), "ss": ("mos_ss", "res_wcs", "cap_wcs"),
