@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 SOURCES := $(shell find furb -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/uwb_lna.toml
 
-.PHONY: all setup gds rules views lna-views sizing cosim register-test benches models gmid pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
+.PHONY: all setup gds rules views lna-views search sizing cosim register-test benches models gmid pex signoff pad-hand test geometry model-test noise-test iip3-test datasheets clean update-views
 .DELETE_ON_ERROR:
 
 all: setup gds rules views models gmid pex cosim signoff pad-hand
@@ -90,8 +90,13 @@ build/cosim/control.so: blocks/uwb_lna/control.v
 register-test: build/setup.stamp
 	$(PY) -m pytest -q tests/test_control.py
 
-# the sizes evaluated at nine points; rewrites blocks/uwb_lna/params.json
-sizing: build/setup.stamp
+# the search over the signal path's free parameters; rewrites blocks/uwb_lna/choice.json (about 40 minutes on
+# two cores)
+search: build/gmid/tables.stamp
+	$(PY) blocks/uwb_lna/search.py --jobs 2 --out blocks/uwb_lna/choice.json
+
+# the sizes derived from choice.json and evaluated at nine points; rewrites blocks/uwb_lna/params.json
+sizing: build/gmid/tables.stamp
 	$(PY) blocks/uwb_lna/sizing.py --out blocks/uwb_lna/params.json
 
 # MODELS AND EXTRACTION
@@ -143,7 +148,7 @@ datasheets: build/setup.stamp
 	$(PY) -m furb.datasheet --signoff build/signoff/primitives --out doc/datasheets
 
 # TESTS
-test: setup
+test: setup gmid
 	$(PY) -m pytest -q
 
 # common-centroid and symmetry proofs read from the built layouts

@@ -99,8 +99,11 @@ def test_drawn_ratio_refuses_unlike_fingers(copy):
 
 
 def test_committed_copies_are_finger_copies():
+    choice = sizing.load_choice()
     drawn = [sizing.drawn_ratio(sizing.SIZES, device, copy) for device, copy in sizing.COPIES]
-    assert drawn == [20, 20, 16, 16, 0.625]
+    stack = sizing.currents(choice)["m2"] / sizing.REPLICA_UA
+    assert drawn[0] == choice["m1_ratio"] and drawn[2] == drawn[3] == choice["follower_ratio"]
+    assert drawn[1] == pytest.approx(stack, rel=0.05) and drawn[4] == 0.625
 
 
 @pytest.mark.parametrize("value, missed", [(1.0999, False), (1.1001, True), (0.9001, False), (0.8999, True)])
@@ -196,3 +199,91 @@ def test_committed_sizes_close_at_every_point_and_sample():
     assert params["cannot_close"] == []
     assert set(params["samples"]) == {f"{corner}_{temp}" for corner, temp in sizing.SAMPLE_POINTS}
     assert all(sample["least_headroom_mv"] >= sizing.HEADROOM_V * 1e3 for sample in params["samples"].values())
+
+
+# SIZES FROM THE CHOICE
+CHOICE = {"gm_id": {"m1": 16.0, "m2": 12.0, "m3": 16.0, "m4": 16.0}, "m1_ratio": 15, "follower_ratio": 16, "shift_v": 0.1,
+          "follower_units": 8, "r1_ohm": 100.0, "mirror_w": 2.0, "ls": [2.4, 2.1, 64.0, 5], "lg": [4.0, 2.1, 138.9, 2],
+          "l1": [2.0, 2.1, 54.0, 6], "ld": [2.0, 2.1, 54.0, 6], "lo": [4.0, 2.1, 119.7, 2], "c4": [18.0, 18.0, 5, 2]}
+
+
+def _choice(**changes):
+    choice = json.loads(json.dumps(CHOICE))
+    choice.update(changes)
+    return choice
+
+
+def test_derive_draws_every_copy_by_fingers():
+    sizes = sizing.derive(CHOICE)
+    for device, replica in sizing.REPLICAS.items():
+        finger, length = sizing.FINGERS[device]
+        for key in (device, replica):
+            assert sizes[key]["w"] == pytest.approx(finger * sizes[key]["nf"]) and sizes[key]["l"] == length
+    assert sizes["m1"]["nf"] == 15 * sizes["mb1"]["nf"]
+    assert sizes["m3"]["nf"] == 16 * sizes["mr3"]["nf"] and sizes["m4"]["nf"] == 16 * sizes["mr4"]["nf"]
+    assert sizes["legs"][-1] == 8 and sizes["r1r"][3] == 15 and sizes["rsr"][3] == 15
+
+
+def test_copy_fingers_by_hand():
+    """M4's replica at gm/ID 16 carries 8 units: the table's density at tt 27 degC, by hand."""
+    from furb.models import gmid
+
+    density = gmid.density("sg13_lv_nmos", 0.5, "tt", 27, 16.0, finger=2.5) * 1e6
+    current = 8 * sizing.UNIT_UA
+    assert sizing.copy_fingers(current, "m4", 16.0) == max(1, round(current / (2.5 * density)))
+    # a higher gm/ID is a lower density, so more fingers for the same current
+    assert sizing.copy_fingers(current, "m4", 20.0) > sizing.copy_fingers(current, "m4", 12.0)
+
+
+def test_m2_carries_the_stack_and_the_follower():
+    flow = sizing.currents(CHOICE)
+    assert flow["m1"] == pytest.approx(15 * sizing.REPLICA_UA)
+    assert flow["m3"] == pytest.approx(16 * 8 * sizing.UNIT_UA) and flow["m2"] == pytest.approx(flow["m1"] + flow["m3"])
+    sizes = sizing.derive(CHOICE)
+    assert sizes["m2"]["nf"] / sizes["mc1"]["nf"] == pytest.approx(flow["m2"] / sizing.REPLICA_UA, rel=0.05)
+
+
+def test_rsil_length_by_hand():
+    """100 ohm of rsil 2 um wide: sheet 7 ohm/sq, squares l/w, and two contact ends."""
+    from furb import kit as kits
+    from furb.models import lna_hand
+
+    kit = kits.load()
+    length = sizing.rsil_length(100.0, 2.0)
+    assert abs(lna_hand.rsil_ohm(kit, 2.0, length, 1) - 100.0) <= kit.si("rsil_rspec") * sizing.RSIL_STEP / 2 / 2 + 1e-9
+    assert sizing.rsil_length(0.1, 2.0) == sizing.RSIL_LEAST
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"m1_ratio": 0}, "m1_ratio must be positive"), ({"m1_ratio": 15.5}, "m1_ratio must be int"),
+    ({"follower_units": True}, "follower_units must be int"), ({"r1_ohm": "100"}, "r1_ohm must be float"),
+    ({"gm_id": {"m1": 16.0, "m2": 12.0, "m3": 16.0}}, "gm_id.m4 must be a positive number"),
+    ({"spare": 1}, "unknown key spare"), ({"ls": "coil"}, "ls must be list")])
+def test_check_choice_refuses(changes, words):
+    with pytest.raises(sizing.ChoiceError, match=words):
+        sizing.derive(_choice(**changes))
+
+
+def test_check_choice_refuses_a_missing_key():
+    choice = _choice()
+    del choice["lo"]
+    with pytest.raises(sizing.ChoiceError, match="no lo"):
+        sizing.derive(choice)
+
+
+@pytest.mark.parametrize("text, words", [(None, "no such file"), ("{\"choice\": ", "no JSON object"),
+                                         ("[1, 2]", "no object 'choice'")])
+def test_load_choice_refuses(tmp_path, text, words):
+    path = tmp_path / "choice.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.ChoiceError, match=words):
+        sizing.load_choice(path)
+
+
+def test_bias_constants_follow_the_branch_table():
+    """UNIT_UA and REPLICA_UA against the committed branch table at tt 27 degC, within 5 %."""
+    record = json.loads(sizing.PARAMS.read_text())
+    branches = record["points"]["tt_27"]["branches_ua"]
+    assert branches["fixed"] / 15 == pytest.approx(sizing.UNIT_UA, rel=0.05)
+    assert branches["mb1"] == pytest.approx(sizing.REPLICA_UA, rel=0.05)

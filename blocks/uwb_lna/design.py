@@ -23,7 +23,7 @@ LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower"]
 RESISTORS = {"rppd": rppd_array, "rsil": rsil_array}
 COILS = ("ls", "lg", "l1", "ld", "lo")
 CAPS = ("cx", "c1", "c2", "c4", "cg1")
-RESISTOR_KEYS = ("r1", "r1r", "rsr", "rb2", "rb3", "rb4", "rg1", "rs", "rsh")
+RESISTOR_KEYS = ("r1", "r1r", "rsr", "rb2", "rb3", "rb4", "rd3", "rg1", "rs", "rsh")
 MOS = ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mr3", "mr4", "mn1", "mn2", "msu2", "msu3", "switch",
        "pswitch", "trim_switch", "rs_switch", "startup_pull")
 
@@ -287,18 +287,21 @@ def build(sizes, name="uwb_lna", source="build()"):
         block.connect(f"TRIM{bit}", f"MTP{bit}.G", f"MTN{bit}.G")
 
     # FOLLOWER REPLICA AND M4 BIAS
-    # One leg runs down two diodes, MR3 over MR4, copies of fingers of M3 and of M4, so that one current
-    # defines both VR3 and GB4, which RB4 carries to M4's gate, and RFOUT settles where GB4 sits.
+    # One leg runs down MR3 over the MR4 diode, copies of fingers of M3 and of M4, so that one current defines
+    # VR3T, VR3 and GB4. RD3 in MR3's drain drops VR3, M3's bias, under MR3's gate, so RFOUT settles that drop
+    # under GB4 and M3 gains the same in Vds at X; with RFOUT at GB4 M3 sat in triode at ss -40 degC.
     block.place("MR3", mos("mr3", "n"))
     block.place("MR4", mos("mr4", "n"))
-    join("VR3", "MP.D6", "MR3.D", "MR3.G", "RB3.B")
+    block.place("RD3", res("rd3"))
+    join("VR3T", "MP.D6", "MR3.G", "RD3.A")
+    join("VR3", "RD3.B", "MR3.D", "RB3.B")
     join("GB4", "MR3.S", "MR4.D", "MR4.G", "RB4.B")
 
     # POWER-DOWN
     # NMOS switches take every NMOS bias gate and M2's gate to VSS; a PMOS switch lifts the mirror's gate VBP to
     # VDD, and another, off under PD, is RB2's feed G2F from VDD. MRS, on while PD = 0, opens RS's foot under PD,
     # so MN2's leakage from VBP at VDD finds no path to VSS.
-    for key, node in (("MPD1", "VBN"), ("MPD2", "SU"), ("MPD3", "G1"), ("MPD4", "VR3"), ("MPD5", "GB4"),
+    for key, node in (("MPD1", "VBN"), ("MPD2", "SU"), ("MPD3", "G1"), ("MPD4", "VR3T"), ("MPD5", "GB4"),
                       ("MPD6", "G2")):
         block.place(key, mos("switch", "n"))
         block.connect(node, f"{key}.D")

@@ -39,6 +39,7 @@ POINTS = (("ss", -40), ("ff", -40), ("ss", 125), ("ff", 125))
 S11_MOST_DB = -8.0
 MU_LEAST = 1.0
 GAIN_LEAST_DB = 6.0
+GAIN_FLOOR_DB = -5.0       # our own row gain_floor
 NF_MOST_DB = 5.5
 # code 4 at the highest point leaves this much under the budget for mismatch (the power_mc row's 30 samples
 # at ss -40 degC read up to 0.16 mW over the nominal on c0bcd0b)
@@ -47,7 +48,8 @@ COIL_SRF_LEAST = 20e9
 # the unit legs that code 7 adds to code 4 into T1
 CODE7_UNITS = 3
 # what a draw may take
-RANGES = {"m1_ratio": (8, 24), "follower_ratio": (8, 32), "follower_units": (2, 12), "r1_ohm": (20.0, 200.0),
+RANGES = {"m1_ratio": (8, 24), "follower_ratio": (8, 32), "follower_units": (2, 12), "r1_ohm": (20.0, 200.0), "shift_v": (0.02, 0.25),
+          "mirror_w": (2.0, 4.0, 8.0, 12.0, 16.0),
           "gm_id": {"m1": (12.0, 20.0), "m2": (12.0, 22.0), "m3": (14.0, 22.0), "m4": (14.0, 22.0)}}
 # the first RANDOM candidates are drawn whole; each later one changes the best so far (by score()) in a few
 # places, a generation of GENERATION candidates at a time, so that the result does not hang on the order of the runs
@@ -117,7 +119,7 @@ def change_coil(rng, key, old):
 def change(rng, choice):
     """A copy of choice with each free parameter changed with probability CHANGE, at least one of them."""
     new = json.loads(json.dumps(choice))
-    keys = ["m1_ratio", "follower_ratio", "follower_units", "r1_ohm", *(f"gm_id.{key}" for key in RANGES["gm_id"]),
+    keys = ["m1_ratio", "follower_ratio", "follower_units", "r1_ohm", "shift_v", "mirror_w", *(f"gm_id.{key}" for key in RANGES["gm_id"]),
             "ls", "lg", "l1", "ld", "lo"]
     picked = [key for key in keys if rng.random() < CHANGE] or [rng.choice(keys)]
     for key in picked:
@@ -128,6 +130,13 @@ def change(rng, choice):
         elif key == "r1_ohm":
             low, high = RANGES["r1_ohm"]
             new["r1_ohm"] = round(min(high, max(low, new["r1_ohm"] * rng.uniform(0.8, 1.25))), 1)
+        elif key == "mirror_w":
+            options = RANGES["mirror_w"]
+            index = options.index(new["mirror_w"]) if new["mirror_w"] in options else 0
+            new["mirror_w"] = options[min(len(options) - 1, max(0, index + rng.choice((-1, 1))))]
+        elif key == "shift_v":
+            low, high = RANGES["shift_v"]
+            new["shift_v"] = round(min(high, max(low, new["shift_v"] + rng.uniform(-0.03, 0.03))), 3)
         elif key in RANGES:
             low, high = RANGES[key]
             new[key] = min(high, max(low, new[key] + rng.choice((-2, -1, 1, 2))))
@@ -151,7 +160,8 @@ def draw(rng):
     choice = {"gm_id": gm_id, "m1_ratio": rng.randint(*RANGES["m1_ratio"]),
               "follower_ratio": rng.randint(*RANGES["follower_ratio"]),
               "follower_units": rng.randint(*RANGES["follower_units"]),
-              "r1_ohm": round(rng.uniform(*RANGES["r1_ohm"]), 1)}
+              "r1_ohm": round(rng.uniform(*RANGES["r1_ohm"]), 1),
+              "shift_v": round(rng.uniform(*RANGES["shift_v"]), 3), "mirror_w": rng.choice(RANGES["mirror_w"])}
     for key in ("ls", "lg", "l1", "ld", "lo"):
         choice[key] = coil(rng, key)
     choice["c4"] = list(C4)
@@ -197,6 +207,8 @@ def failures(results, budget_mw=BUDGET_MW):
     """What keeps a candidate from being chosen, one line each; an empty list keeps it."""
     found = []
     for name, point in results.items():
+        if point["gain_min_db"] < GAIN_FLOOR_DB:
+            found.append(f"{name}: least gain {point['gain_min_db']:.2f} dB under {GAIN_FLOOR_DB} dB")
         if point["power_code7_mw"] > budget_mw:
             found.append(f"{name}: {point['power_code7_mw']:.3f} mW at code 7 over {budget_mw} mW")
         if point["power_mw"] + MISMATCH_MW > budget_mw:
@@ -227,14 +239,15 @@ def worst(results, figure):
 
 
 def score(item):
-    """The least gain less a penalty for each limit missed: 1 dB a dB of S11, a 10 mV of headroom, a 0.01 mW of
-    power and a 0.01 of mu. Only a guide for the changes; the choice is best()."""
+    """The least gain less a penalty for each limit missed: 1 dB a dB of S11, a 20 mV of headroom, a 0.01 mW of
+    power and a 0.01 of mu, and 2 dB a dB of gain under our gain_floor row. Only a guide for the changes; the
+    choice is best()."""
     if "points" not in item:
         return -math.inf
-    penalty = 0.0
+    penalty = max(0.0, GAIN_FLOOR_DB - item["gain_min_db"]) * 2
     for point in item["points"].values():
         penalty += max(0.0, point["s11_max_db"] - S11_MOST_DB)
-        penalty += max(0.0, sizing.HEADROOM_V - point["headroom_v"]) * 100
+        penalty += max(0.0, sizing.HEADROOM_V - point["headroom_v"]) * 50
         penalty += max(0.0, point["power_code7_mw"] - item["budget_mw"]) * 100
         penalty += max(0.0, point["power_mw"] + MISMATCH_MW - item["budget_mw"]) * 100
         penalty += max(0.0, MU_LEAST - point["mu_min"]) * 100

@@ -55,6 +55,7 @@ RSIL_STEP = 0.1
 RSIL_LEAST = 0.5
 SOURCE_OHM = 50.0
 CHOICE_KEYS = {"gm_id": dict, "m1_ratio": int, "follower_ratio": int, "follower_units": int, "r1_ohm": float,
+               "shift_v": float, "mirror_w": float,
                "ls": list, "lg": list, "l1": list, "ld": list, "lo": list, "c4": list}
 
 
@@ -115,6 +116,17 @@ def rsil_length(ohm, w, kit=None):
     return max(RSIL_LEAST, round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP)
 
 
+def rppd_length(ohm, w, kit=None):
+    """The length in um of one rppd of width w um whose hand resistance is ohm, on RSIL_STEP, at least RSIL_LEAST."""
+    from furb import kit as kits
+    from furb.measure.hand import rppd_ohm
+
+    kit = kit or kits.load()
+    contacts = rppd_ohm(kit, w, 1.0, 1, "series") - kit.si("rppdG2_rspec") / w
+    per_um = kit.si("rppdG2_rspec") / w
+    return max(RSIL_LEAST, round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP)
+
+
 def currents(choice):
     """The stack's current through M1, the follower's and M2's (I1 + I3), in uA at tt 27 degC and code 4."""
     stack = choice["m1_ratio"] * REPLICA_UA
@@ -150,9 +162,13 @@ def derive(choice, folder=None):
     rdc = inductor_pi.elements(w * 1e-6, s * 1e-6, d * 1e-6, turns)["rdc"]
     source = rdc * SOURCE_OHM / (rdc + SOURCE_OHM)
     sizes["rsr"] = ["rsil", R1_WIDTH, rsil_length(source, R1_WIDTH), choice["m1_ratio"]]
+    # RD3 drops shift_v at the follower leg's current
+    sizes["rd3"] = ["rppd", 1.0, rppd_length(choice["shift_v"] / (leg * 1e-6), 1.0), 1]
     for key in ("ls", "lg", "l1", "ld", "lo", "c4"):
         sizes[key] = list(choice[key])
     sizes["legs"] = [*LEGS, choice["follower_units"]]
+    # a wider unit of the p-side mirror keeps its legs saturated with less Vsd; the follower's leg needs it
+    sizes["mirror"]["w"] = choice["mirror_w"]
     return sizes
 
 
