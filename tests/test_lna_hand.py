@@ -5,7 +5,9 @@ import pytest
 
 from blocks.uwb_lna.design import build
 from blocks.uwb_lna.sizing import ROOT, SIZES, operating_point
+from furb import kit as kits
 from furb.measure import ngspice
+from furb.measure.hand import cmim_ff, rppd_ohm
 from furb.models import inductor_pi, lna_hand
 
 FREQUENCIES = (3.9e9, 6e9, 10.6e9)
@@ -14,6 +16,9 @@ BAR_DB = 1.0
 CORNERS = {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ"}
 GATE_STEP = 1e-3
 GM_TOLERANCE = 0.01
+# the nodes whose ratios stage_gains returns, from RFIN to RFOUT
+STAGE_NODES = ("rfin", "xdut.n1d", "xdut.g2", "xdut.n2d", "xdut.g3", "rfout")
+STAGES = ("CG", "C1 coupling", "CS", "C2 coupling", "output stage")
 
 # The paper's follower term, (1 - gm3 Zout) without the output coil, misses the bar at every frequency.
 PRINTED_MISSES = {3.9e9, 6e9, 10.6e9}
@@ -63,7 +68,8 @@ def _bench(title, schematic, library=ROOT / "models" / "inductors.lib"):
 
 @pytest.fixture(scope="module")
 def simulated(schematic, quiet_coils):
-    """Zin, v(RFOUT)/v(RFIN) and the output noise density at each frequency, from ac and noise runs."""
+    """Zin, v(RFOUT)/v(RFIN), each stage's node ratio and the output noise density at each frequency, from ac
+    and noise runs."""
     # the source resistor and the coils are noiseless because the hand model leaves their noise out
     lines = _bench("uwb_lna hand model check", schematic, quiet_coils)
     lines += ["Vsource source 0 dc 0 ac 1", "Rsource source rfin 50 noisy=0", ".control", "set num_threads=1"]
@@ -74,15 +80,21 @@ def simulated(schematic, quiet_coils):
                   "let zin = v(rfin) / ((v(source) - v(rfin)) / 50)", "let gain = v(rfout) / v(rfin)",
                   f"let zin_re_{index} = real(zin)", f"let zin_im_{index} = imag(zin)",
                   f"let gain_re_{index} = real(gain)", f"let gain_im_{index} = imag(gain)",
-                  *echo(f"zin_re_{index}", f"zin_im_{index}", f"gain_re_{index}", f"gain_im_{index}"),
-                  f"noise v(rfout) vsource lin 1 {f:g} {f:g}", f"let noise_{index} = onoise_spectrum",
+                  *echo(f"zin_re_{index}", f"zin_im_{index}", f"gain_re_{index}", f"gain_im_{index}")]
+        for stage, (node, before) in enumerate(zip(STAGE_NODES[1:], STAGE_NODES)):
+            lines += [f"let stage_re_{index}_{stage} = real(v({node}) / v({before}))",
+                      f"let stage_im_{index}_{stage} = imag(v({node}) / v({before}))",
+                      *echo(f"stage_re_{index}_{stage}", f"stage_im_{index}_{stage}")]
+        lines += [f"noise v(rfout) vsource lin 1 {f:g} {f:g}", f"let noise_{index} = onoise_spectrum",
                   *echo(f"noise_{index}")]
     lines += [".endc", ".end"]
     found = ngspice.figures(ngspice.run(lines, CORNERS))
     value = lambda name: ngspice.require(found, name)
     return {f: {"zin": complex(value(f"zin_re_{index}"), value(f"zin_im_{index}")),
                 "gain": complex(value(f"gain_re_{index}"), value(f"gain_im_{index}")),
-                "noise": value(f"noise_{index}")}
+                "noise": value(f"noise_{index}"),
+                "stages": [complex(value(f"stage_re_{index}_{stage}"), value(f"stage_im_{index}_{stage}"))
+                           for stage in range(len(STAGES))]}
             for index, f in enumerate(FREQUENCIES)}
 
 
@@ -100,6 +112,18 @@ def test_gain(devices, simulated, f):
     print(f"{_label(f)} gain hand {20 * math.log10(abs(hand)):.2f} dB, "
           f"ngspice {20 * math.log10(abs(reference)):.2f} dB")
     assert abs(_db(hand, reference)) <= BAR_DB
+
+
+@pytest.mark.parametrize("f", FREQUENCIES, ids=_label)
+def test_stage_gains_are_node_ratios(devices, simulated, f):
+    """Each factor against its node ratio in ngspice: M1 with LG, M2 with X, the output stage with M4 driven."""
+    hand, reference = lna_hand.stage_gains(devices, SIZES, f), simulated[f]["stages"]
+    misses = []
+    for stage, ours, theirs in zip(STAGES, hand, reference):
+        print(f"{_label(f)} {stage} hand {abs(ours):.3f}, ngspice {abs(theirs):.3f}, {_db(ours, theirs):+.2f} dB")
+        if abs(_db(ours, theirs)) > BAR_DB:
+            misses.append(stage)
+    assert not misses
 
 
 @pytest.mark.parametrize("f", FREQUENCIES, ids=_label)
@@ -136,6 +160,14 @@ def test_gm1_is_the_gate_slope(devices, schematic):
     assert m1["gm"] == pytest.approx(slope, rel=GM_TOLERANCE)
 
 
+@pytest.mark.parametrize("form", lna_hand.FORMS)
+def test_noise_terms_sum_to_the_output_noise(devices, form):
+    terms = lna_hand.noise_terms(devices, SIZES, 6e9, TEMP, form)
+    assert set(terms) == {"m1", "r1", "m2", "m3", "m4", "m6"}
+    assert all(value > 0 for value in terms.values())
+    assert math.sqrt(sum(terms.values())) == pytest.approx(lna_hand.output_noise(devices, SIZES, 6e9, TEMP, form))
+
+
 def test_figures(devices, simulated):
     found = lna_hand.figures(devices, SIZES, TEMP)
     for index, f in enumerate(lna_hand.BAND):
@@ -154,6 +186,7 @@ def _calls(devices):
             lambda: lna_hand.stage_gains(devices, SIZES, 6e9),
             lambda: lna_hand.output_noise(devices, SIZES, 6e9, TEMP),
             lambda: lna_hand.output_noise(devices, SIZES, 6e9, TEMP, "printed"),
+            lambda: lna_hand.noise_terms(devices, SIZES, 6e9, TEMP),
             lambda: lna_hand.figures(devices, SIZES, TEMP)]
 
 
@@ -190,3 +223,33 @@ def test_bad_frequency_raises(devices, f):
 def test_unknown_noise_form_raises(devices):
     with pytest.raises(ValueError):
         lna_hand.output_noise(devices, SIZES, 6e9, TEMP, "paper")
+
+
+# SIZES
+def test_passives_read_the_gate_coil_c4_and_rb4():
+    kit = kits.load()
+    sizes = copy.deepcopy(SIZES)
+    sizes["c4"], sizes["rb4"], sizes["lg"] = [10.0, 12.0, 1, 2], ["rppd", 1.0, 7.0, 3], [4.0, 2.1, 100.0, 2]
+    values = lna_hand.passives(sizes)
+    assert values["c4"] == pytest.approx(cmim_ff(kit, 10.0, 12.0, 2) * 1e-15)
+    assert values["rb4"] == pytest.approx(rppd_ohm(kit, 1.0, 7.0, 3, "series"))
+    assert values["lg"] == pytest.approx(inductor_pi.elements(4e-6, 2.1e-6, 100e-6, 2))
+    assert values["c4"] != pytest.approx(lna_hand.passives(SIZES)["c4"])
+
+
+@pytest.mark.parametrize("key", ["rb4", "c4", "lg", "pad"])
+def test_missing_size_raises(devices, key):
+    sizes = copy.deepcopy(SIZES)
+    del sizes[key]
+    with pytest.raises(ValueError, match=f"sizes has no {key},"):
+        lna_hand.passives(sizes)
+    with pytest.raises(ValueError, match=f"sizes has no {key},"):
+        lna_hand.stage_gains(devices, sizes, 6e9)
+
+
+@pytest.mark.parametrize("key, entry", [("c4", [18.0, 18.0, 5]), ("lg", "4 2.1 138.9 2"), ("rb4", None)])
+def test_garbled_size_raises(key, entry):
+    sizes = copy.deepcopy(SIZES)
+    sizes[key] = entry
+    with pytest.raises(ValueError, match=f"sizes {key} must be a list of four"):
+        lna_hand.passives(sizes)

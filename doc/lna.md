@@ -639,14 +639,15 @@ sets the block's intercept.
 ## Listed misses
 
 These test cases fail and stay in as listed misses (strict xfail), so they are run on every landing and do
-not fail CI. The figures are those `pytest -s tests/test_lna_hand.py` printed on commit 63f03bc, hand over
-ngspice at tt, 27 degC.
+not fail CI. The figures are those `pytest -s --runxfail tests/test_lna_hand.py` printed for the signal path
+with the gate coil LG, M3's drain at X and M4 driven through C4, at the sizes of choice.json's start point, hand
+over ngspice at tt, 27 degC.
 
 | Test | Case | Figure |
 |------|------|--------|
-| tests/test_lna_hand.py::test_output_noise_printed[3.9GHz] | the UWB LNA paper's printed output-noise form (Section IV.A, eqs. 6 to 9) against .noise | +2.32 dB, bar 1 dB |
-| tests/test_lna_hand.py::test_output_noise_printed[6GHz] | the same | +1.46 dB |
-| tests/test_lna_hand.py::test_output_noise_printed[10.6GHz] | the same | -2.82 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[3.9GHz] | the UWB LNA paper's printed output-noise form (Section IV.A, eqs. 6 to 9) against .noise | +3.73 dB, bar 1 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[6GHz] | the same | +4.57 dB |
+| tests/test_lna_hand.py::test_output_noise_printed[10.6GHz] | the same | +3.26 dB |
 
 The hand model leaves out the coils' own noise, so these tests and test_output_noise_corrected compare it
 with a copy of the coil library whose resistors are noiseless.
