@@ -203,7 +203,7 @@ def test_committed_sizes_close_at_every_point_and_sample():
 
 # SIZES FROM THE CHOICE
 CHOICE = {"gm_id": {"m1": 16.0, "m2": 12.0, "m3": 16.0, "m4": 16.0}, "m1_ratio": 15, "follower_ratio": 16, "shift_v": 0.1,
-          "follower_units": 8, "r1_ohm": 100.0, "mirror_w": 2.0, "ls": [2.4, 2.1, 64.0, 5], "lg": [4.0, 2.1, 138.9, 2],
+          "follower_units": 8, "r1_ohm": 100.0, "mirror_w": 2.0, "m3_drain": "X", "ls": [2.4, 2.1, 64.0, 5], "lg": [4.0, 2.1, 138.9, 2],
           "l1": [2.0, 2.1, 54.0, 6], "ld": [2.0, 2.1, 54.0, 6], "lo": [4.0, 2.1, 119.7, 2], "c4": [18.0, 18.0, 5, 2]}
 
 

@@ -103,11 +103,14 @@ TEXTS = Value("a list of strings",
 OBJECT = Value("an object", lambda value: isinstance(value, dict))
 KIND = Value(" or ".join(f'"{kind}"' for kind in RESISTORS),
              lambda value: isinstance(value, str) and value in RESISTORS)
+DRAINS = ("X", "VDD")
+DRAIN = Value(" or ".join(f'"{drain}"' for drain in DRAINS), lambda value: isinstance(value, str) and value in DRAINS)
 
 # Only the form is checked here. The primitives check each number further (grid, kit minimum) and their refusal
 # is passed on with the key it came from.
 SIZES_FORM = Record({
     "pad": NUMBER,
+    "m3_drain": DRAIN,
     **{key: Row(("w", "s", "d", "turns"), (NUMBER, NUMBER, NUMBER, INTEGER)) for key in COILS},
     **{key: Record({"w": NUMBER, "l": NUMBER, "nf": INTEGER}, {"ring": NUMBER}) for key in MOS},
     "mirror": Record({"w": NUMBER, "l": NUMBER, "nf": INTEGER}, {"rows": INTEGER, "ring": NUMBER}),
@@ -213,9 +216,10 @@ def build(sizes, name="uwb_lna", source="build()"):
     block.connect("N1D", "C1.TOP")
     block.connect("X", "M2.S")
 
-    # COMMON DRAIN FROM X, OUTPUT COIL, DRIVEN M4 AND M6
-    # M3's drain sits at X, so M2's current feeds M1 and M3 alike. M4's gate is AC-coupled from N1D, in phase with
-    # M3's gate seen through the inverting M2: M4 pulls RFOUT down while M3 pushes it up.
+    # COMMON DRAIN, OUTPUT COIL, DRIVEN M4 AND M6
+    # M3's drain sits at X, so that M2's current feeds M1 and M3 alike, or at VDD, which leaves M3 the headroom
+    # that X takes; sizes.m3_drain says which. M4's gate is AC-coupled from N1D, so M4 pulls RFOUT down while M3
+    # pushes it up.
     block.place("C2", cap("c2"))
     block.place("RB3", res("rb3"))
     block.place("M3", mos("m3", "n"))
@@ -225,7 +229,7 @@ def build(sizes, name="uwb_lna", source="build()"):
     block.place("C4", cap("c4"))
     block.place("RB4", res("rb4"))
     block.connect("N2D", "C2.TOP")
-    block.connect("X", "M3.D")
+    block.connect(sizes["m3_drain"], "M3.D")
     join("G3", "C2.BOT", "RB3.A", "M3.G")
     join("SO", "M3.S", "LO.LA")
     join("RFOUT", "LO.LB", "M4.D", "M6.D", "M6.G")

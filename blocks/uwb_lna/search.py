@@ -49,7 +49,7 @@ COIL_SRF_LEAST = 20e9
 CODE7_UNITS = 3
 # what a draw may take
 RANGES = {"m1_ratio": (8, 24), "follower_ratio": (8, 32), "follower_units": (2, 12), "r1_ohm": (20.0, 200.0), "shift_v": (0.02, 0.25),
-          "mirror_w": (2.0, 4.0, 8.0, 12.0, 16.0),
+          "mirror_w": (2.0, 4.0, 8.0, 12.0, 16.0, 24.0), "m3_drain": ("X", "VDD"),
           "gm_id": {"m1": (12.0, 20.0), "m2": (12.0, 22.0), "m3": (14.0, 22.0), "m4": (14.0, 22.0)}}
 # the first RANDOM candidates are drawn whole; each later one changes the best so far (by score()) in a few
 # places, a generation of GENERATION candidates at a time, so that the result does not hang on the order of the runs
@@ -61,7 +61,7 @@ COIL_SPACE = 2.1
 COIL_TURNS = {"ls": (2, 5), "lg": (1, 3), "l1": (2, 6), "ld": (2, 6), "lo": (1, 4)}
 COIL_DIAMETER = (40.0, 160.0)
 COIL_TRIES = 200
-C4 = [18.0, 18.0, 5, 2]
+C4 = ([10.0, 10.0, 1, 1], [10.0, 10.0, 2, 1], [18.0, 18.0, 1, 1], [18.0, 18.0, 2, 1], [18.0, 18.0, 5, 2])
 
 
 class SearchError(RuntimeError):
@@ -119,7 +119,7 @@ def change_coil(rng, key, old):
 def change(rng, choice):
     """A copy of choice with each free parameter changed with probability CHANGE, at least one of them."""
     new = json.loads(json.dumps(choice))
-    keys = ["m1_ratio", "follower_ratio", "follower_units", "r1_ohm", "shift_v", "mirror_w", *(f"gm_id.{key}" for key in RANGES["gm_id"]),
+    keys = ["m1_ratio", "follower_ratio", "follower_units", "r1_ohm", "shift_v", "mirror_w", "m3_drain", "c4", *(f"gm_id.{key}" for key in RANGES["gm_id"]),
             "ls", "lg", "l1", "ld", "lo"]
     picked = [key for key in keys if rng.random() < CHANGE] or [rng.choice(keys)]
     for key in picked:
@@ -130,6 +130,12 @@ def change(rng, choice):
         elif key == "r1_ohm":
             low, high = RANGES["r1_ohm"]
             new["r1_ohm"] = round(min(high, max(low, new["r1_ohm"] * rng.uniform(0.8, 1.25))), 1)
+        elif key == "c4":
+            options = [list(item) for item in C4]
+            index = options.index(new["c4"]) if new["c4"] in options else 0
+            new["c4"] = options[min(len(options) - 1, max(0, index + rng.choice((-1, 1))))]
+        elif key == "m3_drain":
+            new["m3_drain"] = "VDD" if new["m3_drain"] == "X" else "X"
         elif key == "mirror_w":
             options = RANGES["mirror_w"]
             index = options.index(new["mirror_w"]) if new["mirror_w"] in options else 0
@@ -161,10 +167,11 @@ def draw(rng):
               "follower_ratio": rng.randint(*RANGES["follower_ratio"]),
               "follower_units": rng.randint(*RANGES["follower_units"]),
               "r1_ohm": round(rng.uniform(*RANGES["r1_ohm"]), 1),
-              "shift_v": round(rng.uniform(*RANGES["shift_v"]), 3), "mirror_w": rng.choice(RANGES["mirror_w"])}
+              "shift_v": round(rng.uniform(*RANGES["shift_v"]), 3), "mirror_w": rng.choice(RANGES["mirror_w"]),
+              "m3_drain": rng.choice(RANGES["m3_drain"])}
     for key in ("ls", "lg", "l1", "ld", "lo"):
         choice[key] = coil(rng, key)
-    choice["c4"] = list(C4)
+    choice["c4"] = list(rng.choice(C4))
     return choice
 
 
@@ -324,11 +331,19 @@ def main():
     print(f"{args.count} candidates simulated (seed {args.seed}, {dropped} draws dropped over {args.budget_mw} mW by "
           f"estimate), {kept} hold power, S11, mu and headroom at {', '.join(f'{c} {t}' for c, t in POINTS)} degC")
     ranked = sorted((item for item in candidates if not item["failures"]), key=lambda item: -item["gain_min_db"])
-    print("| draw | least gain dB | worst NF dB | worst S11 dB | code 7 mW | least mu | least Vds-Vdsat mV |")
-    print("|---:|---:|---:|---:|---:|---:|---:|")
+    print("| draw | M3's drain | least gain dB | worst NF dB | worst S11 dB | code 7 mW | least mu | least Vds-Vdsat mV |")
+    print("|---:|---|---:|---:|---:|---:|---:|---:|")
     for item in ranked[:10]:
-        print(f"| {item['index']} | {item['gain_min_db']:.2f} | {item['nf_max_db']:.2f} | {item['s11_max_db']:.2f} | "
-              f"{item['power_code7_mw']:.3f} | {item['mu_min']:.3f} | {item['headroom_mv']:.0f} |")
+        print(f"| {item['index']} | {item['choice']['m3_drain']} | {item['gain_min_db']:.2f} | {item['nf_max_db']:.2f} | "
+              f"{item['s11_max_db']:.2f} | {item['power_code7_mw']:.3f} | {item['mu_min']:.3f} | {item['headroom_mv']:.0f} |")
+    drains = {}
+    for drain in RANGES["m3_drain"]:
+        tried = [item for item in candidates if item["choice"]["m3_drain"] == drain]
+        held = [item for item in tried if not item["failures"]]
+        top = max(held, key=lambda item: item["gain_min_db"], default=None)
+        drains[drain] = {"tried": len(tried), "kept": len(held), "best_gain_db": top["gain_min_db"] if top else None}
+        print(f"M3's drain at {drain}: {len(tried)} candidates, {len(held)} kept, best least gain "
+              + (f"{top['gain_min_db']:.2f} dB (draw {top['index']})" if top else "none"))
     reasons = {}
     for item in candidates:
         for line in item["failures"]:
@@ -348,7 +363,7 @@ def main():
         return 1
     record = {"generated": f"by blocks/uwb_lna/search.py --count {args.count} --seed {args.seed} --budget-mw "
                            f"{args.budget_mw:g}; do not edit",
-              "draw": chosen["index"], "kept": kept, "summary": {key: chosen[key] for key in (
+              "draw": chosen["index"], "kept": kept, "drains": drains, "summary": {key: chosen[key] for key in (
                   "gain_min_db", "nf_max_db", "s11_max_db", "power_code7_mw", "mu_min", "headroom_mv")},
               "points": chosen["points"], "choice": chosen["choice"]}
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")

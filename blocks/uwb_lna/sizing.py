@@ -55,7 +55,7 @@ RSIL_STEP = 0.1
 RSIL_LEAST = 0.5
 SOURCE_OHM = 50.0
 CHOICE_KEYS = {"gm_id": dict, "m1_ratio": int, "follower_ratio": int, "follower_units": int, "r1_ohm": float,
-               "shift_v": float, "mirror_w": float,
+               "shift_v": float, "mirror_w": float, "m3_drain": str,
                "ls": list, "lg": list, "l1": list, "ld": list, "lo": list, "c4": list}
 
 
@@ -78,6 +78,8 @@ def load_choice(path=CHOICE):
 
 
 def check_choice(choice):
+    if choice.get("m3_drain") not in ("X", "VDD"):
+        raise ChoiceError(f"choice m3_drain must be \"X\" or \"VDD\", not {choice.get('m3_drain')!r}")
     for key, kind in CHOICE_KEYS.items():
         if key not in choice:
             raise ChoiceError(f"choice has no {key}")
@@ -128,10 +130,11 @@ def rppd_length(ohm, w, kit=None):
 
 
 def currents(choice):
-    """The stack's current through M1, the follower's and M2's (I1 + I3), in uA at tt 27 degC and code 4."""
+    """The stack's current through M1, the follower's and M2's (I1 + I3 when M3's drain is at X), in uA at tt 27
+    degC and code 4."""
     stack = choice["m1_ratio"] * REPLICA_UA
     follower = choice["follower_ratio"] * choice["follower_units"] * UNIT_UA
-    return {"m1": stack, "m3": follower, "m2": stack + follower}
+    return {"m1": stack, "m3": follower, "m2": stack + (follower if choice["m3_drain"] == "X" else 0.0)}
 
 
 def derive(choice, folder=None):
@@ -167,6 +170,7 @@ def derive(choice, folder=None):
     for key in ("ls", "lg", "l1", "ld", "lo", "c4"):
         sizes[key] = list(choice[key])
     sizes["legs"] = [*LEGS, choice["follower_units"]]
+    sizes["m3_drain"] = choice["m3_drain"]
     # a wider unit of the p-side mirror keeps its legs saturated with less Vsd; the follower's leg needs it
     sizes["mirror"]["w"] = choice["mirror_w"]
     return sizes
@@ -196,7 +200,7 @@ POWER_SAMPLE_POINT = "ss_-40"
 NMOS = {key: (f"x{key}.xm1", "nsg13_lv_nmos") for key in ("m1", "m2", "m3", "m4", "m6", "mb1", "mc1", "msk", "mn1", "mn2", "mr3",
                                                             "mr4")}
 PMOS = {f"mp{index}": (f"xmp.xm{index}", "nsg13_lv_pmos") for index in range(7)}
-QUANTITIES = ("ids", "gm", "gmb", "gds", "vds", "vgs", "vdss", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjs",
+QUANTITIES = ("ids", "gm", "gmb", "gds", "vds", "vgs", "vdss", "cgg", "cgs", "cgd", "cdg", "cdb", "csb", "cgsol", "cgdol", "cjs",
               "cjd", "sid")
 # saturation is asked of the RF devices, of MB1 and of every mirror leg that is on at code 4 (the fixed leg, the
 # 4-unit trim leg and the follower's), not of the reference's own branches, of M6 (a diode) or of MC1, which

@@ -11,15 +11,12 @@ SOURCE_OHM = 50.0
 LOAD_F = 150e-15
 BAND = (3.9e9, 10.6e9)
 FORMS = ("corrected", "printed")
-# Cdg over the intrinsic Cgs in saturation (the 40/60 charge partition). The operating point that sizing.py
-# reads gives no Cdg, and PSP's own came out at 0.35 to 0.41 of Cgs for M1 to M4 at tt 27 degC.
-DRAIN_PARTITION = 0.4
 RESISTOR_KEYS = ("r1", "rb2", "rb3", "rb4", "rg1")
 CAPACITOR_KEYS = ("cx", "c1", "c2", "c4", "cg1")
 COIL_KEYS = ("ls", "lg", "l1", "ld", "lo")
 
 DEVICES = ("m1", "m2", "m3", "m4", "m6")
-QUANTITIES = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjs", "cjd", "sid")
+QUANTITIES = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdg", "cdb", "csb", "cgsol", "cgdol", "cjs", "cjd", "sid")
 
 
 # CHECKS
@@ -140,7 +137,7 @@ def _source_bulk(device):
 
 
 def _transconductance(device, s):
-    return device["gm"] - s * DRAIN_PARTITION * device["cgs"]
+    return device["gm"] - s * device["cdg"]
 
 
 def _body(device, s):
