@@ -85,11 +85,11 @@ def test_least_diameter_passes():
 def test_grid_spans_the_lna_coils():
     values = [model.elements(p["w"] * 1e-6, p["s"] * 1e-6, p["d"] * 1e-6, p["turns"])["lsheet"] for _, p in COILS]
     block = [model.elements(w * 1e-6, s * 1e-6, d * 1e-6, turns)["lsheet"]
-             for w, s, d, turns in (SIZES[key] for key in ("ls", "l1", "ld", "lo"))]
+             for w, s, d, turns in (SIZES[key] for key in ("ls", "lg", "l1", "ld", "lo"))]
     assert min(values) < 0.6e-9 and max(values) >= max(block)
     assert any(p["w"] > 5 for _, p in COILS)
     grid = {(p["w"], p["s"], p["d"], p["turns"]) for _, p in COILS}
-    assert all(tuple(SIZES[key]) in grid for key in ("ls", "l1", "ld", "lo"))
+    assert all(tuple(SIZES[key]) in grid for key in ("ls", "lg", "l1", "ld", "lo"))
 
 
 # EXTRACTED NETLIST

@@ -347,7 +347,7 @@ def main():
     reasons = {}
     for item in candidates:
         for line in item["failures"]:
-            kind = re.sub(r"-?\d+(\.\d+)?", "#", line.split(": ", 1)[1])
+            kind = re.sub(r"(?<![A-Za-z])-?\d+(\.\d+)?", "#", line.split(": ", 1)[1])
             reasons[kind] = reasons.get(kind, 0) + 1
     for kind, number in sorted(reasons.items(), key=lambda item: -item[1]):
         print(f"refused {number} times: {kind}")
@@ -361,8 +361,9 @@ def main():
     if chosen is None:
         print(f"search.py: no candidate of {args.count} holds the limits", file=sys.stderr)
         return 1
+    start_words = f" --start {args.start}" if args.start else ""
     record = {"generated": f"by blocks/uwb_lna/search.py --count {args.count} --seed {args.seed} --budget-mw "
-                           f"{args.budget_mw:g}; do not edit",
+                           f"{args.budget_mw:g}{start_words}; do not edit",
               "draw": chosen["index"], "kept": kept, "drains": drains, "summary": {key: chosen[key] for key in (
                   "gain_min_db", "nf_max_db", "s11_max_db", "power_code7_mw", "mu_min", "headroom_mv")},
               "points": chosen["points"], "choice": chosen["choice"]}

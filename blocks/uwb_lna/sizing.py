@@ -115,7 +115,7 @@ def rsil_length(ohm, w, kit=None):
     kit = kit or kits.load()
     contacts = lna_hand.rsil_ohm(kit, w, 0.0, 1)
     per_um = lna_hand.rsil_ohm(kit, w, 1.0, 1) - contacts
-    return max(RSIL_LEAST, round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP)
+    return max(RSIL_LEAST, round(round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP, 3))
 
 
 def rppd_length(ohm, w, kit=None):
@@ -126,7 +126,7 @@ def rppd_length(ohm, w, kit=None):
     kit = kit or kits.load()
     contacts = rppd_ohm(kit, w, 1.0, 1, "series") - kit.si("rppdG2_rspec") / w
     per_um = kit.si("rppdG2_rspec") / w
-    return max(RSIL_LEAST, round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP)
+    return max(RSIL_LEAST, round(round((ohm - contacts) / per_um / RSIL_STEP) * RSIL_STEP, 3))
 
 
 def currents(choice):
