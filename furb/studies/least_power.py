@@ -1,7 +1,7 @@
 """The least supply power at which the signal path's search meets the gain, NF and IIP3 rows, up to 3 mW.
 
-A study, not a design: blocks/uwb_lna/search.py is run at each budget with the same seed and count, and the IIP3
-bench runs on the TOP kept candidates of each budget (by least gain) at the search's points.
+A study, not a design: blocks/uwb_lna/search.py is run at each budget with the same seed, count and start, and the
+IIP3 bench runs on the TOP kept candidates of each budget (by least gain) at the search's points.
 """
 import argparse
 import math
@@ -77,13 +77,13 @@ def best_of(entries, figure, greatest=True):
     return max(values) if greatest else min(values)
 
 
-def study(budgets, count, seed, jobs):
+def study(budgets, count, seed, jobs, start=None):
     sys.path.insert(0, str(ROOT))
     from blocks.uwb_lna import search
 
     results = {}
     for budget in budgets:
-        candidates, _ = search.search(count, seed, jobs, budget)
+        candidates, _ = search.search(count, seed, jobs, budget, start)
         kept = sorted((item for item in candidates if not item["failures"]),
                       key=lambda item: (-item["gain_min_db"], item["index"]))
         entries = []
@@ -130,10 +130,14 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=29)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--budgets", type=float, nargs="+", default=list(BUDGETS_MW))
+    parser.add_argument("--start", default=str(ROOT / "blocks" / "uwb_lna" / "search_start.json"))
     args = parser.parse_args(argv)
     if any(not math.isfinite(value) or value <= 0 for value in args.budgets):
         parser.error("every budget must be a positive number of mW")
-    results = study(sorted(args.budgets), args.count, args.seed, args.jobs)
+    sys.path.insert(0, str(ROOT))
+    from blocks.uwb_lna import sizing
+
+    results = study(sorted(args.budgets), args.count, args.seed, args.jobs, sizing.load_choice(args.start))
     print(table(results))
     for line in summary(results):
         print(line)
