@@ -173,61 +173,63 @@ It also prints the power at code 7 and reports one over 1.5 mW, prints the curre
 its copy and reports one more than 10 % off the drawn count of fingers, and runs 30 mismatch samples (seeds 1 to
 30, the kit's mismatch sections) at ss -40, tt 27 and ff 125 degC, reporting any sample in which a saturated
 device has less than 50 mV of Vds - Vdsat. Beside the samples' sigma of the supply current it prints a hand
-estimate from the Pelgrom terms of the kit's mismatch data. The tables below come from `make sizing` on commit
-eb83fdf, and no point is reported that cannot close.
+estimate from the Pelgrom terms of the kit's mismatch data. The tables below come from `.venv/bin/python
+blocks/uwb_lna/sizing.py --out blocks/uwb_lna/params.json --jobs 6` on the sizes of commit 33ffb0a (the run that
+wrote its params.json), and the one point it reports that cannot close is gm1 + gmb1 at ss 125 degC, 10.61 mS
+under 13.8 mS.
 
-| point | stack mA | follower mA | bias mA | total mA | code 7 mW | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB |
+| point | stack mA | follower mA | bias mA | total mA | code 7 mW | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_-40 | 0.630 | 0.274 | 0.115 | 1.020 | 1.386 | 12.52 | mp6 169 | -9.2/-11.0 | -1.4/1.2 | 0.000 |
+| tt_27 | 0.632 | 0.279 | 0.115 | 1.026 | 1.393 | 11.68 | m4 204 | -9.9/-13.2 | -2.4/-0.5 | 0.000 |
+| tt_125 | 0.639 | 0.282 | 0.115 | 1.035 | 1.405 | 10.37 | m4 117 | -10.9/-17.1 | -4.8/-3.7 | 0.000 |
+| ss_-40 | 0.627 | 0.266 | 0.114 | 1.007 | 1.370 | 13.03 | mp6 69 | -9.3/-10.7 | -0.8/2.0 | 0.000 |
+| ss_27 | 0.631 | 0.274 | 0.115 | 1.020 | 1.386 | 12.08 | mp6 115 | -10.0/-12.9 | -1.9/0.2 | 0.000 |
+| ss_125 | 0.638 | 0.280 | 0.115 | 1.033 | 1.405 | 10.61 | m4 159 | -11.0/-17.0 | -4.4/-3.1 | 0.000 |
+| ff_-40 | 0.635 | 0.280 | 0.116 | 1.031 | 1.400 | 12.56 | m4 217 | -9.2/-10.7 | -1.1/1.1 | 0.000 |
+| ff_27 | 0.634 | 0.282 | 0.115 | 1.032 | 1.399 | 11.73 | m4 164 | -9.9/-12.8 | -2.2/-0.6 | 0.000 |
+| ff_125 | 0.649 | 0.283 | 0.115 | 1.047 | 1.413 | 10.54 | m4 77 | -10.9/-16.1 | -4.5/-3.7 | 0.001 |
+
+| point | ref uA | fixed uA | trim uA | shift uA | mb1 uA | follower_leg uA | m1 uA | m3 uA | MB1 - M1 Vds mV |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_-40 | 0.845 | 0.093 | 0.108 | 1.046 | 1.472 | 16.77 | mp5 179 | -10.6/-10.1 | 3.2/1.0 |
-| tt_27 | 0.844 | 0.094 | 0.108 | 1.045 | 1.469 | 15.60 | mp5 187 | -10.4/-10.1 | 1.4/-0.5 |
-| tt_125 | 0.847 | 0.094 | 0.107 | 1.048 | 1.469 | 13.77 | m4 142 | -10.1/-9.6 | -1.8/-3.1 |
-| ss_-40 | 0.845 | 0.091 | 0.107 | 1.044 | 1.469 | 17.54 | mp6 83 | -11.0/-10.1 | 4.0/1.9 |
-| ss_27 | 0.846 | 0.093 | 0.107 | 1.045 | 1.470 | 16.18 | mp5 97 | -10.7/-10.1 | 2.2/0.3 |
-| ss_125 | 0.848 | 0.094 | 0.107 | 1.048 | 1.473 | 14.11 | mp5 108 | -10.3/-9.5 | -1.2/-2.5 |
-| ff_-40 | 0.845 | 0.094 | 0.109 | 1.048 | 1.474 | 16.74 | m4 240 | -10.6/-10.2 | 3.3/0.8 |
-| ff_27 | 0.844 | 0.095 | 0.108 | 1.046 | 1.468 | 15.62 | m4 186 | -10.4/-10.2 | 1.6/-0.6 |
-| ff_125 | 0.861 | 0.094 | 0.107 | 1.062 | 1.477 | 13.98 | m4 100 | -10.2/-9.8 | -1.5/-3.0 |
+| tt_-40 | 46.88 | 43.78 | 11.66 | 13.64 | 41.80 | 11.53 | 630.48 | 274.10 | -6 |
+| tt_27 | 46.76 | 43.88 | 11.69 | 13.72 | 41.85 | 11.66 | 632.14 | 278.53 | -8 |
+| tt_125 | 46.52 | 43.88 | 11.70 | 13.74 | 41.86 | 11.72 | 638.68 | 281.94 | -16 |
+| ss_-40 | 46.63 | 43.25 | 11.51 | 13.33 | 41.42 | 11.25 | 626.91 | 266.00 | 0 |
+| ss_27 | 46.78 | 43.63 | 11.62 | 13.56 | 41.69 | 11.54 | 631.06 | 273.95 | 0 |
+| ss_125 | 46.77 | 43.90 | 11.69 | 13.72 | 41.89 | 11.72 | 638.49 | 280.06 | -1 |
+| ff_-40 | 47.01 | 44.26 | 11.79 | 13.86 | 42.18 | 11.71 | 634.64 | 280.10 | -14 |
+| ff_27 | 46.67 | 44.07 | 11.74 | 13.83 | 41.98 | 11.73 | 634.36 | 281.95 | -21 |
+| ff_125 | 46.26 | 43.85 | 11.75 | 13.72 | 41.89 | 11.71 | 649.41 | 282.94 | -51 |
 
-| point | reference uA | fixed leg uA | trim legs uA | MSK uA | MB1 uA | follower leg uA | M1 uA | M3 uA | MB1 - M1 Vds mV |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_-40 | 46.43 | 43.16 | 11.49 | 13.41 | 41.24 | 5.75 | 844.6 | 93.2 | -2 |
-| tt_27 | 46.17 | 43.09 | 11.48 | 13.44 | 41.13 | 5.77 | 843.7 | 93.9 | -3 |
-| tt_125 | 45.76 | 42.92 | 11.44 | 13.40 | 40.96 | 5.76 | 846.8 | 94.3 | -11 |
-| ss_-40 | 46.14 | 42.70 | 11.36 | 13.08 | 40.98 | 5.66 | 845.4 | 91.2 | 5 |
-| ss_27 | 46.05 | 42.80 | 11.39 | 13.21 | 40.99 | 5.73 | 845.7 | 92.6 | 6 |
-| ss_125 | 45.84 | 42.82 | 11.40 | 13.29 | 40.93 | 5.76 | 848.0 | 93.8 | 5 |
-| ff_-40 | 46.45 | 43.47 | 11.58 | 13.59 | 41.46 | 5.80 | 845.2 | 94.4 | -10 |
-| ff_27 | 46.05 | 43.23 | 11.52 | 13.54 | 41.20 | 5.79 | 843.8 | 94.6 | -17 |
-| ff_125 | 45.48 | 42.86 | 11.48 | 13.38 | 40.94 | 5.75 | 860.6 | 94.1 | -49 |
-
-| point | M1/MB1 | M2/MC1 | M3/MR3 | M4/MR4 | MSK/MN1 |
+| point | m1/mb1 | m2/mc1 | m3/mr3 | m4/mr4 | msk/mn1 |
 |---|---:|---:|---:|---:|---:|
-| drawn | 20 | 20 | 16 | 16 | 0.625 |
-| tt_-40 | 20.48 | 20.48 | 16.20 | 16.19 | 0.58 |
-| tt_27 | 20.51 | 20.51 | 16.27 | 16.26 | 0.59 |
-| tt_125 | 20.67 | 20.67 | 16.38 | 16.38 | 0.59 |
-| ss_-40 | 20.63 | 20.63 | 16.12 | 16.12 | 0.58 |
-| ss_27 | 20.63 | 20.63 | 16.18 | 16.17 | 0.58 |
-| ss_125 | 20.72 | 20.72 | 16.28 | 16.27 | 0.59 |
-| ff_-40 | 20.39 | 20.39 | 16.27 | 16.27 | 0.59 |
-| ff_27 | 20.48 | 20.48 | 16.35 | 16.34 | 0.59 |
-| ff_125 | 21.02 | 21.02 | 16.46 | 16.48 | 0.59 |
+| drawn | 15 | 15 | 24 | 24 | 0.625 |
+| tt_-40 | 15.08 | 15.08 | 23.78 | 23.78 | 0.59 |
+| tt_27 | 15.10 | 15.10 | 23.89 | 23.89 | 0.59 |
+| tt_125 | 15.26 | 15.26 | 24.07 | 24.07 | 0.59 |
+| ss_-40 | 15.14 | 15.14 | 23.64 | 23.64 | 0.58 |
+| ss_27 | 15.14 | 15.14 | 23.73 | 23.73 | 0.59 |
+| ss_125 | 15.24 | 15.24 | 23.89 | 23.89 | 0.59 |
+| ff_-40 | 15.05 | 15.05 | 23.92 | 23.92 | 0.59 |
+| ff_27 | 15.11 | 15.11 | 24.04 | 24.04 | 0.59 |
+| ff_125 | 15.50 | 15.50 | 24.21 | 24.24 | 0.59 |
 
-| point, 30 seeds | least Vds - Vdsat mV | device | seed | supply mean mA | sigma mA | max mA |
+| point, 30 seeds | least Vds-Vdsat mV | device | seed | supply mean mA | sigma mA | max mA |
 |---|---:|---|---:|---:|---:|---:|
-| ss_-40 | 70 | mp6 | 10 | 1.0498 | 0.0546 | 1.2069 |
-| tt_27 | 169 | mp5 | 8 | 1.0501 | 0.0495 | 1.1918 |
-| ff_125 | 90 | m4 | 20 | 1.0654 | 0.0432 | 1.1889 |
+| ss_-40 | 54 | mp6 | 13 | 1.0229 | 0.0413 | 1.1253 |
+| tt_27 | 190 | m4 | 2 | 1.0394 | 0.0370 | 1.1324 |
+| ff_125 | 63 | m4 | 2 | 1.0576 | 0.0323 | 1.1387 |
 
-The supply current spreads 1.017 over the nine points, from 1.044 mA at ss -40 degC to 1.062 mA at ff 125
-degC. MSK copies MN1 6 to 7 % under its drawn ratio, because its drain (GB1) sits 0.33 to 0.37 V under MN1's.
-The hand S11 includes the pad's 26 fF, which the schematic lacks, since the pad cell holds no device; its
-capacitance enters with extraction.
+The supply current spreads 1.040 over the nine points, from 1.007 mA at ss -40 degC to 1.047 mA at ff 125 degC.
+The hand sigma of the supply current is 44.9 uA at ss -40 degC against 41.3 uA over the samples. M6's share of
+the output conductance is under 0.001, the hand S11 includes the pad's 26 fF, which the schematic lacks, and the
+hand gain is the hand model's, which holds within 1 dB of ngspice at tt 27 degC (tests/test_lna_hand.py).
 
 design.py reads params.json through one loader, `load_params`, and `build()` checks the sizes it is given in the
 same way. Every key that `build()` reads must be present in its form (coils `[w, s, d, turns]`, capacitors
 `[w, l, cols, rows]`, resistors `[kind, w, l, units]` with kind `rppd` or `rsil`, MOS objects of `w`, `l`, `nf`
-and an optional `ring`, seven positive leg counts), integers where the primitive takes a count, and any other
+and an optional `ring`, seven positive leg counts, M3's drain "X" or "VDD"), integers where the primitive takes a count, and any other
 key is refused, at the top level, in `sizes` and in each device. `points` and `samples` are only required to be
 objects, and `supply_spread` a number. A
 refusal is a `ParamsError` that names the file, the key path (such as `sizes.rb2[0]`) and the expected form, and
@@ -283,54 +285,60 @@ the block's operating point at each of the nine points.
   the intercept per tone is at most 10 log10((3 I3 / (omega C Av))^2 / 0.1) dBm, with omega at 6 GHz and Av the
   block's voltage gain at 6 GHz from the hand model.
 - Gain. A follower of transconductance gm3 passes |gm3 / (gm3 + j omega C)| into 150 fF alone, without the output
-  coil, at 10.6 GHz, which shows how far the follower's 0.09 mA sits under the 10 mS that the load presents.
+  coil, at 10.6 GHz, which shows how far the follower's current sits under the 10 mS that the load presents.
 
-`.venv/bin/python -m furb.studies.reach` on commit 02fd77a (attempt 2's sizes):
+`.venv/bin/python -m furb.studies.reach` on commit e49dc4f (attempt 3's sizes):
 
 | Point | gm1 + gmb1 (mS) | gamma/alpha | M1's F - 1 | NF floor (dB) | I3 (mA) | Gain 6 GHz (dB) | IIP3 bound (dBm) | M3 into 150 fF, 10.6 GHz (dB) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt -40 | 16.50 | 0.715 | 0.697 | 2.30 | 0.093 | 8.00 | -24.1 | -12.21 |
-| tt 27 | 15.34 | 0.702 | 0.947 | 2.89 | 0.094 | 5.40 | -21.5 | -13.11 |
-| tt 125 | 13.58 | 0.680 | 1.376 | 3.76 | 0.094 | 1.40 | -17.4 | -14.65 |
-| ss -40 | 17.32 | 0.704 | 0.653 | 2.18 | 0.091 | 8.93 | -25.2 | -11.93 |
-| ss 27 | 15.99 | 0.700 | 0.907 | 2.80 | 0.093 | 6.23 | -22.4 | -12.75 |
-| ss 125 | 14.00 | 0.688 | 1.350 | 3.71 | 0.094 | 2.03 | -18.1 | -14.25 |
-| ff -40 | 16.40 | 0.718 | 0.704 | 2.32 | 0.094 | 8.04 | -24.0 | -12.21 |
-| ff 27 | 15.28 | 0.699 | 0.946 | 2.89 | 0.095 | 5.42 | -21.4 | -13.18 |
-| ff 125 | 13.68 | 0.674 | 1.354 | 3.72 | 0.094 | 1.54 | -17.6 | -14.80 |
+| tt -40 | 12.52 | 0.719 | 0.923 | 2.84 | 0.274 | 2.87 | -9.6 | -7.55 |
+| tt 27 | 11.68 | 0.706 | 1.251 | 3.52 | 0.279 | 1.31 | -7.9 | -7.71 |
+| tt 125 | 10.37 | 0.684 | 1.811 | 4.49 | 0.282 | -1.80 | -4.7 | -8.37 |
+| ss -40 | 13.03 | 0.708 | 0.874 | 2.73 | 0.266 | 3.56 | -10.6 | -7.46 |
+| ss 27 | 12.08 | 0.705 | 1.209 | 3.44 | 0.274 | 1.85 | -8.6 | -7.68 |
+| ss 125 | 10.61 | 0.692 | 1.792 | 4.46 | 0.280 | -1.39 | -5.2 | -8.31 |
+| ff -40 | 12.56 | 0.721 | 0.924 | 2.84 | 0.280 | 3.10 | -9.7 | -7.38 |
+| ff 27 | 11.73 | 0.702 | 1.240 | 3.50 | 0.282 | 1.51 | -8.0 | -7.59 |
+| ff 125 | 10.54 | 0.678 | 1.767 | 4.42 | 0.283 | -1.53 | -4.9 | -8.33 |
 
-M1 alone takes 0.65 to 1.38 of the 2.55 that the NF row allows, more than half of it at 125 degC, so the stages
-behind M1 and the coils' loss must share the rest; the schematic's 9.21 to 13.88 dB shows they take far more
-now. The IIP3 bound lies at -17 to -25 dBm, under the -10 dBm row at every point, and it falls as the gain at
-6 GHz rises, so with this follower current a higher gain costs intercept dB for dB. At the 125 degC points the bench
-reads ff -18.23, ss -19.02 and tt -18.22 dBm (`bash .ci/run` on a clean clone of commit 072dee8), 0.6 to 0.9 dB under their bounds.
-At the same gain, the 0.4 mA of I3 of the best candidate of the ideal-bias search for attempt 3 would lift the
-bound by 12.6 dB. The search over the new signal path and the
-least power at which each row is met are not run yet.
+With 0.27 to 0.28 mA in the follower, three times attempt 2's, the follower alone into 150 fF loses 7.4 to 8.4 dB
+at 10.6 GHz instead of 12 to 15 dB, and the IIP3 bound rises by 12 to 15 dB. The current came from M1, whose
+gm1 + gmb1 falls to 10.4 to 13.0 mS, so M1 alone now takes F - 1 of 0.87 to 1.81 of the 2.55 that the NF row
+allows. At 125 degC the bound (-4.7 to -5.2 dBm) lies 4.9 to 5.3 dB over the bench's -9.99 to -10.37 dBm,
+because the gain ahead of the follower now compresses first; at -40 degC the bound and the bench lie within 3.4
+to 4.0 dB.
+
+The search of blocks/uwb_lna/search.py (section "Gain, attempt 3 of 3") gives the reach with the real bias: of
+240 candidates at 1.5 mW none met the gain or the NF row at its four points, and the best least gain was
+-4.49 dB. The least power at which the same search meets each row is in section "Least power of each row".
+
+Attempt 2's table (`.venv/bin/python -m furb.studies.reach` on commit 02fd77a) read gm1 + gmb1 of 13.6 to 17.3 mS,
+I3 of 0.091 to 0.095 mA and an IIP3 bound of -17.4 to -25.2 dBm.
 
 ## Results on the schematic
 
-The worst of each row, from `signoff run signoff/uwb_lna.toml -j 3` on commit e8b955e, with the coils
-redrawn under the coil model's fringe (section "The coils under the fringe"), at trim code 4 and PD = 0 unless
-the row says otherwise:
+The worst of each row, from `signoff run signoff/uwb_lna.toml -j 6` on commit 33ffb0a, the signal path's third
+attempt, at trim code 4 and PD = 0 unless the row says otherwise. The second attempt's worst (commit e8b955e,
+coils under the fringe) stands beside it.
 
-| Row | Limit | Worst | Where |
-|---|---:|---:|---|
-| power | at most 1.5 mW | 1.247 mW | ss, 125 degC |
-| s11 | at most -8 dB | -11.51 dB | tt, 125 degC |
-| gain | at least 6 dB | -4.64 dB | ff, 125 degC |
-| nf | at most 5.5 dB | 13.88 dB | ff, 125 degC |
-| iip3 | at least -10 dBm | -19.02 dBm at ss 125 degC, no value at the six points under 125 degC | |
-| mu | at least 1 | 1.018 | ss, 125 degC |
-| power_mc (ours, 30 samples) | at most 1.5 mW | 1.395 mW | ss, -40 degC |
-| power_code7 (ours) | at most 1.5 mW | 1.459 mW | ss, 125 degC |
-| gain_floor (ours) | at least -5 dB | -4.64 dB | ff, 125 degC |
-| gain_10g6_floor (ours) | at least -5 dB | -4.36 dB | ff, 125 degC |
+| Row | Limit | Worst | Where | Attempt 2 |
+|---|---:|---:|---|---:|
+| power | at most 1.5 mW | 1.257 mW | ff, 125 degC | 1.247 mW |
+| s11 | at most -8 dB | -8.72 dB | ff, -40 degC | -11.51 dB |
+| gain | at least 6 dB | -4.65 dB | tt, 125 degC | -4.64 dB |
+| nf | at most 5.5 dB | 16.68 dB | tt, 125 degC | 13.88 dB |
+| iip3 | at least -10 dBm | -14.01 dBm | ss, -40 degC | -19.02 dBm, six points without a value |
+| mu | at least 1 | 1.057 | ss, -40 degC | 1.018 |
+| power_mc (ours, 30 samples) | at most 1.5 mW | 1.350 mW | ss, -40 degC | 1.395 mW |
+| power_code7 (ours) | at most 1.5 mW | 1.413 mW | ff, 125 degC | 1.459 mW |
+| gain_floor (ours) | at least -5 dB | -4.65 dB | tt, 125 degC | -4.64 dB |
+| gain_10g6_floor (ours) | at least -5 dB | -4.31 dB | tt, 125 degC | -4.36 dB |
 
-Power, S11 and mu hold at all nine points. The gain misses everywhere, and over 30 mismatch samples at tt it
-spreads from -2.62 to -0.35 dB (gain_mc). The least gain now lies at 3.9 GHz at 27 and 125 degC, where L1 and
-Ld lost a fifth of their L, and at 10.6 GHz at -40 degC. The iip3 bench finds an IM3 slope within 3 +/- 0.3
-dB/dB at the three 125 degC points only, where the gain is lowest.
+Power, S11 and mu hold at all nine points, and so do the trim rows (span at least 47.8 %, DNL at most 0.064 LSB
+and spread 0.0068 over 30 samples), start-up and release (at most 0.48 us). The gain misses everywhere, and over
+30 mismatch samples at tt it spreads from -2.90 to -0.49 dB (gain_mc). The iip3 bench now gives a value at all
+nine points. The stretch row pd_stretch reads 1.32 uA at ff 125 degC, over its 1 uA (0.45 uA before), because the
+mirror's off legs are twelve times wider. It gates nothing, and the pd_register row holds.
 
 ### The coils' turn-to-turn capacitance
 
@@ -789,6 +797,83 @@ times wider at RFOUT. The gain floors of our own rows stand where they were (-5 
 The faults on them are still caught: M1 at half width by gain_floor at -8.69 dB (ff 125 degC) and Ld with its
 turns cut by gain_10g6_floor at -8.94 dB (tt 125 degC), in the same run.
 
+## Gain, attempt 3 of 3
+
+The third attempt changed the signal path and sized it in code:
+
+- A gate coil Lg (1.1 nH) on M1, a small R1 (56 ohm), M4 driven from N1D through C4, a two-turn output coil
+  (1.2 nH) and three times the follower's current (0.27 to 0.28 mA), taken from M1 (0.63 against 0.85 mA).
+- `sizing.derive()` draws every width from the gm/ID tables, and `blocks/uwb_lna/search.py` chose the free
+  parameters. `.venv/bin/python blocks/uwb_lna/search.py --count 240 --jobs 6 --start
+  blocks/uwb_lna/search_start.json` (seed 29, committed with its result in 3d1ca6c) ran 240 candidates, 96 drawn
+  whole and the rest changed from the best so far, at ss -40, ff -40, ss 125 and ff 125 degC with the real bias.
+  A candidate is kept when every point holds power (code 7 too, and 0.12 mW for mismatch), S11, mu, our
+  gain_floor row and 50 mV of Vds - Vdsat; five were kept, and the best least gain was -4.49 dB (draw 197).
+- M3's drain at X, the plan's current reuse, lost. The search kept none of its 76 candidates with M3 at X,
+  against 5 of 164 with M3 at VDD. X sits at VDD less Vgs2, 0.50 V at ss -40 degC, and RFOUT at MR4's Vgs,
+  0.41 to 0.47 V, so M3 sat 7 to 61 mV inside triode there. RD3 moves RFOUT under GB4, but RFOUT then leaves
+  M4 under 50 mV at ff 125 degC, where GB4 is 0.16 V lower, and the follower's leg (VR3T, two Vgs over VSS)
+  misses at ss -40 degC whatever RD3 does. Scratch runs of hand-picked choices (working copies of commit
+  a4ea530, ngspice at the same four points, not committed) held 50 mV everywhere with M3 at X only with M2 at
+  112 to 170 um and M3 at 165 to 220 um in weak inversion, and read -6.8 dB at best, under the gain_floor row.
+  Choices with M3 at VDD read -2.7 to -5.4 dB in the same runs, though most of them left the follower's leg
+  under 50 mV until the mirror's unit grew.
+- The mirror's unit went from 2/1 to 24/1 um, in weak inversion, so the follower's leg keeps its 50 mV.
+
+`signoff run signoff/uwb_lna.toml -j 6` on commit 33ffb0a, on the schematic:
+
+| Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | NF (dB) | IIP3 (dBm) | mu |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | -40 | 1.224 | -8.81 | -0.94 | 12.35 | -13.20 | 1.059 |
+| tt | 27 | 1.231 | -9.49 | -2.15 | 14.06 | -12.05 | 1.060 |
+| tt | 125 | 1.242 | -10.53 | -4.65 | 16.68 | -9.99 | 1.059 |
+| ss | -40 | 1.208 | -9.00 | -0.19 | 11.88 | -14.01 | 1.057 |
+| ss | 27 | 1.223 | -9.68 | -1.57 | 13.71 | -12.16 | 1.058 |
+| ss | 125 | 1.240 | -10.71 | -4.24 | 16.41 | -10.16 | 1.057 |
+| ff | -40 | 1.237 | -8.72 | -0.92 | 12.36 | -13.65 | 1.061 |
+| ff | 27 | 1.238 | -9.40 | -2.09 | 14.05 | -12.53 | 1.061 |
+| ff | 125 | 1.257 | -10.44 | -4.49 | 16.58 | -10.37 | 1.060 |
+
+gain_mc reads -2.90 to -0.49 dB over the 30 samples at tt. The worst gain is -4.65 dB against attempt 2's
+-4.64 dB, so the attempt gained nothing at the worst point, while the best point fell from 0.84 to -0.19 dB.
+The hand model at tt 27 degC (sizing.py's table) splits it by stage: at 3.9 GHz the common gate gives +5.8 dB,
+the common source -2.3 dB (Ld is tuned near the top of the band) and the output stage -5.5 dB; at 10.6 GHz the
+common gate +0.6 dB, the common source +8.2 dB and the output stage -8.8 dB. The output stage still loses the
+most, because 0.28 mA gives gm3 of 4.1 to 4.7 mS (ngspice operating points at tt 27, tt 125 and ss -40 degC)
+against the 10 mS of 150 fF at 10.6 GHz, and the current it took from M1 costs the input stage's gain.
+
+The gain row stays unmet. With this attempt it has three recorded attempts, and the analysis of section "Reach
+of the gain, NF and IIP3 rows" and the least power of section "Least power of each row" show it out of reach
+with this topology on 1.5 mW. signoff/pending keeps it with its best figure.
+
+## NF, attempt 3 of 3
+
+The NF rose from 9.21 to 13.88 dB (attempt 2 with the coils under the fringe) to 11.88 to 16.68 dB. Three things
+changed:
+
+- M1 carries 0.63 mA in place of 0.85 mA, so gm1 + gmb1 falls to 10.4 to 13.0 mS and M1 alone takes F - 1 of
+  0.87 to 1.81 (table of section "Reach of the gain, NF and IIP3 rows"), 4.5 dB of NF at 125 degC before
+  anything else. sizing.py's check of gm1 + gmb1 at ss 125 degC (13.8 mS, from design review B2) reads 10.61 mS
+  and stays a listed miss, because the gate coil holds S11 with less gm.
+- The output stage's noise counts for more, since the gain ahead of it is lower: M3 and M4 give 53 % of the
+  output noise at 3.9 GHz (section "Noise shares at the worst point").
+- The gate coil's loss sits in M1's gate and gives 7.5 % at 10.6 GHz.
+
+The first two attempts recorded the NF beside the gain (sections "Gain, attempt 1 of 3" and "Gain, attempt 2 of
+3", 7.5 to 12.4 dB and 6.3 to 10.8 dB before the coils' loss was counted). The NF row stays unmet, out of reach with
+this topology on 1.5 mW, and signoff/pending keeps it with its best figure.
+
+## IIP3, attempt 3 of 3
+
+The iip3 bench gives a value at all nine points, -14.01 dBm (ss -40 degC) to -9.99 dBm (tt 125 degC), where
+attempt 2 gave none at the six points under 125 degC and -18.22 to -19.02 dBm at 125 degC. The follower's
+current rose three times, and its hand bound by 12 to 15 dB. The intercept is highest where the gain is lowest,
+and the least intercept, at ss -40 degC, is 4 dB under -10 dBm. tt 125 degC reaches -9.99 dBm, 0.01 dB short,
+and the other eight points miss by 0.2 to 4.0 dB. At 125 degC the bench lies about 5 dB under the follower's
+bound, so M3's cut-off no longer sets the intercept alone there. The IIP3 row stays unmet after attempts 1 and 2
+(no value at most points) and this one, out of reach on 1.5 mW with this topology as long as a higher gain costs
+intercept dB for dB, and signoff/pending keeps it with its best figure.
+
 ## Noise shares at the worst point
 
 `python -m furb.studies.noise_shares` runs the noise bench's netlist at one point, ff 125 degC unless `--corner`
@@ -810,40 +895,45 @@ for every PSP device, and names with spaces for the rppd and rsil units), so the
 raw file and read by its tab-separated names. The source carries its 290 K by dtemp. In a scratch deck at
 125 degC, not committed, a resistor given temp=16.85 had the thermal noise of 317 K.
 
-The table comes from `taskset -c 6,7 .venv/bin/python -m furb.studies.noise_shares` on commit c0bcd0b, in
-percent of the total output noise. CX, C1 and C2 each give under 0.005 % and are left out.
+The table comes from `taskset -c 6,7 .venv/bin/python -m furb.studies.noise_shares --corner tt --temp 125` on
+commit e49dc4f (attempt 3), in percent of the total output noise, at tt 125 degC, the nf row's worst point in the
+signoff run on 33ffb0a. CX, C1, C2 and C4 each give under 0.005 % and are left out.
 
 | Instance | 3.9 GHz | 6 GHz | 10.6 GHz |
 |----------|--------:|------:|---------:|
-| LS | 1.39 | 2.21 | 0.66 |
-| M1 | 9.16 | 19.93 | 12.21 |
-| R1 | 7.62 | 10.71 | 2.03 |
-| L1 | 5.04 | 9.37 | 3.47 |
-| RB2 | 0.17 | 0.54 | 0.46 |
-| M2 | 10.74 | 16.79 | 33.43 |
-| LD | 7.01 | 6.53 | 6.03 |
-| RB3 | 0.09 | 0.21 | 0.66 |
-| M3 | 29.90 | 11.71 | 17.49 |
-| LO | 6.30 | 4.29 | 10.67 |
-| M4 | 17.63 | 6.04 | 5.23 |
-| M6 | 0.06 | 0.02 | 0.02 |
-| bias | 0.79 | 0.23 | 0.17 |
-| source | 4.09 | 11.42 | 7.46 |
+| LS | 1.34 | 1.82 | 0.73 |
+| M1 | 8.48 | 11.68 | 4.87 |
+| LG | 0.90 | 2.49 | 7.47 |
+| R1 | 7.39 | 6.85 | 0.88 |
+| L1 | 4.61 | 5.64 | 1.39 |
+| RB2 | 0.16 | 0.33 | 0.18 |
+| M2 | 10.36 | 21.28 | 45.01 |
+| LD | 9.10 | 10.61 | 10.30 |
+| RB3 | 0.09 | 0.32 | 1.03 |
+| M3 | 30.25 | 18.31 | 14.47 |
+| LO | 2.08 | 1.97 | 1.12 |
+| M4 | 23.00 | 13.83 | 8.64 |
+| M6 | 0.01 | 0.01 | 0.00 |
+| RB4 | 0.06 | 0.06 | 0.09 |
+| RD3 | 0.00 | 0.01 | 0.00 |
+| bias | 0.02 | 0.02 | 0.02 |
+| source | 2.15 | 4.77 | 3.78 |
 | sum | 100.00 | 100.00 | 100.00 |
-| NF from the shares (dB) | 13.878 | 9.423 | 11.273 |
-| NF of the noise bench (dB) | 13.878 | 9.423 | 11.273 |
+| NF from the shares (dB) | 16.675 | 13.212 | 14.221 |
+| NF of the noise bench (dB) | 16.675 | 13.212 | 14.221 |
+
+- At 3.9 GHz the output stage gives 53 % of the noise, M3 30 % and M4 23 %. M4 is 120 um wide at gm/ID 16.5
+  so that its Vgs keeps the follower's leg in saturation, and its channel noise reaches RFOUT directly.
+- At 10.6 GHz M2 leads with 45 %, and the gate coil LG gives 7.5 %: its loss sits in M1's gate, where M1
+  amplifies it as a common-source stage would.
+- The source gives only 2.2 to 4.8 %, against 4.1 to 11.4 % in attempt 2 (commit c0bcd0b, ff 125 degC), so
+  every stage after M1 outweighs the input it amplifies.
 
 The shares are taken against ngspice's own total (onoise_spectrum), and the study fails when they sum more than
 0.5 % off 100 %, as they do when an element's vector is missed. As a second calculation the study forms the NF
 as 10 log10 of the summed output noise over the source's share, and holds it within 0.1 dB of the NF that the
 noise bench's own control lines give at the same sweep point with a noiseless source. The two agree to 0.001 dB,
-and 13.88 dB at 3.9 GHz is the nf row's worst in the signoff run on e8b955e.
-
-- At 3.9 GHz the output stage gives almost half the noise, M3 30 % and M4 18 %, most of it their channel
-  noise (idid, 20.7 and 16.3 %). M3's induced gate noise (igig) adds 9.0 %.
-- At 10.6 GHz M2 leads with 33 %, and at 6 GHz M1 and M2 give 20 and 17 %.
-- The four coils give 19.7, 22.4 and 20.8 % at the three frequencies, and R1 up to 10.7 %.
-- M6 gives under 0.1 % and the bias under 0.8 %, MR4 the most of it (0.35 % at 3.9 GHz).
+and 16.68 dB at 3.9 GHz is the nf row's worst in the signoff run on 33ffb0a.
 
 The run takes 15 s on two cores, most of it the build of the block from params.json. tests/test_noise_shares.py
 holds the study against a divider of two unequal resistors in both orders, where the upper one's share is
