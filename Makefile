@@ -90,10 +90,10 @@ build/cosim/control.so: blocks/uwb_lna/control.v
 register-test: build/setup.stamp
 	$(PY) -m pytest -q tests/test_control.py
 
-# the search over the signal path's free parameters; rewrites blocks/uwb_lna/choice.json (about 40 minutes on
-# two cores)
+# the search over the signal path's free parameters; rewrites blocks/uwb_lna/choice.json (18 minutes on six
+# cores for its 240 candidates)
 search: build/gmid/tables.stamp
-	$(PY) blocks/uwb_lna/search.py --jobs 2 --out blocks/uwb_lna/choice.json
+	$(PY) blocks/uwb_lna/search.py --jobs 6 --start blocks/uwb_lna/search_start.json --out blocks/uwb_lna/choice.json
 
 # the sizes derived from choice.json and evaluated at nine points; rewrites blocks/uwb_lna/params.json
 sizing: build/gmid/tables.stamp

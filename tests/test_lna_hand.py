@@ -231,10 +231,10 @@ def test_passives_read_the_gate_coil_c4_and_rb4():
     sizes = copy.deepcopy(SIZES)
     sizes["c4"], sizes["rb4"], sizes["lg"] = [10.0, 12.0, 1, 2], ["rppd", 1.0, 7.0, 3], [4.0, 2.1, 100.0, 2]
     values = lna_hand.passives(sizes)
-    assert values["c4"] == pytest.approx(cmim_ff(kit, 10.0, 12.0, 2) * 1e-15)
+    assert values["c4"] == pytest.approx(cmim_ff(kit, 10.0, 12.0, 2) * 1e-15, rel=1e-9, abs=0)
     assert values["rb4"] == pytest.approx(rppd_ohm(kit, 1.0, 7.0, 3, "series"))
-    assert values["lg"] == pytest.approx(inductor_pi.elements(4e-6, 2.1e-6, 100e-6, 2))
-    assert values["c4"] != pytest.approx(lna_hand.passives(SIZES)["c4"])
+    assert values["lg"] == pytest.approx(inductor_pi.elements(4e-6, 2.1e-6, 100e-6, 2), rel=1e-9, abs=0)
+    assert values["c4"] != pytest.approx(lna_hand.passives(SIZES)["c4"], rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("key", ["rb4", "c4", "lg", "pad"])

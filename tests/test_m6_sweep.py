@@ -53,7 +53,9 @@ def test_as_drawn_matches_the_committed_schematic(netlists):
 def test_another_change_is_refused(netlists, width):
     base, removed, wide = netlists
     text = removed if width is REMOVED else wide
-    changed = text.replace("XM1 D G S B sg13_lv_nmos w=40u l=0.5u ng=16", "XM1 D G S B sg13_lv_nmos w=20u l=0.5u ng=8")
+    m4 = sizing.SIZES["m4"]
+    drawn = f"XM1 D G S B sg13_lv_nmos w={m4['w']:g}u l={m4['l']:g}u ng={m4['nf']}"
+    changed = text.replace(drawn, f"XM1 D G S B sg13_lv_nmos w={m4['w'] / 2:g}u l={m4['l']:g}u ng={m4['nf'] // 2}")
     assert changed != text
     with pytest.raises(StudyError, match="only M6 changed"):
         m6_sweep.check_changes(base, changed, width)

@@ -96,3 +96,10 @@ def test_estimate_against_the_dc_bench():
     record = json.loads(sizing.PARAMS.read_text())
     assert search.estimate_mw(sizing.load_choice()) == pytest.approx(
         record["points"]["tt_27"]["budget"]["power_code7_mw"], rel=0.05)
+
+
+def test_estimate_counts_the_follower_from_either_drain():
+    """M3's current reaches the supply through M2 or from VDD directly, so the estimate is the same."""
+    choice = sizing.load_choice()
+    other = dict(choice, m3_drain="X" if choice["m3_drain"] == "VDD" else "VDD")
+    assert search.estimate_mw(other) == pytest.approx(search.estimate_mw(choice))

@@ -173,7 +173,7 @@ def test_power_down_lifts_the_mirror_gate_to_vdd(block):
     assert ("pmos", "PD", "VDD") in [(kind, gate, source) for _, kind, gate, source in _switches(block, "PDB")]
 
 
-@pytest.mark.parametrize("node", ["VBN", "SU", "G1", "VR3", "GB4", "G2"])
+@pytest.mark.parametrize("node", ["VBN", "SU", "G1", "VR3T", "GB4", "G2"])
 def test_power_down_grounds_the_nmos_bias_gates_and_g2(block, node):
     assert ("nmos", "PD", "VSS") in [(kind, gate, source) for _, kind, gate, source in _switches(block, node)]
 

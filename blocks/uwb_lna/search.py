@@ -152,12 +152,13 @@ def change(rng, choice):
 
 
 def estimate_mw(choice):
-    """Supply power at code 7 in mW from the currents sizing.derive() aims at: M2's, the three units code 7 adds to
-    MB1 times M1's ratio, and every leg of the mirror (all on at code 7)."""
+    """Supply power at code 7 in mW from the currents sizing.derive() aims at: M1's and M3's (through M2 or
+    from VDD, as M3's drain says), the three units code 7 adds to MB1 times M1's ratio, and every leg of the mirror
+    (all on at code 7)."""
     flow = sizing.currents(choice)
     code7 = choice["m1_ratio"] * CODE7_UNITS * sizing.UNIT_UA
     legs = sum(sizing.LEGS) + choice["follower_units"]
-    return (flow["m2"] + code7 + legs * sizing.UNIT_UA) * sizing.VDD * 1e-3
+    return (flow["m1"] + flow["m3"] + code7 + legs * sizing.UNIT_UA) * sizing.VDD * 1e-3
 
 
 def draw(rng):

@@ -59,7 +59,7 @@ CASES = [
     Case("turns_float", replaced(("sizes", "ld", 3), 4.0), "sizes.ld[3]", "an integer"),
     # further garbling of the same kinds
     Case("top_key_unknown", replaced(("note",), "hand edit"), "note", "generated, sizes, points, supply_spread, samples, cannot_close"),
-    Case("sizes_key_unknown", replaced(("sizes", "m5"), {"w": 1.0, "l": 0.13, "nf": 1}), "sizes.m5", "pad, ls, l1"),
+    Case("sizes_key_unknown", replaced(("sizes", "m5"), {"w": 1.0, "l": 0.13, "nf": 1}), "sizes.m5", "pad, m3_drain, ls, lg, l1"),
     Case("mirror_key_unknown", replaced(("sizes", "mirror", "kind"), "nmos"), "sizes.mirror.kind", "rows"),
     Case("legs_short", replaced(("sizes", "legs"), [8, 8, 10, 1, 2, 4]), "sizes.legs", "a list of 7"),
     Case("leg_zero", replaced(("sizes", "legs", 3), 0), "sizes.legs[3]", "a positive integer"),

@@ -92,8 +92,9 @@ signoff's, which reads the SPICE view.
 
 - `furb/` contains the package: the kit reader, drawing helpers, the cell class, the primitives, the grid of
   cells that make builds, and the writers of views and testbenches.
-- `blocks/uwb_lna/` holds the LNA's description (`design.py`), its sizing (`sizing.py`, which writes
-  `params.json`) and the writer of its testbenches.
+- `blocks/uwb_lna/` holds the LNA's description (`design.py`), the search over its signal path (`search.py`,
+  which writes `choice.json`), its sizing (`sizing.py`, which derives the sizes from `choice.json` and the gm/ID
+  tables and writes `params.json`) and the writer of its testbenches.
 - `views/` holds the committed SPICE subcircuits (`views/spice`), xschem symbols (`views/sym`) and netlists for
   the kit's LVS deck (`views/lvs`) of every grid cell.
 - `benches/` holds the committed testbenches, generated from the grid (`benches/primitives/*.sp`) and by
@@ -123,7 +124,8 @@ make noise-test     # the noise measurement against its hand cases
 make iip3-test      # the IIP3 measurement against a cubic transconductor
 make pex            # klayout-pex on every inductor, into build/pex
 make pad-hand       # the pads' extracted capacitance against the hand value
-make sizing         # the LNA's sizes evaluated at nine points, into blocks/uwb_lna/params.json
+make search         # the search over the LNA's signal path, into blocks/uwb_lna/choice.json (18 min with --jobs 6 on six cores)
+make sizing         # the LNA's sizes derived and evaluated at nine points, into blocks/uwb_lna/params.json
 make gmid           # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the nine points, into build/gmid
 make cosim          # control.v built by Verilator (ngspice vlnggen), for the test that holds the benches' flip-flops against it
 make register-test  # the control register in Icarus Verilog, and the benches' flip-flops against it
