@@ -84,10 +84,10 @@ INDUCTORS = [
     ("inductor2", 4.0, 2.1, 72.0, 4),
     ("inductor2", 2.0, 2.1, 60.0, 5),
     # the coils of the uwb_lna block: Ls, the gate coil Lg, L1 and Ld (one coil), and the output coil
-    ("inductor2", 2.0, 2.1, 63.0, 4),
-    ("inductor2", 5.0, 2.1, 124.0, 2),
+    ("inductor2", 2.4, 2.1, 63.0, 4),
+    ("inductor2", 5.0, 2.1, 131.0, 2),
     ("inductor2", 2.0, 2.1, 54.0, 6),
-    ("inductor2", 4.0, 2.1, 127.0, 2),
+    ("inductor2", 3.0, 2.1, 135.0, 2),
 ]
 
 

@@ -348,7 +348,7 @@ def main():
     reasons = {}
     for item in candidates:
         for line in item["failures"]:
-            kind = re.sub(r"(?<![A-Za-z])-?\d+(\.\d+)?", "#", line.split(": ", 1)[1])
+            kind = re.sub(r"(?<![\w.])-?\d+(\.\d+)?", "#", line.split(": ", 1)[1])
             reasons[kind] = reasons.get(kind, 0) + 1
     for kind, number in sorted(reasons.items(), key=lambda item: -item[1]):
         print(f"refused {number} times: {kind}")
