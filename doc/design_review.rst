@@ -210,9 +210,9 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        VSS. Without that switch MN2 carried 0.70 of 1.31 uA at ff 125 degC in an ngspice operating point with
        PD = 1 held (a scratch deck on a working copy, not committed).
      - Covered. The pd bench at the nine points reads under 0.5 uA except at ff 125 degC, where the signal
-       path of attempt 3 reads 1.32 uA, over the 1 uA stretch row, which gates nothing (``signoff run
-       signoff/uwb_lna.toml -j 6`` on commit 33ffb0a). An operating point with PD held (scratch deck, not
-       committed) splits it into 0.40 uA through M3 and M4, 0.50 uA through the mirror's legs, whose unit grew
+       path of attempt 3 reads 1.24 uA, over the 1 uA stretch row, which gates nothing (``signoff run
+       signoff/uwb_lna.toml -j 4`` on commit fdd807a). An operating point with PD held (scratch deck, not
+       committed) splits it into 0.35 uA through M3 and M4, 0.48 uA through the mirror's legs, whose unit grew
        to 24/1 um, and 0.18 uA through M1 and M2, so no leg is turned on.
    * - C2
      - With a flatter reference, NMOS switches between the PMOS legs and MB1's diode sit at GB1 of 0.53 to
@@ -224,7 +224,7 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        a Vsg near 1 V. ``sizing.py`` asks saturation of the fixed leg and the 4-unit leg at every point. A row
        of our own, trim_monotonic, holds monotonicity at the nine points.
      - Covered. trim_span reads 47.8 % (tt -40 degC) to 48.9 %, trim_monotonic 1 at the nine points, and the
-       DNL over the 30 samples at most 0.064 LSB (``signoff run signoff/uwb_lna.toml -j 6`` on commit 33ffb0a).
+       DNL over the 30 samples at most 0.063 LSB (``signoff run signoff/uwb_lna.toml -j 4`` on commit fdd807a).
        ``sizing.py`` on the same sizes reports no leg under 50 mV of Vds - Vdsat.
    * - C3
      - A current set by a voltage over one resistor spreads 1.22 (rppd) to 1.33 (rsil) from the resistor
@@ -235,9 +235,9 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        works against the resistor's (chosen from six candidates in FURB's bias reference study). M1's
        replica is a stack of copies of M1, R1 and M2 at 1/20, with Ls's Rdc copied in MB1's source, so MB1's
        drain sits within -17 to 23 mV of M1's at the nine points, where a diode MB1 was -109 to 178 mV off.
-     - Covered. The supply current spreads 1.040 over the nine points (1.007 to 1.047 mA), printed by
+     - Covered. The supply current spreads 1.038 over the nine points (0.937 to 0.973 mA), printed by
        ``sizing.py``, which refuses a spread over 1.25, and MB1's drain sits -51 to 0 mV from M1's. The dc bench
-       holds the power row at 1.257 mW at worst (``sizing.py`` and ``signoff run`` on commit 33ffb0a's sizes).
+       holds the power row at 1.168 mW at worst (``sizing.py`` and ``signoff run`` on commit fdd807a's sizes).
    * - C4
      - With PD = 1 at ff 125 degC, 1.70 of the 2.03 uA is M1 leaking through M2, whose gate RB2 holds at VDD.
        Grounding G2 alone would draw 61 uA through RB2.
@@ -245,8 +245,8 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - RB2 is fed from VDD through a PMOS switch that PD opens, and an NMOS switch grounds G2. M2's replica
        MC1 takes its gate from the same feed.
      - Covered. With attempt 3's signal path M1 and M2 carry 0.18 uA at ff 125 degC with PD held, against
-       1.70 uA before the fix (scratch operating point on commit 33ffb0a's sizes, not committed); the pd bench
-       reads 1.32 uA in all, most of it M3, M4 and the mirror's legs (see C1).
+       1.70 uA before the fix (scratch operating point on commit fdd807a's sizes, not committed); the pd bench
+       reads 1.24 uA in all, most of it M3, M4 and the mirror's legs (see C1).
    * - C5
      - The headroom bound was the wrong one. X = V(G2) - Vgs2 with body effect, and with a replica that puts
        RFOUT near M4's Vgs, M3 would sit in triode once its drain moves to X.
@@ -255,7 +255,7 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        most 1.2 V at ss -40 degC in ``sizing.py``, with M2's gate capacitance counted in the gain.
      - Covered, with M3's drain at VDD. ``sizing.py`` holds every saturated device at 50 mV of Vds - Vdsat at
        the nine points and in 30 samples at three points, which with M3 at X is the bound itself, and
-       ``blocks/uwb_lna/search.py`` offers M3's drain at X or VDD. Of 240 candidates (commit 3d1ca6c) none with
+       ``blocks/uwb_lna/search.py`` offers M3's drain at X or VDD. Of 240 candidates (commit fdd807a) none with
        M3 at X held the bound with the gain_floor row, because X sits at 0.50 V at ss -40 degC, so the search
        chose VDD. RD3 (rppd in MR3's drain) can drop RFOUT under GB4 for M3 at X. Tests hold the search's
        refusal at 49.9 and 50.1 mV.
@@ -273,8 +273,8 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        dB before) and out_noise 170.0 to 186.4 uVrms (154.9 to 169.4), so the coils give 15 to 17 % of the
        output noise power. The figures come from ``signoff sim signoff/uwb_lna.toml noise --corner C
        --schematic --at temp=-40,27,125`` for tt, ss and ff, on commit 295e1bc, and on 609241f before. In
-       attempt 3 the five coils give 18.0, 22.5 and 21.0 % of the output noise at 3.9, 6 and 10.6 GHz at
-       tt 125 degC (``python -m furb.studies.noise_shares --corner tt --temp 125`` on commit e49dc4f).
+       attempt 3 the five coils give 17.9, 22.1 and 23.0 % of the output noise at 3.9, 6 and 10.6 GHz at
+       tt 125 degC (``python -m furb.studies.noise_shares --corner tt --temp 125`` on commit fdd807a).
    * - C7
      - The coil model held the oxide and underpass capacitance but none between adjacent turns. Against an
        independent lumped fit from an openEMS simulation of a drawn four-turn inductor2 it put the
@@ -299,10 +299,10 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - MR4 is a diode that sets M4's gate, so one leg into MR3 over MR4 defines VR3 and GB4, and MB4 is gone.
        ``sizing.py`` runs its headroom check over 30 mismatch samples at ss -40, tt 27 and ff 125 degC as well
        as at the nine points, and the pd_release bench gives RFOUT's settling after PD release.
-     - Covered. ``sizing.py`` on the sizes of attempt 3 (commit 33ffb0a) finds at least 54 mV of Vds - Vdsat in
-       every sample (the follower's leg at ss -40 degC, seed 13), and tests hold the check at 49.9 and 50.1 mV
-       and pick the least sample in either order. Our own row pd_release_settle (at most 1 us) reads 0.29 to
-       0.48 us at the nine points in ``signoff run signoff/uwb_lna.toml -j 6`` on commit 33ffb0a, against 3.5
+     - Covered. ``sizing.py`` on the sizes of attempt 3 (commit fdd807a) finds at least 52 mV of Vds - Vdsat in
+       every sample (the follower's leg at ss -40 degC, seed 8), and tests hold the check at 49.9 and 50.1 mV
+       and pick the least sample in either order. Our own row pd_release_settle (at most 1 us) reads 0.33 to
+       0.54 us at the nine points in ``signoff run signoff/uwb_lna.toml -j 4`` on commit fdd807a, against 3.5
        to 5.4 us with the former bias.
    * - D2
      - Mirrors between unlike fingers. MB4 and MR4 were 0.3 um wide where M4's fingers were 4.8 um, so M4
@@ -311,7 +311,7 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
      - Every copy has its device's finger width and length and sets its ratio by finger count (MB1 to M1, MC1
        to M2, MR3 to M3, MR4 to M4, MSK to MN1). ``sizing.py`` prints each ratio at the nine points against the
        drawn one and reports one more than 10 % off, and refuses a copy with other fingers.
-     - Covered. The ratios lie within -7 to +4 % of the drawn ones (``sizing.py`` on commit 33ffb0a's sizes),
+     - Covered. The ratios lie within -7 to +4 % of the drawn ones (``sizing.py`` on commit fdd807a's sizes),
        and ``sizing.derive()`` draws every copy from its device's finger and a count of fingers. Tests feed
        ratios just under and just past 10 % on both sides, and a copy of another finger width or length.
    * - D3
@@ -322,17 +322,17 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        kit's Pelgrom terms, stays under 1.5 mW, and MB1's area is checked against what that needs. ``sizing.py``
        prints the hand sigma beside its own 30 samples and reports a miss. A power row of our own runs 30
        samples at ss -40 degC.
-     - Covered. The hand sigma is 44.9 uA at ss -40 degC against 41.3 uA over ``sizing.py``'s samples, and
-       35.8 uA at the highest point (ff 125 degC, 1.047 mA), which reaches 1.39 mW with three sigma (commit
-       33ffb0a's sizes). Our own row power_mc reads at most 1.350 mW over signoff's 30 samples (``signoff run``
-       on commit 33ffb0a). A test holds the hand sigma to a calculation worked from the kit's terms.
+     - Covered. The hand sigma is 44.6 uA at ss -40 degC against 39.0 uA over ``sizing.py``'s samples, and
+       35.7 uA at the highest point (ff 125 degC, 0.973 mA), which reaches 1.30 mW with three sigma (commit
+       fdd807a's sizes). Our own row power_mc reads at most 1.246 mW over signoff's 30 samples (``signoff run``
+       on commit fdd807a). A test holds the hand sigma to a calculation worked from the kit's terms.
    * - D4
      - Trim codes 6 and 7 took the power over 1.5 mW (code 7 1.545 to 1.637 mW at the nine points).
      - high
      - The fixed leg is 15 units and the copies are drawn at their ratios, so code 7 stays under 1.5 mW at the
        highest point with the span at 40 % or more. ``sizing.py`` reports a point whose code 7 draws more.
-     - Covered. Our own row power_code7 reads 1.370 to 1.413 mW, and trim_span 47.8 % or more, at the nine
-       points in ``signoff run signoff/uwb_lna.toml -j 6`` on commit 33ffb0a.
+     - Covered. Our own row power_code7 reads 1.286 to 1.324 mW, and trim_span 47.8 % or more, at the nine
+       points in ``signoff run signoff/uwb_lna.toml -j 4`` on commit fdd807a.
    * - D5
      - The pd bench read 0.445 uA at ff 125 degC while node X still discharged, against 0.648 uA at an
        operating point with PD held.
@@ -355,5 +355,5 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        ``test_band_form_against_a_field_solve`` backs the band against a 2D solve of the cross-section, and
        ``test_fit_coil_against_the_independent_fit`` places the 4-turn coil at 9.23 GHz and 4.61 nH against
        the fit's 9.4 GHz and 4.27 nH. The search of attempt 3 holds every coil it draws to 20 GHz in the model,
-       and its Ls, Lg and output coil resonate at 29.7, 27.5 and 27.9 GHz at worst when extracted
-       (``signoff run signoff/primitives.toml -j 6`` on commit 33ffb0a).
+       and its Ls, Lg and output coil resonate at 28.3, 25.9 and 27.2 GHz at worst when extracted
+       (``signoff run signoff/primitives.toml -j 4`` on commit fdd807a).

@@ -15,18 +15,18 @@ layout exists yet, so signoff holds the schematic to the locked rows.
 
 ## Signal path
 
-- M1 (150 um, common gate) takes RFIN at its source, with Ls (2 um wide, 4 turns, 1.9 nH at 6 GHz) to VSS.
-  Its gate reaches the bypassed bias node G1 through the gate coil Lg (5 um, 2 turns, 1.1 nH), which with M1's
+- M1 (150 um, common gate) takes RFIN at its source, with Ls (2.4 um wide, 4 turns, 1.9 nH at 6 GHz) to VSS.
+  Its gate reaches the bypassed bias node G1 through the gate coil Lg (5 um, 2 turns, 1.2 nH), which with M1's
   Cgs lifts the input stage's transconductance towards the top of the band, so a small R1 holds S11.
-- M1's drain load is R1 (rsil, 56 ohm) and L1 to node X, which CX bypasses to VSS. C1 couples M1's drain N1D to
+- M1's drain load is R1 (rsil, 70 ohm) and L1 to node X, which CX bypasses to VSS. C1 couples M1's drain N1D to
   M2's gate.
 - M2 (37.5 um, common source) has its source at X, so it reuses M1's current. RB2 biases its gate from G2F,
   which a PMOS switch holds at VDD while PD is low, so X sits at VDD less Vgs2. Ld from VDD is its load.
 - C2 couples M2's drain to M3 (60 um, common drain), whose source drives RFOUT through the output coil Lo
-  (4 um, 2 turns, 1.2 nH). design.py can put M3's drain at X, where M2's current would feed M1 and M3 alike,
+  (3 um, 2 turns, 1.3 nH). design.py can put M3's drain at X, where M2's current would feed M1 and M3 alike,
   or at VDD; the search chose VDD (section "Gain, attempt 3 of 3").
-- M4 (120/0.5 um in 48 fingers) sinks the follower's current at RFOUT, and its gate G4 is AC-coupled from N1D
-  through C4 (one 10 by 10 um MIM), so M4 pulls RFOUT while M3 pushes it. RB4 biases G4 from GB4. M6, a diode,
+- M4 (60/0.5 um in 24 fingers) sinks the follower's current at RFOUT, and its gate G4 is AC-coupled from N1D
+  through C4 (two 10 by 10 um MIM units), so M4 pulls RFOUT while M3 pushes it. RB4 biases G4 from GB4. M6, a diode,
   sits beside M4.
 
 The widths come from `sizing.derive()` (section "Sizing"), and the coils, R1, C4 and the current split from
@@ -68,7 +68,7 @@ The mirror's legs, in units of one eighth of a reference branch (24/1 um in four
 | ref_n, ref_p | 8, 8 | the reference |
 | fixed | 15 | T1, the top of M1's replica stack |
 | trim0, trim1, trim2 | 1, 2, 4 | T1, each through a PMOS switch |
-| follower | 4 | MR3 over MR4, the replica of M3 over M4 |
+| follower | 3 | MR3 over MR4, the replica of M3 over M4 |
 
 Every copy in the bias has its device's finger width and length, and its ratio is a count of fingers:
 
@@ -77,7 +77,7 @@ Every copy in the bias has its device's finger width and length, and its ratio i
 | M1 | MB1 | 5/0.13 | 30 and 2 | 15 |
 | M2 | MC1 | 2.5/0.13 | 15 and 1 | 15 |
 | M3 | MR3 | 2.5/0.13 | 24 and 1 | 24 |
-| M4 | MR4 | 2.5/0.5 | 48 and 2 | 24 |
+| M4 | MR4 | 2.5/0.5 | 24 and 1 | 24 |
 | MSK | MN1 | 0.5/2 | 5 and 8 | 0.625 |
 
 M1 copies its replica only where their Vds agree: at L = 0.13 um its current rises by about 1.2 % for every
@@ -96,12 +96,13 @@ sit between each leg and T1, with their gates on an inverter of each TRIM bit, s
 its source near 1 V whatever GB1 does. RG1 and CG1 filter M1's gate.
 
 The follower's leg runs down MR3 over the MR4 diode, so one current defines their nodes. MR3's gate sits on the
-leg's node VR3T and its drain on VR3, under it by RD3 (rppd, about 30 mV at the leg's current). RB3 takes M3's
+leg's node VR3T and its drain on VR3, under it by RD3 (rppd, about 20 mV at the leg's current). RB3 takes M3's
 gate from VR3 and RB4 takes M4's gate from GB4, MR4's drain. M3 and M4 then carry 24 times the leg's current
 at MR3's and MR4's current density, and RFOUT settles RD3's drop under GB4. RD3 is there for M3's drain at X,
 where RFOUT at GB4 left M3 in triode at ss -40 degC. VR3T is the sum of the two gate-source voltages, and at
 ss -40 degC it leaves the follower's leg the least room of any device, so the mirror's unit is 24/1 um, in
-weak inversion, where 2/1 um left the leg 5 to 40 mV short in the search's first runs.
+weak inversion, where 2/1 um left the leg up to 57 mV short at ss -40 degC in scratch runs of the search's
+candidates (working copies of commit a4ea530, not committed).
 
 With PD high:
 
@@ -174,55 +175,55 @@ its copy and reports one more than 10 % off the drawn count of fingers, and runs
 30, the kit's mismatch sections) at ss -40, tt 27 and ff 125 degC, reporting any sample in which a saturated
 device has less than 50 mV of Vds - Vdsat. Beside the samples' sigma of the supply current it prints a hand
 estimate from the Pelgrom terms of the kit's mismatch data. The tables below come from `.venv/bin/python
-blocks/uwb_lna/sizing.py --out blocks/uwb_lna/params.json --jobs 6` on the sizes of commit 33ffb0a (the run that
-wrote its params.json), and the one point it reports that cannot close is gm1 + gmb1 at ss 125 degC, 10.61 mS
+blocks/uwb_lna/sizing.py --out blocks/uwb_lna/params.json --jobs 6` on the sizes of commit fdd807a (the run that
+wrote its params.json), and the one point it reports that cannot close is gm1 + gmb1 at ss 125 degC, 10.59 mS
 under 13.8 mS.
 
 | point | stack mA | follower mA | bias mA | total mA | code 7 mW | gm1+gmb1 mS | least Vds-Vdsat mV | S11 3.9/10.6 dB | gain 3.9/10.6 dB | M6 share |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_-40 | 0.630 | 0.274 | 0.115 | 1.020 | 1.386 | 12.52 | mp6 169 | -9.2/-11.0 | -1.4/1.2 | 0.000 |
-| tt_27 | 0.632 | 0.279 | 0.115 | 1.026 | 1.393 | 11.68 | m4 204 | -9.9/-13.2 | -2.4/-0.5 | 0.000 |
-| tt_125 | 0.639 | 0.282 | 0.115 | 1.035 | 1.405 | 10.37 | m4 117 | -10.9/-17.1 | -4.8/-3.7 | 0.000 |
-| ss_-40 | 0.627 | 0.266 | 0.114 | 1.007 | 1.370 | 13.03 | mp6 69 | -9.3/-10.7 | -0.8/2.0 | 0.000 |
-| ss_27 | 0.631 | 0.274 | 0.115 | 1.020 | 1.386 | 12.08 | mp6 115 | -10.0/-12.9 | -1.9/0.2 | 0.000 |
-| ss_125 | 0.638 | 0.280 | 0.115 | 1.033 | 1.405 | 10.61 | m4 159 | -11.0/-17.0 | -4.4/-3.1 | 0.000 |
-| ff_-40 | 0.635 | 0.280 | 0.116 | 1.031 | 1.400 | 12.56 | m4 217 | -9.2/-10.7 | -1.1/1.1 | 0.000 |
-| ff_27 | 0.634 | 0.282 | 0.115 | 1.032 | 1.399 | 11.73 | m4 164 | -9.9/-12.8 | -2.2/-0.6 | 0.000 |
-| ff_125 | 0.649 | 0.283 | 0.115 | 1.047 | 1.413 | 10.54 | m4 77 | -10.9/-16.1 | -4.5/-3.7 | 0.001 |
+| tt_-40 | 0.630 | 0.207 | 0.112 | 0.949 | 1.301 | 12.52 | mp6 163 | -9.0/-9.1 | -0.7/1.0 | 0.000 |
+| tt_27 | 0.631 | 0.210 | 0.112 | 0.953 | 1.306 | 11.68 | mp6 211 | -9.6/-11.1 | -1.8/-0.8 | 0.000 |
+| tt_125 | 0.638 | 0.212 | 0.112 | 0.961 | 1.315 | 10.36 | m4 142 | -10.5/-14.2 | -4.3/-4.0 | 0.001 |
+| ss_-40 | 0.626 | 0.200 | 0.111 | 0.937 | 1.286 | 13.03 | mp6 62 | -9.1/-8.9 | -0.2/1.8 | 0.000 |
+| ss_27 | 0.630 | 0.206 | 0.112 | 0.948 | 1.300 | 12.06 | mp6 105 | -9.7/-10.9 | -1.4/-0.0 | 0.000 |
+| ss_125 | 0.637 | 0.211 | 0.112 | 0.959 | 1.315 | 10.59 | mp5 168 | -10.6/-14.2 | -4.0/-3.4 | 0.000 |
+| ff_-40 | 0.635 | 0.211 | 0.113 | 0.959 | 1.314 | 12.56 | m4 235 | -9.0/-8.8 | -0.4/0.9 | 0.000 |
+| ff_27 | 0.634 | 0.212 | 0.113 | 0.959 | 1.312 | 11.73 | m4 184 | -9.6/-10.7 | -1.6/-0.9 | 0.001 |
+| ff_125 | 0.649 | 0.212 | 0.112 | 0.973 | 1.324 | 10.53 | m4 102 | -10.5/-13.4 | -4.1/-4.0 | 0.001 |
 
 | point | ref uA | fixed uA | trim uA | shift uA | mb1 uA | follower_leg uA | m1 uA | m3 uA | MB1 - M1 Vds mV |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_-40 | 46.88 | 43.78 | 11.66 | 13.64 | 41.80 | 11.53 | 630.48 | 274.10 | -6 |
-| tt_27 | 46.76 | 43.88 | 11.69 | 13.72 | 41.85 | 11.66 | 632.14 | 278.53 | -8 |
-| tt_125 | 46.52 | 43.88 | 11.70 | 13.74 | 41.86 | 11.72 | 638.68 | 281.94 | -16 |
-| ss_-40 | 46.63 | 43.25 | 11.51 | 13.33 | 41.42 | 11.25 | 626.91 | 266.00 | 0 |
-| ss_27 | 46.78 | 43.63 | 11.62 | 13.56 | 41.69 | 11.54 | 631.06 | 273.95 | 0 |
-| ss_125 | 46.77 | 43.90 | 11.69 | 13.72 | 41.89 | 11.72 | 638.49 | 280.06 | -1 |
-| ff_-40 | 47.01 | 44.26 | 11.79 | 13.86 | 42.18 | 11.71 | 634.64 | 280.10 | -14 |
-| ff_27 | 46.67 | 44.07 | 11.74 | 13.83 | 41.98 | 11.73 | 634.36 | 281.95 | -21 |
-| ff_125 | 46.26 | 43.85 | 11.75 | 13.72 | 41.89 | 11.71 | 649.41 | 282.94 | -51 |
+| tt_-40 | 46.88 | 43.78 | 11.66 | 13.64 | 41.80 | 8.63 | 630.06 | 206.53 | -6 |
+| tt_27 | 46.76 | 43.88 | 11.69 | 13.72 | 41.85 | 8.73 | 631.48 | 209.67 | -8 |
+| tt_125 | 46.52 | 43.88 | 11.70 | 13.74 | 41.86 | 8.78 | 637.52 | 211.87 | -16 |
+| ss_-40 | 46.63 | 43.25 | 11.51 | 13.33 | 41.42 | 8.42 | 625.95 | 200.39 | 0 |
+| ss_27 | 46.78 | 43.63 | 11.62 | 13.56 | 41.68 | 8.64 | 629.75 | 206.33 | 0 |
+| ss_125 | 46.77 | 43.90 | 11.69 | 13.72 | 41.88 | 8.78 | 636.56 | 210.70 | -2 |
+| ff_-40 | 47.01 | 44.26 | 11.79 | 13.86 | 42.18 | 8.78 | 634.77 | 210.94 | -14 |
+| ff_27 | 46.67 | 44.07 | 11.74 | 13.83 | 41.98 | 8.79 | 634.33 | 212.11 | -21 |
+| ff_125 | 46.26 | 43.85 | 11.75 | 13.72 | 41.89 | 8.78 | 649.05 | 212.24 | -51 |
 
 | point | m1/mb1 | m2/mc1 | m3/mr3 | m4/mr4 | msk/mn1 |
 |---|---:|---:|---:|---:|---:|
 | drawn | 15 | 15 | 24 | 24 | 0.625 |
-| tt_-40 | 15.08 | 15.08 | 23.78 | 23.78 | 0.59 |
-| tt_27 | 15.10 | 15.10 | 23.89 | 23.89 | 0.59 |
-| tt_125 | 15.26 | 15.26 | 24.07 | 24.07 | 0.59 |
-| ss_-40 | 15.14 | 15.14 | 23.64 | 23.64 | 0.58 |
-| ss_27 | 15.14 | 15.14 | 23.73 | 23.73 | 0.59 |
-| ss_125 | 15.24 | 15.24 | 23.89 | 23.89 | 0.59 |
-| ff_-40 | 15.05 | 15.05 | 23.92 | 23.92 | 0.59 |
-| ff_27 | 15.11 | 15.11 | 24.04 | 24.04 | 0.59 |
-| ff_125 | 15.50 | 15.50 | 24.21 | 24.24 | 0.59 |
+| tt_-40 | 15.07 | 15.07 | 23.92 | 23.92 | 0.59 |
+| tt_27 | 15.09 | 15.09 | 24.01 | 24.00 | 0.59 |
+| tt_125 | 15.23 | 15.23 | 24.15 | 24.15 | 0.59 |
+| ss_-40 | 15.11 | 15.11 | 23.81 | 23.81 | 0.58 |
+| ss_27 | 15.11 | 15.11 | 23.88 | 23.88 | 0.59 |
+| ss_125 | 15.20 | 15.20 | 24.00 | 24.00 | 0.59 |
+| ff_-40 | 15.05 | 15.05 | 24.04 | 24.03 | 0.59 |
+| ff_27 | 15.11 | 15.11 | 24.14 | 24.12 | 0.59 |
+| ff_125 | 15.50 | 15.50 | 24.25 | 24.28 | 0.59 |
 
 | point, 30 seeds | least Vds-Vdsat mV | device | seed | supply mean mA | sigma mA | max mA |
 |---|---:|---|---:|---:|---:|---:|
-| ss_-40 | 54 | mp6 | 13 | 1.0229 | 0.0413 | 1.1253 |
-| tt_27 | 190 | m4 | 2 | 1.0394 | 0.0370 | 1.1324 |
-| ff_125 | 63 | m4 | 2 | 1.0576 | 0.0323 | 1.1387 |
+| ss_-40 | 52 | mp6 | 8 | 0.9450 | 0.0390 | 1.0383 |
+| tt_27 | 201 | mp6 | 18 | 0.9601 | 0.0349 | 1.0435 |
+| ff_125 | 87 | m4 | 27 | 0.9790 | 0.0305 | 1.0501 |
 
-The supply current spreads 1.040 over the nine points, from 1.007 mA at ss -40 degC to 1.047 mA at ff 125 degC.
-The hand sigma of the supply current is 44.9 uA at ss -40 degC against 41.3 uA over the samples. M6's share of
+The supply current spreads 1.038 over the nine points, from 0.937 mA at ss -40 degC to 0.973 mA at ff 125 degC.
+The hand sigma of the supply current is 44.6 uA at ss -40 degC against 39.0 uA over the samples. M6's share of
 the output conductance is under 0.001, the hand S11 includes the pad's 26 fF, which the schematic lacks, and the
 hand gain is the hand model's, which holds within 1 dB of ngspice at tt 27 degC (tests/test_lna_hand.py).
 
@@ -287,58 +288,59 @@ the block's operating point at each of the nine points.
 - Gain. A follower of transconductance gm3 passes |gm3 / (gm3 + j omega C)| into 150 fF alone, without the output
   coil, at 10.6 GHz, which shows how far the follower's current sits under the 10 mS that the load presents.
 
-`.venv/bin/python -m furb.studies.reach` on commit e49dc4f (attempt 3's sizes):
+`.venv/bin/python -m furb.studies.reach` on commit fdd807a (attempt 3's sizes):
 
 | Point | gm1 + gmb1 (mS) | gamma/alpha | M1's F - 1 | NF floor (dB) | I3 (mA) | Gain 6 GHz (dB) | IIP3 bound (dBm) | M3 into 150 fF, 10.6 GHz (dB) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt -40 | 12.52 | 0.719 | 0.923 | 2.84 | 0.274 | 2.87 | -9.6 | -7.55 |
-| tt 27 | 11.68 | 0.706 | 1.251 | 3.52 | 0.279 | 1.31 | -7.9 | -7.71 |
-| tt 125 | 10.37 | 0.684 | 1.811 | 4.49 | 0.282 | -1.80 | -4.7 | -8.37 |
-| ss -40 | 13.03 | 0.708 | 0.874 | 2.73 | 0.266 | 3.56 | -10.6 | -7.46 |
-| ss 27 | 12.08 | 0.705 | 1.209 | 3.44 | 0.274 | 1.85 | -8.6 | -7.68 |
-| ss 125 | 10.61 | 0.692 | 1.792 | 4.46 | 0.280 | -1.39 | -5.2 | -8.31 |
-| ff -40 | 12.56 | 0.721 | 0.924 | 2.84 | 0.280 | 3.10 | -9.7 | -7.38 |
-| ff 27 | 11.73 | 0.702 | 1.240 | 3.50 | 0.282 | 1.51 | -8.0 | -7.59 |
-| ff 125 | 10.54 | 0.678 | 1.767 | 4.42 | 0.283 | -1.53 | -4.9 | -8.33 |
+| tt -40 | 12.52 | 0.717 | 0.921 | 2.84 | 0.207 | 1.55 | -10.8 | -8.86 |
+| tt 27 | 11.68 | 0.705 | 1.249 | 3.52 | 0.210 | 0.11 | -9.2 | -9.06 |
+| tt 125 | 10.36 | 0.683 | 1.811 | 4.49 | 0.212 | -2.97 | -6.0 | -9.88 |
+| ss -40 | 13.03 | 0.706 | 0.872 | 2.72 | 0.200 | 2.20 | -11.7 | -8.80 |
+| ss 27 | 12.06 | 0.703 | 1.207 | 3.44 | 0.206 | 0.66 | -9.9 | -9.01 |
+| ss 125 | 10.59 | 0.691 | 1.791 | 4.46 | 0.211 | -2.51 | -6.5 | -9.75 |
+| ff -40 | 12.56 | 0.720 | 0.922 | 2.84 | 0.211 | 1.73 | -10.8 | -8.69 |
+| ff 27 | 11.73 | 0.702 | 1.238 | 3.50 | 0.212 | 0.23 | -9.2 | -8.96 |
+| ff 125 | 10.53 | 0.678 | 1.767 | 4.42 | 0.212 | -2.80 | -6.2 | -9.88 |
 
-With 0.27 to 0.28 mA in the follower, three times attempt 2's, the follower alone into 150 fF loses 7.4 to 8.4 dB
-at 10.6 GHz instead of 12 to 15 dB, and the IIP3 bound rises by 12 to 15 dB. The current came from M1, whose
+With 0.20 to 0.21 mA in the follower, 2.2 times attempt 2's, the follower alone into 150 fF loses 8.7 to 9.9 dB
+at 10.6 GHz instead of 11.9 to 14.8 dB, and the IIP3 bound rises by 11 to 14 dB. The current came from M1, whose
 gm1 + gmb1 falls to 10.4 to 13.0 mS, so M1 alone now takes F - 1 of 0.87 to 1.81 of the 2.55 that the NF row
-allows. At 125 degC the bound (-4.7 to -5.2 dBm) lies 4.9 to 5.3 dB over the bench's -9.99 to -10.37 dBm,
-because the gain ahead of the follower now compresses first; at -40 degC the bound and the bench lie within 3.4
-to 4.0 dB.
+allows. At 125 degC the bound (-6.0 to -6.5 dBm) lies 5.0 to 5.2 dB over the bench's -11.21 to -11.49 dBm,
+because the gain ahead of the follower now compresses first; at -40 degC the two lie 3.4 to 4.0 dB apart.
 
 The search of blocks/uwb_lna/search.py (section "Gain, attempt 3 of 3") gives the reach with the real bias: of
 240 candidates at 1.5 mW none met the gain or the NF row at its four points, and the best least gain was
--4.49 dB. The least power at which the same search meets each row is in section "Least power of each row".
+-4.60 dB. The least power at which the same search meets each row is in section "Least power of each row".
 
 Attempt 2's table (`.venv/bin/python -m furb.studies.reach` on commit 02fd77a) read gm1 + gmb1 of 13.6 to 17.3 mS,
 I3 of 0.091 to 0.095 mA and an IIP3 bound of -17.4 to -25.2 dBm.
 
 ## Results on the schematic
 
-The worst of each row, from `signoff run signoff/uwb_lna.toml -j 6` on commit 33ffb0a, the signal path's third
+The worst of each row, from `signoff run signoff/uwb_lna.toml -j 4` on commit fdd807a, the signal path's third
 attempt, at trim code 4 and PD = 0 unless the row says otherwise. The second attempt's worst (commit e8b955e,
 coils under the fringe) stands beside it.
 
 | Row | Limit | Worst | Where | Attempt 2 |
 |---|---:|---:|---|---:|
-| power | at most 1.5 mW | 1.257 mW | ff, 125 degC | 1.247 mW |
-| s11 | at most -8 dB | -8.72 dB | ff, -40 degC | -11.51 dB |
-| gain | at least 6 dB | -4.65 dB | tt, 125 degC | -4.64 dB |
-| nf | at most 5.5 dB | 16.68 dB | tt, 125 degC | 13.88 dB |
-| iip3 | at least -10 dBm | -14.01 dBm | ss, -40 degC | -19.02 dBm, six points without a value |
-| mu | at least 1 | 1.057 | ss, -40 degC | 1.018 |
-| power_mc (ours, 30 samples) | at most 1.5 mW | 1.350 mW | ss, -40 degC | 1.395 mW |
-| power_code7 (ours) | at most 1.5 mW | 1.413 mW | ff, 125 degC | 1.459 mW |
-| gain_floor (ours) | at least -5 dB | -4.65 dB | tt, 125 degC | -4.64 dB |
-| gain_10g6_floor (ours) | at least -5 dB | -4.31 dB | tt, 125 degC | -4.36 dB |
+| power | at most 1.5 mW | 1.168 mW | ff, 125 degC | 1.247 mW |
+| s11 | at most -8 dB | -8.29 dB | ss, -40 degC | -11.51 dB |
+| gain | at least 6 dB | -4.60 dB | ff, 125 degC | -4.64 dB |
+| nf | at most 5.5 dB | 16.25 dB | tt, 125 degC | 13.88 dB |
+| iip3 | at least -10 dBm | -15.05 dBm | ss, -40 degC | -19.02 dBm, six points without a value |
+| mu | at least 1 | 1.059 | ss, -40 degC | 1.018 |
+| power_mc (ours, 30 samples) | at most 1.5 mW | 1.246 mW | ss, -40 degC | 1.395 mW |
+| power_code7 (ours) | at most 1.5 mW | 1.324 mW | ff, 125 degC | 1.459 mW |
+| gain_floor (ours) | at least -5 dB | -4.60 dB | ff, 125 degC | -4.64 dB |
+| gain_10g6_floor (ours) | at least -5 dB | -4.60 dB | ff, 125 degC | -4.36 dB |
 
-Power, S11 and mu hold at all nine points, and so do the trim rows (span at least 47.8 %, DNL at most 0.064 LSB
-and spread 0.0068 over 30 samples), start-up and release (at most 0.48 us). The gain misses everywhere, and over
-30 mismatch samples at tt it spreads from -2.90 to -0.49 dB (gain_mc). The iip3 bench now gives a value at all
-nine points. The stretch row pd_stretch reads 1.32 uA at ff 125 degC, over its 1 uA (0.45 uA before), because the
-mirror's off legs are twelve times wider. It gates nothing, and the pd_register row holds.
+Power, S11 and mu hold at all nine points, and so do the trim rows (span at least 47.8 %, DNL at most 0.063 LSB
+and spread 0.0080 over 30 samples), start-up and release (at most 0.54 us). The gain misses everywhere, and over
+30 mismatch samples at tt it spreads from -2.48 to -0.34 dB (gain_mc). The iip3 bench now gives a value at all
+nine points. The stretch row pd_stretch reads 1.24 uA at ff 125 degC, over its 1 uA (0.45 uA before). It gates
+nothing, and the pd_register row holds. An operating point with PD held at ff 125 degC (scratch deck on commit
+fdd807a's sizes, not committed) puts 0.35 uA of the 1.24 uA through M3 and M4, which are wider than before,
+0.48 uA through the mirror's legs, whose unit grew from 2/1 to 24/1 um, and 0.18 uA through M1 and M2.
 
 ### The coils' turn-to-turn capacitance
 
@@ -801,45 +803,51 @@ turns cut by gain_10g6_floor at -8.94 dB (tt 125 degC), in the same run.
 
 The third attempt changed the signal path and sized it in code:
 
-- A gate coil Lg (1.1 nH) on M1, a small R1 (56 ohm), M4 driven from N1D through C4, a two-turn output coil
-  (1.2 nH) and three times the follower's current (0.27 to 0.28 mA), taken from M1 (0.63 against 0.85 mA).
+- A gate coil Lg (1.2 nH) on M1, a small R1 (70 ohm), M4 driven from N1D through C4, a two-turn output coil
+  (1.3 nH) and 2.2 times the follower's current (0.20 to 0.21 mA), taken from M1 (0.63 against 0.85 mA).
 - `sizing.derive()` draws every width from the gm/ID tables, and `blocks/uwb_lna/search.py` chose the free
   parameters. `.venv/bin/python blocks/uwb_lna/search.py --count 240 --jobs 6 --start
-  blocks/uwb_lna/search_start.json` (seed 29, committed with its result in 3d1ca6c) ran 240 candidates, 96 drawn
-  whole and the rest changed from the best so far, at ss -40, ff -40, ss 125 and ff 125 degC with the real bias.
-  A candidate is kept when every point holds power (code 7 too, and 0.12 mW for mismatch), S11, mu, our
-  gain_floor row and 50 mV of Vds - Vdsat; five were kept, and the best least gain was -4.49 dB (draw 197).
-- M3's drain at X, the plan's current reuse, lost. The search kept none of its 76 candidates with M3 at X,
-  against 5 of 164 with M3 at VDD. X sits at VDD less Vgs2, 0.50 V at ss -40 degC, and RFOUT at MR4's Vgs,
-  0.41 to 0.47 V, so M3 sat 7 to 61 mV inside triode there. RD3 moves RFOUT under GB4, but RFOUT then leaves
-  M4 under 50 mV at ff 125 degC, where GB4 is 0.16 V lower, and the follower's leg (VR3T, two Vgs over VSS)
-  misses at ss -40 degC whatever RD3 does. Scratch runs of hand-picked choices (working copies of commit
-  a4ea530, ngspice at the same four points, not committed) held 50 mV everywhere with M3 at X only with M2 at
-  112 to 170 um and M3 at 165 to 220 um in weak inversion, and read -6.8 dB at best, under the gain_floor row.
-  Choices with M3 at VDD read -2.7 to -5.4 dB in the same runs, though most of them left the follower's leg
+  blocks/uwb_lna/search_start.json` (seed 29, committed with its result in fdd807a) ran 240 candidates, 96 drawn
+  whole and the rest changed from the best so far, at ss -40, ff -40, ss 125 and ff 125 degC with the real bias,
+  and dropped 158 draws over 1.5 mW by its estimate before simulation. A candidate is kept when every point holds
+  power (code 7 too, and 0.12 mW for mismatch), S11, mu, our gain_floor row and 50 mV of Vds - Vdsat. Eleven
+  were kept, and the best least gain was -4.60 dB (draw 102). The most frequent refusals were the gain floor
+  (279 point refusals), S11 (220), the follower's leg mp6 (95), M4 (85) and M3 (43) under 50 mV.
+- M3's drain at X, the plan's current reuse, lost. The search kept none of its 99 candidates with M3 at X,
+  against 11 of 141 with M3 at VDD. X sits at VDD less Vgs2, 0.50 V at ss -40 degC, and RFOUT at MR4's Vgs,
+  0.41 to 0.47 V, so M3 sat 7 to 61 mV inside triode there in the first runs. RD3 moves RFOUT under GB4, but
+  RFOUT then leaves M4 under 50 mV at ff 125 degC, where GB4 is 0.16 V lower, and the follower's leg (VR3T, two
+  Vgs over VSS) misses at ss -40 degC whatever RD3 does. Scratch runs of hand-picked choices (working copies of
+  commit a4ea530, ngspice at the same four points, not committed) held 50 mV everywhere with M3 at X only with
+  M2 at 112 to 170 um and M3 at 165 to 220 um in weak inversion, and read -6.8 dB at best, under the gain_floor
+  row. Choices with M3 at VDD read -2.7 to -5.4 dB in the same runs, though most of them left the follower's leg
   under 50 mV until the mirror's unit grew.
 - The mirror's unit went from 2/1 to 24/1 um, in weak inversion, so the follower's leg keeps its 50 mV.
+- A first search run, whose power estimate left M3's current out when its drain is at VDD (commit 3d1ca6c, since
+  repaired and tested), kept 5 candidates and reached -4.49 dB at the four points and -4.65 dB at the nine in
+  `signoff run` on 33ffb0a, with 0.27 to 0.28 mA in the follower, IIP3 of -14.01 to -9.99 dBm and NF up to 16.68
+  dB. The repaired search chose another draw.
 
-`signoff run signoff/uwb_lna.toml -j 6` on commit 33ffb0a, on the schematic:
+`signoff run signoff/uwb_lna.toml -j 4` on commit fdd807a, on the schematic:
 
 | Corner | Temp (degC) | Power (mW) | S11 (dB) | Gain (dB) | NF (dB) | IIP3 (dBm) | mu |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | -40 | 1.224 | -8.81 | -0.94 | 12.35 | -13.20 | 1.059 |
-| tt | 27 | 1.231 | -9.49 | -2.15 | 14.06 | -12.05 | 1.060 |
-| tt | 125 | 1.242 | -10.53 | -4.65 | 16.68 | -9.99 | 1.059 |
-| ss | -40 | 1.208 | -9.00 | -0.19 | 11.88 | -14.01 | 1.057 |
-| ss | 27 | 1.223 | -9.68 | -1.57 | 13.71 | -12.16 | 1.058 |
-| ss | 125 | 1.240 | -10.71 | -4.24 | 16.41 | -10.16 | 1.057 |
-| ff | -40 | 1.237 | -8.72 | -0.92 | 12.36 | -13.65 | 1.061 |
-| ff | 27 | 1.238 | -9.40 | -2.09 | 14.05 | -12.53 | 1.061 |
-| ff | 125 | 1.257 | -10.44 | -4.49 | 16.58 | -10.37 | 1.060 |
+| tt | -40 | 1.139 | -8.62 | -0.23 | 11.85 | -14.56 | 1.061 |
+| tt | 27 | 1.144 | -9.23 | -1.60 | 13.61 | -13.46 | 1.064 |
+| tt | 125 | 1.154 | -10.15 | -4.59 | 16.25 | -11.21 | 1.067 |
+| ss | -40 | 1.125 | -8.29 | 0.35 | 11.50 | -15.05 | 1.059 |
+| ss | 27 | 1.137 | -9.41 | -1.09 | 13.30 | -13.72 | 1.063 |
+| ss | 125 | 1.151 | -10.32 | -3.99 | 15.98 | -11.49 | 1.065 |
+| ff | -40 | 1.151 | -8.54 | -0.16 | 11.84 | -14.83 | 1.062 |
+| ff | 27 | 1.151 | -9.15 | -1.56 | 13.62 | -13.66 | 1.066 |
+| ff | 125 | 1.168 | -10.09 | -4.60 | 16.21 | -11.33 | 1.068 |
 
-gain_mc reads -2.90 to -0.49 dB over the 30 samples at tt. The worst gain is -4.65 dB against attempt 2's
--4.64 dB, so the attempt gained nothing at the worst point, while the best point fell from 0.84 to -0.19 dB.
-The hand model at tt 27 degC (sizing.py's table) splits it by stage: at 3.9 GHz the common gate gives +5.8 dB,
-the common source -2.3 dB (Ld is tuned near the top of the band) and the output stage -5.5 dB; at 10.6 GHz the
-common gate +0.6 dB, the common source +8.2 dB and the output stage -8.8 dB. The output stage still loses the
-most, because 0.28 mA gives gm3 of 4.1 to 4.7 mS (ngspice operating points at tt 27, tt 125 and ss -40 degC)
+gain_mc reads -2.48 to -0.34 dB over the 30 samples at tt. The worst gain is -4.60 dB against attempt 2's
+-4.64 dB, so the attempt gained 0.04 dB at the worst point, and the best point fell from 0.84 to 0.35 dB. The hand
+model at tt 27 degC (sizing.py's table) splits the gain by stage: at 3.9 GHz the common gate gives +5.6 dB, the
+common source -2.4 dB (Ld is tuned near the top of the band) and the output stage -4.6 dB; at 10.6 GHz the
+common gate 0.0 dB, the common source +8.6 dB and the output stage -8.8 dB. The output stage still loses the
+most, because 0.21 mA gives gm3 of 3.4 to 3.9 mS (ngspice operating points at tt 27, ff 125 and ss -40 degC)
 against the 10 mS of 150 fF at 10.6 GHz, and the current it took from M1 costs the input stage's gain.
 
 The gain row stays unmet. With this attempt it has three recorded attempts, and the analysis of section "Reach
@@ -848,16 +856,16 @@ with this topology on 1.5 mW. signoff/pending keeps it with its best figure.
 
 ## NF, attempt 3 of 3
 
-The NF rose from 9.21 to 13.88 dB (attempt 2 with the coils under the fringe) to 11.88 to 16.68 dB. Three things
+The NF rose from 9.21 to 13.88 dB (attempt 2 with the coils under the fringe) to 11.50 to 16.25 dB. Three things
 changed:
 
 - M1 carries 0.63 mA in place of 0.85 mA, so gm1 + gmb1 falls to 10.4 to 13.0 mS and M1 alone takes F - 1 of
   0.87 to 1.81 (table of section "Reach of the gain, NF and IIP3 rows"), 4.5 dB of NF at 125 degC before
-  anything else. sizing.py's check of gm1 + gmb1 at ss 125 degC (13.8 mS, from design review B2) reads 10.61 mS
+  anything else. sizing.py's check of gm1 + gmb1 at ss 125 degC (13.8 mS, from design review B2) reads 10.59 mS
   and stays a listed miss, because the gate coil holds S11 with less gm.
 - The output stage's noise counts for more, since the gain ahead of it is lower: M3 and M4 give 53 % of the
   output noise at 3.9 GHz (section "Noise shares at the worst point").
-- The gate coil's loss sits in M1's gate and gives 7.5 % at 10.6 GHz.
+- The gate coil's loss sits in M1's gate and gives 9.0 % at 10.6 GHz.
 
 The first two attempts recorded the NF beside the gain (sections "Gain, attempt 1 of 3" and "Gain, attempt 2 of
 3", 7.5 to 12.4 dB and 6.3 to 10.8 dB before the coils' loss was counted). The NF row stays unmet, out of reach with
@@ -865,14 +873,14 @@ this topology on 1.5 mW, and signoff/pending keeps it with its best figure.
 
 ## IIP3, attempt 3 of 3
 
-The iip3 bench gives a value at all nine points, -14.01 dBm (ss -40 degC) to -9.99 dBm (tt 125 degC), where
+The iip3 bench gives a value at all nine points, -15.05 dBm (ss -40 degC) to -11.21 dBm (tt 125 degC), where
 attempt 2 gave none at the six points under 125 degC and -18.22 to -19.02 dBm at 125 degC. The follower's
-current rose three times, and its hand bound by 12 to 15 dB. The intercept is highest where the gain is lowest,
-and the least intercept, at ss -40 degC, is 4 dB under -10 dBm. tt 125 degC reaches -9.99 dBm, 0.01 dB short,
-and the other eight points miss by 0.2 to 4.0 dB. At 125 degC the bench lies about 5 dB under the follower's
-bound, so M3's cut-off no longer sets the intercept alone there. The IIP3 row stays unmet after attempts 1 and 2
-(no value at most points) and this one, out of reach on 1.5 mW with this topology as long as a higher gain costs
-intercept dB for dB, and signoff/pending keeps it with its best figure.
+current rose 2.2 times, and its hand bound by 11 to 14 dB. The intercept is highest where the gain is lowest,
+and every point misses -10 dBm, by 1.2 to 5.1 dB. At 125 degC the bench lies about 5 dB under the follower's
+bound, so M3's cut-off no longer sets the intercept alone there. The first search run's draw, with 0.27 mA in
+the follower, reached -9.99 dBm at tt 125 degC and -14.01 dBm at ss -40 degC. The IIP3 row stays unmet after
+attempts 1 and 2 (no value at most points) and this one, out of reach on 1.5 mW with this topology as long as a
+higher gain costs intercept dB for dB, and signoff/pending keeps it with its best figure.
 
 ## Noise shares at the worst point
 
@@ -896,44 +904,44 @@ raw file and read by its tab-separated names. The source carries its 290 K by dt
 125 degC, not committed, a resistor given temp=16.85 had the thermal noise of 317 K.
 
 The table comes from `taskset -c 6,7 .venv/bin/python -m furb.studies.noise_shares --corner tt --temp 125` on
-commit e49dc4f (attempt 3), in percent of the total output noise, at tt 125 degC, the nf row's worst point in the
-signoff run on 33ffb0a. CX, C1, C2 and C4 each give under 0.005 % and are left out.
+commit fdd807a (attempt 3), in percent of the total output noise, at tt 125 degC, the nf row's worst point in the
+signoff run on fdd807a. CX, C1, C2 and C4 each give under 0.005 % and are left out.
 
 | Instance | 3.9 GHz | 6 GHz | 10.6 GHz |
 |----------|--------:|------:|---------:|
-| LS | 1.34 | 1.82 | 0.73 |
-| M1 | 8.48 | 11.68 | 4.87 |
-| LG | 0.90 | 2.49 | 7.47 |
-| R1 | 7.39 | 6.85 | 0.88 |
-| L1 | 4.61 | 5.64 | 1.39 |
-| RB2 | 0.16 | 0.33 | 0.18 |
-| M2 | 10.36 | 21.28 | 45.01 |
-| LD | 9.10 | 10.61 | 10.30 |
-| RB3 | 0.09 | 0.32 | 1.03 |
-| M3 | 30.25 | 18.31 | 14.47 |
-| LO | 2.08 | 1.97 | 1.12 |
-| M4 | 23.00 | 13.83 | 8.64 |
-| M6 | 0.01 | 0.01 | 0.00 |
-| RB4 | 0.06 | 0.06 | 0.09 |
-| RD3 | 0.00 | 0.01 | 0.00 |
+| LS | 1.42 | 1.52 | 0.63 |
+| M1 | 9.24 | 10.05 | 4.82 |
+| LG | 1.04 | 2.37 | 9.01 |
+| R1 | 8.35 | 6.56 | 0.92 |
+| L1 | 4.16 | 4.33 | 1.19 |
+| RB2 | 0.18 | 0.29 | 0.16 |
+| M2 | 8.71 | 20.64 | 43.95 |
+| LD | 7.74 | 10.25 | 10.07 |
+| RB3 | 0.08 | 0.31 | 1.00 |
+| M3 | 30.34 | 20.38 | 14.65 |
+| LO | 3.50 | 3.64 | 2.14 |
+| M4 | 22.73 | 15.20 | 7.57 |
+| M6 | 0.03 | 0.02 | 0.01 |
+| RB4 | 0.07 | 0.13 | 0.13 |
+| RD3 | 0.00 | 0.00 | 0.00 |
 | bias | 0.02 | 0.02 | 0.02 |
-| source | 2.15 | 4.77 | 3.78 |
+| source | 2.37 | 4.29 | 3.72 |
 | sum | 100.00 | 100.00 | 100.00 |
-| NF from the shares (dB) | 16.675 | 13.212 | 14.221 |
-| NF of the noise bench (dB) | 16.675 | 13.212 | 14.221 |
+| NF from the shares (dB) | 16.248 | 13.677 | 14.291 |
+| NF of the noise bench (dB) | 16.248 | 13.677 | 14.291 |
 
-- At 3.9 GHz the output stage gives 53 % of the noise, M3 30 % and M4 23 %. M4 is 120 um wide at gm/ID 16.5
-  so that its Vgs keeps the follower's leg in saturation, and its channel noise reaches RFOUT directly.
-- At 10.6 GHz M2 leads with 45 %, and the gate coil LG gives 7.5 %: its loss sits in M1's gate, where M1
+- At 3.9 GHz the output stage gives 53 % of the noise, M3 30 % and M4 23 %, and their channel noise reaches
+  RFOUT with little gain ahead of it to outweigh it.
+- At 10.6 GHz M2 leads with 44 %, and the gate coil LG gives 9.0 %: its loss sits in M1's gate, where M1
   amplifies it as a common-source stage would.
-- The source gives only 2.2 to 4.8 %, against 4.1 to 11.4 % in attempt 2 (commit c0bcd0b, ff 125 degC), so
+- The source gives only 2.4 to 4.3 %, against 4.1 to 11.4 % in attempt 2 (commit c0bcd0b, ff 125 degC), so
   every stage after M1 outweighs the input it amplifies.
 
 The shares are taken against ngspice's own total (onoise_spectrum), and the study fails when they sum more than
 0.5 % off 100 %, as they do when an element's vector is missed. As a second calculation the study forms the NF
 as 10 log10 of the summed output noise over the source's share, and holds it within 0.1 dB of the NF that the
 noise bench's own control lines give at the same sweep point with a noiseless source. The two agree to 0.001 dB,
-and 16.68 dB at 3.9 GHz is the nf row's worst in the signoff run on 33ffb0a.
+and 16.25 dB at 3.9 GHz is the nf row's worst in the signoff run on fdd807a.
 
 The run takes 15 s on two cores, most of it the build of the block from params.json. tests/test_noise_shares.py
 holds the study against a divider of two unequal resistors in both orders, where the upper one's share is

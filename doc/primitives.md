@@ -576,7 +576,7 @@ and Ld as one coil, and the output coil). ind2_w8u_s2u1_d150u_n2 is the wide coi
 sides lie 2.1 um apart under IND. The row `ind_srf` holds the least self-resonance of an extracted coil, with
 LB and the substrate grounded, above 20 GHz at every corner and temperature. The figures below come from
 `signoff run signoff/primitives.toml` on commit e8b955e (ind bench, klayout-pex netlists, tt), and for Ls, Lg
-and the output coil of the signal path's third attempt on commit 33ffb0a. Each coil's datasheet in
+and the output coil of the signal path's third attempt on commit fdd807a. Each coil's datasheet in
 doc/datasheets gives all nine points.
 
 | Cell | L at 1 GHz | L at 6 GHz | Q at 6 GHz | Q at 6 GHz, 125 degC | Self-resonance, 27 degC | Least |
@@ -586,10 +586,10 @@ doc/datasheets gives all nine points.
 | ind2_w8u_s2u1_d150u_n2 | 1.382 nH | 1.430 nH | 8.79 | 7.68 | 20.6 GHz | 20.6 GHz |
 | ind2_w4u_s2u1_d72u_n4 | 2.311 nH | 2.321 nH | 5.60 | 4.79 | 21.7 GHz | 21.6 GHz |
 | ind2_w2u_s2u1_d60u_n5 | 3.000 nH | 2.831 nH | 2.75 | 2.28 | 23.6 GHz | 23.4 GHz |
-| ind2_w2u_s2u1_d63u_n4 (Ls) | 2.082 nH | 1.879 nH | 2.41 | 2.01 | 29.9 GHz | 29.7 GHz |
-| ind2_w5u_s2u1_d124u_n2 (Lg) | 1.186 nH | 1.144 nH | 5.27 | 4.53 | 27.5 GHz | 27.5 GHz |
+| ind2_w2u4_s2u1_d63u_n4 (Ls) | 2.057 nH | 1.904 nH | 2.69 | 2.22 | 28.4 GHz | 28.3 GHz |
+| ind2_w5u_s2u1_d131u_n2 (Lg) | 1.266 nH | 1.231 nH | 5.39 | 4.64 | 26.0 GHz | 25.9 GHz |
 | ind2_w2u_s2u1_d54u_n6 (L1, Ld) | 3.816 nH | 3.727 nH | 2.92 | 2.41 | 20.3 GHz | 20.2 GHz |
-| ind2_w4u_s2u1_d127u_n2 (output coil) | 1.262 nH | 1.197 nH | 4.56 | 3.95 | 27.9 GHz | 27.9 GHz |
+| ind2_w3u_s2u1_d135u_n2 (output coil) | 1.415 nH | 1.310 nH | 2.92 | 2.45 | 27.4 GHz | 27.2 GHz |
 
 The least self-resonance, 20.18 GHz at 125 degC, belongs to L1 and Ld. Under the band's fringe no coil of
 3.7 nH or more reaches 21 GHz in Python at the PCell's least d, so the grid stops there.
@@ -704,8 +704,8 @@ deck's log and the reasons from the cross-reference of its database, and a run t
 | ind2_w3u_s2u1_d59u_n5 | 1 | match |  |
 
 The former Ls (ind2_w2u4_s2u1_d64u_n5) and output coil (ind2_w3u_s2u1_d59u_n5) have since left the grid for the
-third attempt's Ls, Lg and output coil, which `.venv/bin/python -m furb.studies.kit_lvs ind2_w2u_s2u1_d63u_n4
-ind2_w5u_s2u1_d124u_n2 ind2_w4u_s2u1_d127u_n2` on commit 33ffb0a matched, 3 of 3. signoff's drc passed 45 of 45
+third attempt's Ls, Lg and output coil, which `.venv/bin/python -m furb.studies.kit_lvs ind2_w2u4_s2u1_d63u_n4
+ind2_w5u_s2u1_d131u_n2 ind2_w3u_s2u1_d135u_n2` on commit fdd807a matched, 3 of 3. signoff's drc passed 45 of 45
 cells and its lvs 39 of 45 on the same commit, with the six rings and pads open as before.
 
 On 4ab484a 35 of the 44 cells matched, and the nine misses were of two kinds.
