@@ -994,6 +994,11 @@ it, as the study's own diff does. Were M6 15 um or wider, the dc bench's followe
 current) would fall by 10.6 % (15 um) and 13.3 % (20 um) at ff 125 degC on removal, but only by 4.2 and 5.4 %
 at tt 27 degC.
 
+On attempt 3's sizes (`taskset -c 4-7 .venv/bin/python -m furb.studies.m6_sweep --jobs 4` on commit fdd807a)
+the picture holds. From 0.3 to 20 um M6 lowers the least gain by 0.33 dB and lifts the IIP3 by 0.84 dB at ff 125
+degC, and removing it moves no figure by more than 0.01 dB or 0.1 %, so M6 stays at 0.3 um and the planted
+removal still waits for the layout's lvs.
+
 The sweep took 143 and 161 s in two runs on two cores, with nine builds of the block at about 13 s each and
 eighteen iip3 transients at about 10 s each. tests/test_m6_sweep.py holds the rebuilt netlists against the one
 as drawn by their diff (M6 at 5 um in 2 fingers, and M6 removed), refuses a netlist with another device changed
