@@ -882,6 +882,29 @@ the follower, reached -9.99 dBm at tt 125 degC and -14.01 dBm at ss -40 degC. Th
 attempts 1 and 2 (no value at most points) and this one, out of reach on 1.5 mW with this topology as long as a
 higher gain costs intercept dB for dB, and signoff/pending keeps it with its best figure.
 
+## Least power of each row
+
+`furb/studies/least_power.py` runs the search of section "Gain, attempt 3 of 3" at budgets of 1.5, 2, 2.5 and
+3 mW, each from the same start and seed, and the iip3 bench on the three kept candidates with the greatest
+least gain at the search's four points. A study, not a design: the budget replaces the power row's 1.5 mW in the
+search's own limits. `taskset -c 0-3 .venv/bin/python -m furb.studies.least_power --jobs 4 --count 48` on commit
+fdd807a:
+
+| budget mW | kept | best least gain dB | least worst NF dB (any kept) | best least IIP3 dBm (top 3 by gain) |
+|---:|---:|---:|---:|---:|
+| 1.5 | 1 | -4.64 | 16.32 | -15.4 |
+| 2 | 0 | none kept | none kept | no value |
+| 2.5 | 2 | -3.96 | 15.93 | -13.4 |
+| 3 | 1 | -4.56 | 16.17 | -15.3 |
+
+No budget up to 3 mW meets the gain, NF or IIP3 row in this study. It is a weak bound: at 48 candidates a budget
+the search keeps 0 to 2, because most draws miss S11, the gain floor or a device's 50 mV before they reach the
+larger currents, and the 240-candidate search at 1.5 mW did better (-4.60 dB). The hand bounds of section "Reach
+of the gain, NF and IIP3 rows" say what more power must buy: the IIP3 bound rises 6 dB for each doubling of the
+follower's current at a fixed gain, and M1's share of the NF falls only as gm1 + gmb1 rises, so the NF row would
+need M1 near its attempt 2 current and the stages behind it with far more gain than 3 mW left them here. A longer
+study (more candidates at each budget, and starts drawn for each budget) was not run.
+
 ## Noise shares at the worst point
 
 `python -m furb.studies.noise_shares` runs the noise bench's netlist at one point, ff 125 degC unless `--corner`
