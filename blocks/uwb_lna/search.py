@@ -1,16 +1,15 @@
 """The search over the signal path's free parameters, whose best draw is blocks/uwb_lna/choice.json.
 
-Each candidate is a draw, from a fixed seed, of M1's ratio to its replica, the follower's ratio and leg, each
-stage's gm/ID at tt 27 degC, R1 and the five coils; sizing.derive() turns it into the block's sizes through the gm/ID
-tables. A candidate whose estimated power is over the budget, or one of whose coils resonates under COIL_SRF_LEAST,
-is dropped before simulation. The rest are run with the real bias (the block's own netlist, trim code 4) at
-POINTS, the corners where the first builds of this topology read the least gain (125 degC), the worst S11 and the
-least headroom (-40 degC): the dc, ac, sp and noise benches of blocks/uwb_lna/benches.py and an operating point.
-A candidate is kept when every point holds power (code 7 too), S11, mu and 50 mV of Vds - Vdsat on the devices
-sizing.py asks it of; of those, the one with the greatest least gain is the choice. NF and IIP3 are printed, not
-chosen on.
+A candidate is a choice as sizing.derive() reads it: M1's ratio to its replica, the follower's ratio and leg, each
+stage's gm/ID at tt 27 degC, R1, RD3's drop, the mirror's unit width, C4, M3's drain (X or VDD) and the five
+coils. A draw whose estimated power is over the budget is dropped before simulation, and every coil drawn
+resonates at COIL_SRF_LEAST or more in the coil model. The rest run with the real bias (the block's own netlist,
+trim code 4) at POINTS: the dc, ac, sp and noise benches of blocks/uwb_lna/benches.py and an operating point. A
+candidate is kept when every point holds power (code 7 too, with MISMATCH_MW to spare), S11, mu, our gain_floor
+row and 50 mV of Vds - Vdsat on the devices sizing.py asks it of; of those, the one with the greatest least gain
+is the choice. NF and IIP3 are printed, not chosen on.
 
-    python blocks/uwb_lna/search.py --count 240 --jobs 6            writes choice.json
+    python blocks/uwb_lna/search.py --count 240 --jobs 6 --start blocks/uwb_lna/search_start.json
     python blocks/uwb_lna/search.py --budget-mw 2.0 --out FILE      the same search at another power (a study)
 """
 import argparse
@@ -48,8 +47,8 @@ COIL_SRF_LEAST = 20e9
 # the unit legs that code 7 adds to code 4 into T1
 CODE7_UNITS = 3
 # what a draw may take
-RANGES = {"m1_ratio": (8, 24), "follower_ratio": (8, 32), "follower_units": (2, 12), "r1_ohm": (20.0, 200.0), "shift_v": (0.02, 0.25),
-          "mirror_w": (2.0, 4.0, 8.0, 12.0, 16.0, 24.0), "m3_drain": ("X", "VDD"),
+RANGES = {"m1_ratio": (8, 24), "follower_ratio": (8, 32), "follower_units": (2, 12), "r1_ohm": (20.0, 200.0),
+          "shift_v": (0.02, 0.25), "mirror_w": (2.0, 4.0, 8.0, 12.0, 16.0, 24.0), "m3_drain": ("X", "VDD"),
           "gm_id": {"m1": (12.0, 20.0), "m2": (12.0, 22.0), "m3": (14.0, 22.0), "m4": (14.0, 22.0)}}
 # the first RANDOM candidates are drawn whole; each later one changes the best so far (by score()) in a few
 # places, a generation of GENERATION candidates at a time, so that the result does not hang on the order of the runs
@@ -119,8 +118,8 @@ def change_coil(rng, key, old):
 def change(rng, choice):
     """A copy of choice with each free parameter changed with probability CHANGE, at least one of them."""
     new = json.loads(json.dumps(choice))
-    keys = ["m1_ratio", "follower_ratio", "follower_units", "r1_ohm", "shift_v", "mirror_w", "m3_drain", "c4", *(f"gm_id.{key}" for key in RANGES["gm_id"]),
-            "ls", "lg", "l1", "ld", "lo"]
+    keys = ["m1_ratio", "follower_ratio", "follower_units", "r1_ohm", "shift_v", "mirror_w", "m3_drain", "c4",
+            *(f"gm_id.{key}" for key in RANGES["gm_id"]), "ls", "lg", "l1", "ld", "lo"]
     picked = [key for key in keys if rng.random() < CHANGE] or [rng.choice(keys)]
     for key in picked:
         if key.startswith("gm_id."):
