@@ -1,8 +1,14 @@
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from furb.draw import Box, Canvas, nm
 from furb.primitives.params import check_name
 
-ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY", "MXR90", "MYR90")
+# rotation in quarter turns and mirror at the x axis before it, as klayout.db.Trans takes them
+ORIENTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
+                "MX": (0, True), "MY": (2, True), "MXR90": (1, True), "MYR90": (3, True)}
+LABELS = ("pin", "text")
 
 
 @dataclass
@@ -12,13 +18,46 @@ class Instance:
     at: tuple = (0.0, 0.0)        # um
     orientation: str = "R0"
 
+    @property
+    def trans(self):
+        rotation, mirror = ORIENTATIONS[self.orientation]
+        return db.Trans(rotation, mirror, nm(self.at[0]), nm(self.at[1]))
+
+    def box(self, box):
+        """A box of the cell in the block's nm."""
+        placed = self.trans * box.to_db()
+        return Box(placed.left, placed.bottom, placed.right, placed.top)
+
+    def port(self, name):
+        for port in self.cell.ports:
+            if port.name == name:
+                return port.layer, self.box(port.box)
+        raise ValueError(f"{self.name} ({self.cell.name}) has no port {name}")
+
 
 @dataclass
 class Route:
     net: str
     layer: str
-    points: list
-    width: float                  # um
+    points: list                  # nm
+    width: int                    # nm
+
+
+@dataclass
+class Via:
+    net: str
+    point: tuple                  # nm
+    low: str                      # metal below
+    high: str                     # metal above
+    count: int                    # vias a side of the array
+    bare: tuple = ()              # metals that get no pad (the port's own, or a wire's)
+
+
+@dataclass
+class Pin:
+    net: str
+    layer: str
+    box: Box                      # nm
 
 
 @dataclass
@@ -31,6 +70,8 @@ class Block:
     instances: dict = field(default_factory=dict)
     nets: dict = field(default_factory=dict)
     routes: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
 
     def __post_init__(self):
         check_name(self.name)
@@ -67,11 +108,75 @@ class Block:
                     raise ValueError(f"{terminal} is on {name} already, so it can't join {net}")
             self.nets.setdefault(net, []).append(terminal)
 
-    def route(self, net, layer, points, width):
-        """A wire for the layout, kept until the block is drawn."""
+    def route(self, net, layer, points, width, unit="um"):
+        """A wire for the layout, kept until the block is drawn; points and width in um or nm."""
         if net not in self.nets:
             raise ValueError(f"no net {net} in {self.name} to route")
-        self.routes.append(Route(net, layer, list(points), width))
+        scale = (lambda value: nm(value)) if unit == "um" else int
+        self.routes.append(Route(net, layer, [(scale(x), scale(y)) for x, y in points], scale(width)))
+
+    def via(self, net, point, low, high, count=1, bare=(), unit="um"):
+        """A stack of via arrays from metal low to metal high, with a pad on each metal between."""
+        if net not in self.nets:
+            raise ValueError(f"no net {net} in {self.name} for a via")
+        scale = (lambda value: nm(value)) if unit == "um" else int
+        self.vias.append(Via(net, (scale(point[0]), scale(point[1])), low, high, count, tuple(bare)))
+
+    def pin(self, net, layer, box):
+        """A port of the block: its pin box in nm, labelled with the net's name in the top cell."""
+        if net not in self.ports:
+            raise ValueError(f"{net} is no port of {self.name}")
+        self.pins.append(Pin(net, layer, box))
+
+    def layout(self, kit):
+        """The block as one klayout.db layout: each cell placed once as a subcell, the wires, vias and pins
+        in the top cell."""
+        from furb.route import Rules, Stack, wire_boxes
+        canvas = Canvas(kit, self.name)
+        made = {}
+        for instance in self.instances.values():
+            cell = instance.cell
+            if cell.name not in made:
+                made[cell.name] = canvas.layout.create_cell(cell.name)
+                made[cell.name].copy_tree(cell.canvas.top)
+            canvas.top.insert(db.CellInstArray(made[cell.name].cell_index(), instance.trans))
+        for route in self.routes:
+            for box in wire_boxes(route.points, route.width):
+                canvas.box(route.layer, box)
+        rules = Rules(kit)
+        for via in self.vias:
+            for layer, box in Stack(rules, via.point, via.low, via.high, via.count, skip=via.bare).shapes:
+                canvas.box(layer, box)
+        for pin in self.pins:
+            canvas.pin(pin.layer, pin.box, pin.net, LABELS)
+        self._fill_notches(canvas, rules)
+        return canvas
+
+    def _fill_notches(self, canvas, rules):
+        """Fills each gap under the metal's spacing between two wires or pads of one net, which the kit's
+        deck reads as a notch: the net's shapes on a metal grown by half the spacing and shrunk back."""
+        from furb.route import Stack, wire_boxes
+        shapes = {}
+        for route in self.routes:
+            for box in wire_boxes(route.points, route.width):
+                shapes.setdefault((route.net, route.layer), []).append(box)
+        for via in self.vias:
+            for layer, box in Stack(rules, via.point, via.low, via.high, via.count, skip=via.bare).shapes:
+                if layer in rules.space:
+                    shapes.setdefault((via.net, layer), []).append(box)
+        for pin in self.pins:
+            shapes.setdefault((pin.net, pin.layer), []).append(pin.box)
+        for (net, layer), boxes in shapes.items():
+            if layer not in rules.space:
+                continue
+            drawn = db.Region()
+            for box in boxes:
+                drawn.insert(box.to_db())
+            drawn.merge()
+            half = rules.space[layer] // 2
+            fill = drawn.sized(half).sized(-half) - drawn
+            if not fill.is_empty():
+                canvas.top.shapes(canvas.index(layer)).insert(fill)
 
     def net_of(self, instance, port):
         terminal = f"{instance}.{port}"

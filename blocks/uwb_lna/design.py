@@ -5,7 +5,11 @@ import reprlib
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from furb.block import Block
+from furb.draw import Box, nm
+from furb.primitives.guard_ring import guard_ring
 from furb.primitives.capacitor import cmim_array
 from furb.primitives.inductor import inductor
 from furb.primitives.mirror import mirror
@@ -21,6 +25,7 @@ PORTS = ["RFIN", "RFOUT", "VDD", "VSS", "PD", "TRIM2", "TRIM1", "TRIM0"]
 # trim legs into the top of M1's replica stack, then the follower's replica stack
 LEGS = ["ref_n", "ref_p", "fixed", "trim0", "trim1", "trim2", "follower"]
 RESISTORS = {"rppd": rppd_array, "rsil": rsil_array}
+CORE_SWITCHES = ("MPD3", "MPD4", "MPD5", "MPD6")
 COILS = ("ls", "lg", "l1", "ld", "lo")
 CAPS = ("cx", "c1", "c2", "c4", "cg1")
 RESISTOR_KEYS = ("r1", "r1r", "rsr", "rb2", "rb3", "rb4", "rd3", "rg1", "rs", "rsh")
@@ -305,9 +310,11 @@ def build(sizes, name="uwb_lna", source="build()"):
     # NMOS switches take every NMOS bias gate and M2's gate to VSS; a PMOS switch lifts the mirror's gate VBP to
     # VDD, and another, off under PD, is RB2's feed G2F from VDD. MRS, on while PD = 0, opens RS's foot under PD,
     # so MN2's leakage from VBP at VDD finds no path to VSS.
+    # MPD3 to MPD6 switch the bias of M1 to M4 and sit with them inside the core's guard ring, as a cell of
+    # their own name so that the guard-ring rule can tell them from the switches outside
     for key, node in (("MPD1", "VBN"), ("MPD2", "SU"), ("MPD3", "G1"), ("MPD4", "VR3T"), ("MPD5", "GB4"),
                       ("MPD6", "G2")):
-        block.place(key, mos("switch", "n"))
+        block.place(key, mos("core_switch" if key in CORE_SWITCHES else "switch", "n", "switch"))
         block.connect(node, f"{key}.D")
         block.connect("PD", f"{key}.G")
     block.place("MPDP", mos("pswitch", "p"))
@@ -334,13 +341,226 @@ def build(sizes, name="uwb_lna", source="build()"):
     # every PMOS sits in a well on VDD
     sources = ["MSU1.S", "MPDP.S", "MPU.S", "MFD.S", *(f"MTP{bit}.S" for bit in range(3))]
     join("VDD", "LD.LA", "MP.S", "MP.B", *sources, *(f"{key}.B" for key in p_side))
+
+    floorplan(block)
+    # the RF core's guard ring: a p+ ring on VSS round M1 to M6 and their bias switches
+    inner = core_box(block)
+    block.place("GR", cell("guard", "the core's outline", guard_ring, round(inner.width / 1000, 2),
+                           round(inner.height / 1000, 2), GUARD_RING), at=(inner.left / 1000, inner.bottom / 1000))
+    join_vss = "GR.VSS"
+    block.connect("VSS", join_vss)
     return block
+
+
+# LAYOUT
+# Placement follows the plan's section on the layout: the pad and five coils in two rows whose pins face a strip
+# between them, each winding at least the larger outer diameter from every other winding and from the pad, the
+# RF core in the strip inside one guard ring, the bias and the trim DAC beside the pad.
+TOP_ROW = ("LS", "LG", "L1")
+BOTTOM_ROW = ("LO", "LD")
+CORE = ("M1", "M2", "M3", "M4", "M6", *CORE_SWITCHES)
+GUARD_RING = 2.0          # um, width of the core's p+ ring
+GUARD_MARGIN = 6.0        # um from the core's cells to the ring, room for the stacks and wires inside it
+GAP = 6.0                 # um between the cells of the bias rows, room for stubs and wires
+COIL_MARGIN = 2.0         # um over the least spacing of two windings
+STRIP = 120.0             # um between the tie rings of the two coil rows
+
+
+def _winding(instance):
+    """The coil's or pad's outline on its top metal in block nm, and its outer diameter in nm."""
+    cell = instance.cell
+    index = cell.canvas.layout.find_layer(*cell.kit.layer("TopMetal2"))
+    local = cell.canvas.top.bbox_per_layer(index)
+    box = instance.box(Box(local.left, local.bottom, local.right, local.top))
+    return box, max(box.width, box.height)
+
+
+def _distance(a, b):
+    dx = max(0, a.left - b.right, b.left - a.right)
+    dy = max(0, a.bottom - b.top, b.bottom - a.top)
+    return math.hypot(dx, dy)
+
+
+def coil_spacing(block):
+    """Each pair of windings (and the pad) with its spacing and the larger outer diameter, in um."""
+    keys = ["PAD", *TOP_ROW, *BOTTOM_ROW]
+    outlines = {key: _winding(block.instances[key]) for key in keys}
+    pairs = []
+    for n, a in enumerate(keys):
+        for b in keys[n + 1:]:
+            (box_a, d_a), (box_b, d_b) = outlines[a], outlines[b]
+            pairs.append((a, b, _distance(box_a, box_b) / 1000, max(d_a, d_b) / 1000))
+    return pairs
+
+
+def _bounds(instance):
+    """The cell's outline in block nm where it stands now."""
+    box = instance.cell.canvas.bounds()
+    return instance.box(Box(box.left, box.bottom, box.right, box.top))
+
+
+def _put(block, key, left, bottom, orientation="R0"):
+    """Places key with its outline's lower-left corner at (left, bottom) in um."""
+    instance = block.instances[key]
+    instance.orientation = orientation
+    instance.at = (0.0, 0.0)
+    box = _bounds(instance)
+    instance.at = (round(left - box.left / 1000, 2), round(bottom - box.bottom / 1000, 2))
+    return _bounds(instance)
+
+
+def _pack(block, keys, left, bottom, right, gap=GAP):
+    """keys in rows from (left, bottom) up, each row as far as right; returns the top of the last row in um."""
+    x, y, row_top = left, bottom, bottom
+    for key in keys:
+        size = _bounds(block.instances[key])
+        width, height = size.width / 1000, size.height / 1000
+        if x > left and x + width > right:
+            x, y = left, row_top + gap
+        placed = _put(block, key, x, y)
+        x = placed.right / 1000 + gap
+        row_top = max(row_top, placed.top / 1000)
+    return row_top
+
+
+def floorplan(block):
+    """Where each cell stands, in um; the block's lower-left corner ends at the origin."""
+    inst = block.instances
+    outline = {key: _winding(inst[key]) for key in (*TOP_ROW, *BOTTOM_ROW)}
+    radius = {key: outline[key][0].width / 2000 for key in outline}
+    diameter = {key: outline[key][1] / 1000 for key in outline}
+
+    # COILS: the top row's pins face down at y = top, the bottom row's face up at y = 0
+    ring_top = max(_bounds(inst[key]).top for key in TOP_ROW) / 1000
+    top = STRIP + 2 * 6.5
+    x = 0.0
+    for n, key in enumerate(TOP_ROW):
+        if n:
+            before = TOP_ROW[n - 1]
+            x += radius[before] + radius[key] + max(diameter[before], diameter[key]) + COIL_MARGIN
+        inst[key].at, inst[key].orientation = (round(x, 2), round(top, 2)), "R0"
+    # the pad's winding is its TopMetal2; its left edge under the first coil's, its exit's top on y = 0
+    pad_box, pad_side = _winding(inst["PAD"])
+    pad = _put(block, "PAD", 0, 0)
+    pad_box, pad_side = _winding(inst["PAD"])
+    shift_x = -radius[TOP_ROW[0]] - pad_box.left / 1000
+    shift_y = -pad_box.top / 1000
+    inst["PAD"].at = (round(inst["PAD"].at[0] + shift_x, 2), round(inst["PAD"].at[1] + shift_y, 2))
+    pad_box, pad_side = _winding(inst["PAD"])
+    x = pad_box.right / 1000
+    widest = pad_side / 1000
+    for n, key in enumerate(BOTTOM_ROW):
+        before_radius = 0.0 if n == 0 else radius[BOTTOM_ROW[n - 1]]
+        before_diameter = widest if n == 0 else diameter[BOTTOM_ROW[n - 1]]
+        x += before_radius + radius[key] + max(before_diameter, diameter[key]) + COIL_MARGIN
+        inst[key].at, inst[key].orientation = (round(x, 2), 0.0), "MX"
+
+    # THE STRIP: the core in a row inside the guard ring, caps and their bias resistors above it
+    strip_bottom, strip_top = 6.5, top - 6.5
+    ls_x, lg_x, l1_x = (inst[key].at[0] for key in TOP_ROW)
+    lo_x, ld_x = (inst[key].at[0] for key in BOTTOM_ROW)
+    core_bottom = strip_bottom + GAP + GUARD_RING + GUARD_MARGIN
+    _put(block, "M1", ls_x + 60, core_bottom)
+    m1 = _bounds(inst["M1"])
+    _put(block, "R1", m1.right / 1000 + GAP, core_bottom)
+    _put(block, "MPD3", _bounds(inst["R1"]).right / 1000 + GAP, core_bottom)
+    _put(block, "M3", lo_x - 20, core_bottom)
+    _put(block, "M4", _bounds(inst["M3"]).right / 1000 + GAP, core_bottom)
+    _put(block, "M6", _bounds(inst["M4"]).right / 1000 + GAP, core_bottom)
+    _put(block, "MPD4", _bounds(inst["M6"]).right / 1000 + GAP, core_bottom)
+    _put(block, "MPD5", _bounds(inst["MPD4"]).right / 1000 + GAP, core_bottom)
+    _put(block, "MPD6", ld_x - 30, core_bottom)
+    _put(block, "M2", _bounds(inst["MPD6"]).right / 1000 + GAP, core_bottom)
+    core = core_box(block)
+    above = core.top / 1000 + GUARD_RING + GAP
+    _put(block, "C4", _bounds(inst["M4"]).left / 1000, above)
+    _put(block, "RB4", _bounds(inst["C4"]).right / 1000 + GAP, above)
+    _put(block, "CG1", lg_x + 20, above)
+    _put(block, "RG1", _bounds(inst["CG1"]).right / 1000 + GAP, above)
+    _put(block, "C1", _bounds(inst["RG1"]).right / 1000 + 2 * GAP, above)
+    _put(block, "RB2", _bounds(inst["C1"]).right / 1000 + GAP, above)
+    _put(block, "C2", _bounds(inst["RB2"]).right / 1000 + GAP, above)
+    _put(block, "RB3", _bounds(inst["C2"]).right / 1000 + GAP, above)
+    _put(block, "CX", core.right / 1000 + GUARD_RING + 2 * GAP, strip_bottom + GAP, "R90")
+
+    # BIAS AND TRIM: the mirror upright beside the pad, the rest in rows beside it and under the pad
+    lo_left = _bounds(inst["LO"]).left / 1000
+    left = pad_box.right / 1000 + 10 + GAP
+    bottom = -_bounds(inst["LO"]).height / 1000 + 6.5
+    mirror = _put(block, "MP", left, bottom, "R90")
+    rows = ["MN1", "MN2", "RS", "MRS", "MSU1", "MSU2", "MSU3", "MPD1", "MPD2", "MPU", "MPDP", "MPDN",
+            "MB1", "MC1", "RSH", "MSK", "MFD", "MR3", "MR4", "RD3",
+            *(f"{kind}{bit}" for bit in range(3) for kind in ("MT", "MTP", "MTN"))]
+    _pack(block, rows, mirror.right / 1000 + GAP, bottom, lo_left - GAP)
+    _pack(block, ["R1R", "RSR"], _bounds(inst["LS"]).left / 1000, bottom, pad_box.right / 1000 + 10)
+
+    # the block's lower-left corner to the origin
+    cells = [_bounds(instance) for key, instance in inst.items()]
+    left = min(box.left for box in cells) / 1000
+    low = min(box.bottom for box in cells) / 1000
+    for instance in inst.values():
+        instance.at = (round(instance.at[0] - left, 2), round(instance.at[1] - low, 2))
+
+
+# WIRING
+# The RF nets run on TopMetal1 and TopMetal2, 2.2 um wide (over TopMetal2's least width and as wide as the pad of
+# a 2 x 2 TopVia1 array), so that 100 um of line adds about 1 ohm; the bias and supply nets run on Metal3 and
+# Metal4, 0.38 um wide (the pad that a single via needs for the least area) and 0.6 um for the supplies and the
+# gates that the caps drive.
+RF_NETS = ("RFIN", "GM1", "G1", "N1D", "N1L", "X", "N2D", "SO", "RFOUT")
+RF_WIDTH = 2.2
+RF_PITCH = 4.0
+BIAS_WIDTH = 0.38
+WIDE_NETS = {"VDD": 0.6, "VSS": 0.6, "G2": 0.6, "G3": 0.6, "G4": 0.6}
+BIAS_PITCH = 1.0
+EDGE_PORTS = ("VDD", "VSS", "PD", "TRIM2", "TRIM1", "TRIM0")
+EDGE_STEP = 12.0          # um between the bias ports at the bottom edge
+
+
+def keepouts(block):
+    """The coils' IND areas and the pad's square in block nm: no wire of another net enters them."""
+    boxes = []
+    for key in (*TOP_ROW, *BOTTOM_ROW):
+        cell = block.instances[key].cell
+        local = cell.canvas.top.bbox_per_layer(cell.canvas.layout.find_layer(*cell.kit.layer("IND")))
+        boxes.append(block.instances[key].box(Box(local.left, local.bottom, local.right, local.top)))
+    cell = block.instances["PAD"].cell
+    local = cell.canvas.top.bbox_per_layer(cell.canvas.layout.find_layer(*cell.kit.layer("dfpad")))
+    boxes.append(block.instances["PAD"].box(Box(local.left, local.bottom, local.right, local.top)))
+    return boxes
+
+
+def wire(block, kit):
+    """Routes every net of the block; returns what could not be joined."""
+    from furb.route import Pass, route_block
+    lo, ld = _bounds(block.instances["LO"]), _bounds(block.instances["LD"])
+    mirror = _bounds(block.instances["MP"])
+    rf = Pass(RF_NETS, [("TopMetal1", "h"), ("TopMetal2", "v")], nm(RF_PITCH), nm(RF_WIDTH),
+              edge=[("RFOUT", "bottom", (lo.right + ld.left) // 2)])
+    bias_nets = [net for net in block.nets if net not in RF_NETS and net not in ("VDD", "VSS")] + ["VDD", "VSS"]
+    edge = [(net, "bottom", mirror.left + nm(EDGE_STEP) * n) for n, net in enumerate(EDGE_PORTS)]
+    bias = Pass(bias_nets, [("Metal3", "h"), ("Metal4", "v")], nm(BIAS_PITCH), nm(BIAS_WIDTH),
+                {net: nm(width) for net, width in WIDE_NETS.items()}, counts=(1,), edge=edge)
+    missing = route_block(block, kit, [rf, bias], keepouts(block))
+    # RFIN's port is the pad itself
+    pad_layer, pad_box = block.instances["PAD"].port("PAD")
+    block.pin("RFIN", pad_layer, pad_box)
+    return missing
+
+
+def core_box(block):
+    """The inner box of the core's guard ring, in block nm: the core's cells and GUARD_MARGIN round them."""
+    boxes = [_bounds(block.instances[key]) for key in CORE]
+    margin = nm(GUARD_MARGIN)
+    return Box(min(b.left for b in boxes) - margin, min(b.bottom for b in boxes) - margin,
+               max(b.right for b in boxes) + margin, max(b.top for b in boxes) + margin)
 
 
 def main():
     parser = argparse.ArgumentParser(description="write the LNA's schematic and symbol")
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--out", default="build")
+    parser.add_argument("--gds", action="store_true", help="draw and route the layout as well")
     args = parser.parse_args()
     try:
         block = build(load_params(args.params)["sizes"], source=args.params)
@@ -352,6 +572,32 @@ def main():
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "spice" / f"{block.name}.spice").write_text(block.spice())
     (out / "sym" / f"{block.name}.sym").write_text(block.symbol())
+    if args.gds:
+        return write_layout(block, out)
+    return 0
+
+
+def write_layout(block, out):
+    """The block's GDS, its core description for the guard-ring rule and its report; 1 where a net is left
+    open."""
+    from furb.primitives.fingers import load_kit
+    kit = load_kit("ihp-sg13g2")
+    missing = wire(block, kit)
+    canvas = block.layout(kit)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    canvas.write(out / "gds" / f"{block.name}.gds")
+    core = {"ring": block.instances["GR"].cell.name,
+            "devices": sorted({block.instances[key].cell.name for key in CORE})}
+    (out / "gds" / f"{block.name}.core.json").write_text(json.dumps(core, indent=1) + "\n")
+    bounds = canvas.bounds()
+    area = bounds.width() * bounds.height() / 1e12
+    lines = [f"area: {bounds.width() / 1000:.2f} x {bounds.height() / 1000:.2f} um = {area:.4f} mm2",
+             *(f"spacing {a}-{b}: {gap:.1f} um, larger outer diameter {d:.1f} um"
+               for a, b, gap, d in coil_spacing(block)),
+             *(f"open: {item}" for item in missing)]
+    (out / "gds" / f"{block.name}.report.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

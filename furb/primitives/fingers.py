@@ -43,6 +43,8 @@ class Rules:
         self.mn_endcap_via_below = r("Mn_c1")
         self.mn_wide = r("Mn_e_w")
         self.mn_wide_space = r("Mn_e")
+        # lines at least this wide keep a wider space over a long run (M1.f, Mn.f); the source bar stays under it
+        self.widest_line = min(r("M1_f_w"), r("Mn_f_w"))
         self.vian = r("Vn_a")
         self.vian_space = r("Vn_b")
         self.mn_over_via_above = r("Vn_c")
@@ -271,6 +273,7 @@ class FingerRow:
         r, canvas, grid = self.r, self.canvas, self.r.grid
         self.source_half = snap_down(max(self.source_half, self.column_m1 // 2), grid)
         self.bar = max(r.mn_wide - grid, snap_down(int(self.activ.width * self.bar_per_activ), grid))
+        self.bar = min(self.bar, r.widest_line - grid)
         m1_bar_space = r.m1_wide_space if self.bar >= r.m1_wide else r.m1_space
         self.bar_space = r.mn_wide_space if self.bar >= r.mn_wide else r.mn_space
         top = self.lowest_other_m1 - m1_bar_space
