@@ -49,7 +49,7 @@ build/gds/%.gds build/spice/%.spice build/sym/%.sym build/lvs/%.cdl: $(SOURCES) 
 gds: $(GDS)
 
 # FURB's own layout rules on every built layout; a marker stops the build
-RULES := $(CELLS:%=build/rules/%.txt)
+RULES := $(CELLS:%=build/rules/%.txt) build/rules/uwb_lna.txt
 
 rules: $(RULES)
 
@@ -67,13 +67,18 @@ $(BENCHES) &: $(SOURCES) build/setup.stamp
 
 # THE LNA
 LNA_VIEWS := build/spice/uwb_lna.spice build/sym/uwb_lna.sym
+# the layout, its core description for the guard-ring rule, its report (area, coil spacings) and its LEF
+LNA_LAYOUT := build/gds/uwb_lna.gds build/gds/uwb_lna.core.json build/gds/uwb_lna.report.txt build/lef/uwb_lna.lef
 LNA_BENCHES := $(addprefix build/benches/uwb_lna/,dc.sp sp.sp ac.sp noise.sp iip3.sp trim.sp pd.sp \
   pd_release.sp startup_1us.sp startup_100us.sp)
 
 lna-views: $(LNA_VIEWS) $(LNA_BENCHES)
 
-$(LNA_VIEWS) &: blocks/uwb_lna/design.py blocks/uwb_lna/params.json $(SOURCES) build/setup.stamp
-	$(PY) blocks/uwb_lna/design.py --params blocks/uwb_lna/params.json --out build
+# the LNA's layout is a layout like the grid's, so make gds draws it too
+gds: $(LNA_LAYOUT)
+
+$(LNA_VIEWS) $(LNA_LAYOUT) &: blocks/uwb_lna/design.py blocks/uwb_lna/params.json $(SOURCES) build/setup.stamp
+	$(PY) blocks/uwb_lna/design.py --params blocks/uwb_lna/params.json --out build --gds
 
 $(LNA_BENCHES) &: blocks/uwb_lna/benches.py $(SOURCES) build/setup.stamp
 	$(PY) blocks/uwb_lna/benches.py --out build/benches/uwb_lna
@@ -122,11 +127,12 @@ build/pex/%.spice: build/gds/%.gds build/spice/%.spice build/kpex.stamp
 
 # committed copies of the views, which signoff's rebuilt check compares
 update-views: views models
-	mkdir -p views/spice views/sym views/lvs
-	rm -f views/spice/*.spice views/sym/*.sym views/lvs/*.cdl
+	mkdir -p views/spice views/sym views/lvs views/lef
+	rm -f views/spice/*.spice views/sym/*.sym views/lvs/*.cdl views/lef/*.lef
 	cp $(SPICE) $(word 1,$(LNA_VIEWS)) views/spice/
 	cp $(SYMBOLS) $(word 2,$(LNA_VIEWS)) views/sym/
 	cp $(LVS_NETLISTS) views/lvs/
+	cp build/lef/uwb_lna.lef views/lef/
 	cp $(BENCHES) benches/primitives/
 	cp build/models/inductors.lib models/
 	mkdir -p benches/uwb_lna

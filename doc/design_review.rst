@@ -7,7 +7,7 @@ ids follow the review, with O for ordinary operation, L for limits, errors and m
 C for the second round, held on the revised LNA, and D for the third round, held on the bias of gain attempt 2.
 
 The project holds the primitives (MOS cells, mirrors and pairs, resistor and MIM arrays, guard rings, the RF
-pad and the spiral inductors with their pi model) and the LNA's sized schematic with its benches. Where the part that covers a finding is not built yet, the
+pad and the spiral inductors with their pi model) and the LNA's sized schematic with its benches and its layout. Where the part that covers a finding is not built yet, the
 last column reads open and names the part that will build it. Rows L6 to L8 and B6 come from a second review of
 the plan. We rate a finding high when its case breaks a binding row of the specification or would let a
 regression land, and medium when it breaks a test, a stretch row or the CI budget.
@@ -90,8 +90,11 @@ regression land, and medium when it breaks a test, a stretch row or the CI budge
        it by name and requires it closed, tied to VSS and enclosing every core MOS.
      - Covered for the rule. ``rules/furb_rules.py`` passes a ring around two nmos cells and flags one side
        cut, the ring missing, device rings only, a device 5 nm across the ring's inner edge, a device without
-       its own tie and a ring without VSS; ``make rules`` runs on every built GDS in CI. The fault run follows
-       with the LNA layout.
+       its own tie and a ring without VSS, and a ring placed away from the origin with and without its label
+       (``tests/test_rules.py``); ``make rules`` runs on every built GDS in CI, the LNA's among them, where
+       ``blocks/uwb_lna/design.py`` places the ring ``uwb_lna_guard`` round M1 to M6 and MPD3 to MPD6
+       (``tests/test_lna_layout.py``). The fault ``guard_ring_removed`` in ``signoff/uwb_lna.toml`` drops the
+       ring from design.py and runs ``make rules``, which must print that the ring is placed 0 times.
    * - L4
      - An inductor2 (w = 8 um, s = 2.1 um, d = 150 um, nr_r = 2) has TopMetal2 sides of 54 to 62 um, 2.1 um
        apart, which the own wide-line rule flags and the kit's deck passes.

@@ -148,6 +148,7 @@ class Block:
             for layer, box in Stack(rules, via.point, via.low, via.high, via.count, skip=via.bare).shapes:
                 canvas.box(layer, box)
         for pin in self.pins:
+            canvas.box(pin.layer, pin.box)
             canvas.pin(pin.layer, pin.box, pin.net, LABELS)
         self._fill_notches(canvas, rules)
         return canvas

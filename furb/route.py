@@ -617,6 +617,9 @@ def route_block(block, kit, passes, keepouts=()):
         for box in keepouts:
             for metal in grid.metals:
                 grid.mark(metal, box, None)
+        # a wire on the outermost nodes would stick out of the block by half its width
+        grid.owner[:, 0, :] = grid.owner[:, -1, :] = Grid.BLOCKED
+        grid.owner[:, :, 0] = grid.owner[:, :, -1] = Grid.BLOCKED
         terminals = {}
         for net in plan.nets:
             found = []
@@ -696,12 +699,13 @@ def _edge(grid, net, side, position):
     k = next(n for n, (_, way) in enumerate(grid.layers) if way == ("v" if vertical else "h"))
     metal = grid.metals[k]
     half = grid.width(net, metal) // 2
+    # the node next to the outermost one, whose wire stays inside the block
     if vertical:
         i = grid.nearest((position, grid.y0))[0]
-        j = 0 if side == "bottom" else grid.ny - 1
+        j = 1 if side == "bottom" else grid.ny - 2
     else:
         j = grid.nearest((grid.x0, position))[1]
-        i = 0 if side == "left" else grid.nx - 1
+        i = 1 if side == "left" else grid.nx - 2
     x, y = grid.node(i, j)
     area = grid.area
     box = {"bottom": Box(x - half, area.bottom, x + half, y + half),

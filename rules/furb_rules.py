@@ -54,7 +54,9 @@ def _labels(layout, cell, kit, metal, text, trans=db.ICplxTrans()):
         while not found.at_end():
             shape = found.shape()
             if shape.text_string == text:
-                points.append((trans * found.trans()) * shape.text_pos)
+                # text_pos is a vector, which a transformation turns without moving; as a point it moves too
+                position = shape.text_pos
+                points.append((trans * found.trans()) * db.Point(position.x, position.y))
             found.next()
     return points
 

@@ -120,3 +120,14 @@ def test_every_grid_cell_passes(built, name):
     out, _ = built
     markers, lines = furb_rules.check(out / "gds" / f"{name}.gds")
     assert markers == [] and lines == ["guard ring: pass (not a block: no placed cell holds a MOS)"]
+
+
+# a ring placed away from the origin: its label moves with it (text_pos is a vector, which a transformation
+# alone does not move)
+def test_ring_away_from_the_origin_passes(tmp_path):
+    assert _markers(tmp_path, origin=(137000, 231000)) == []
+
+
+def test_ring_away_from_the_origin_without_vss_is_flagged(tmp_path):
+    assert _markers(tmp_path, origin=(137000, 231000), vss_label=False) == [
+        "core ring blk_core_ring: no VSS label on its Metal1"]

@@ -12,11 +12,13 @@ DEVICES = {"blk_m1": (3000, 5000), "blk_m2": (16000, 5000)}
 RING = "blk_core_ring"
 
 
-def block(folder, ring="closed", core=True, shift=(0, 0), own_ring=True, vss_label=True, devices="placed"):
+def block(folder, ring="closed", core=True, shift=(0, 0), own_ring=True, vss_label=True, devices="placed",
+          origin=(0, 0)):
     """A block of two nmos cells inside a p+ core ring, written as folder/blk.gds (and blk.core.json).
 
     ring is "closed", "cut" or "missing"; shift moves blk_m2 in nm; own_ring=False drops blk_m1's tie.
     devices is "placed", "flat" (their shapes copied into the top cell, no device cell left), "m2 flat" or "none".
+    origin moves the ring and both devices together, in nm.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -40,6 +42,7 @@ def block(folder, ring="closed", core=True, shift=(0, 0), own_ring=True, vss_lab
         x, y = (0, 0) if name == RING else DEVICES[name]
         if name == "blk_m2":
             x, y = x + shift[0], y + shift[1]
+        x, y = x + origin[0], y + origin[1]
         placed = top.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
         if devices == "flat" and name in DEVICES or devices == "m2 flat" and name == "blk_m2":
             placed.flatten()
