@@ -5,12 +5,10 @@ import reprlib
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from furb.block import Block
 from furb.draw import Box, nm
-from furb.primitives.guard_ring import guard_ring
 from furb.primitives.capacitor import cmim_array
+from furb.primitives.guard_ring import guard_ring
 from furb.primitives.inductor import inductor
 from furb.primitives.mirror import mirror
 from furb.primitives.mos import nmos, pmos
@@ -440,8 +438,8 @@ def floorplan(block):
     radius = {key: outline[key][0].width / 2000 for key in outline}
     diameter = {key: outline[key][1] / 1000 for key in outline}
 
-    # COILS: the top row's pins face down at y = top, the bottom row's face up at y = 0
-    ring_top = max(_bounds(inst[key]).top for key in TOP_ROW) / 1000
+    # COILS: the top row's pins face down at y = top, the bottom row's face up at y = 0; each coil's tie ring
+    # reaches 6.5 um past its pins
     top = STRIP + 2 * 6.5
     x = 0.0
     for n, key in enumerate(TOP_ROW):
@@ -450,9 +448,8 @@ def floorplan(block):
             x += radius[before] + radius[key] + max(diameter[before], diameter[key]) + COIL_MARGIN
         inst[key].at, inst[key].orientation = (round(x, 2), round(top, 2)), "R0"
     # the pad's winding is its TopMetal2; its left edge under the first coil's, its exit's top on y = 0
-    pad_box, pad_side = _winding(inst["PAD"])
-    pad = _put(block, "PAD", 0, 0)
-    pad_box, pad_side = _winding(inst["PAD"])
+    _put(block, "PAD", 0, 0)
+    pad_box, _ = _winding(inst["PAD"])
     shift_x = -radius[TOP_ROW[0]] - pad_box.left / 1000
     shift_y = -pad_box.top / 1000
     inst["PAD"].at = (round(inst["PAD"].at[0] + shift_x, 2), round(inst["PAD"].at[1] + shift_y, 2))
