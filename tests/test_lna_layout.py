@@ -153,3 +153,15 @@ def test_rf_wire_resistance_by_hand():
     block.nets["RFIN"] = []
     block.route("RFIN", "TopMetal1", [(0, 0), (60, 0), (60, 40)], 2.2)
     assert design.rf_wiring(block, KIT) == [("RFIN", "TopMetal1", 100.0, 2.2, pytest.approx(0.8182, abs=1e-3))]
+
+
+def test_no_other_cell_stands_in_a_coils_area(layout):
+    block, _, _ = layout
+    areas = dict(zip((*design.TOP_ROW, *design.BOTTOM_ROW), design.keepouts(block)))
+    for key, instance in block.instances.items():
+        outline = design._bounds(instance)
+        for coil, c in areas.items():
+            if coil == key:
+                continue
+            assert not (outline.left < c.right and c.left < outline.right and outline.bottom < c.top
+                        and c.bottom < outline.top), f"{key} in {coil}'s area"

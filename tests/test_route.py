@@ -181,3 +181,37 @@ def test_two_transistors_are_wired_and_the_miss_of_a_walled_net_is_listed(tmp_pa
     wall = Box(6500, -100000, 8500, 100000)
     missing = route_block(block, kit, passes, keepouts=[wall])
     assert sorted(missing) == ["B: MB.B", "D: MB.D", "G: MB.G", "S: MB.S"]
+
+
+# DRAWING THE BLOCK
+def _two_wires(net_b):
+    block = Block("notch", ["A", "B"])
+    block.nets["A"], block.nets["B"] = [], []
+    block.route("A", "Metal3", [(0, 0), (10, 0)], 0.38)
+    # 0.1 um above the first wire, under Metal3's 0.21 um spacing
+    block.route(net_b, "Metal3", [(0, 0.58), (10, 0.58)], 0.38)
+    return block
+
+
+def _metal3(block):
+    canvas = block.layout(load_kit("ihp-sg13g2"))
+    return db.Region(canvas.top.shapes(canvas.index("Metal3"))).merged()
+
+
+def test_a_gap_under_the_spacing_within_one_net_is_filled():
+    assert _metal3(_two_wires("A")).count() == 1
+
+
+def test_a_gap_between_two_nets_is_left_for_the_deck_to_see():
+    assert _metal3(_two_wires("B")).count() == 2
+
+
+def test_mx_places_a_port_mirrored_in_y():
+    block = Block("mx", ["D"])
+    cell = nmos("mx_m", 2.0, 0.13, 2)
+    upright = block.place("MA", cell, at=(10.0, 20.0))
+    mirrored = block.place("MB", cell, at=(10.0, 20.0), orientation="MX")
+    _, a = upright.port("D")
+    _, b = mirrored.port("D")
+    assert (a.left, a.right) == (b.left, b.right)
+    assert a.bottom - 20000 == -(b.top - 20000)
