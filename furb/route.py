@@ -396,7 +396,9 @@ class Shapes:
                 touched = db.Region(polygon)
                 if touched.interacting(probe).is_empty():
                     continue
-                if own is not None and not own.interacting(touched).is_empty():
+                # the net's own cell metal may touch the new shape, but not stand a notch away from it
+                if own is not None and not own.interacting(touched).is_empty() and \
+                        not touched.interacting(db.Region(box.to_db())).is_empty():
                     continue
                 return False
         return True
@@ -620,9 +622,10 @@ def route_block(block, kit, passes, keepouts=()):
         # a wire on the outermost nodes would stick out of the block by half its width
         grid.owner[:, 0, :] = grid.owner[:, -1, :] = Grid.BLOCKED
         grid.owner[:, :, 0] = grid.owner[:, :, -1] = Grid.BLOCKED
-        terminals = {}
+        # the smallest ports take their stacks first, while the room round them is still free
+        terminals = {net: [] for net in plan.nets}
+        order = []
         for net in plan.nets:
-            found = []
             centres = {terminal: block.instances[terminal.partition(".")[0]].port(terminal.partition(".")[2])[1]
                        .center for terminal in block.nets[net]}
             for terminal in block.nets[net]:
@@ -631,35 +634,36 @@ def route_block(block, kit, passes, keepouts=()):
                 others = [centre for key, centre in centres.items() if key != terminal]
                 toward = (sum(x for x, _ in others) // len(others), sum(y for _, y in others) // len(others)) \
                     if others else None
-                reached = None
-                for option_layer, option_box in _options(shapes, block.instances[name], net, layer, box):
-                    for target in _targets(grid, option_layer):
-                        reached = access(rules, shapes, grid, net, option_layer, option_box, target, plan.counts,
-                                         toward)
-                        if reached:
-                            break
+                order.append((box.width * box.height, net, terminal, name, layer, box, toward))
+        for _, net, terminal, name, layer, box, toward in sorted(order, key=lambda item: item[0]):
+            reached = None
+            for option_layer, option_box in _options(shapes, block.instances[name], net, layer, box):
+                for target in _targets(grid, option_layer):
+                    reached = access(rules, shapes, grid, net, option_layer, option_box, target, plan.counts,
+                                     toward)
                     if reached:
                         break
-                if reached is None:
-                    missing.append(f"{net}: {terminal} (no room for a stack and stub)")
-                    continue
-                records, node, drawn = reached
-                for record in records:
-                    if record[0] == "via":
-                        block.via(net, *record[1:], unit="nm")
-                    else:
-                        block.route(net, *record[1:], unit="nm")
-                shapes.add(net, drawn)
-                for layer_name, box in drawn:
-                    grid.mark(layer_name, box, net)
-                found.append((terminal, node))
-            for side, position in [(side, position) for name, side, position in plan.edge if name == net]:
-                node, box, metal = _edge(grid, net, side, position)
-                block.pin(net, metal, box)
-                shapes.add(net, [(metal, box)])
-                grid.mark(metal, box, net)
-                found.append((f"pin {net} at the {side} edge", node))
-            terminals[net] = found
+                if reached:
+                    break
+            if reached is None:
+                missing.append(f"{net}: {terminal} (no room for a stack and stub)")
+                continue
+            records, node, drawn = reached
+            for record in records:
+                if record[0] == "via":
+                    block.via(net, *record[1:], unit="nm")
+                else:
+                    block.route(net, *record[1:], unit="nm")
+            shapes.add(net, drawn)
+            for layer_name, box in drawn:
+                grid.mark(layer_name, box, net)
+            terminals[net].append((terminal, node))
+        for name, side, position in plan.edge:
+            node, box, metal = _edge(grid, name, side, position)
+            block.pin(name, metal, box)
+            shapes.add(name, [(metal, box)])
+            grid.mark(metal, box, name)
+            terminals[name].append((f"pin {name} at the {side} edge", node))
         for net, found in terminals.items():
             for _, node in found:
                 grid.claim(node, net)
@@ -701,10 +705,10 @@ def _edge(grid, net, side, position):
     half = grid.width(net, metal) // 2
     # the node next to the outermost one, whose wire stays inside the block
     if vertical:
-        i = grid.nearest((position, grid.y0))[0]
+        i = min(max(grid.nearest((position, grid.y0))[0], 1), grid.nx - 2)
         j = 1 if side == "bottom" else grid.ny - 2
     else:
-        j = grid.nearest((grid.x0, position))[1]
+        j = min(max(grid.nearest((grid.x0, position))[1], 1), grid.ny - 2)
         i = 1 if side == "left" else grid.nx - 2
     x, y = grid.node(i, j)
     area = grid.area

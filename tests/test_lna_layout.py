@@ -43,19 +43,31 @@ def test_area_is_under_the_plans_target(layout):
     assert box.width() * box.height() / 1e12 < design.AREA_MOST
 
 
-def test_spacing_of_ls_and_lg_by_hand(layout):
+def test_spacing_of_lg_and_lo_by_hand(layout):
     # outer diameter of an octagon of the PCell: d + 2 n w + 2 (n - 1)(s + 10 nm), as the pi model counts it
     block, _, _ = layout
     sizes = design.load_params(design.PARAMS)["sizes"]
     outer = {}
-    for key in ("ls", "lg"):
+    for key in ("lg", "lo"):
         w, s, d, turns = sizes[key]
         outer[key] = d + 2 * turns * w + 2 * (turns - 1) * (s + 0.01)
-    gap = (block.instances["LG"].at[0] - block.instances["LS"].at[0]) - (outer["ls"] + outer["lg"]) / 2
+    gap = (block.instances["LO"].at[0] - block.instances["LG"].at[0]) - (outer["lg"] + outer["lo"]) / 2
     pairs = {(a, b): (spacing, diameter) for a, b, spacing, diameter in design.coil_spacing(block)}
-    spacing, diameter = pairs[("LS", "LG")]
+    spacing, diameter = pairs[("LG", "LO")]
     assert spacing == pytest.approx(gap, abs=0.02)
     assert diameter == pytest.approx(max(outer.values()), abs=0.02)
+
+
+def test_ls_and_lg_face_each_other_across_the_strip(layout):
+    block, _, _ = layout
+    assert block.instances["LS"].at[0] == block.instances["LG"].at[0]
+    _, source = block.instances["M1"].port("S")
+    assert _bounds_x(block, "LS")[0] < source.center[0] < _bounds_x(block, "LS")[1]
+
+
+def _bounds_x(block, key):
+    box = design._bounds(block.instances[key])
+    return box.left, box.right
 
 
 def test_every_pair_of_windings_is_a_diameter_apart(layout):

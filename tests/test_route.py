@@ -91,8 +91,11 @@ def test_a_nets_own_metal_is_clear_but_its_own_via_is_not(rules):
 def test_a_cell_shape_of_unknown_net_is_not_clear_but_a_port_of_the_net_is(rules):
     cell = Box(0, 0, 1000, 380)
     shapes = _shapes(rules, [cell], [("A", cell)])
-    assert shapes.clear("A", [("Metal3", Box(1100, 0, 1500, 380))])
-    assert not shapes.clear("B", [("Metal3", Box(1100, 0, 1500, 380))])
+    # the port's own net may touch it or keep the spacing, but not stand a notch away
+    assert shapes.clear("A", [("Metal3", Box(1000, 0, 1500, 380))])
+    assert shapes.clear("A", [("Metal3", Box(1240, 0, 1600, 380))])
+    assert not shapes.clear("A", [("Metal3", Box(1100, 0, 1500, 380))])
+    assert not shapes.clear("B", [("Metal3", Box(1235, 0, 1600, 380))])
 
 
 def test_a_keepout_refuses_a_via_but_not_a_top_metal(rules):
@@ -215,3 +218,10 @@ def test_mx_places_a_port_mirrored_in_y():
     _, b = mirrored.port("D")
     assert (a.left, a.right) == (b.left, b.right)
     assert a.bottom - 20000 == -(b.top - 20000)
+
+
+def test_an_edge_pin_asked_for_outside_stays_inside(rules):
+    from furb.route import _edge
+    grid = _grid(rules)
+    node, box, metal = _edge(grid, "A", "bottom", -5000)
+    assert node == (1, 1, 1) and metal == "Metal4" and box.left >= 0 and box.bottom == 0

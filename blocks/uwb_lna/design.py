@@ -353,12 +353,13 @@ def build(sizes, name="uwb_lna", source="build()"):
 # Placement follows the plan's section on the layout: the pad and five coils in two rows whose pins face a strip
 # between them, each winding at least the larger outer diameter from every other winding and from the pad, the
 # RF core in the strip inside one guard ring, the bias and the trim DAC beside the pad.
-TOP_ROW = ("LS", "LG", "L1")
-BOTTOM_ROW = ("LO", "LD")
+TOP_ROW = ("LS", "L1", "LD")
+BOTTOM_ROW = ("LG", "LO")
 CORE = ("M1", "M2", "M3", "M4", "M6", *CORE_SWITCHES)
 GUARD_RING = 2.0          # um, width of the core's p+ ring
 GUARD_MARGIN = 6.0        # um from the core's cells to the ring, room for the stacks and wires inside it
-GAP = 6.0                 # um between the cells of the bias rows, room for stubs and wires
+GAP = 6.0                 # um between the cells of the strip, room for stubs and wires
+ROW_GAP = 8.0             # um between the cells of the bias rows, which take more stubs a cell
 COIL_MARGIN = 2.0         # um over the least spacing of two windings
 STRIP = 120.0             # um between the tie rings of the two coil rows
 AREA_MOST = 0.7           # mm2, the plan's target for the block's area (section 8, the layout)
@@ -432,74 +433,68 @@ def _pack(block, keys, left, bottom, right, gap=GAP):
 
 
 def floorplan(block):
-    """Where each cell stands, in um; the block's lower-left corner ends at the origin."""
+    """Where each cell stands, in um; the block's lower-left corner ends at the origin.
+
+    LS and LG face each other across the strip, with M1 between them, so that M1's source and gate reach their
+    coils across the strip's height; L1 and LD follow LS in the top row, LO follows LG in the bottom row.
+    """
     inst = block.instances
     outline = {key: _winding(inst[key]) for key in (*TOP_ROW, *BOTTOM_ROW)}
     radius = {key: outline[key][0].width / 2000 for key in outline}
     diameter = {key: outline[key][1] / 1000 for key in outline}
 
+    def after(before, key, x):
+        return x + radius[before] + radius[key] + max(diameter[before], diameter[key]) + COIL_MARGIN
+
     # COILS: the top row's pins face down at y = top, the bottom row's face up at y = 0; each coil's tie ring
-    # reaches 6.5 um past its pins
+    # reaches 6.5 um past its pins. The pad heads the top row, its exit down towards the strip.
     top = STRIP + 2 * 6.5
-    x = 0.0
+    _put(block, "PAD", 0, 0, "R180")
+    pad_box, pad_side = _winding(inst["PAD"])
+    inst["PAD"].at = (round(inst["PAD"].at[0] - pad_box.left / 1000, 2),
+                      round(inst["PAD"].at[1] + top - pad_box.bottom / 1000, 2))
+    pad_box, pad_side = _winding(inst["PAD"])
+    x = pad_box.right / 1000 + max(pad_side / 1000, diameter[TOP_ROW[0]]) + radius[TOP_ROW[0]] + COIL_MARGIN
     for n, key in enumerate(TOP_ROW):
         if n:
-            before = TOP_ROW[n - 1]
-            x += radius[before] + radius[key] + max(diameter[before], diameter[key]) + COIL_MARGIN
+            x = after(TOP_ROW[n - 1], key, x)
         inst[key].at, inst[key].orientation = (round(x, 2), round(top, 2)), "R0"
-    # the pad's winding is its TopMetal2; its left edge under the first coil's, its exit's top on y = 0
-    _put(block, "PAD", 0, 0)
-    pad_box, _ = _winding(inst["PAD"])
-    shift_x = -radius[TOP_ROW[0]] - pad_box.left / 1000
-    shift_y = -pad_box.top / 1000
-    inst["PAD"].at = (round(inst["PAD"].at[0] + shift_x, 2), round(inst["PAD"].at[1] + shift_y, 2))
-    pad_box, pad_side = _winding(inst["PAD"])
-    x = pad_box.right / 1000
-    widest = pad_side / 1000
+    # LG under LS
+    x = inst[TOP_ROW[0]].at[0]
     for n, key in enumerate(BOTTOM_ROW):
-        before_radius = 0.0 if n == 0 else radius[BOTTOM_ROW[n - 1]]
-        before_diameter = widest if n == 0 else diameter[BOTTOM_ROW[n - 1]]
-        x += before_radius + radius[key] + max(before_diameter, diameter[key]) + COIL_MARGIN
+        if n:
+            x = after(BOTTOM_ROW[n - 1], key, x)
         inst[key].at, inst[key].orientation = (round(x, 2), 0.0), "MX"
 
     # THE STRIP: the core in a row inside the guard ring, caps and their bias resistors above it
-    strip_bottom, strip_top = 6.5, top - 6.5
-    ls_x, lg_x, l1_x = (inst[key].at[0] for key in TOP_ROW)
-    lo_x, ld_x = (inst[key].at[0] for key in BOTTOM_ROW)
+    strip_bottom = 6.5
+    ls_x, l1_x, ld_x = (inst[key].at[0] for key in TOP_ROW)
+    lo_x = inst["LO"].at[0]
     core_bottom = strip_bottom + GAP + GUARD_RING + GUARD_MARGIN
-    _put(block, "M1", ls_x + 60, core_bottom)
-    m1 = _bounds(inst["M1"])
-    _put(block, "R1", m1.right / 1000 + GAP, core_bottom)
-    _put(block, "MPD3", _bounds(inst["R1"]).right / 1000 + GAP, core_bottom)
-    _put(block, "M3", lo_x - 20, core_bottom)
-    _put(block, "M4", _bounds(inst["M3"]).right / 1000 + GAP, core_bottom)
-    _put(block, "M6", _bounds(inst["M4"]).right / 1000 + GAP, core_bottom)
-    _put(block, "MPD4", _bounds(inst["M6"]).right / 1000 + GAP, core_bottom)
-    _put(block, "MPD5", _bounds(inst["MPD4"]).right / 1000 + GAP, core_bottom)
-    _put(block, "MPD6", ld_x - 30, core_bottom)
-    _put(block, "M2", _bounds(inst["MPD6"]).right / 1000 + GAP, core_bottom)
+    # each group stands at its coils or, where the group before reaches further, beside it
+    x = None
+    for keys, wanted in ((("M1", "R1", "MPD3"), ls_x - 10), (("MPD6", "M2"), (l1_x + ld_x) / 2 - 40),
+                         (("M3", "M4", "M6", "MPD4", "MPD5"), lo_x - 20)):
+        x = wanted if x is None else max(wanted, x)
+        for key in keys:
+            x = _put(block, key, x, core_bottom).right / 1000 + GAP
     core = core_box(block)
     above = core.top / 1000 + GUARD_RING + GAP
-    _put(block, "C4", _bounds(inst["M4"]).left / 1000, above)
-    _put(block, "RB4", _bounds(inst["C4"]).right / 1000 + GAP, above)
-    _put(block, "CG1", lg_x + 20, above)
-    _put(block, "RG1", _bounds(inst["CG1"]).right / 1000 + GAP, above)
-    _put(block, "C1", _bounds(inst["RG1"]).right / 1000 + 2 * GAP, above)
-    _put(block, "RB2", _bounds(inst["C1"]).right / 1000 + GAP, above)
-    _put(block, "C2", _bounds(inst["RB2"]).right / 1000 + GAP, above)
-    _put(block, "RB3", _bounds(inst["C2"]).right / 1000 + GAP, above)
+    x = _bounds(inst["M1"]).left / 1000
+    for key in ("CG1", "RG1", "C1", "RB2", "C4", "RB4", "C2", "RB3"):
+        x = _put(block, key, x, above).right / 1000 + GAP
     _put(block, "CX", core.right / 1000 + GUARD_RING + 2 * GAP, strip_bottom + GAP, "R90")
 
-    # BIAS AND TRIM: the mirror upright beside the pad, the rest in rows beside it and under the pad
-    lo_left = _bounds(inst["LO"]).left / 1000
-    left = pad_box.right / 1000 + 10 + GAP
-    bottom = -_bounds(inst["LO"]).height / 1000 + 6.5
-    mirror = _put(block, "MP", left, bottom, "R90")
+    # BIAS AND TRIM: the mirror upright under the pad, the rest in rows beside it as far as LG, and M1's
+    # replica resistors beside LO
+    lg, lo = _bounds(inst["LG"]), _bounds(inst["LO"])
+    bottom = -lg.height / 1000 + 6.5
+    mirror = _put(block, "MP", pad_box.left / 1000 - 10, bottom, "R90")
     rows = ["MN1", "MN2", "RS", "MRS", "MSU1", "MSU2", "MSU3", "MPD1", "MPD2", "MPU", "MPDP", "MPDN",
             "MB1", "MC1", "RSH", "MSK", "MFD", "MR3", "MR4", "RD3",
             *(f"{kind}{bit}" for bit in range(3) for kind in ("MT", "MTP", "MTN"))]
-    _pack(block, rows, mirror.right / 1000 + GAP, bottom, lo_left - GAP)
-    _pack(block, ["R1R", "RSR"], _bounds(inst["LS"]).left / 1000, bottom, pad_box.right / 1000 + 10)
+    _pack(block, rows, mirror.right / 1000 + ROW_GAP, bottom, lg.left / 1000 - ROW_GAP, ROW_GAP)
+    _pack(block, ["R1R", "RSR"], lo.right / 1000 + 2 * GAP, bottom, lo.right / 1000 + 2 * GAP + 40)
 
     # the block's lower-left corner to the origin
     cells = [_bounds(instance) for key, instance in inst.items()]
@@ -540,12 +535,13 @@ def keepouts(block):
 def wire(block, kit):
     """Routes every net of the block; returns what could not be joined."""
     from furb.route import Pass, route_block
-    lo, ld = _bounds(block.instances["LO"]), _bounds(block.instances["LD"])
+    cx = _bounds(block.instances["CX"])
     mirror = _bounds(block.instances["MP"])
+    # RFOUT leaves at the right edge over CX, the nearest edge to M4 and LO that no coil stands at
     rf = Pass(RF_NETS, [("TopMetal1", "h"), ("TopMetal2", "v")], nm(RF_PITCH), nm(RF_WIDTH),
-              edge=[("RFOUT", "bottom", (lo.right + ld.left) // 2)])
+              edge=[("RFOUT", "right", cx.top + nm(8))])
     bias_nets = [net for net in block.nets if net not in RF_NETS and net not in ("VDD", "VSS")] + ["VDD", "VSS"]
-    edge = [(net, "bottom", mirror.left + nm(EDGE_STEP) * n) for n, net in enumerate(EDGE_PORTS)]
+    edge = [(net, "bottom", mirror.left + nm(EDGE_STEP) * (n + 1)) for n, net in enumerate(EDGE_PORTS)]
     bias = Pass(bias_nets, [("Metal3", "h"), ("Metal4", "v")], nm(BIAS_PITCH), nm(BIAS_WIDTH),
                 {net: nm(width) for net, width in WIDE_NETS.items()}, counts=(1,), edge=edge)
     missing = route_block(block, kit, [rf, bias], keepouts(block))

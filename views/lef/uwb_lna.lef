@@ -6,54 +6,22 @@ MACRO uwb_lna
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN uwb_lna 0 0 ;
-  SIZE 734.600 BY 570.440 ;
+  SIZE 697.610 BY 518.320 ;
   SYMMETRY X Y ;
   PIN RFOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER TopMetal2 ;
-        RECT 474.900 0.000 477.100 5.100 ;
+      LAYER TopMetal1 ;
+        RECT 690.900 334.900 697.610 337.100 ;
     END
   END RFOUT
-  PIN TRIM0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 170.810 0.000 171.190 1.190 ;
-    END
-  END TRIM0
-  PIN TRIM1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 158.810 0.000 159.190 1.190 ;
-    END
-  END TRIM1
-  PIN TRIM2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 146.810 0.000 147.190 1.190 ;
-    END
-  END TRIM2
-  PIN PD
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 134.810 0.000 135.190 1.190 ;
-    END
-  END PD
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 110.700 0.000 111.300 1.300 ;
+        RECT 11.700 0.000 12.300 1.300 ;
     END
   END VDD
   PIN VSS
@@ -61,332 +29,380 @@ MACRO uwb_lna
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 122.700 0.000 123.300 1.300 ;
+        RECT 23.700 0.000 24.300 1.300 ;
     END
   END VSS
+  PIN PD
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 35.810 0.000 36.190 1.190 ;
+    END
+  END PD
+  PIN TRIM2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 47.810 0.000 48.190 1.190 ;
+    END
+  END TRIM2
+  PIN TRIM1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 59.810 0.000 60.190 1.190 ;
+    END
+  END TRIM1
+  PIN TRIM0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 71.810 0.000 72.190 1.190 ;
+    END
+  END TRIM0
   PIN RFIN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 55.490 209.720 75.490 216.720 ;
+        RECT 30.000 353.720 50.000 360.720 ;
     END
   END RFIN
   OBS
     LAYER Metal1 ;
-      RECT 0.180 0.200 37.720 21.440 ;
-      RECT 0.180 343.420 165.660 509.900 ;
-      RECT 25.490 139.720 105.490 226.720 ;
-      RECT 44.080 0.200 81.620 4.740 ;
-      RECT 111.735 0.265 135.195 121.830 ;
-      RECT 134.925 229.215 601.035 271.085 ;
-      RECT 141.610 0.200 163.030 22.635 ;
-      RECT 141.610 78.780 155.870 94.075 ;
-      RECT 141.610 112.840 144.850 117.615 ;
-      RECT 141.670 29.420 154.670 43.195 ;
-      RECT 141.670 49.670 145.170 55.465 ;
-      RECT 141.670 100.500 145.170 106.295 ;
-      RECT 143.105 237.395 162.155 261.965 ;
-      RECT 151.590 49.620 154.830 54.395 ;
-      RECT 151.590 100.430 154.830 105.205 ;
-      RECT 161.090 29.360 164.330 36.920 ;
-      RECT 161.185 49.620 164.535 58.395 ;
-      RECT 161.250 100.490 164.890 106.425 ;
-      RECT 162.290 78.840 165.790 84.635 ;
-      RECT 168.520 237.400 172.460 258.640 ;
-      RECT 169.390 0.200 177.290 13.475 ;
-      RECT 170.690 29.360 177.430 37.135 ;
-      RECT 170.895 49.615 173.700 55.420 ;
-      RECT 171.370 100.500 174.870 106.295 ;
-      RECT 172.205 78.785 175.010 84.590 ;
-      RECT 178.820 237.400 182.060 242.175 ;
-      RECT 180.060 49.620 188.640 72.420 ;
-      RECT 181.290 100.430 184.530 105.205 ;
-      RECT 181.370 78.780 184.610 84.955 ;
-      RECT 183.650 0.200 190.830 23.000 ;
-      RECT 183.790 29.360 187.030 34.135 ;
-      RECT 190.950 100.490 194.590 106.425 ;
-      RECT 190.970 78.780 193.950 90.280 ;
-      RECT 193.390 29.360 196.630 34.135 ;
-      RECT 197.185 0.200 200.535 8.975 ;
-      RECT 200.370 78.840 204.010 84.775 ;
-      RECT 201.070 100.500 204.570 106.295 ;
-      RECT 203.050 29.420 206.550 35.215 ;
-      RECT 213.400 0.180 435.240 223.020 ;
-      RECT 252.260 343.420 478.100 570.260 ;
-      RECT 304.505 237.405 319.495 255.455 ;
-      RECT 325.855 237.400 349.750 262.900 ;
-      RECT 353.650 277.260 360.830 299.060 ;
-      RECT 356.105 237.405 358.910 241.310 ;
-      RECT 365.270 237.400 368.510 242.175 ;
-      RECT 374.870 237.400 378.110 242.175 ;
-      RECT 429.160 277.260 436.340 290.060 ;
-      RECT 517.840 52.300 687.560 223.020 ;
-      RECT 548.300 277.260 555.480 299.060 ;
-      RECT 564.700 343.420 734.420 514.140 ;
-      RECT 572.880 237.400 576.120 242.175 ;
-      RECT 582.485 237.400 592.850 250.860 ;
-      RECT 599.640 277.260 606.820 299.060 ;
+      RECT 0.000 343.720 80.000 430.720 ;
+      RECT 0.245 0.265 23.705 121.830 ;
+      RECT 32.120 0.200 53.540 22.635 ;
+      RECT 32.120 53.620 35.360 58.395 ;
+      RECT 32.125 31.360 35.475 40.135 ;
+      RECT 32.125 67.890 35.475 76.665 ;
+      RECT 32.180 99.110 35.680 104.905 ;
+      RECT 32.180 118.970 35.680 124.765 ;
+      RECT 32.180 133.380 35.820 139.315 ;
+      RECT 43.720 53.620 46.960 58.395 ;
+      RECT 43.835 67.885 46.640 73.690 ;
+      RECT 43.890 31.420 56.890 45.195 ;
+      RECT 44.100 118.910 47.340 123.685 ;
+      RECT 44.105 99.055 46.910 104.860 ;
+      RECT 44.300 133.390 47.800 139.185 ;
+      RECT 55.000 67.890 63.580 90.690 ;
+      RECT 55.270 99.050 58.510 105.225 ;
+      RECT 55.380 53.670 58.880 59.465 ;
+      RECT 55.760 118.970 59.400 124.905 ;
+      RECT 56.220 133.320 59.460 138.095 ;
+      RECT 61.900 0.200 69.800 13.475 ;
+      RECT 65.310 31.360 68.550 38.920 ;
+      RECT 66.870 99.050 69.850 110.550 ;
+      RECT 67.360 53.670 70.860 59.465 ;
+      RECT 67.880 118.970 71.380 124.765 ;
+      RECT 71.940 67.890 86.200 83.185 ;
+      RECT 76.910 31.360 83.650 39.135 ;
+      RECT 78.160 0.200 85.340 23.000 ;
+      RECT 78.270 99.110 81.910 105.045 ;
+      RECT 79.280 53.620 82.520 58.395 ;
+      RECT 79.800 118.910 83.040 123.685 ;
+      RECT 101.370 0.180 327.210 227.020 ;
+      RECT 131.550 347.420 297.030 513.900 ;
+      RECT 196.295 233.215 586.715 275.085 ;
+      RECT 204.475 241.395 223.525 265.965 ;
+      RECT 229.890 241.400 233.830 262.640 ;
+      RECT 240.190 241.400 243.430 246.175 ;
+      RECT 248.270 281.260 255.450 294.060 ;
+      RECT 327.510 347.420 497.230 518.140 ;
+      RECT 361.410 281.260 368.590 303.060 ;
+      RECT 402.750 281.260 409.930 303.060 ;
+      RECT 413.810 4.180 635.650 227.020 ;
+      RECT 454.090 281.260 461.270 303.060 ;
+      RECT 472.650 241.400 475.890 246.175 ;
+      RECT 482.255 241.400 492.620 254.860 ;
+      RECT 504.915 241.405 519.905 259.455 ;
+      RECT 526.265 241.400 550.160 266.900 ;
+      RECT 527.710 347.420 697.430 518.140 ;
+      RECT 556.525 241.405 559.330 245.310 ;
+      RECT 565.690 241.400 568.930 246.175 ;
+      RECT 575.290 241.400 578.530 246.175 ;
+      RECT 648.010 0.200 685.550 21.440 ;
+      RECT 648.010 27.800 685.550 32.340 ;
     LAYER Metal2 ;
-      RECT 2.785 1.130 3.165 1.510 ;
-      RECT 36.385 20.130 36.765 20.510 ;
-      RECT 37.375 0.205 37.755 0.585 ;
-      RECT 46.685 1.130 47.065 1.510 ;
-      RECT 80.285 3.430 80.665 3.810 ;
-      RECT 81.275 0.205 81.655 0.585 ;
-      RECT 105.145 144.415 105.525 144.795 ;
-      RECT 112.715 1.245 135.280 120.730 ;
-      RECT 119.030 7.260 119.750 7.460 ;
-      RECT 127.180 7.260 127.900 7.460 ;
-      RECT 142.590 0.405 163.065 21.655 ;
-      RECT 142.590 78.985 155.905 93.095 ;
-      RECT 142.590 113.045 144.885 116.635 ;
-      RECT 142.770 29.625 154.705 42.215 ;
-      RECT 142.770 49.875 145.205 54.485 ;
-      RECT 142.770 100.415 145.205 105.315 ;
-      RECT 144.630 238.875 161.715 260.485 ;
-      RECT 152.555 100.635 154.865 104.225 ;
-      RECT 152.570 49.825 154.865 53.415 ;
-      RECT 161.810 237.320 162.190 237.700 ;
-      RECT 162.070 29.565 164.365 35.940 ;
-      RECT 162.165 49.825 164.595 57.415 ;
-      RECT 162.375 100.405 164.925 105.445 ;
-      RECT 163.390 79.045 165.825 83.655 ;
-      RECT 165.315 343.335 165.695 343.715 ;
-      RECT 170.355 9.245 170.735 9.625 ;
-      RECT 170.370 0.405 177.325 12.495 ;
-      RECT 171.125 237.315 172.495 238.710 ;
-      RECT 171.125 257.330 171.505 257.710 ;
-      RECT 171.655 29.565 177.465 36.155 ;
-      RECT 171.765 100.415 174.905 105.315 ;
-      RECT 171.875 49.820 173.735 55.605 ;
-      RECT 173.185 78.990 175.045 84.275 ;
-      RECT 179.800 237.315 182.095 241.195 ;
-      RECT 180.985 50.555 181.365 50.935 ;
-      RECT 181.255 100.635 184.565 104.225 ;
-      RECT 182.350 78.985 184.645 83.975 ;
-      RECT 184.575 1.135 184.955 1.515 ;
-      RECT 184.770 29.565 187.065 33.155 ;
-      RECT 187.295 71.155 187.675 71.535 ;
-      RECT 188.295 49.625 188.675 50.005 ;
-      RECT 189.055 0.205 189.865 1.555 ;
-      RECT 191.035 100.405 194.625 105.445 ;
-      RECT 192.605 78.785 193.985 80.135 ;
-      RECT 192.605 89.015 192.985 89.395 ;
-      RECT 193.665 29.565 196.665 33.155 ;
-      RECT 197.125 0.405 200.570 7.995 ;
-      RECT 200.295 79.005 202.885 83.795 ;
-      RECT 200.995 100.455 203.450 105.315 ;
-      RECT 202.975 29.585 205.430 34.235 ;
-      RECT 253.785 229.140 254.165 229.520 ;
-      RECT 256.965 343.335 257.345 343.715 ;
-      RECT 260.460 222.635 260.840 223.015 ;
-      RECT 304.430 237.360 304.810 237.740 ;
-      RECT 305.530 238.385 319.555 254.475 ;
-      RECT 325.780 237.355 326.160 237.735 ;
-      RECT 326.880 238.380 348.770 261.920 ;
-      RECT 353.575 277.215 354.955 278.565 ;
-      RECT 356.030 237.360 357.930 240.330 ;
-      RECT 358.775 278.185 359.155 278.565 ;
-      RECT 365.195 237.355 367.530 241.195 ;
-      RECT 374.795 237.355 377.130 241.195 ;
-      RECT 430.085 277.175 430.930 278.565 ;
-      RECT 434.285 278.195 434.665 278.575 ;
-      RECT 517.765 222.675 518.145 223.055 ;
-      RECT 548.225 277.215 548.605 277.595 ;
-      RECT 549.935 278.145 550.315 278.525 ;
-      RECT 553.425 278.185 553.805 278.565 ;
-      RECT 564.625 343.375 565.005 343.755 ;
-      RECT 572.805 237.355 575.140 241.195 ;
-      RECT 582.410 237.355 582.790 237.735 ;
-      RECT 583.510 238.380 591.870 249.880 ;
-      RECT 599.565 277.215 600.945 278.565 ;
-      RECT 604.765 278.185 605.145 278.565 ;
+      RECT 1.225 1.245 23.790 120.730 ;
+      RECT 7.540 7.260 8.260 7.460 ;
+      RECT 15.690 7.260 16.410 7.460 ;
+      RECT 32.575 118.885 35.715 123.785 ;
+      RECT 33.100 0.405 53.575 21.655 ;
+      RECT 33.100 53.825 35.395 57.415 ;
+      RECT 33.105 31.565 35.535 39.155 ;
+      RECT 33.105 68.095 35.535 75.685 ;
+      RECT 33.280 99.315 35.715 103.925 ;
+      RECT 33.305 133.295 35.855 138.335 ;
+      RECT 44.695 133.305 47.835 138.205 ;
+      RECT 44.700 53.825 46.995 57.415 ;
+      RECT 44.815 68.050 46.715 73.875 ;
+      RECT 44.990 31.625 56.925 44.215 ;
+      RECT 45.065 119.115 47.375 122.705 ;
+      RECT 45.085 99.260 46.945 105.045 ;
+      RECT 55.775 53.875 58.915 58.485 ;
+      RECT 55.925 68.825 56.305 69.205 ;
+      RECT 56.250 99.255 58.545 104.245 ;
+      RECT 56.885 118.885 59.435 123.925 ;
+      RECT 57.185 133.525 59.495 137.115 ;
+      RECT 62.235 89.425 62.615 89.805 ;
+      RECT 62.865 9.245 63.245 9.625 ;
+      RECT 62.880 0.405 69.835 12.495 ;
+      RECT 63.235 67.895 63.615 68.275 ;
+      RECT 65.585 31.565 68.585 37.940 ;
+      RECT 67.755 53.875 70.895 58.485 ;
+      RECT 68.505 99.055 69.885 100.405 ;
+      RECT 68.505 109.285 68.885 109.665 ;
+      RECT 68.980 118.885 71.415 123.785 ;
+      RECT 72.905 68.095 86.235 82.205 ;
+      RECT 77.875 31.565 83.685 38.155 ;
+      RECT 78.355 99.315 81.945 104.065 ;
+      RECT 79.085 1.135 79.465 1.515 ;
+      RECT 79.555 53.825 82.555 57.415 ;
+      RECT 79.655 425.645 80.035 426.025 ;
+      RECT 80.765 119.115 83.075 122.705 ;
+      RECT 83.285 1.135 83.665 1.515 ;
+      RECT 84.995 0.205 85.375 0.585 ;
+      RECT 206.000 242.875 223.085 264.485 ;
+      RECT 223.180 241.320 223.560 241.700 ;
+      RECT 232.495 241.315 233.865 242.710 ;
+      RECT 232.495 261.330 232.875 261.710 ;
+      RECT 241.155 241.315 243.465 245.195 ;
+      RECT 246.015 233.140 246.395 233.520 ;
+      RECT 249.195 282.185 249.575 282.565 ;
+      RECT 252.335 281.175 253.775 282.565 ;
+      RECT 254.540 347.335 254.920 347.715 ;
+      RECT 254.905 226.635 255.285 227.015 ;
+      RECT 327.435 347.375 327.815 347.755 ;
+      RECT 361.335 281.215 361.715 281.595 ;
+      RECT 363.045 282.145 363.425 282.525 ;
+      RECT 366.535 282.185 366.915 282.565 ;
+      RECT 402.675 281.215 403.055 281.595 ;
+      RECT 404.385 282.145 404.765 282.525 ;
+      RECT 407.875 282.185 408.255 282.565 ;
+      RECT 413.735 226.675 414.115 227.055 ;
+      RECT 454.015 281.215 454.395 281.595 ;
+      RECT 455.725 282.145 456.105 282.525 ;
+      RECT 459.215 282.185 459.595 282.565 ;
+      RECT 472.575 241.355 474.910 245.195 ;
+      RECT 482.180 241.355 482.560 241.735 ;
+      RECT 483.280 242.380 491.640 253.880 ;
+      RECT 504.840 241.360 505.220 241.740 ;
+      RECT 505.940 242.385 519.965 258.475 ;
+      RECT 526.190 241.355 526.570 241.735 ;
+      RECT 527.290 242.380 549.180 265.920 ;
+      RECT 527.635 347.375 528.015 347.755 ;
+      RECT 556.450 241.360 558.350 244.330 ;
+      RECT 565.615 241.355 567.950 245.195 ;
+      RECT 575.215 241.355 577.550 245.195 ;
+      RECT 647.935 0.165 649.345 1.510 ;
+      RECT 647.935 27.765 649.345 29.110 ;
+      RECT 682.565 20.130 682.945 20.510 ;
+      RECT 682.565 31.030 682.945 31.410 ;
     LAYER Metal3 ;
-      RECT 2.785 0.095 205.345 119.440 ;
-      RECT 37.265 0.095 38.300 1.300 ;
-      RECT 92.700 343.225 257.455 344.300 ;
-      RECT 104.700 144.305 144.300 145.300 ;
-      RECT 119.030 7.260 119.750 7.460 ;
-      RECT 133.700 89.700 145.300 91.300 ;
-      RECT 142.810 52.515 204.190 56.190 ;
-      RECT 142.810 112.700 184.190 116.350 ;
-      RECT 143.555 49.700 145.315 51.425 ;
-      RECT 143.700 236.700 613.300 243.190 ;
-      RECT 144.975 245.960 145.675 246.660 ;
-      RECT 153.355 49.515 202.190 51.375 ;
-      RECT 153.700 29.515 155.300 30.300 ;
-      RECT 154.545 92.790 164.190 93.190 ;
-      RECT 158.810 21.350 186.190 22.190 ;
-      RECT 159.420 259.815 160.120 260.515 ;
-      RECT 161.335 252.345 161.715 252.725 ;
-      RECT 163.810 70.810 187.675 71.535 ;
-      RECT 163.810 274.810 605.190 280.190 ;
-      RECT 171.125 257.330 171.505 257.710 ;
-      RECT 171.695 11.810 172.190 12.530 ;
-      RECT 173.810 88.810 218.190 89.395 ;
-      RECT 196.810 5.810 204.190 7.680 ;
-      RECT 199.700 29.475 204.565 31.300 ;
-      RECT 202.700 246.700 594.300 248.660 ;
-      RECT 253.675 228.700 254.300 229.630 ;
-      RECT 253.700 222.525 261.300 223.300 ;
-      RECT 347.040 251.505 349.300 252.595 ;
-      RECT 517.655 222.565 518.300 223.300 ;
-      RECT 564.515 343.265 565.300 344.300 ;
-      RECT 574.700 242.435 584.300 243.300 ;
-      RECT 591.160 241.680 591.860 242.380 ;
-      RECT 591.160 249.210 591.860 249.910 ;
+      RECT 6.810 5.835 67.190 120.190 ;
+      RECT 7.540 7.260 8.260 7.460 ;
+      RECT 11.700 0.055 683.190 6.190 ;
+      RECT 15.690 7.260 16.410 7.460 ;
+      RECT 16.810 71.810 56.190 74.190 ;
+      RECT 16.810 97.810 82.300 106.190 ;
+      RECT 16.810 116.700 83.300 124.190 ;
+      RECT 17.810 134.325 33.610 135.190 ;
+      RECT 22.315 110.700 36.300 113.345 ;
+      RECT 32.810 53.700 85.300 60.190 ;
+      RECT 32.810 240.700 599.300 247.300 ;
+      RECT 33.615 35.475 83.190 40.190 ;
+      RECT 33.615 74.685 35.535 75.330 ;
+      RECT 33.700 31.455 35.620 33.300 ;
+      RECT 33.700 99.205 36.300 101.300 ;
+      RECT 33.810 66.810 106.190 70.190 ;
+      RECT 33.810 132.700 80.300 139.190 ;
+      RECT 34.810 89.425 85.190 90.190 ;
+      RECT 37.810 21.350 38.555 22.190 ;
+      RECT 43.810 278.700 577.190 284.190 ;
+      RECT 54.810 108.810 106.190 109.665 ;
+      RECT 56.435 31.515 58.300 32.300 ;
+      RECT 63.810 11.810 67.190 12.530 ;
+      RECT 65.810 75.765 73.285 76.190 ;
+      RECT 66.700 31.455 85.300 33.300 ;
+      RECT 67.810 221.810 568.190 222.190 ;
+      RECT 79.545 425.535 80.300 426.300 ;
+      RECT 79.700 347.225 328.300 348.300 ;
+      RECT 80.700 251.700 604.300 256.595 ;
+      RECT 81.700 34.265 85.300 35.300 ;
+      RECT 82.810 0.810 83.665 1.515 ;
+      RECT 84.700 0.095 85.485 1.300 ;
+      RECT 84.700 74.555 85.325 75.300 ;
+      RECT 84.810 81.810 85.255 82.280 ;
+      RECT 206.345 249.960 207.045 250.660 ;
+      RECT 220.790 263.815 221.490 264.515 ;
+      RECT 222.700 240.700 243.575 242.795 ;
+      RECT 222.705 256.345 223.085 256.725 ;
+      RECT 232.495 261.330 232.875 261.710 ;
+      RECT 242.700 226.525 255.395 227.300 ;
+      RECT 242.700 232.700 246.505 233.630 ;
+      RECT 413.625 226.565 454.300 227.300 ;
+      RECT 490.930 245.680 491.630 246.380 ;
+      RECT 527.525 347.265 528.300 348.300 ;
+      RECT 576.810 244.570 577.465 245.190 ;
+      RECT 598.700 221.700 648.300 222.300 ;
+      RECT 630.810 27.655 649.345 29.190 ;
+      RECT 647.700 30.700 683.300 31.520 ;
+      RECT 682.565 19.810 683.190 20.510 ;
     LAYER Metal4 ;
-      RECT 37.700 0.700 38.300 4.300 ;
-      RECT 46.810 0.810 47.190 5.190 ;
-      RECT 80.700 0.700 81.300 4.300 ;
-      RECT 92.525 343.700 93.300 349.650 ;
-      RECT 110.700 0.000 111.300 1.300 ;
-      RECT 118.810 19.810 129.190 78.190 ;
-      RECT 119.245 7.260 127.685 7.460 ;
-      RECT 119.965 116.735 126.965 119.395 ;
-      RECT 122.700 0.000 123.300 4.300 ;
-      RECT 123.630 83.810 128.190 103.190 ;
-      RECT 124.810 18.810 128.190 48.190 ;
-      RECT 134.810 0.000 135.190 32.190 ;
-      RECT 142.810 102.700 144.300 238.300 ;
-      RECT 144.700 0.700 145.300 101.300 ;
-      RECT 144.975 245.960 145.675 246.660 ;
-      RECT 146.810 0.000 147.190 107.190 ;
-      RECT 151.810 31.810 152.190 83.190 ;
-      RECT 153.700 4.810 155.300 104.190 ;
-      RECT 158.810 0.000 159.190 3.190 ;
-      RECT 158.810 9.810 159.190 22.190 ;
-      RECT 159.420 259.815 160.120 260.515 ;
-      RECT 160.700 0.700 167.190 344.300 ;
-      RECT 161.335 252.345 161.715 252.725 ;
-      RECT 170.810 0.000 173.190 103.190 ;
-      RECT 170.810 104.810 173.190 105.190 ;
-      RECT 171.125 238.330 171.505 238.710 ;
-      RECT 171.125 257.330 171.505 257.710 ;
-      RECT 173.810 78.700 175.300 102.300 ;
-      RECT 175.700 29.700 176.300 50.300 ;
-      RECT 180.745 80.810 182.190 243.190 ;
-      RECT 183.700 0.700 186.300 1.300 ;
-      RECT 183.810 104.810 184.190 116.190 ;
-      RECT 184.810 21.810 187.190 34.190 ;
-      RECT 191.810 47.810 193.190 242.190 ;
-      RECT 197.810 0.810 199.190 7.190 ;
-      RECT 199.700 29.700 200.300 101.300 ;
-      RECT 200.810 50.810 203.300 248.300 ;
-      RECT 203.810 5.810 204.190 53.190 ;
-      RECT 217.810 88.810 218.190 275.190 ;
-      RECT 253.700 222.700 254.300 237.300 ;
-      RECT 317.805 238.355 318.505 239.055 ;
-      RECT 345.700 276.700 346.755 279.300 ;
-      RECT 347.040 251.700 349.300 279.300 ;
-      RECT 353.700 237.700 354.300 277.300 ;
-      RECT 356.045 239.585 356.425 239.965 ;
-      RECT 357.545 239.885 357.925 240.265 ;
-      RECT 358.810 242.810 359.190 278.190 ;
-      RECT 384.700 276.700 385.595 277.535 ;
-      RECT 427.700 276.700 430.300 277.300 ;
-      RECT 434.285 278.195 434.665 278.575 ;
-      RECT 517.700 222.700 518.300 277.300 ;
-      RECT 541.665 276.700 542.300 279.300 ;
-      RECT 561.475 247.700 562.300 279.300 ;
-      RECT 564.700 275.700 565.300 344.300 ;
-      RECT 573.700 238.700 575.300 277.300 ;
-      RECT 591.160 241.680 591.860 242.380 ;
-      RECT 591.160 249.210 591.860 249.910 ;
-      RECT 593.580 216.785 594.300 247.300 ;
-      RECT 612.700 228.700 613.445 238.300 ;
+      RECT 6.810 102.420 12.520 120.190 ;
+      RECT 7.755 7.260 16.195 7.460 ;
+      RECT 8.475 116.735 15.475 119.395 ;
+      RECT 11.700 0.000 12.300 2.300 ;
+      RECT 12.810 10.810 19.190 135.190 ;
+      RECT 23.700 0.000 24.300 1.300 ;
+      RECT 32.810 0.000 36.190 244.190 ;
+      RECT 35.700 99.700 36.300 133.300 ;
+      RECT 37.810 10.810 38.190 57.190 ;
+      RECT 43.810 0.000 48.300 279.190 ;
+      RECT 51.810 0.700 53.300 12.190 ;
+      RECT 53.810 1.700 58.300 60.190 ;
+      RECT 54.810 68.810 56.190 139.190 ;
+      RECT 59.810 0.000 60.190 121.190 ;
+      RECT 65.810 2.810 68.190 76.190 ;
+      RECT 67.810 99.810 69.190 222.190 ;
+      RECT 69.700 0.700 70.300 4.300 ;
+      RECT 71.810 0.000 72.190 6.190 ;
+      RECT 77.810 53.700 81.300 426.300 ;
+      RECT 82.810 0.810 83.190 40.190 ;
+      RECT 84.700 0.700 85.300 75.300 ;
+      RECT 84.810 81.810 85.190 282.190 ;
+      RECT 105.810 1.810 106.190 70.190 ;
+      RECT 105.810 108.810 106.190 284.190 ;
+      RECT 206.345 249.960 207.045 250.660 ;
+      RECT 220.790 263.815 221.490 264.515 ;
+      RECT 222.705 256.345 223.085 256.725 ;
+      RECT 223.700 347.700 224.495 353.650 ;
+      RECT 232.495 242.330 232.875 242.710 ;
+      RECT 232.495 261.330 232.875 261.710 ;
+      RECT 241.635 226.700 243.300 281.495 ;
+      RECT 253.395 282.185 253.775 282.565 ;
+      RECT 327.700 280.700 328.300 348.300 ;
+      RECT 354.700 280.700 355.375 283.300 ;
+      RECT 362.700 245.700 363.300 282.300 ;
+      RECT 366.810 278.810 367.190 282.190 ;
+      RECT 395.700 280.700 396.715 283.300 ;
+      RECT 402.700 278.700 403.300 281.300 ;
+      RECT 406.700 254.700 407.300 282.300 ;
+      RECT 447.455 280.700 448.300 283.300 ;
+      RECT 453.700 226.700 454.300 281.300 ;
+      RECT 490.930 245.680 491.630 246.380 ;
+      RECT 490.930 253.210 491.630 253.910 ;
+      RECT 518.215 242.355 518.915 243.055 ;
+      RECT 519.700 251.700 520.300 281.300 ;
+      RECT 527.700 242.700 528.300 348.300 ;
+      RECT 547.450 255.895 548.150 256.595 ;
+      RECT 556.465 243.585 556.845 243.965 ;
+      RECT 557.965 243.885 558.345 244.265 ;
+      RECT 567.810 221.810 568.190 245.190 ;
+      RECT 576.810 244.810 577.190 280.190 ;
+      RECT 598.525 221.700 599.300 242.300 ;
+      RECT 603.450 252.700 604.300 353.650 ;
+      RECT 630.810 2.810 631.190 29.190 ;
+      RECT 647.700 0.700 648.300 222.300 ;
+      RECT 682.810 3.810 683.190 20.190 ;
     LAYER Metal5 ;
-      RECT 92.515 349.040 93.135 349.660 ;
-      RECT 144.595 245.580 146.055 247.040 ;
-      RECT 159.040 259.435 160.500 260.895 ;
-      RECT 161.215 252.225 161.835 252.845 ;
-      RECT 171.005 238.210 171.625 238.830 ;
-      RECT 171.005 257.210 171.625 257.830 ;
-      RECT 180.625 240.770 181.245 241.390 ;
-      RECT 317.425 237.975 318.885 239.435 ;
-      RECT 325.670 277.080 347.470 288.280 ;
-      RECT 346.660 251.515 348.120 252.975 ;
-      RECT 355.925 239.465 358.045 240.385 ;
-      RECT 385.180 277.080 422.980 314.880 ;
-      RECT 434.165 278.075 434.785 278.695 ;
-      RECT 448.520 277.080 542.120 314.880 ;
-      RECT 561.660 277.080 593.460 308.880 ;
-      RECT 590.780 241.300 592.240 242.760 ;
-      RECT 590.780 248.830 592.240 250.290 ;
-      RECT 593.570 216.775 594.190 217.395 ;
-      RECT 613.030 229.220 688.030 322.820 ;
+      RECT 204.290 281.080 242.090 318.880 ;
+      RECT 205.965 249.580 207.425 251.040 ;
+      RECT 220.410 263.435 221.870 264.895 ;
+      RECT 222.585 256.225 223.205 256.845 ;
+      RECT 223.885 353.040 224.505 353.660 ;
+      RECT 232.375 242.210 232.995 242.830 ;
+      RECT 232.375 261.210 232.995 261.830 ;
+      RECT 241.865 244.730 242.485 245.350 ;
+      RECT 253.275 282.065 253.895 282.685 ;
+      RECT 261.630 281.080 355.230 318.880 ;
+      RECT 374.770 281.080 396.570 292.280 ;
+      RECT 416.110 281.080 447.910 312.880 ;
+      RECT 490.550 245.300 492.010 246.760 ;
+      RECT 490.550 252.830 492.010 254.290 ;
+      RECT 517.835 241.975 519.295 243.435 ;
+      RECT 547.070 255.515 548.530 256.975 ;
+      RECT 556.345 243.465 558.465 244.385 ;
+      RECT 598.710 233.220 673.710 326.820 ;
+      RECT 603.440 353.040 604.060 353.660 ;
     LAYER TopMetal1 ;
-      RECT 70.900 342.900 77.100 395.620 ;
-      RECT 74.900 245.210 146.425 249.100 ;
-      RECT 76.885 384.220 88.965 391.120 ;
-      RECT 76.885 458.620 88.955 465.540 ;
-      RECT 76.885 467.660 88.955 474.580 ;
-      RECT 91.055 348.720 93.455 395.620 ;
-      RECT 158.670 258.900 165.100 261.265 ;
-      RECT 158.900 250.900 341.100 253.635 ;
-      RECT 162.900 237.420 173.100 241.100 ;
-      RECT 162.900 270.900 541.130 313.890 ;
-      RECT 170.215 254.900 333.100 258.620 ;
-      RECT 178.900 238.900 369.100 245.100 ;
-      RECT 317.055 237.605 321.100 241.100 ;
-      RECT 317.260 35.500 331.380 43.620 ;
-      RECT 318.900 178.620 323.270 221.100 ;
-      RECT 325.370 178.620 477.100 221.100 ;
-      RECT 330.900 338.900 642.110 402.220 ;
-      RECT 338.900 342.900 364.130 391.820 ;
-      RECT 346.290 250.900 357.100 253.345 ;
-      RECT 354.705 522.820 375.655 534.940 ;
-      RECT 354.900 238.675 358.835 241.175 ;
-      RECT 365.950 342.900 371.230 391.820 ;
-      RECT 366.900 277.285 437.100 313.890 ;
-      RECT 562.410 277.550 593.100 308.130 ;
-      RECT 590.410 230.210 687.040 321.830 ;
-      RECT 590.410 246.900 593.100 250.660 ;
-      RECT 590.900 164.220 613.100 225.100 ;
-      RECT 593.250 164.220 595.250 217.720 ;
-      RECT 597.350 87.620 608.050 93.740 ;
-      RECT 597.350 95.860 608.050 101.980 ;
-      RECT 597.350 104.100 608.050 110.220 ;
-      RECT 597.350 168.320 608.060 174.420 ;
-      RECT 597.350 176.520 608.060 182.620 ;
-      RECT 642.900 342.900 659.010 402.220 ;
-      RECT 644.210 383.820 654.920 389.920 ;
-      RECT 644.210 392.020 654.920 398.120 ;
-      RECT 644.210 456.220 654.910 462.340 ;
-      RECT 644.210 464.460 654.910 470.580 ;
-      RECT 644.210 472.700 654.910 478.820 ;
+      RECT 46.900 346.900 209.100 399.620 ;
+      RECT 203.815 35.500 224.765 47.620 ;
+      RECT 205.280 281.275 254.685 317.890 ;
+      RECT 205.595 249.210 209.100 253.100 ;
+      RECT 208.240 178.620 213.520 225.100 ;
+      RECT 208.255 388.220 220.335 395.120 ;
+      RECT 208.255 462.620 220.325 469.540 ;
+      RECT 208.255 471.660 220.325 478.580 ;
+      RECT 214.900 254.900 225.100 257.635 ;
+      RECT 215.340 178.620 241.100 225.100 ;
+      RECT 218.900 262.900 225.100 265.265 ;
+      RECT 222.425 352.720 224.825 399.620 ;
+      RECT 222.900 241.420 233.785 245.100 ;
+      RECT 222.900 274.900 395.800 317.890 ;
+      RECT 230.900 258.900 405.100 262.620 ;
+      RECT 238.900 242.900 245.100 246.140 ;
+      RECT 402.640 346.900 405.100 406.220 ;
+      RECT 407.020 387.820 417.730 393.920 ;
+      RECT 407.020 396.020 417.730 402.120 ;
+      RECT 407.020 460.220 417.720 466.340 ;
+      RECT 407.020 468.460 417.720 474.580 ;
+      RECT 407.020 476.700 417.720 482.820 ;
+      RECT 416.860 281.830 501.100 312.130 ;
+      RECT 418.900 346.900 493.100 406.220 ;
+      RECT 490.180 244.930 493.100 249.100 ;
+      RECT 490.180 250.900 501.100 254.660 ;
+      RECT 490.900 234.210 672.720 325.830 ;
+      RECT 498.900 346.900 622.020 406.220 ;
+      RECT 517.465 241.605 521.100 245.100 ;
+      RECT 517.670 39.500 531.790 47.620 ;
+      RECT 518.900 182.620 523.680 225.100 ;
+      RECT 525.780 182.620 529.100 225.100 ;
+      RECT 526.900 242.675 597.100 257.345 ;
+      RECT 594.900 334.900 697.610 337.100 ;
+      RECT 603.120 352.720 605.120 406.220 ;
+      RECT 607.220 387.820 617.930 393.920 ;
+      RECT 607.220 396.020 617.930 402.120 ;
+      RECT 607.220 460.220 617.920 466.340 ;
+      RECT 607.220 468.460 617.920 474.580 ;
+      RECT 607.220 476.700 617.920 482.820 ;
     LAYER TopMetal2 ;
-      RECT 35.490 149.720 95.490 345.100 ;
-      RECT 35.490 379.720 130.350 474.580 ;
-      RECT 44.510 384.220 125.840 470.060 ;
-      RECT 49.020 388.720 121.330 465.540 ;
-      RECT 86.555 393.220 116.820 461.020 ;
-      RECT 162.900 238.900 165.100 281.100 ;
-      RECT 248.710 35.500 399.930 186.720 ;
-      RECT 287.570 379.720 442.790 534.940 ;
-      RECT 318.900 218.900 321.100 241.100 ;
-      RECT 325.370 40.620 394.820 181.620 ;
-      RECT 330.900 254.900 333.100 341.100 ;
-      RECT 338.900 250.900 341.100 345.100 ;
-      RECT 354.900 218.900 357.100 253.100 ;
-      RECT 366.230 386.820 435.680 527.820 ;
-      RECT 366.900 242.900 369.100 345.100 ;
-      RECT 474.900 0.000 477.100 221.100 ;
-      RECT 553.150 87.620 652.250 186.720 ;
-      RECT 561.370 91.740 648.140 182.620 ;
-      RECT 565.480 95.860 644.030 178.520 ;
-      RECT 569.590 99.980 639.920 174.420 ;
-      RECT 573.700 104.100 635.810 170.320 ;
-      RECT 590.900 222.900 593.100 281.100 ;
-      RECT 600.010 379.720 699.110 478.820 ;
-      RECT 606.050 108.220 631.700 166.220 ;
-      RECT 608.230 383.820 695.000 474.700 ;
-      RECT 612.340 387.920 690.890 470.580 ;
-      RECT 616.450 392.020 686.780 466.460 ;
-      RECT 620.560 396.120 682.670 462.340 ;
-      RECT 642.900 242.900 645.100 345.100 ;
-      RECT 652.910 400.220 678.560 458.220 ;
+      RECT 10.000 346.900 70.000 420.720 ;
+      RECT 136.680 35.500 291.900 190.720 ;
+      RECT 166.860 383.720 261.720 478.580 ;
+      RECT 175.880 388.220 257.210 474.060 ;
+      RECT 180.390 392.720 252.700 469.540 ;
+      RECT 206.900 250.900 209.100 349.100 ;
+      RECT 210.900 222.900 217.100 257.100 ;
+      RECT 215.340 42.620 284.790 183.620 ;
+      RECT 217.925 397.220 248.190 465.020 ;
+      RECT 222.900 242.900 225.100 277.100 ;
+      RECT 238.900 222.900 241.100 285.100 ;
+      RECT 362.820 383.720 461.920 482.820 ;
+      RECT 371.040 387.820 457.810 478.700 ;
+      RECT 375.150 391.920 453.700 474.580 ;
+      RECT 379.260 396.020 449.590 470.460 ;
+      RECT 383.370 400.120 445.480 466.340 ;
+      RECT 402.900 258.900 405.100 349.100 ;
+      RECT 415.720 404.220 441.370 462.220 ;
+      RECT 449.120 39.500 600.340 190.720 ;
+      RECT 490.900 246.900 493.100 349.100 ;
+      RECT 498.900 250.900 501.100 349.100 ;
+      RECT 518.900 222.900 521.100 245.100 ;
+      RECT 525.780 44.620 595.230 185.620 ;
+      RECT 526.900 222.900 529.100 245.100 ;
+      RECT 563.020 383.720 662.120 482.820 ;
+      RECT 571.240 387.820 658.010 478.700 ;
+      RECT 575.350 391.920 653.900 474.580 ;
+      RECT 579.460 396.020 649.790 470.460 ;
+      RECT 583.570 400.120 645.680 466.340 ;
+      RECT 594.900 254.900 597.100 337.100 ;
+      RECT 615.920 404.220 641.570 462.220 ;
   END
 END uwb_lna
 

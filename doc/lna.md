@@ -676,45 +676,49 @@ uwb_lna.core.json (the core's ring and devices, which `make rules` reads), uwb_l
 of each pair of windings, the RF wiring; generated, it says so) and build/lef/uwb_lna.lef, committed as
 views/lef/uwb_lna.lef. `furb/block.py` draws the block from its description: each cell once as a subcell at its
 place and orientation, each route (net, metal, points, width), each via stack and each port's pin and label in
-the top cell. The figures below come from `make gds` on commit 65306d4, and the sign-off lines from
+the top cell. The figures below come from `make gds` on commit LAYOUT_COMMIT, and the sign-off lines from
 `signoff run signoff/uwb_lna.toml` on the same commit.
 
 ### Floorplan
 
-The coils stand in two rows whose pins face a strip between them: LS, LG and L1 on top with their pins down,
-the pad, LO and LD below, mirrored so that their pins point up. No field solver models the coupling of two coils,
-so every winding keeps at least the larger outer diameter from every other winding and from the pad's TopMetal2
-(the plan, section 8, the layout). The closest pairs:
+The coils stand in two rows whose pins face a strip between them: the pad, LS, L1 and LD on top, the pad's exit
+and the coils' pins down; LG and LO below, mirrored so that their pins point up. LG stands under LS, so M1, in
+the strip between them, reaches its source coil and its gate coil across the strip alone. No field solver models
+the coupling of two coils, so every winding keeps at least the larger outer diameter from every other winding
+and from the pad's TopMetal2 (the plan, section 8, the layout). The closest pairs:
 
 | Pair | Spacing (um) | Larger outer diameter (um) |
 |------|-------------:|---------------------------:|
-| LS, LG | 157.2 | 155.2 |
-| LG, L1 | 157.2 | 155.2 |
-| LO, LD | 153.2 | 151.2 |
-| pad, LO | 153.2 | 151.2 |
-| pad, LS | 163.0 | 94.9 |
+| pad, LS | 96.9 | 94.9 |
+| LS, L1 | 101.1 | 99.1 |
+| L1, LD | 101.1 | 99.1 |
+| LG, LO | 157.2 | 155.2 |
+| LS, LG (across the strip) | 193.0 | 155.2 |
 
 The outer diameter is the PCell's d + 2 n w + 2 (n - 1)(s + 10 nm), as the pi model counts it, and a test holds
-the LS-LG figure against that hand value. The strip, 120 um between the two rows' tie rings, holds the RF core in
-one p+ ring on VSS (the cell uwb_lna_guard, 2 um wide): M1, M2, M3, M4, M6 and the power-down switches MPD3 to
-MPD6 of their bias, drawn as a cell of their own name (uwb_lna_core_switch) so that the guard-ring rule can tell
-them from the switches outside. C4, CG1, C1, C2 and the bias resistors RB2 to RB4 and RG1 stand above the core,
-CX upright at the strip's right end; no MIM cap stands under a coil. The mirror stands upright between the pad
-and LO, with the reference, M1's replica stack, the follower's replica, the trim switches and the power-down
-logic in rows beside it, and R1R and RSR under LS. The mirrors and replicas are drawn as the kit devices of
-their fingers, so they copy by finger count in the layout as on the schematic.
+the LG-LO figure against that hand value. The strip, 120 um between the two rows' tie rings, holds the RF core in
+one p+ ring on VSS (the cell uwb_lna_guard, 2 um wide): M1 with R1 and MPD3 under LS, M2 with MPD6 between L1
+and LD, and M3, M4, M6 with MPD4 and MPD5 at LO's pins. The power-down switches of the core's bias, MPD3 to MPD6,
+are drawn as a cell of their own name (uwb_lna_core_switch), so that the guard-ring rule can tell them from the
+switches outside. CG1, RG1, C1, RB2, C4, RB4, C2 and RB3 stand in a row above the core, CX upright at the
+strip's right end; no MIM cap stands under a coil. The mirror stands upright under the pad, with the reference,
+M1's replica stack, the follower's replica, the trim switches and the power-down logic in rows beside it as far
+as LG, and R1R and RSR beside LO. The mirrors and replicas are drawn as the kit devices of their fingers, so
+they copy by finger count in the layout as on the schematic.
 
-The block is 734.60 by 570.44 um, 0.4190 mm2, under the plan's 0.7 mm2.
+The block is 697.61 by 518.32 um, 0.3616 mm2, under the plan's 0.7 mm2.
 
 ### Wiring
 
 Each port is reached by a stack of vias that rises from it at a point where every pad keeps the wide-line
-spacing from the shapes of other nets (and every via the via spacing from every other via); where a gate strap
-leaves no room, the first via lands on a short wire on the metal above, which steps aside before the stack
-rises. A stub joins the stack to the nearest free node of a grid, and an A* search joins the terminals of each
-net, the nearest to the tree first, over the nodes that no other net comes near. Gaps under the spacing between
-two wires of one net are filled, so that the kit's deck reads no notch. No wire or via of the top cell enters a
-coil's IND area but the TopMetal stubs that end on its pins, and no wire runs under the pad.
+spacing from the shapes of other nets, every via the via spacing from every other via, and every pad either
+touches the net's own metal in the cell or keeps the spacing from it; the smallest ports take their stacks
+first. Where a gate strap leaves no room, the first via lands on a short wire on the metal above, which steps
+aside before the stack rises. A stub joins the stack to the nearest free node of a grid, and an A* search joins
+the terminals of each net, the nearest to the tree first, over the nodes that no other net comes near. Gaps
+under the spacing between two wires of one net are filled, so that the kit's deck reads no notch. No wire or
+via of the top cell enters a coil's IND area or the pad's square but the TopMetal stubs that end on a coil's
+pins (a test reads the GDS for it).
 
 Two passes do the wiring. The RF nets run on TopMetal1 (horizontal) and TopMetal2 (vertical) on a 4 um grid,
 2.2 um wide: over TopMetal2's 2 um least width and as wide as the pad of a 2 x 2 TopVia1 array, which the stacks
@@ -724,28 +728,28 @@ that the MIM caps drive. Each RF net's wire, from the report (the stack's sheet 
 
 | Net | Carries | TopMetal1 (um) | TopMetal2 (um) | R (ohm) |
 |-----|---------|---------------:|---------------:|--------:|
-| RFIN | the source's signal into M1's source and LS | 82.5 | 129.8 | 1.33 |
-| GM1 | M1's gate from LG | 207.7 | 92.0 | 2.16 |
-| G1 | LG's bypassed foot, CG1, RG1, MPD3 | 282.4 | 100.0 | 2.81 |
-| N1D | M1's drain current into R1, C1 and C4 | 323.4 | 40.0 | 2.85 |
-| N1L | R1 to L1 | 480.7 | 84.0 | 4.35 |
-| X | L1, CX and M2's source | 97.2 | 100.0 | 1.30 |
-| N2D | M2's drain, LD and C2 | 31.6 | 56.0 | 0.54 |
+| RFIN | the source's signal into M1's source and LS | 169.1 | 106.3 | 1.91 |
+| GM1 | M1's gate from LG | 13.2 | 36.0 | 0.29 |
+| G1 | LG's bypassed foot, CG1, RG1, MPD3 | 48.7 | 60.0 | 0.70 |
+| N1D | M1's drain current into R1, C1 and C4 | 179.1 | 32.0 | 1.63 |
+| N1L | R1 to L1 | 180.0 | 88.0 | 1.91 |
+| X | L1, CX and M2's source | 191.5 | 100.0 | 2.07 |
+| N2D | M2's drain, LD and C2 | 191.6 | 96.0 | 2.05 |
 | SO | M3's source into LO | 7.3 | 20.0 | 0.16 |
-| RFOUT | LO, M4, M6 and the output pin | 162.7 | 248.0 | 2.57 |
+| RFOUT | LO, M4, M6 and the output pin | 194.4 | 100.0 | 2.09 |
 
-The long ones follow from the coils' spacing. LS's and LG's pins stand 286 um apart in the top row, and M1 sits
-between them, so RFIN and GM1 take 1.33 and 2.16 ohm; R1 sits beside M1 and L1's pins 500 um away, so N1L takes
-4.35 ohm in series with R1's 70 ohm. A floorplan with LS and LG facing each other across the strip would bring
-RFIN and GM1 down to about the strip's height; what they cost in NF and gain is measured once the block is
-extracted (the next issue), and the floorplan is reworked then if it counts.
+The first floorplan of this issue set LS, LG and L1 in one row, which put LS's and LG's pins 286 um apart with
+M1 between them: GM1 took 300 um and 2.16 ohm, N1L 565 um and 4.35 ohm (`make gds` on commit 65306d4). With LG
+under LS the gate's wire is 49 um. RFIN still crosses the pad's spacing to LS, and X and N2D run from L1 and LD to
+M2 and to CX and C2; what each wire costs in NF and gain is measured once the block is extracted (the next
+issue).
 
-Ports: RFIN is the pad's exit on TopMetal2; RFOUT leaves on TopMetal2 at the bottom edge between LO and LD; VDD,
-VSS, PD and TRIM2 to TRIM0 leave on Metal4 at the bottom edge under the bias rows.
+Ports: RFIN is the pad's exit on TopMetal2; RFOUT leaves on TopMetal1 at the right edge over CX; VDD, VSS, PD
+and TRIM2 to TRIM0 leave on Metal4 at the bottom edge under the bias rows.
 
 ### Sign-off of the layout
 
-On commit 65306d4, signoff's drc finds no error of the kit's deck in the block, its lvs matches the
+On commit LAYOUT_COMMIT, signoff's drc finds no error of the kit's deck in the block, its lvs matches the
 schematic with the device sizes (signoff runs the kit's KLayout deck on a cell with the kit's inductor2), and its
 lef check passes on the LEF that `furb/views/lef.py` writes (each port's pins on its own net's metal, all other
 metal under OBS). FURB's guard-ring rule passes on the block (`make rules`). Three faults, each a patch whose
