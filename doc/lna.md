@@ -676,7 +676,7 @@ uwb_lna.core.json (the core's ring and devices, which `make rules` reads), uwb_l
 of each pair of windings, the RF wiring; generated, it says so) and build/lef/uwb_lna.lef, committed as
 views/lef/uwb_lna.lef. `furb/block.py` draws the block from its description: each cell once as a subcell at its
 place and orientation, each route (net, metal, points, width), each via stack and each port's pin and label in
-the top cell. The figures below come from `make gds` on commit LAYOUT_COMMIT, and the sign-off lines from
+the top cell. The figures below come from `make gds` on commit cb14f22, and the sign-off lines from
 `signoff run signoff/uwb_lna.toml` on the same commit.
 
 ### Floorplan
@@ -749,7 +749,7 @@ and TRIM2 to TRIM0 leave on Metal4 at the bottom edge under the bias rows.
 
 ### Sign-off of the layout
 
-On commit LAYOUT_COMMIT, signoff's drc finds no error of the kit's deck in the block, its lvs matches the
+On commit cb14f22, signoff's drc finds no error of the kit's deck in the block, its lvs matches the
 schematic with the device sizes (signoff runs the kit's KLayout deck on a cell with the kit's inductor2), and its
 lef check passes on the LEF that `furb/views/lef.py` writes (each port's pins on its own net's metal, all other
 metal under OBS). FURB's guard-ring rule passes on the block (`make rules`). Three faults, each a patch whose
