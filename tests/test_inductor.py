@@ -182,3 +182,71 @@ def test_capacitance_refuses_a_netlist_without_one_plain_coil(tmp_path, change, 
     cell.write_gds(tmp_path / "coil.gds")
     with pytest.raises(coil.CoilError, match=words):
         coil.add_capacitance(change(EXTRACTED), tmp_path / "coil.gds")
+
+
+# SEVERAL COILS IN ONE LAYOUT (A BLOCK)
+TWO_COILS = """* klayout-pex
+.SUBCKT pair A B C VSS
+X$1 A B VSS inductor w=8e-06 s=2.1e-06 d=0.00015 nr_r=2
+X$2 B C VSS inductor w=5e-06 s=2.1e-06 d=6e-05 nr_r=2
+.ENDS pair
+"""
+
+
+def _two_coils(path):
+    """Two coils of the grid placed 400 um apart in one layout, as a block places them."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pair")
+    for n, cell in enumerate((inductor("pair_big", 8.0, 2.1, 150.0, 2), inductor("pair_small", 5.0, 2.1, 60.0, 2))):
+        child = layout.create_cell(cell.name)
+        child.copy_tree(cell.canvas.top)
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(400000 * n, 0)))
+        cell.write_gds(path.parent / f"{cell.name}.gds")
+    layout.write(str(path))
+    return path
+
+
+def test_each_coil_of_a_block_takes_its_own_capacitance(tmp_path):
+    gds = _two_coils(tmp_path / "pair.gds")
+    text = coil.add_capacitance(TWO_COILS, gds)
+    alone = {name: coil.measure(tmp_path / f"{name}.gds", 2.1e-6) for name in ("pair_big", "pair_small")}
+    first = float(re.search(r"^Ccoil_a1 A VSS (\S+)$", text, re.MULTILINE).group(1))
+    second = float(re.search(r"^Ccoil_a2 B VSS (\S+)$", text, re.MULTILINE).group(1))
+    assert first == pytest.approx(alone["pair_big"]["cox"] / 2, rel=1e-5)
+    assert second == pytest.approx(alone["pair_small"]["cox"] / 2, rel=1e-5)
+    assert first > 2 * second
+
+
+def test_coils_listed_in_the_other_order_take_the_same_values(tmp_path):
+    gds = _two_coils(tmp_path / "pair.gds")
+    lines = TWO_COILS.splitlines()
+    swapped = "\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:]) + "\n"
+    text = coil.add_capacitance(swapped, gds)
+    straight = coil.add_capacitance(TWO_COILS, gds)
+    big = re.search(r"^Ccoil_a\d A VSS (\S+)$", straight, re.MULTILINE).group(1)
+    assert re.search(rf"^Ccoil_a2 A VSS {re.escape(big)}$", text, re.MULTILINE)
+
+
+def test_a_coil_that_no_marker_holds_fails(tmp_path):
+    gds = _two_coils(tmp_path / "pair.gds")
+    with pytest.raises(coil.CoilError, match="no IND marker"):
+        coil.add_capacitance(TWO_COILS.replace("d=6e-05", "d=8e-05"), gds)
+
+
+def test_a_block_netlist_with_one_coil_too_few_fails(tmp_path):
+    gds = _two_coils(tmp_path / "pair.gds")
+    with pytest.raises(coil.CoilError, match="holds 1 coils where the layout holds 2"):
+        coil.add_capacitance(TWO_COILS.replace("X$2", "*X$2"), gds)
+
+
+def test_a_coil_end_on_the_ground_takes_no_capacitor(tmp_path):
+    cell = inductor("coil", 8.0, 2.1, 150.0, 2)
+    cell.write_gds(tmp_path / "coil.gds")
+    text = coil.add_capacitance(EXTRACTED.replace("X$1 LA LB sub!", "X$1 LA sub! sub!"), tmp_path / "coil.gds")
+    assert "Ccoil_b" not in text and re.search(r"^Ccoil_a LA sub! ", text, re.MULTILINE)
+
+
+def test_an_unknown_extraction_mode_fails(tmp_path):
+    with pytest.raises(pex.PexError, match="mode 'R' is none of RC, CC"):
+        pex.extract("coil", tmp_path / "coil.gds", tmp_path / "coil.spice", tmp_path, mode="R")

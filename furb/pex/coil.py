@@ -26,8 +26,9 @@ def merged(layout, top, kit, name):
     return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
 
-def measure(gds, s, kit=None):
-    """Capacitance in F to the substrate and across the underpasses of the one coil under IND in a layout.
+def measure(gds, s, kit=None, within=None):
+    """Capacitance in F to the substrate and across the underpasses of the one coil under IND in a layout, or
+    of the one whose IND marker meets within (a klayout.db.Box) in a block of several.
 
     The turns on TopMetal2, their gaps (s, in m) closed, give the band whose plate and edges the pi model counts,
     and the turns alone give the sum of lone lines; the lesser stands, as in the model. The TopMetal1 outside the
@@ -40,6 +41,8 @@ def measure(gds, s, kit=None):
         return merged(layout, top, kit, name)
 
     marker = region("IND")
+    if within is not None:
+        marker = marker.interacting(db.Region(within))
     if marker.count() != 1:
         raise CoilError(f"{gds} holds {marker.count()} IND markers; one coil a cell is measured")
     if not 0 < s < 1e-3:
@@ -84,7 +87,9 @@ def add_capacitance(text, gds, kit=None):
     The capacitance between the coil's own turns stays in the model under ox=0, because the extraction sees
     the coil as one net and can't give it.
     """
-    lines, coils = [], 0
+    kit = kit or kits.load()
+    markers = _markers(gds, kit)
+    lines, coils, used = [], 0, set()
     for line in text.splitlines():
         words = line.split()
         if words and words[0][:1] in ("X", "x") and any(word.lower() in COIL_MODELS for word in words):
@@ -92,18 +97,59 @@ def add_capacitance(text, gds, kit=None):
             if any(word.lower().startswith("ox=") for word in words):
                 raise CoilError(f"the coil device already has ox: {line}")
             first, second, ground = words[1:4]
-            found = measure(gds, _spacing(words), kit)
-            lines += [f"{line} ox=0",
-                      f"Ccoil_a {first} {ground} {found['cox'] / 2:.6g}",
-                      f"Ccoil_b {second} {ground} {found['cox'] / 2:.6g}"]
-            lines.append(f"Ccoil_d {first} {second} {-found['cox'] / 6:.6g}")
+            within = None
+            if len(markers) > 1:
+                within = _marker_of(words, markers, used)
+            found = measure(gds, _spacing(words), kit, within)
+            tag = str(coils) if len(markers) > 1 else ""
+            lines.append(f"{line} ox=0")
+            # an end on the ground itself (Ls's foot) takes no capacitor
+            lines += [f"Ccoil_{end}{tag} {node} {ground} {found['cox'] / 2:.6g}"
+                      for end, node in (("a", first), ("b", second)) if node != ground]
+            lines.append(f"Ccoil_d{tag} {first} {second} {-found['cox'] / 6:.6g}")
             if found["cs"] > 0:
-                lines.append(f"Ccoil_s {first} {second} {found['cs']:.6g}")
+                lines.append(f"Ccoil_s{tag} {first} {second} {found['cs']:.6g}")
             continue
         lines.append(line)
-    if coils != 1:
-        raise CoilError(f"the extracted netlist holds {coils} coils; one coil a cell is measured")
+    if coils != len(markers):
+        raise CoilError(f"the extracted netlist holds {coils} coils where the layout holds {len(markers)} IND "
+                        "markers; each coil is measured under its own")
     return "\n".join(lines) + "\n"
+
+
+def _markers(gds, kit):
+    """Each IND marker of a layout as (box, outer width of its TopMetal2 in m)."""
+    layout, top = one_cell(gds, CoilError)
+    tm2 = merged(layout, top, kit, "TopMetal2")
+    found = []
+    for polygon in merged(layout, top, kit, "IND").each():
+        box = polygon.bbox()
+        turns = tm2 & db.Region(polygon)
+        found.append((box, turns.bbox().width() * layout.dbu * 1e-6))
+    return found
+
+
+def _value(words, key):
+    for word in words:
+        name, _, value = word.partition("=")
+        if name.lower() == key:
+            try:
+                return float(value)
+            except ValueError:
+                raise CoilError(f"the coil's {key} is no number: {word}") from None
+    raise CoilError(f"the coil device gives no {key}: {' '.join(words)}")
+
+
+def _marker_of(words, markers, used):
+    """The IND marker, not taken yet, whose winding is as wide as the device's outer diameter, as the pi model
+    counts it: d + 2 n w + 2 (n - 1)(s + 10 nm), within 0.5 um."""
+    w, s, d, turns = (_value(words, key) for key in ("w", "s", "d", "nr_r"))
+    outer = d + 2 * turns * w + 2 * (turns - 1) * (s + 10e-9)
+    for index, (box, width) in enumerate(markers):
+        if index not in used and abs(width - outer) <= 0.5e-6:
+            used.add(index)
+            return box
+    raise CoilError(f"no IND marker of the layout holds a winding {outer * 1e6:.2f} um wide for {' '.join(words)}")
 
 
 def _outline(region):

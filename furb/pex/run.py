@@ -74,8 +74,15 @@ def version(kpex=KPEX):
     return words[-1]
 
 
-def extract(cell, gds, schematic, out, kpex=KPEX):
-    """klayout-pex 2.5D in RC mode on one cell; writes out/CELL.spice and out/CELL.engine."""
+MODES = ("RC", "CC")
+
+
+def extract(cell, gds, schematic, out, kpex=KPEX, mode="RC", blackbox=False):
+    """klayout-pex 2.5D on one cell, in RC mode or CC (coupled capacitance, no resistance); writes
+    out/CELL.spice and out/CELL.engine. blackbox keeps the MIM caps as devices, which klayout-pex otherwise
+    takes apart into their plates' parasitics and drops."""
+    if mode not in MODES:
+        raise PexError(f"mode {mode!r} is none of {', '.join(MODES)}")
     if not Path(kpex).is_file():
         raise PexError(f"klayout-pex is not installed at {kpex}; make setup installs it")
     for path in (gds, schematic):
@@ -87,9 +94,9 @@ def extract(cell, gds, schematic, out, kpex=KPEX):
     netlist = folder / f"{cell}.kpex.spice"
     # kpex's own netlist check refuses a schematic whose device has no model mapping in its catalog (the
     # inductors); signoff's lvs compares the netlist with the schematic instead
-    command = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--threads", "1",
+    command = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode, "--threads", "1",
                "--gds", str(gds), "--schematic", str(schematic), "--cell", cell, "--out-dir", str(folder),
-               "-o", str(netlist), "--check", "n"]
+               "-o", str(netlist), "--check", "n"] + (["--blackbox", "y"] if blackbox else [])
     # a temporary folder of the run's own, as two klayout runs can clash in a shared one
     scratch = folder / "tmp"
     scratch.mkdir(parents=True)
@@ -102,7 +109,8 @@ def extract(cell, gds, schematic, out, kpex=KPEX):
     if models & set(coil.COIL_MODELS):
         text = coil.add_capacitance(text, gds)
     (out / f"{cell}.spice").write_text(text)
-    (out / f"{cell}.engine").write_text(f"klayout-pex {version(kpex)}\n")
+    (out / f"{cell}.engine").write_text(f"klayout-pex {version(kpex)} 2.5D {mode}"
+                                        f"{' with the MIM caps as devices' if blackbox else ''}\n")
 
 
 def main():
@@ -112,8 +120,10 @@ def main():
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--out", default="build/pex")
     parser.add_argument("--kpex", default=str(KPEX))
+    parser.add_argument("--mode", default="RC", choices=MODES)
+    parser.add_argument("--blackbox", action="store_true", help="keep the MIM caps as devices")
     args = parser.parse_args()
-    extract(args.cell, args.gds, args.schematic, args.out, args.kpex)
+    extract(args.cell, args.gds, args.schematic, args.out, args.kpex, args.mode, args.blackbox)
 
 
 if __name__ == "__main__":

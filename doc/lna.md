@@ -747,6 +747,32 @@ issue).
 Ports: RFIN is the pad's exit on TopMetal2; RFOUT leaves on TopMetal1 at the right edge over CX; VDD, VSS, PD
 and TRIM2 to TRIM0 leave on Metal4 at the bottom edge under the bias rows.
 
+### Extraction, a first look
+
+The block's RC extraction is the next issue's, and signoff's pex stands open until then (uwb_lna:pex). Two runs
+of klayout-pex 0.11.1 bound it, each on one thread (`.venv/bin/python -m furb.pex.run uwb_lna --gds
+build/gds/uwb_lna.gds --schematic build/spice/uwb_lna.spice --out DIR`): RC mode on the first floorplan's
+layout (commit 65306d4, with `furb/pex/run.py` of that commit), and CC mode with `--blackbox` on the layout of
+commit cb14f22, with `furb/pex/run.py` as this section's commit leaves it.
+
+| Mode | Time | Netlist | What came out |
+|------|-----:|--------:|---------------|
+| 2.5D RC (`--mode RC`) | 28 min 50 s | 5.5 MB | the wires' resistance networks on every net; `furb/pex/coil.py` then refused the layout's five IND markers, one coil a cell being all it measured then |
+| 2.5D CC with `--blackbox` | 2 min 22 s | 57 kB | coupled capacitance, the MIM caps kept as cap_cmim devices, each coil's Cox and Cs beside its device |
+
+Without `--blackbox`, klayout-pex takes the MIM caps apart into their plates' parasitics and drops the devices
+("Removing whiteboxed device"), and signoff refuses the netlist (cap_cmim: 0 in the layout, 5 in the schematic).
+`furb/pex/coil.py` now measures each coil of a block under its own IND marker, matched by its winding's outer
+diameter, and `furb/pex/run.py` takes `--mode CC` and `--blackbox`; `make pex` still runs the grid's coils alone.
+
+With the CC netlist named as the block's `extracted` (a local change, not committed), signoff's pex check
+passed, and `signoff run signoff/uwb_lna.toml --only spec,goals -j 8` took 16 min 23 s on eight cores. Its
+figures are a first look and are not the block's post-layout figures: gain -20.9 to -16.5 dB against -4.6 dB
+on the schematic, S11 -8.6 to -4.9 dB, NF 17.6 to 23.5 dB, and every bench that probes an inner node (dc,
+iip3, trim, start-up) gave no value, because klayout-pex names a net by the pins it joins (for example
+`A|D|TOP`) where the benches ask for `xdut.n1d` or `xdut.xm1.xm1`. The next issue maps the extracted names to
+the schematic's and finds where the 12 to 16 dB of gain go before any of these figures counts.
+
 ### Sign-off of the layout
 
 On commit cb14f22, signoff's drc finds no error of the kit's deck in the block, its lvs matches the
