@@ -35,6 +35,13 @@ class Instance:
         raise ValueError(f"{self.name} ({self.cell.name}) has no port {name}")
 
 
+def _scale(unit):
+    """um to nm, or nm kept as integers."""
+    if unit not in ("um", "nm"):
+        raise ValueError(f"unit {unit!r} is neither um nor nm")
+    return nm if unit == "um" else int
+
+
 @dataclass
 class Route:
     net: str
@@ -112,14 +119,14 @@ class Block:
         """A wire for the layout, kept until the block is drawn; points and width in um or nm."""
         if net not in self.nets:
             raise ValueError(f"no net {net} in {self.name} to route")
-        scale = (lambda value: nm(value)) if unit == "um" else int
+        scale = _scale(unit)
         self.routes.append(Route(net, layer, [(scale(x), scale(y)) for x, y in points], scale(width)))
 
     def via(self, net, point, low, high, count=1, bare=(), unit="um"):
         """A stack of via arrays from metal low to metal high, with a pad on each metal between."""
         if net not in self.nets:
             raise ValueError(f"no net {net} in {self.name} for a via")
-        scale = (lambda value: nm(value)) if unit == "um" else int
+        scale = _scale(unit)
         self.vias.append(Via(net, (scale(point[0]), scale(point[1])), low, high, count, tuple(bare)))
 
     def pin(self, net, layer, box):
@@ -131,7 +138,7 @@ class Block:
     def layout(self, kit):
         """The block as one klayout.db layout: each cell placed once as a subcell, the wires, vias and pins
         in the top cell."""
-        from furb.route import Rules, Stack, wire_boxes
+        from furb.route import Rules
         canvas = Canvas(kit, self.name)
         made = {}
         for instance in self.instances.values():
@@ -140,42 +147,36 @@ class Block:
                 made[cell.name] = canvas.layout.create_cell(cell.name)
                 made[cell.name].copy_tree(cell.canvas.top)
             canvas.top.insert(db.CellInstArray(made[cell.name].cell_index(), instance.trans))
-        for route in self.routes:
-            for box in wire_boxes(route.points, route.width):
-                canvas.box(route.layer, box)
         rules = Rules(kit)
-        for via in self.vias:
-            for layer, box in Stack(rules, via.point, via.low, via.high, via.count, skip=via.bare).shapes:
-                canvas.box(layer, box)
+        drawn = self._shapes(rules)
+        for _, layer, box in drawn:
+            canvas.box(layer, box)
         for pin in self.pins:
-            canvas.box(pin.layer, pin.box)
             canvas.pin(pin.layer, pin.box, pin.net, LABELS)
-        self._fill_notches(canvas, rules)
+        self._fill_notches(canvas, rules, drawn)
         return canvas
 
-    def _fill_notches(self, canvas, rules):
+    def _shapes(self, rules):
+        """Every (net, layer, Box) that the routes, vias and pins draw in the top cell."""
+        from furb.route import Stack, wire_boxes
+        shapes = [(route.net, route.layer, box) for route in self.routes
+                  for box in wire_boxes(route.points, route.width)]
+        shapes += [(via.net, layer, box) for via in self.vias
+                   for layer, box in Stack(rules, via.point, via.low, via.high, via.count, skip=via.bare).shapes]
+        shapes += [(pin.net, pin.layer, pin.box) for pin in self.pins]
+        return shapes
+
+    def _fill_notches(self, canvas, rules, drawn):
         """Fills each gap under the metal's spacing between two wires or pads of one net, which the kit's
         deck reads as a notch: the net's shapes on a metal grown by half the spacing and shrunk back."""
-        from furb.route import Stack, wire_boxes
-        shapes = {}
-        for route in self.routes:
-            for box in wire_boxes(route.points, route.width):
-                shapes.setdefault((route.net, route.layer), []).append(box)
-        for via in self.vias:
-            for layer, box in Stack(rules, via.point, via.low, via.high, via.count, skip=via.bare).shapes:
-                if layer in rules.space:
-                    shapes.setdefault((via.net, layer), []).append(box)
-        for pin in self.pins:
-            shapes.setdefault((pin.net, pin.layer), []).append(pin.box)
-        for (net, layer), boxes in shapes.items():
-            if layer not in rules.space:
-                continue
-            drawn = db.Region()
-            for box in boxes:
-                drawn.insert(box.to_db())
-            drawn.merge()
+        by_net = {}
+        for net, layer, box in drawn:
+            if layer in rules.space:
+                by_net.setdefault((net, layer), db.Region()).insert(box.to_db())
+        for (net, layer), shapes in by_net.items():
+            shapes.merge()
             half = rules.space[layer] // 2
-            fill = drawn.sized(half).sized(-half) - drawn
+            fill = shapes.sized(half).sized(-half) - shapes
             if not fill.is_empty():
                 canvas.top.shapes(canvas.index(layer)).insert(fill)
 

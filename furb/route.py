@@ -11,7 +11,7 @@ import math
 import klayout.db as db
 import numpy as np
 
-from furb.draw import Box
+from furb.draw import Box, nm
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # the via above each metal: layer, size, space, enclosure below (side, end), enclosure above (side, end)
@@ -37,10 +37,6 @@ class RouteError(RuntimeError):
     pass
 
 
-def _nm(value):
-    return int(round(value * 1000))
-
-
 def _up(value, step):
     return -(-value // step) * step
 
@@ -49,17 +45,17 @@ class Rules:
     """The metals' and vias' rule values in nm (areas in nm2), each read from the kit."""
 
     def __init__(self, kit):
-        self.grid = _nm(kit.grid)
+        self.grid = nm(kit.grid)
         self.width, self.space, self.area = {}, {}, {}
         for metal, (width, space, area) in METAL_RULES.items():
-            self.width[metal] = _nm(kit.rule(width))
-            self.space[metal] = _nm(kit.rule(space))
+            self.width[metal] = nm(kit.rule(width))
+            self.space[metal] = nm(kit.rule(space))
             self.area[metal] = round(kit.rule(area) * 1e6) if area else 0
         self.vias = []
         for layer, size, space, below, above in VIAS:
-            self.vias.append({"layer": layer, "size": _nm(kit.rule(size)), "space": _nm(kit.rule(space)),
-                              "below": tuple(_nm(kit.rule(key)) for key in below),
-                              "above": tuple(_nm(kit.rule(key)) for key in above)})
+            self.vias.append({"layer": layer, "size": nm(kit.rule(size)), "space": nm(kit.rule(space)),
+                              "below": tuple(nm(kit.rule(key)) for key in below),
+                              "above": tuple(nm(kit.rule(key)) for key in above)})
 
     def array(self, step, count):
         """Side of a count x count array of the via above METALS[step]."""
@@ -101,9 +97,6 @@ class Stack:
             steps = ([(index - 1, "above")] if index > a else []) + ([(index, "below")] if index < b else [])
             half = rules.pad(metal, steps, count)
             self.shapes.append((metal, Box(x - half, y - half, x + half, y + half)))
-
-    def on(self, layer):
-        return [box for name, box in self.shapes if name == layer]
 
 
 def fits(rules, port_box, step, where, count, point):
@@ -609,10 +602,11 @@ def route_block(block, kit, passes, keepouts=()):
             owners = {}
             for net, box in ports.get(metal, []):
                 owners.setdefault(net, []).append(box)
+            owners = {net: region(boxes) for net, boxes in owners.items()}
             for polygon in base[metal].each():
                 box = Box(*_ltrb(polygon.bbox()))
                 shape = db.Region(polygon)
-                nets = [net for net, boxes in owners.items() if not shape.interacting(region(boxes)).is_empty()]
+                nets = [net for net, shapes_of in owners.items() if not shape.interacting(shapes_of).is_empty()]
                 grid.mark(metal, box, nets[0] if len(nets) == 1 else None)
             for net, box in shapes.drawn.get(metal, []):
                 grid.mark(metal, box, net)

@@ -225,3 +225,10 @@ def test_an_edge_pin_asked_for_outside_stays_inside(rules):
     grid = _grid(rules)
     node, box, metal = _edge(grid, "A", "bottom", -5000)
     assert node == (1, 1, 1) and metal == "Metal4" and box.left >= 0 and box.bottom == 0
+
+
+def test_a_route_in_an_unknown_unit_fails():
+    block = Block("unit", ["A"])
+    block.nets["A"] = []
+    with pytest.raises(ValueError, match="neither um nor nm"):
+        block.route("A", "Metal3", [(0, 0), (1, 0)], 0.38, unit="mm")

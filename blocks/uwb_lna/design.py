@@ -365,12 +365,16 @@ STRIP = 120.0             # um between the tie rings of the two coil rows
 AREA_MOST = 0.7           # mm2, the plan's target for the block's area (section 8, the layout)
 
 
+def _layer_box(instance, layer):
+    """The outline of one layer of the instance's cell, in block nm."""
+    cell = instance.cell
+    local = cell.canvas.top.bbox_per_layer(cell.canvas.layout.find_layer(*cell.kit.layer(layer)))
+    return instance.box(Box(local.left, local.bottom, local.right, local.top))
+
+
 def _winding(instance):
     """The coil's or pad's outline on its top metal in block nm, and its outer diameter in nm."""
-    cell = instance.cell
-    index = cell.canvas.layout.find_layer(*cell.kit.layer("TopMetal2"))
-    local = cell.canvas.top.bbox_per_layer(index)
-    box = instance.box(Box(local.left, local.bottom, local.right, local.top))
+    box = _layer_box(instance, "TopMetal2")
     return box, max(box.width, box.height)
 
 
@@ -422,8 +426,7 @@ def _pack(block, keys, left, bottom, right, gap=GAP):
     """keys in rows from (left, bottom) up, each row as far as right; returns the top of the last row in um."""
     x, y, row_top = left, bottom, bottom
     for key in keys:
-        size = _bounds(block.instances[key])
-        width, height = size.width / 1000, size.height / 1000
+        width = _bounds(block.instances[key]).width / 1000
         if x > left and x + width > right:
             x, y = left, row_top + gap
         placed = _put(block, key, x, y)
@@ -521,15 +524,8 @@ EDGE_STEP = 12.0          # um between the bias ports at the bottom edge
 
 def keepouts(block):
     """The coils' IND areas and the pad's square in block nm: no wire of another net enters them."""
-    boxes = []
-    for key in (*TOP_ROW, *BOTTOM_ROW):
-        cell = block.instances[key].cell
-        local = cell.canvas.top.bbox_per_layer(cell.canvas.layout.find_layer(*cell.kit.layer("IND")))
-        boxes.append(block.instances[key].box(Box(local.left, local.bottom, local.right, local.top)))
-    cell = block.instances["PAD"].cell
-    local = cell.canvas.top.bbox_per_layer(cell.canvas.layout.find_layer(*cell.kit.layer("dfpad")))
-    boxes.append(block.instances["PAD"].box(Box(local.left, local.bottom, local.right, local.top)))
-    return boxes
+    return [*(_layer_box(block.instances[key], "IND") for key in (*TOP_ROW, *BOTTOM_ROW)),
+            _layer_box(block.instances["PAD"], "dfpad")]
 
 
 def wire(block, kit):
