@@ -189,8 +189,9 @@ verdict on the last line. A configuration is signed off only when that line read
 
 ## Open items
 
-Open items are kept in `signoff/pending`, one row per item with its reason. They cover the LNA, which is not
-built yet, and the primitives still to come. CI prints the list at the end of every run.
+Open items are kept in `signoff/pending`, one row per item with its reason. They cover the LNA's RC
+extraction and the rows that wait for it, its listed misses, six primitive cells that signoff's lvs cannot judge,
+and the next release's blocks. CI prints the list at the end of every run.
 
 The list is locked with the specification. Rows can be dropped or narrowed as items close, and a new row is accepted only
 when its reason starts with `tool:`.

@@ -56,10 +56,12 @@ resistors and the resistor corner with typical MOS at 27 degC, and the temperatu
 | e, the same loop with rhigh, MN1 under that current | 1.593 | 1.371 | 1.887 | 1.161 |
 | f, the same loop with rsil, MN1 over that current | 2.138 | 1.167 | 1.261 | 1.456 |
 
-In d each corner alone moves the current more than a voltage over one resistor would, but paired as the kit
-pairs them (ss with res_wcs, ff with res_bcs) they nearly cancel: the MOS corner gives 1.107 and 0.893 at ss and
-ff and the resistor corner 0.881 and 1.151 at wcs and bcs. The beta multiplier with rsil (b) follows rsil's
-TC1 of +3100 ppm/K because its devices are far from weak inversion, and its resistor corner counts twice.
+In d each corner alone moves the current more than a voltage over one resistor would, but paired as the
+specification's corners pair them (ss with res_wcs, ff with res_bcs) they nearly cancel: the MOS corner gives
+1.107 and 0.893 at ss and ff and the resistor corner 0.881 and 1.151 at wcs and bcs. At the crossings (ss with
+res_bcs, ff with res_wcs) they add, and S11 misses -8 dB at ss with bcs passives at -40 degC, code 4. The beta
+multiplier with rsil (b) follows rsil's TC1 of +3100 ppm/K because its devices are far from weak inversion, and
+its resistor corner counts twice.
 
 The mirror's legs, in units of one eighth of a reference branch (24/1 um in four fingers), are:
 
